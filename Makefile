@@ -1,0 +1,23 @@
+PYTHON ?= python3
+
+.PHONY: run test build checks signoff pending
+
+run: build checks
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+build:
+	$(PYTHON) -m warmvt build
+
+checks:
+	$(PYTHON) -m warmvt arcs
+	$(PYTHON) -m warmvt unseen
+	$(PYTHON) -m warmvt paths
+	$(PYTHON) -m warmvt mapping
+
+signoff:
+	signoff run signoff/warmvt.toml
+
+pending:
+	$(PYTHON) -m warmvt pending

@@ -1,0 +1,140 @@
+"""Yosys mapping check tests"""
+
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from warmvt.checks import mapping
+from warmvt.liberty import read
+
+CASES = Path(__file__).parent / "cases"
+SMALL = CASES / "paths_small.lib"
+
+
+def without(cells, folder):
+    """The small test library with some cells removed."""
+    text = SMALL.read_text()
+    for cell in cells:
+        start = text.index(f'    cell ("sky130_fd_sc_hd__{cell}")')
+        end = text.find("    cell (", start + 1)
+        end = text.rindex("}") if end < 0 else end
+        text = text[:start] + text[end:]
+    path = Path(folder) / f"without_{'_'.join(cells)}.lib"
+    path.write_text(text)
+    return path
+
+
+def test_small_library_maps(tmp_path):
+    counts = mapping.check_library(SMALL, tmp_path)
+    print(f"{SMALL.name}: {counts}")
+    assert counts == {"sky130_fd_sc_hd__clkinv_8": 4}
+
+
+@pytest.mark.parametrize("removed", [
+    ("clkinv_8", "nand3_2"),
+    ("clkinv_8", "nand3_2", "buf_1"),
+])
+def test_library_without_needed_cells_fails(tmp_path, removed):
+    path = without(removed, tmp_path)
+    assert set(read.read(path).cells).isdisjoint({f"sky130_fd_sc_hd__{cell}" for cell in removed})
+    with pytest.raises(mapping.MappingError) as failure:
+        mapping.check_library(path, tmp_path / "run")
+    print(f"without {removed}: {failure.value}")
+
+
+def test_two_cell_classes_refused_by_abc(tmp_path):
+    path = without(("nand3_2",), tmp_path)
+    with pytest.raises(mapping.MappingError, match="only 2 cell classes"):
+        mapping.check_library(path, tmp_path / "run")
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(read.LibertyError, match="no such file"):
+        mapping.check_library(tmp_path / "none.lib", tmp_path)
+
+
+def test_garbled_liberty_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text(SMALL.read_text().replace('function : "!A";', 'function : "!A" ; ) ('))
+    with pytest.raises((read.LibertyError, mapping.MappingError)):
+        mapping.check_library(path, tmp_path / "run")
+
+
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(mapping.MappingError, match="no such design"):
+        mapping.check_library(SMALL, tmp_path, design=tmp_path / "none.v")
+
+
+def test_yosys_warning_fails(tmp_path):
+    design = tmp_path / "warns.v"
+    design.write_text(mapping.DESIGN.read_text().replace("  assign yc = ~c;\n", ""))
+    with pytest.raises(mapping.MappingError, match="warn|exited"):
+        mapping.check_library(SMALL, tmp_path / "run", design=design)
+
+
+# log and netlist judgement
+
+def test_known_abc_notes_pass():
+    log = "\n".join(["ABC: + scorr "] + list(mapping.KNOWN_ABC_NOTES) + ["End of script."])
+    assert mapping.warnings(log) == []
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: Found unsupported expression 'A+' in pin attribute of cell 'x'.",
+    "ABC: Warning: The network is combinational.",
+    "ABC: Warnings: genlib library reader cannot detect the AND2 gate.",
+    "warning: lower case",
+])
+def test_other_warnings_fail(line):
+    log = "\n".join(list(mapping.KNOWN_ABC_NOTES) + [line])
+    assert mapping.warnings(log) == [line]
+
+
+def netlist(types, top=mapping.TOP):
+    cells = {f"_{index}_": {"type": kind} for index, kind in enumerate(types)}
+    return json.dumps({"modules": {top: {"cells": cells}}})
+
+
+LIBRARY_CELLS = {"sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__buf_1"}
+
+
+def test_library_cells_counted():
+    types = mapping.used_cells(netlist(["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__buf_1"]),
+                               mapping.TOP, LIBRARY_CELLS)
+    assert sorted(types) == ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__clkinv_8"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (netlist([]), "no cell"),
+    (netlist(["$_NOT_", "sky130_fd_sc_hd__clkinv_8"]), "outside the library"),
+    (netlist(["sky130_fd_sc_hd__clkinv_8"], top="other"), "garbled"),
+    ('{"modules": {', "garbled"),
+])
+def test_bad_netlist_fails(text, message):
+    with pytest.raises(mapping.MappingError, match=re.escape(message)):
+        mapping.used_cells(text, mapping.TOP, LIBRARY_CELLS)
+
+
+def test_main_fails_without_libraries(tmp_path, monkeypatch):
+    monkeypatch.setattr(mapping, "LIBRARIES", tmp_path)
+    assert mapping.main([]) != 0
+
+
+def test_main_fails_when_one_library_fails(tmp_path):
+    assert mapping.main([str(SMALL), str(tmp_path / "none.lib")]) != 0
+    assert mapping.main([str(SMALL)]) == 0
+
+
+def test_temporary_folder_just_past_limit_fails(monkeypatch):
+    folder = mapping.short_folder()
+    folder.rmdir()
+    length = len(str(folder))
+    monkeypatch.setattr(mapping, "LONGEST_TMPDIR", length - 1)
+    with pytest.raises(mapping.MappingError, match="longer than"):
+        mapping.short_folder()
+    monkeypatch.setattr(mapping, "LONGEST_TMPDIR", length)
+    kept = mapping.short_folder()
+    print(f"temporary folder {kept} ({length} characters)")
+    kept.rmdir()

@@ -1,0 +1,226 @@
+"""Timed-path check tests"""
+
+from pathlib import Path
+
+import pytest
+
+from warmvt import corners
+from warmvt.cells import extract
+from warmvt.checks import paths
+from warmvt.liberty import header as liberty_header
+from warmvt.liberty import read, table
+
+CASES = Path(__file__).parent / "cases"
+SMALL = CASES / "paths_small.lib"
+
+GOOD = """\
+warmvt arrival rise 5.167283268e-10
+warmvt arrival fall 5.177925866e-10
+warmvt done
+"""
+
+
+def row(error, edge="rise", corner="nearvt"):
+    return paths.Row(corner, edge, 1.0 + error, 1.0, error)
+
+
+# error judgement
+
+@pytest.mark.parametrize("sta, passed", [
+    (1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False),
+])
+def test_bound_at_ten_percent(sta, passed):
+    error = paths.relative_error(sta, 1.0)
+    print(f"sta {sta} against spice 1.0: {100 * error:.3f} %")
+    assert paths.Row("nearvt", "rise", sta, 1.0, error).passed is passed
+
+
+@pytest.mark.parametrize("spice", [0.0, -1e-9, float("nan")])
+def test_spice_delay_not_positive_fails(spice):
+    with pytest.raises(paths.PathError):
+        paths.relative_error(1e-9, spice)
+
+
+def test_worst_edge_in_both_orders():
+    rise = row(0.02, "rise")
+    fall = row(0.07, "fall")
+    assert paths.worst([rise, fall]) is fall
+    assert paths.worst([fall, rise]) is fall
+    assert paths.worst([row(0.09, "rise"), row(0.03, "fall")]).edge == "rise"
+    assert paths.worst([row(0.03, "fall"), row(0.09, "rise")]).edge == "rise"
+
+
+def test_no_rows_fails():
+    with pytest.raises(paths.PathError):
+        paths.worst([])
+
+
+# OpenSTA output
+
+def test_sta_output_parses():
+    arrivals = paths.parse_sta(GOOD)
+    assert arrivals == {"rise": pytest.approx(5.167283268e-10), "fall": pytest.approx(5.177925866e-10)}
+
+
+@pytest.mark.parametrize("text", [
+    "warmvt arrival rise 5.1e-10\nwarmvt done\n",
+    "warmvt arrival rise 5.1e-10\nwarmvt arrival fall\nwarmvt done\n",
+    "warmvt arrival rise 5.1e-10\nwarmvt arrival fall 5.1.7e-10\nwarmvt done\n",
+    "warmvt arrival rise 5.1e-10\nwarmvt arrival fall nan\nwarmvt done\n",
+    "warmvt arrival rise 5.1e-10\nwarmvt arrival fall 1e999\nwarmvt done\n",
+    "warmvt arrival rise 5.1e-10\nwarmvt arrival rise 5.2e-10\nwarmvt arrival fall 5.1e-10\nwarmvt done\n",
+    "warmvt arrival rise 5.1e-10\nwarmvt arrival fall 5.1e-10\n",
+    "Warning: chain.v line 3, module x not found.\n" + GOOD,
+    GOOD + "Error: path.tcl, 40 late\n",
+    "",
+])
+def test_garbled_sta_output_fails(text):
+    with pytest.raises(paths.PathError):
+        paths.parse_sta(text)
+
+
+# chain description
+
+def test_ci_chain_follows_its_input():
+    chain = paths.stages(paths.CHAIN)
+    assert paths.positive(chain)
+    assert paths.output_edge(chain, "rise") == "rise"
+    two = paths.stages(["buf_1", "clkinv_8"])
+    assert not paths.positive(two)
+    assert paths.output_edge(two, "rise") == "fall"
+
+
+def test_side_pins_tied_in_verilog():
+    text = paths.verilog(paths.stages(["nand3_2", "clkinv_8"]))
+    print(text)
+    assert ".A(in), .B(1'b1), .C(1'b1), .Y(n1)" in text
+    assert "sky130_fd_sc_hd__clkinv_8 stage2 (.A(n1), .Y(out));" in text
+
+
+def test_boundary_is_middle_of_index():
+    library = read.read(SMALL)
+    assert paths.boundary(library, paths.stages(paths.CHAIN)) == (0.4, 0.02)
+
+
+def test_cell_missing_from_library_fails():
+    library = read.read(SMALL)
+    with pytest.raises(paths.PathError, match="no cell"):
+        paths.table_arrivals(library, paths.stages(["a22oi_1"]), 0.4, 0.02)
+
+
+# OpenSTA against the tables
+
+def by_hand(library, transition, load):
+    """buf_1 into clkinv_8, one output edge at a time, straight from the tables."""
+    buffer = library.cells["sky130_fd_sc_hd__buf_1"]
+    inverter = library.cells["sky130_fd_sc_hd__clkinv_8"]
+    buffer_tables = buffer.pins["X"].timing[0].tables
+    inverter_tables = inverter.pins["Y"].timing[0].tables
+    result = {}
+    for out_edge, mid_edge in (("rise", "fall"), ("fall", "rise")):
+        pin_load = float(inverter.pins["A"].attributes[f"{mid_edge}_capacitance"])
+
+        def look(tables, name, slew, cap):
+            found = tables[name]
+            return table.lookup(found.index_1, found.index_2, found.values, slew, cap)
+
+        first = look(buffer_tables, f"cell_{mid_edge}", transition, pin_load)
+        slew = look(buffer_tables, f"{mid_edge}_transition", transition, pin_load)
+        second = look(inverter_tables, f"cell_{out_edge}", slew, load)
+        result[out_edge] = first + second
+    return result
+
+
+def test_sta_equals_tables_through_two_stages(tmp_path):
+    library = read.read(SMALL)
+    transition, load = 1.0, 0.05
+    expected = by_hand(library, transition, load)
+    chain = paths.stages(["buf_1", "clkinv_8"])
+    arrivals = paths.sta_arrivals(SMALL, chain, transition, load, tmp_path)
+    print(f"by hand {expected}, OpenSTA {arrivals}")
+
+    # a swap of edges would move the result by far more than the bound
+    assert abs(expected["rise"] / expected["fall"] - 1) > 0.05
+    for edge in paths.EDGES:
+        assert arrivals[edge] * 1e9 == pytest.approx(expected[edge], rel=1e-3)
+        assert paths.table_arrivals(library, chain, transition, load)[edge][0] == \
+            pytest.approx(expected[edge], rel=1e-9)
+
+
+def test_sta_holds_side_pins_constant(tmp_path):
+    library = read.read(SMALL)
+    chain = paths.stages(["nand3_2", "clkinv_8", "buf_1"])
+    arrivals = paths.sta_arrivals(SMALL, chain, 0.3, 0.01, tmp_path)
+    expected = paths.table_arrivals(library, chain, 0.3, 0.01)
+    print(f"tables {expected}, OpenSTA {arrivals}")
+    for edge in paths.EDGES:
+        assert arrivals[edge] * 1e9 == pytest.approx(expected[edge][0], rel=1e-3)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(paths.PathError, match="no such Liberty"):
+        paths.sta_arrivals(tmp_path / "none.lib", paths.stages(paths.CHAIN), 0.3, 0.01, tmp_path)
+
+
+def test_garbled_liberty_fails_in_sta(tmp_path):
+    broken = tmp_path / "broken.lib"
+    broken.write_text(SMALL.read_text().replace('function : "!A";', 'function : "!A"; bogus ('))
+    with pytest.raises(paths.PathError):
+        paths.sta_arrivals(broken, paths.stages(paths.CHAIN), 0.3, 0.01, tmp_path)
+
+
+def test_library_without_a_cell_fails_in_sta(tmp_path):
+    reduced = tmp_path / "reduced.lib"
+    reduced.write_text(SMALL.read_text().replace("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_9"))
+    with pytest.raises(paths.PathError, match="sta exited|sta wrote|unexpected"):
+        paths.sta_arrivals(reduced, paths.stages(paths.CHAIN), 0.3, 0.01, tmp_path)
+
+
+def test_main_fails_without_libraries(tmp_path):
+    report = tmp_path / "paths.md"
+    code = paths.main(["--libraries", str(tmp_path), "--corners", "nearvt", "--report", str(report)])
+    assert code != 0
+    lines = report.read_text().splitlines()
+    assert lines[0].startswith("Made by `python -m warmvt paths --libraries")
+    assert any("no such Liberty file" in line for line in lines)
+
+
+def test_main_fails_on_unknown_corner(tmp_path):
+    code = paths.main(["--libraries", str(tmp_path), "--corners", "nosuchcorner",
+                       "--report", str(tmp_path / "paths.md")])
+    assert code != 0
+
+
+# ngspice window
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("extracted")
+    extract.extract(["clkinv_8"], folder, tmp_path_factory.mktemp("scratch"))
+    return folder
+
+
+def one_inverter(tmp_path, netlists, estimate, tries=None, monkeypatch=None):
+    corner = corners.by_name("tt_025C_1v80")
+    header = liberty_header.read_header(SMALL)
+    levels = liberty_header.threshold_voltages(header, corner.vdd)
+    if tries is not None:
+        monkeypatch.setattr(paths, "WINDOW_TRIES", tries)
+    ramp = 100e-12 / 0.6
+    return paths.spice_delays(corner, paths.stages(["clkinv_8"]), levels, ramp, 1e-12,
+                              ramp / paths.STEPS_PER_SCALE, estimate, tmp_path, netlists)
+
+
+def test_window_grows_until_the_output_crosses(tmp_path, netlists, capsys):
+    delays = one_inverter(tmp_path, netlists, 1e-10)
+    tries = capsys.readouterr().out.count(" try ")
+    print(f"clkinv_8 at tt_025C_1v80, 100 ps in, 1 pF out: {delays} after {tries} tries")
+    assert tries == 2
+    assert set(delays) == {"rise", "fall"}
+    for edge, delay in delays.items():
+        assert 0.3e-9 < delay < 3e-9, edge
+
+
+def test_crossing_beyond_last_window_fails(tmp_path, netlists, monkeypatch):
+    with pytest.raises(paths.PathError, match="beyond the window"):
+        one_inverter(tmp_path, netlists, 1e-10, tries=1, monkeypatch=monkeypatch)

@@ -1,0 +1,680 @@
+"""Nominal characterisation"""
+
+import json
+import math
+import sys
+import time
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from warmvt import corners as corner_table
+from warmvt import kit, runner
+from warmvt.cells import function
+from warmvt.liberty import header as liberty_header
+from warmvt.spice import deck, measure
+from warmvt.spice.ngspice import SpiceError, instance
+
+CHAR = Path("build/char")
+
+GRID_POINTS = 8
+REFINE_ROUNDS = 2
+REFINE_LIMIT = 0.01            # between-point error that adds a point
+SLEW_SPAN = (0.25, 40.0)       # index limits as multiples of the corner's FO4 transition
+LOAD_SPAN = 1000.0             # largest over smallest load
+STEPS_PER_SCALE = 50           # tmax is this fraction of the smaller of delay and ramp
+TMAX_RETRIES = 4
+TMAX_MARGIN = 0.8
+WINDOW_FACTOR = 10.0           # the window covers ten times the slowest delay probed
+SETTLE = 0.98                  # the run stops once the output has moved this share of vdd
+STEP_CHECK_LIMIT = 0.005       # delay change allowed when tmax is halved
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Levels:
+    """Absolute thresholds at one corner."""
+    vdd: float
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    slew_lower_rise: float
+    slew_upper_rise: float
+    slew_lower_fall: float
+    slew_upper_fall: float
+    slew_span: float           # share of the swing between the slew thresholds, over the derate
+
+    def ramp(self, transition):
+        """0 to 100 % time of a straight ramp with this Liberty transition."""
+        return transition / self.slew_span
+
+
+def levels(corner, path=None):
+    """Thresholds of the kit's header applied to the corner's own vdd."""
+    info = liberty_header.read_header(path)
+    volts = liberty_header.threshold_voltages(info, corner.vdd)
+    spans = {edge: liberty_header.ramp_time(info, 1.0, edge) for edge in ("rise", "fall")}
+    if spans["rise"] != spans["fall"]:
+        raise CharacterisationError("rise and fall slew thresholds differ; one ramp serves both")
+    return Levels(
+        vdd=corner.vdd,
+        input_rise=volts["input_threshold_rise"], input_fall=volts["input_threshold_fall"],
+        output_rise=volts["output_threshold_rise"], output_fall=volts["output_threshold_fall"],
+        slew_lower_rise=volts["slew_lower_threshold_rise"],
+        slew_upper_rise=volts["slew_upper_threshold_rise"],
+        slew_lower_fall=volts["slew_lower_threshold_fall"],
+        slew_upper_fall=volts["slew_upper_threshold_fall"],
+        slew_span=1.0 / spans["rise"])
+
+
+@dataclass
+class Point:
+    delay: float
+    transition: float
+    energy: float
+    charge: float
+    tmax: float
+    steps: int
+
+
+@dataclass
+class Session:
+    """One deck load: a cell, corner, related pin and input edge over its side states."""
+    cell: str
+    corner: str
+    pin: str
+    edge: str                  # input edge, rise or fall
+    sides: tuple               # side states, each a tuple of (pin, level)
+    slews: list
+    loads: list
+    slowest: float             # window scale from the cell probe
+    points: list = field(default_factory=list)   # (slew, load) pairs to run
+    step_check: tuple = ()     # a (slew, load) pair rerun at half the time step
+
+
+def output_edge(cell, pin, edge, side):
+    info = function.spec(cell)
+    before = function.output_level(cell, {**dict(side), pin: 0 if edge == "rise" else 1})
+    after = function.output_level(cell, {**dict(side), pin: 1 if edge == "rise" else 0})
+    if before is None or after is None or before == after:
+        raise CharacterisationError(f"{cell}: {pin} {edge} with {side} does not switch {info['output']}")
+    return "rise" if after > before else "fall"
+
+
+# deck building
+
+def _deck(cell, corner, pin, side, folder, template="arc"):
+    info = function.spec(cell)
+    nets = {port: port.lower() for port in kit.ports(cell)}
+    sides = "\n".join(f"v{other.lower()} {other.lower()} 0 {corner.vdd if level else 0:.9g}"
+                      for other, level in side)
+    return deck.render(
+        template, cell=kit.full_name(cell), pin=pin, corner=corner.name,
+        header=deck.header(folder, corner), netlist=deck.netlist(cell),
+        supplies=deck.supplies(corner), pin_net=pin.lower(), vdd=f"{corner.vdd:.9g}",
+        sides=sides, instance=deck.instance(cell, nets=nets), out_net=info["output"].lower())
+
+
+def _set_sides(spice, corner, side):
+    for other, level in side:
+        spice.command(f"alter v{other.lower()} dc = {corner.vdd if level else 0:.9g}")
+
+
+def _steps(tstop, tmax):
+    # ngspice 45 aborts with "Timestep too small" when tstop is a whole multiple of tmax
+    count = math.ceil(tstop / tmax)
+    return (count + 0.5) * tmax, count
+
+
+def step_scale(delay, transition, ramp):
+    """Time that tmax must resolve fifty times over.
+
+    The output transition joins the delay and the ramp, because a slow ramp into a
+    small load leaves only a few steps across the output edge otherwise. A delay near
+    zero counts as a quarter of the transition, since zero would ask for a zero step.
+    """
+    return min(max(abs(delay), transition / 4), transition, ramp)
+
+
+def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window, leak, fine=1):
+    """One grid point: delay, transition, internal energy and input charge."""
+    in_net, out_net = nets
+    ramp = lv.ramp(slew)
+    start = ramp / 10
+    v0, v1 = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+    spice.command(f"alter @vin[pwl] = [ 0 {v0:.9g} {start:.9g} {v0:.9g} {start + ramp:.9g} {v1:.9g} ]")
+    spice.command(f"alter cload = {load:.9g}")
+    stop_level = (SETTLE if out_edge == "rise" else 1 - SETTLE) * corner.vdd
+    window = start + ramp + window
+    in_level = lv.input_rise if edge == "rise" else lv.input_fall
+    out_level = lv.output_rise if out_edge == "rise" else lv.output_fall
+    if out_edge == "rise":
+        lower, upper = lv.slew_lower_rise, lv.slew_upper_rise
+    else:
+        lower, upper = lv.slew_lower_fall, lv.slew_upper_fall
+    tmax = min(scale, ramp) / STEPS_PER_SCALE / fine
+    for _ in range(TMAX_RETRIES):
+        tstop, steps = _steps(window, tmax)
+        spice.command("delete all")
+        spice.command(f"stop when v({out_net}) {'>' if out_edge == 'rise' else '<'} {stop_level:.9g}")
+        spice.command(f"tran {tmax:.6g} {tstop:.9g} 0 {tmax:.6g}")
+        waves = {name: spice.vector(name) for name in
+                 ("time", in_net, out_net, "vin#branch", "vvpwr#branch", "vvgnd#branch",
+                  "vvpb#branch", "vvnb#branch")}
+        spice.command("destroy all")
+        time_axis, vin, vout = waves["time"], waves[in_net], waves[out_net]
+        delay = measure.delay(time_axis, vin, vout, edge, out_edge, in_level, out_level)
+        trans = measure.transition(time_axis, vout, out_edge, lower, upper)
+        needed = step_scale(delay, trans, ramp) / STEPS_PER_SCALE / fine
+        if tmax <= needed:
+            break
+        # retry with a margin, since a finer step moves the measured scale a little
+        tmax = needed * TMAX_MARGIN
+    else:
+        raise CharacterisationError(
+            f"tmax still above a fiftieth of the delay after {TMAX_RETRIES} tries "
+            f"(slew {slew:.4g} s, load {load:.4g} F)")
+    end = time_axis[-1]
+    if (out_edge == "rise" and vout[-1] < stop_level) or (out_edge == "fall" and vout[-1] > stop_level):
+        raise CharacterisationError(
+            f"output stayed short of {stop_level:.4g} V in a window of {end:.4g} s "
+            f"(slew {slew:.4g} s, load {load:.4g} F)")
+
+    # supply energy less leakage and the load's CV2
+    power = sum(-volts * waves[f"v{name}#branch"] for name, volts in _supply_volts(corner).items())
+    energy = measure.integral(time_axis, power, 0.0, end)
+    t_out = start + ramp / 2 + delay
+    energy -= leak[0] * min(max(t_out, 0.0), end) + leak[1] * max(end - t_out, 0.0)
+    if out_edge == "rise":
+        energy -= load * corner.vdd ** 2
+    charge = measure.integral(time_axis, -waves["vin#branch"], 0.0, end)
+    return Point(delay, trans, energy, charge, tmax, steps)
+
+
+def _supply_volts(corner):
+    return {"vpwr": corner.vdd, "vgnd": 0.0, "vpb": corner.vpb, "vnb": corner.vnb}
+
+
+def _static_power(spice, corner, level):
+    """Power drawn from the four supplies with the driven input held at level."""
+    spice.command(f"alter @vin[pwl] = [ 0 {level:.9g} 1 {level:.9g} ]")
+    spice.command("op")
+    power = sum(-volts * spice.vector(f"v{name}#branch")[0]
+                for name, volts in _supply_volts(corner).items())
+    spice.command("destroy all")
+    return float(power)
+
+
+def run_session(session):
+    """Every point of a session on one deck load; returns {(side, slew, load): point}."""
+    corner = corner_table.by_name(session.corner)
+    lv = levels(corner)
+    spice = instance()
+    cell = session.cell
+    nets = (session.pin.lower(), function.spec(cell)["output"].lower())
+    spice.load(_deck(cell, corner, session.pin, session.sides[0], runner.folder()))
+    results = {}
+    try:
+        for side in session.sides:
+            _set_sides(spice, corner, side)
+            out_edge = output_edge(cell, session.pin, session.edge, side)
+            low, high = _static_power(spice, corner, 0.0), _static_power(spice, corner, corner.vdd)
+            leak = (low, high) if session.edge == "rise" else (high, low)
+            scales = {}
+            scale = session.slowest
+            for slew, load in session.points:
+                scale = scales.get(load, scale)
+                point = transient(spice, corner, lv, nets, session.edge, out_edge, slew, load,
+                                  scale, WINDOW_FACTOR * session.slowest, leak)
+                scale = step_scale(point.delay, point.transition, math.inf)
+                scales[load] = scale
+                results[(side, slew, load)] = asdict(point) | {"out_edge": out_edge}
+            if session.step_check and side == session.sides[0]:
+                slew, load = session.step_check
+                coarse = results[(side, slew, load)]
+                fine = transient(spice, corner, lv, nets, session.edge, out_edge, slew, load,
+                                 step_scale(coarse["delay"], coarse["transition"], math.inf),
+                                 WINDOW_FACTOR * session.slowest, leak, fine=2)
+                moved = abs(fine.delay - coarse["delay"]) / abs(coarse["delay"])
+                results["step_check"] = {"slew": slew, "load": load, "delay": coarse["delay"],
+                                         "half_step_delay": fine.delay, "moved": moved}
+                if moved >= STEP_CHECK_LIMIT:
+                    raise CharacterisationError(
+                        f"{cell} {session.pin} {session.edge} at {corner.name}: halving tmax moved the "
+                        f"delay by {100 * moved:.3f} % (limit {100 * STEP_CHECK_LIMIT} %)")
+    finally:
+        spice.command("remcirc")
+    return results
+
+
+# probes
+
+def _drive_current(spice, corner, pin_level, out_level):
+    spice.command(f"alter vin dc = {pin_level:.9g}")
+    spice.command(f"alter vout dc = {out_level:.9g}")
+    spice.command("op")
+    current = abs(float(spice.vector("vout#branch")[0]))
+    spice.command("destroy all")
+    return current
+
+
+def _input_capacitance(spice, corner, level, frequency=1e6):
+    spice.command(f"alter @vin[pwl] = [ 0 {level:.9g} 1 {level:.9g} ]")
+    spice.command(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
+    current = spice.vector("vin#branch")[0]
+    spice.command("destroy all")
+    return abs(current.imag) / (2 * math.pi * frequency)
+
+
+def _drive(cell, corner, pin, side, folder):
+    """Input capacitance and on-currents of one related pin, for first estimates."""
+    info = function.spec(cell)
+    nets = {port: port.lower() for port in kit.ports(cell)}
+    sides = "\n".join(f"v{other.lower()} {other.lower()} 0 {corner.vdd if level else 0:.9g}"
+                      for other, level in side)
+    text = deck.render(
+        "probe", cell=kit.full_name(cell), corner=corner.name, header=deck.header(folder, corner),
+        netlist=deck.netlist(cell), supplies=deck.supplies(corner), pin_net=pin.lower(),
+        sides=sides, instance=deck.instance(cell, nets=nets), out_net=info["output"].lower())
+    spice = instance()
+    spice.load(text)
+    try:
+        current = {}
+        for edge in ("rise", "fall"):
+            final = corner.vdd if edge == "rise" else 0.0
+            current[edge] = _drive_current(spice, corner, final, corner.vdd / 2)
+    finally:
+        spice.command("remcirc")
+    spice.load(_deck(cell, corner, pin, side, folder))
+    try:
+        capacitance = 0.5 * (_input_capacitance(spice, corner, 0.0)
+                             + _input_capacitance(spice, corner, corner.vdd))
+    finally:
+        spice.command("remcirc")
+    for edge, value in current.items():
+        if not value > 0:
+            raise CharacterisationError(f"{cell} {pin} {edge}: no drive current at {corner.name}")
+    if not capacitance > 0:
+        raise CharacterisationError(f"{cell} {pin}: no input capacitance at {corner.name}")
+    return capacitance, current
+
+
+def _estimate(corner, load, current):
+    return load * corner.vdd / 2 / current
+
+
+def _point(spice, corner, lv, cell, pin, side, edge, slew, load, scale, leak=(0.0, 0.0)):
+    out_edge = output_edge(cell, pin, edge, side)
+    nets = (pin.lower(), function.spec(cell)["output"].lower())
+    window = WINDOW_FACTOR * (scale + lv.ramp(slew))
+    return transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window, leak)
+
+
+def corner_probe(corner_name, reference="clkinv_8", iterations=3):
+    """FO4 delay and transition of the reference inverter at one corner."""
+    corner = corner_table.by_name(corner_name)
+    lv = levels(corner)
+    pin = function.spec(reference)["inputs"][0]
+    side = ()
+    capacitance, current = _drive(reference, corner, pin, side, runner.folder())
+    load = 4 * capacitance
+    scale = _estimate(corner, load, min(current.values()))
+    slew = scale
+    spice = instance()
+    spice.load(_deck(reference, corner, pin, side, runner.folder()))
+    try:
+        for _ in range(iterations):
+            points = [_point(spice, corner, lv, reference, pin, side, edge, slew, load, scale)
+                      for edge in ("rise", "fall")]
+            slew = float(np.mean([point.transition for point in points]))
+            scale = min(step_scale(point.delay, point.transition, math.inf) for point in points)
+    finally:
+        spice.command("remcirc")
+    return {"corner": corner_name, "reference": kit.full_name(reference),
+            "input_capacitance_f": capacitance, "load_f": load,
+            "fo4_delay_s": float(np.mean([point.delay for point in points])),
+            "fo4_transition_s": slew}
+
+
+def cell_probe(task):
+    """Index, window scale and leakage of one cell at one corner."""
+    cell, corner_name, fo4 = task
+    corner = corner_table.by_name(corner_name)
+    lv = levels(corner)
+    folder = runner.folder()
+    slews = list(np.geomspace(SLEW_SPAN[0] * fo4["fo4_transition_s"],
+                              SLEW_SPAN[1] * fo4["fo4_transition_s"], GRID_POINTS))
+    slew_max = slews[-1]
+    spice = instance()
+    load_max = math.inf
+    capacitances = {}
+    for arc in function.arcs(cell):
+        if arc.timing_type != "combinational":
+            continue
+        side = arc.side_states[0]
+        capacitance, current = _drive(cell, corner, arc.related_pin, side, folder)
+        capacitances[arc.related_pin] = capacitance
+        spice.load(_deck(cell, corner, arc.related_pin, side, folder))
+        try:
+            _set_sides(spice, corner, side)
+            for edge in ("rise", "fall"):
+                drive = current[edge]
+                first, second = 4 * capacitance, 32 * capacitance
+                near = _point(spice, corner, lv, cell, arc.related_pin, side, edge, slew_max, first,
+                              _estimate(corner, first, drive))
+                far = _point(spice, corner, lv, cell, arc.related_pin, side, edge, slew_max, second,
+                             _estimate(corner, second, drive))
+                slope = (far.transition - near.transition) / (second - first)
+                if not slope > 0:
+                    raise CharacterisationError(
+                        f"{cell} {arc.related_pin} {edge}: transition does not grow with load")
+                load_max = min(load_max, first + (slew_max - near.transition) / slope)
+        finally:
+            spice.command("remcirc")
+    if not load_max > 0:
+        raise CharacterisationError(f"{cell} at {corner_name}: no load keeps the transition "
+                                    f"under {slew_max:.4g} s")
+    loads = list(np.geomspace(load_max / LOAD_SPAN, load_max, GRID_POINTS))
+
+    # slowest point of the grid, for the windows
+    slowest = 0.0
+    for arc in function.arcs(cell):
+        if arc.timing_type != "combinational":
+            continue
+        spice.load(_deck(cell, corner, arc.related_pin, arc.side_states[0], folder))
+        try:
+            for side in arc.side_states:
+                _set_sides(spice, corner, side)
+                for edge in ("rise", "fall"):
+                    point = _point(spice, corner, lv, cell, arc.related_pin, side, edge, slew_max,
+                                   load_max, slew_max)
+                    slowest = max(slowest, abs(point.delay) + point.transition)
+        finally:
+            spice.command("remcirc")
+    return {"cell": kit.full_name(cell), "corner": corner_name, "slews": slews, "loads": loads,
+            "slowest_s": slowest, "max_transition_s": slew_max, "max_capacitance_f": load_max,
+            "probe_capacitance_f": capacitances, "leakage": leakage(cell, corner, folder)}
+
+
+def leakage(cell, corner, folder):
+    """Power from all four supplies in every input state, with body currents."""
+    info = function.spec(cell)
+    pins = info["inputs"]
+    driven, others = pins[0], pins[1:]
+    spice = instance()
+    side = tuple((other, 0) for other in others)
+    spice.load(_deck(cell, corner, driven, side, folder))
+    states = []
+    try:
+        for levels_now in function.input_states(cell):
+            _set_sides(spice, corner, tuple((other, levels_now[other]) for other in others))
+            level = corner.vdd if levels_now[driven] else 0.0
+            spice.command(f"alter @vin[pwl] = [ 0 {level:.9g} 1 {level:.9g} ]")
+            spice.command("op")
+            currents = {name: float(spice.vector(f"v{name}#branch")[0])
+                        for name in ("vpwr", "vgnd", "vpb", "vnb")}
+            spice.command("destroy all")
+            power = sum(-volts * currents[name] for name, volts in _supply_volts(corner).items())
+            states.append({"when": function.state_string(levels_now), "power_w": power,
+                           "currents_a": {name.upper(): value for name, value in currents.items()}})
+    finally:
+        spice.command("remcirc")
+    return states
+
+
+# grid and refinement
+
+def _midpoints(values):
+    return [math.sqrt(low * high) for low, high in zip(values[:-1], values[1:])]
+
+
+def _thirds(values):
+    return sorted({values[0], values[len(values) // 2], values[-1]})
+
+
+def check_points(slews, loads, new_slews=None, new_loads=None):
+    """Between-point probes: interval midpoints along each axis at three cuts of the other."""
+    points = []
+    for slew in _midpoints(slews):
+        if new_slews is None or any(slew > a and slew < b for a, b in new_slews):
+            points += [(slew, load) for load in _thirds(loads)]
+    for load in _midpoints(loads):
+        if new_loads is None or any(load > a and load < b for a, b in new_loads):
+            points += [(slew, load) for slew in _thirds(slews)]
+    return points
+
+
+def sessions(cell, corner_name, probe, points):
+    result = []
+    for arc in function.arcs(cell):
+        if arc.timing_type != "combinational":
+            continue
+        for edge in ("rise", "fall"):
+            result.append(Session(cell, corner_name, arc.related_pin, edge, arc.side_states,
+                                  probe["slews"], probe["loads"], probe["slowest_s"], list(points)))
+    return result
+
+
+def bilinear(slews, loads, table, slew, load):
+    """Liberty's linear interpolation inside a grid."""
+    i = min(max(int(np.searchsorted(slews, slew)) - 1, 0), len(slews) - 2)
+    j = min(max(int(np.searchsorted(loads, load)) - 1, 0), len(loads) - 2)
+    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    y = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - x) * (1 - y) * table[i][j] + x * (1 - y) * table[i + 1][j]
+            + (1 - x) * y * table[i][j + 1] + x * y * table[i + 1][j + 1])
+
+
+def interpolation_error(measured, predicted, floor=0.5e-12):
+    return abs(predicted - measured) / max(abs(measured), floor / REFINE_LIMIT)
+
+
+def _slowest_table(results, sides, slews, loads, key):
+    tables = [[[results[(side, slew, load)][key] for load in loads] for slew in slews] for side in sides]
+    return measure.slowest(tables) if key in ("delay", "transition") else np.array(tables[0])
+
+
+def _worst_side(results, sides, slew, load, key):
+    return max(results[(side, slew, load)][key] for side in sides)
+
+
+def refine(slews, loads, session_results, checks):
+    """Grid values whose interval failed the between-point test, per axis."""
+    add_slews, add_loads = set(), set()
+    for session, results in session_results:
+        for key in ("delay", "transition"):
+            table = _slowest_table(results, session.sides, slews, loads, key)
+            for slew, load in checks:
+                measured = _worst_side(results, session.sides, slew, load, key)
+                predicted = bilinear(slews, loads, table, slew, load)
+                if interpolation_error(measured, predicted) > REFINE_LIMIT:
+                    if slew not in slews:
+                        add_slews.add(slew)
+                    if load not in loads:
+                        add_loads.add(load)
+    return sorted(add_slews), sorted(add_loads)
+
+
+# assembly
+
+def _merge(store, session, results):
+    key = (session.cell, session.corner, session.pin, session.edge)
+    store.setdefault(key, {}).update(results)
+
+
+def _middle(values):
+    return values[len(values) // 2]
+
+
+def assemble(cell, corner_name, probe, slews, loads, store, fo4):
+    """The characterisation record of one cell at one corner, in SI units."""
+    corner = corner_table.by_name(corner_name)
+    info = function.spec(cell)
+    arcs = []
+    capacitances = {}
+    step_checks = []
+    for arc in function.arcs(cell):
+        if arc.timing_type != "combinational":
+            continue
+        by_edge = {"rise": [], "fall": []}
+        for edge in ("rise", "fall"):
+            results = store[(cell, corner_name, arc.related_pin, edge)]
+            if "step_check" in results:
+                step_checks.append({"pin": arc.related_pin, "edge": edge, **results["step_check"]})
+            for side in arc.side_states:
+                out_edge = results[(side, slews[0], loads[0])]["out_edge"]
+                by_edge[out_edge].append(
+                    [[results[(side, slew, load)] for load in loads] for slew in slews])
+            charges = [abs(results[(side, _middle(slews), _middle(loads))]["charge"])
+                       for side in arc.side_states]
+            capacitances.setdefault(arc.related_pin, {})[edge] = float(np.mean(charges)) / corner.vdd
+        record = {"related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.timing_sense,
+                  "timing_type": arc.timing_type, "when": None}
+        for out_edge, grids in by_edge.items():
+            if not grids:
+                continue
+            record[f"cell_{out_edge}_s"] = measure.slowest(
+                [[[point["delay"] for point in row] for row in grid] for grid in grids]).tolist()
+            record[f"{out_edge}_transition_s"] = measure.slowest(
+                [[[point["transition"] for point in row] for row in grid] for grid in grids]).tolist()
+            record[f"{out_edge}_energy_j"] = np.mean(
+                [[[point["energy"] for point in row] for row in grid] for grid in grids], axis=0).tolist()
+        arcs.append(record)
+    pins = {pin: {"direction": "input", "rise_capacitance_f": capacitances[pin]["rise"],
+                  "fall_capacitance_f": capacitances[pin]["fall"]} for pin in info["inputs"]}
+    return {
+        "generator": "warmvt characterise (warmvt/cells/nominal.py)",
+        "cell": kit.full_name(cell),
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
+                   "temp": corner.temp, "fbbp": corner.fbbp, "fbbn": corner.fbbn, "vpb": corner.vpb,
+                   "vnb": corner.vnb, "vdd_nominal": corner.vdd_nominal,
+                   "extrapolated": corner.extrapolated, "unlike_kit": corner.unlike_kit},
+        "area_um2": kit.area(cell),
+        "function": {"output": info["output"], "function": info["function"],
+                     "three_state": info.get("three_state")},
+        "index": {"slew_s": [float(value) for value in slews], "load_f": [float(value) for value in loads]},
+        "max_transition_s": float(slews[-1]),
+        "max_capacitance_f": float(loads[-1]),
+        "pins": pins,
+        "arcs": arcs,
+        "leakage": probe["leakage"],
+        "fo4": fo4,
+        "slowest_s": probe["slowest_s"],
+        "step_checks": step_checks,
+    }
+
+
+def characterise(cells, corner_names, out=CHAR):
+    """Probe, run and refine every cell at every corner; returns (records, failures)."""
+    started = time.time()
+    failures = []
+    print(f"characterise: {len(cells)} cells at {len(corner_names)} corners", file=sys.stderr)
+
+    # corner FO4
+    fo4_list, failed = runner.run(corner_probe, corner_names, "fo4")
+    failures += [("fo4", corner, message) for corner, message in failed]
+    fo4 = {corner: value for corner, value in zip(corner_names, fo4_list) if value}
+
+    # cell probes
+    tasks = [(cell, corner, fo4[corner]) for corner in corner_names if corner in fo4 for cell in cells]
+    probe_list, failed = runner.run(cell_probe, tasks, "probe")
+    failures += [("probe", f"{task[0]}/{task[1]}", message) for task, message in failed]
+    probes = {(task[0], task[1]): probe for task, probe in zip(tasks, probe_list) if probe}
+
+    # grid and refinement
+    grids = {key: (list(probe["slews"]), list(probe["loads"])) for key, probe in probes.items()}
+    store = {}
+    pending = {}
+    for key, (slews, loads) in grids.items():
+        points = [(slew, load) for slew in slews for load in loads] + check_points(slews, loads)
+        pending[key] = points
+    broken = set()
+    for round_number in range(REFINE_ROUNDS + 1):
+        work = []
+        for key, points in pending.items():
+            if not points or key in broken:
+                continue
+            cell, corner_name = key
+            for session in sessions(cell, corner_name, probes[key], points):
+                if round_number == 0 and session.edge == "rise" and session.pin == function.spec(cell)["inputs"][0]:
+                    slews, loads = grids[key]
+                    session.step_check = (_middle(slews), _middle(loads))
+                work.append(session)
+        if not work:
+            break
+        results, failed = runner.run(run_session, work, f"grid{round_number}")
+        for session, message in failed:
+            broken.add((session.cell, session.corner))
+            failures.append(("grid", f"{session.cell}/{session.corner}/{session.pin}/{session.edge}",
+                             message))
+        for session, result in zip(work, results):
+            if result is not None:
+                _merge(store, session, result)
+        pending = {}
+        if round_number == REFINE_ROUNDS:
+            break
+        for key in grids:
+            if key in broken:
+                continue
+            cell, corner_name = key
+            slews, loads = grids[key]
+            checks = check_points(slews, loads) if round_number == 0 else last_checks.get(key, [])
+            done = [(session, store[(cell, corner_name, session.pin, session.edge)])
+                    for session in sessions(cell, corner_name, probes[key], [])]
+            add_slews, add_loads = refine(slews, loads, done, checks)
+            if not add_slews and not add_loads:
+                continue
+            new_slews = sorted(set(slews) | set(add_slews))
+            new_loads = sorted(set(loads) | set(add_loads))
+            measured = {(slew, load) for (_, slew, load) in
+                        (k for k in done[0][1] if isinstance(k, tuple))}
+            grid_points = [(slew, load) for slew in new_slews for load in new_loads
+                           if (slew, load) not in measured]
+            intervals_s = _around(new_slews, add_slews)
+            intervals_l = _around(new_loads, add_loads)
+            new_checks = [point for point in check_points(new_slews, new_loads, intervals_s, intervals_l)
+                          if point not in measured]
+            grids[key] = (new_slews, new_loads)
+            pending[key] = grid_points + new_checks
+            last_checks[key] = new_checks
+            print(f"  refine {cell} at {corner_name}: +{len(add_slews)} slews, +{len(add_loads)} loads",
+                  file=sys.stderr)
+        if round_number == 0:
+            pass
+
+    # records
+    records = {}
+    out = Path(out)
+    for key, (slews, loads) in grids.items():
+        if key in broken:
+            continue
+        cell, corner_name = key
+        record = assemble(cell, corner_name, probes[key], slews, loads, store, fo4[corner_name])
+        folder = out / corner_name
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{kit.full_name(cell)}.json"
+        path.write_text(json.dumps(record, indent=1))
+        records[key] = path
+    print(f"characterise: {len(records)} records, {len(failures)} failures, "
+          f"{time.time() - started:.0f} s", file=sys.stderr)
+    return records, failures
+
+
+last_checks = {}
+
+
+def _around(values, added):
+    """The two intervals either side of each added value."""
+    intervals = []
+    for value in added:
+        index = values.index(value)
+        if index > 0:
+            intervals.append((values[index - 1], value))
+        if index < len(values) - 1:
+            intervals.append((value, values[index + 1]))
+    return intervals

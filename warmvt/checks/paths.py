@@ -1,0 +1,486 @@
+"""Timed paths, OpenSTA against ngspice"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from warmvt import corners as corner_table
+from warmvt import kit, runner
+from warmvt.cells import function
+from warmvt.liberty import header as liberty_header
+from warmvt.liberty import read
+from warmvt.spice import deck, measure
+from warmvt.spice.ngspice import instance
+
+CHAIN = ("buf_1", "clkinv_8", "buf_1", "clkinv_8")
+LIBRARIES = Path("build/lib/ci")
+REPORT = Path("reports/paths.md")
+SCRIPT = Path(__file__).resolve().parents[2] / "tcl" / "path.tcl"
+TOP = "chain"
+EDGES = ("rise", "fall")
+
+BOUND = 0.10                   # largest |sta - spice| / spice per path and edge
+STEPS_PER_SCALE = 50           # tmax is this fraction of the smaller of stage delay and ramp
+LEAD_STEPS = 10                # steps of flat input before the ramp starts
+FIRST_WINDOW = 2.0             # first window after the ramp, in estimated chain delays
+WINDOW_GROWTH = 4.0
+WINDOW_TRIES = 4
+
+ARRIVAL = re.compile(r"warmvt arrival (rise|fall) ([-+0-9.eE]+)")
+
+
+class PathError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Stage:
+    cell: str
+    pin: str
+    output: str
+    sides: tuple               # (pin, level) pairs holding the stage sensitised
+
+    @property
+    def name(self):
+        return kit.full_name(self.cell)
+
+
+@dataclass(frozen=True)
+class Row:
+    corner: str
+    edge: str
+    sta: float                 # ns
+    spice: float               # ns
+    error: float               # |sta - spice| / spice
+
+    @property
+    def passed(self):
+        return self.error <= BOUND
+
+
+# chain description
+
+def stages(chain):
+    """Each cell entered at its first data pin, side pins at their first sensitising state."""
+    result = []
+    for cell in chain:
+        spec = function.spec(cell)
+        arcs = [arc for arc in function.arcs(cell) if arc.timing_type == "combinational"]
+        if not arcs:
+            raise PathError(f"{cell}: no combinational arc to chain through")
+        arc = arcs[0]
+        result.append(Stage(kit.short_name(cell), arc.related_pin, spec["output"], arc.side_states[0]))
+    return result
+
+
+def output_level(stage, level):
+    return function.output_level(stage.cell, {**dict(stage.sides), stage.pin: level})
+
+
+def positive(chain_stages):
+    """True when the chain's output follows its input."""
+    low, high = 0, 1
+    for stage in chain_stages:
+        low, high = output_level(stage, low), output_level(stage, high)
+        if low is None or high is None or low == high:
+            raise PathError(f"chain does not pass a change through {stage.cell}")
+    return high == 1
+
+
+def output_edge(chain_stages, input_edge):
+    if positive(chain_stages):
+        return input_edge
+    return "fall" if input_edge == "rise" else "rise"
+
+
+def verilog(chain_stages, top=TOP):
+    nets = [f"n{index}" for index in range(1, len(chain_stages))]
+    lines = [f"// chain of {len(chain_stages)} cells for the timed-path check",
+             f"module {top} (in, out);", "  input in;", "  output out;"]
+    if nets:
+        lines.append(f"  wire {', '.join(nets)};")
+    points = ["in"] + nets + ["out"]
+    for index, stage in enumerate(chain_stages):
+        pins = [f".{stage.pin}({points[index]})"]
+        pins += [f".{pin}(1'b{level})" for pin, level in stage.sides]
+        pins.append(f".{stage.output}({points[index + 1]})")
+        lines.append(f"  {stage.name} stage{index + 1} ({', '.join(pins)});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+# library look-up
+
+def timing(library, stage):
+    """The stage's timing group, the one without `when` where there are several."""
+    cell = library.cells.get(stage.name)
+    if cell is None:
+        raise PathError(f"{library.source}: no cell {stage.name}")
+    pin = cell.pins.get(stage.output)
+    if pin is None:
+        raise PathError(f"{library.source}: {stage.name} has no pin {stage.output}")
+    groups = [group for group in pin.timing
+              if group.related_pin == stage.pin and group.timing_type in (None, "combinational")]
+    plain = [group for group in groups if not group.when]
+    chosen = plain if plain else groups
+    if len(chosen) != 1:
+        raise PathError(f"{library.source}: {stage.name} has {len(chosen)} timing groups "
+                        f"{stage.pin} to {stage.output}")
+    missing = [name for name in read.TIMING_TABLES if name not in chosen[0].tables]
+    if missing:
+        raise PathError(f"{library.source}: {stage.name} {stage.pin} to {stage.output} lacks {missing}")
+    return chosen[0]
+
+
+def pin_capacitance(library, stage, edge):
+    """Input capacitance seen by a driver making this edge, as OpenSTA picks it."""
+    pin = library.cells[stage.name].pins.get(stage.pin)
+    if pin is None:
+        raise PathError(f"{library.source}: {stage.name} has no pin {stage.pin}")
+    for attribute in (f"{edge}_capacitance", "capacitance"):
+        if attribute in pin.attributes:
+            return read.number(pin.attributes[attribute], f"{stage.name} {stage.pin} {attribute}")
+    raise PathError(f"{library.source}: {stage.name} {stage.pin} has no capacitance")
+
+
+def middle(values):
+    return float(values[len(values) // 2])
+
+
+def boundary(library, chain_stages):
+    """Input transition and output load, the middle of the first and last stage's indexes."""
+    first = timing(library, chain_stages[0]).tables["cell_rise"]
+    last = timing(library, chain_stages[-1]).tables["cell_rise"]
+    if first.index_1 is None or last.index_2 is None:
+        raise PathError(f"{library.source}: cell_rise has no slew or load index")
+    return middle(first.index_1), middle(last.index_2)
+
+
+def table_arrivals(library, chain_stages, transition, load):
+    """Arrival at the output per output edge and the stage delays, from the tables alone.
+
+    Each stage sees the previous stage's output transition and drives the next
+    stage's pin capacitance for its own output edge, in library units.
+    """
+    result = {}
+    for input_edge in EDGES:
+        edge, slew, arrival, delays = input_edge, transition, 0.0, []
+        for index, stage in enumerate(chain_stages):
+            edge = edge if output_level(stage, 1) == 1 else ("fall" if edge == "rise" else "rise")
+            if index + 1 < len(chain_stages):
+                stage_load = pin_capacitance(library, chain_stages[index + 1], edge)
+            else:
+                stage_load = load
+            tables = timing(library, stage).tables
+            delay = tables[f"cell_{edge}"].lookup(slew, stage_load)
+            slew = tables[f"{edge}_transition"].lookup(slew, stage_load)
+            arrival += delay
+            delays.append(delay)
+        result[edge] = (arrival, delays)
+    return result
+
+
+# OpenSTA
+
+def parse_sta(text):
+    """Arrivals in seconds per output edge from path.tcl's output; any other line fails."""
+    arrivals = {}
+    done = False
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if done:
+            raise PathError(f"OpenSTA printed after its last line: {line!r}")
+        if line == "warmvt done":
+            done = True
+            continue
+        found = ARRIVAL.fullmatch(line)
+        if not found:
+            raise PathError(f"OpenSTA printed an unexpected line: {line!r}")
+        edge = found.group(1)
+        if edge in arrivals:
+            raise PathError(f"OpenSTA gave two arrivals for {edge}")
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise PathError(f"OpenSTA arrival {found.group(2)!r} is not a number") from None
+        if not math.isfinite(value):
+            raise PathError(f"OpenSTA arrival {found.group(2)!r} is not finite")
+        arrivals[edge] = value
+    missing = [edge for edge in EDGES if edge not in arrivals]
+    if missing:
+        raise PathError(f"OpenSTA gave no arrival for {', '.join(missing)}")
+    if not done:
+        raise PathError("OpenSTA stopped before its last line")
+    return arrivals
+
+
+def sta_arrivals(liberty, chain_stages, transition_ns, load_pf, folder):
+    """OpenSTA's arrival in seconds per output edge at the chain's output."""
+    liberty = Path(liberty)
+    if not liberty.is_file():
+        raise PathError(f"{liberty}: no such Liberty file")
+    if not SCRIPT.is_file():
+        raise PathError(f"{SCRIPT}: no such script")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "chain.v"
+    netlist.write_text(verilog(chain_stages))
+
+    environment = dict(os.environ,
+                       WARMVT_LIBERTY=str(liberty.resolve()),
+                       WARMVT_NETLIST=str(netlist.resolve()),
+                       WARMVT_TOP=TOP, WARMVT_INPUT="in", WARMVT_OUTPUT="out",
+                       WARMVT_TRANSITION=repr(float(transition_ns)),
+                       WARMVT_LOAD=repr(float(load_pf)))
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)],
+                              cwd=folder, env=environment, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise PathError("sta is not on PATH") from None
+    (folder / "sta.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise PathError(f"sta exited with {done.returncode}: {(done.stdout + done.stderr).strip()[-400:]}")
+    if done.stderr.strip():
+        raise PathError(f"sta wrote to stderr: {done.stderr.strip()[-400:]}")
+    return parse_sta(done.stdout)
+
+
+# ngspice
+
+def steps(tstop, tmax):
+    """A stop time of a whole number of steps plus a half.
+
+    ngspice 45 aborts with "Timestep too small" when tstop is an exact multiple of tmax.
+    """
+    return (math.ceil(tstop / tmax) + 0.5) * tmax
+
+
+def spice_deck(corner, chain_stages, folder, ramp, start, load_farad, netlists=deck.EXTRACTED):
+    """Two copies of the chain, one with a rising and one with a falling input."""
+    lines = [f"* warmvt timed path at {corner.name}", deck.header(folder, corner), deck.supplies(corner)]
+    for name in sorted({stage.cell for stage in chain_stages}):
+        lines.append(f".include {deck.netlist(name, netlists)}")
+    rails = {0: "vgnd", 1: "vpwr"}
+    for input_edge in EDGES:
+        prefix = input_edge[0]
+        low, high = (0.0, corner.vdd) if input_edge == "rise" else (corner.vdd, 0.0)
+        lines.append(f"v{prefix}in {prefix}0 0 pwl(0 {low:.9g} {start:.9e} {low:.9g} "
+                     f"{start + ramp:.9e} {high:.9g})")
+        for index, stage in enumerate(chain_stages):
+            nets = {stage.pin: f"{prefix}{index}", stage.output: f"{prefix}{index + 1}"}
+            nets.update({pin: rails[level] for pin, level in stage.sides})
+            lines.append(deck.instance(stage.cell, f"x{prefix}{index + 1}", nets))
+        lines.append(f"c{prefix}load {prefix}{len(chain_stages)} 0 {load_farad:.9e}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def spice_delays(corner, chain_stages, levels, ramp, load_farad, tmax, estimate, folder,
+                 netlists=deck.EXTRACTED):
+    """Delay in seconds from the input's threshold to the output's, per output edge."""
+    start = LEAD_STEPS * tmax
+    text = spice_deck(corner, chain_stages, folder, ramp, start, load_farad, netlists)
+    (Path(folder) / "path.sp").write_text(text)
+    spice = instance()
+    spice.load(text)
+    last = len(chain_stages)
+    window = FIRST_WINDOW * estimate
+    for attempt in range(WINDOW_TRIES):
+        tstop = steps(start + ramp + window, tmax)
+        print(f"paths: {corner.name} try {attempt + 1}, window {tstop:.4g} s in steps of {tmax:.4g} s",
+              flush=True)
+        spice.command(f"tran {tmax:.9e} {tstop:.9e} 0 {tmax:.9e}")
+        times = spice.vector("time")
+        waves = {}
+        for input_edge in EDGES:
+            prefix = input_edge[0]
+            waves[input_edge] = (spice.vector(f"{prefix}0"), spice.vector(f"{prefix}{last}"))
+        spice.command("destroy all")
+
+        # measure both chains in this window
+        delays = {}
+        for input_edge, (wave_in, wave_out) in waves.items():
+            edge = output_edge(chain_stages, input_edge)
+            level_in = levels[f"input_threshold_{input_edge}"]
+            level_out = levels[f"output_threshold_{edge}"]
+            if (wave_out[0] - level_out) * (1 if edge == "rise" else -1) >= 0:
+                raise PathError(f"{corner.name}: output starts at {wave_out[0]:.4g} V, "
+                                f"past its {edge} threshold {level_out:.4g} V")
+            t_in = measure.crossing(times, wave_in, level_in, input_edge)
+            try:
+                t_out = measure.crossing(times, wave_out, level_out, edge)
+            except measure.MeasureError:
+                break
+            delays[edge] = float(t_out - t_in)
+        else:
+            return delays
+        window *= WINDOW_GROWTH
+    raise PathError(f"{corner.name}: an output crossing lies beyond the window after "
+                    f"{WINDOW_TRIES} tries (last tstop {tstop:.4g} s)")
+
+
+# judgement
+
+def relative_error(sta, spice):
+    if not spice > 0:
+        raise PathError(f"ngspice delay {spice!r} is not positive, so no relative error exists")
+    return abs(sta - spice) / spice
+
+
+def worst(rows):
+    """The row of greatest error."""
+    if not rows:
+        raise PathError("no path was measured")
+    chosen = rows[0]
+    for row in rows[1:]:
+        if row.error > chosen.error:
+            chosen = row
+    return chosen
+
+
+# one corner
+
+def check_corner(task):
+    """STA and ngspice arrivals through the chain at one corner."""
+    corner_name, liberty, chain = task
+    started = time.time()
+    corner = corner_table.by_name(corner_name)
+    liberty = Path(liberty)
+    library = read.read(liberty)
+    expected = f"warmvt_{kit.LIBRARY}__{corner.name}"
+    if library.name != expected:
+        raise PathError(f"{liberty}: library {library.name!r} is not {expected!r}")
+    header = liberty_header.read_header(liberty)
+    levels = liberty_header.threshold_voltages(header, corner.vdd)
+    folder = runner.folder() / f"paths_{corner.name}"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # pick the boundary and estimate from the tables
+    chain_stages = stages(chain)
+    transition, load = boundary(library, chain_stages)
+    estimates = table_arrivals(library, chain_stages, transition, load)
+    ramps = {edge: liberty_header.ramp_time(header, transition, edge) * header.time for edge in EDGES}
+    if not math.isclose(ramps["rise"], ramps["fall"], rel_tol=1e-12):
+        raise PathError(f"{liberty}: rise and fall slew thresholds differ, so one ramp cannot serve both")
+    ramp = ramps["rise"]
+    positive_delays = [delay for _, delays in estimates.values() for delay in delays if delay > 0]
+    if not positive_delays:
+        raise PathError(f"{liberty}: no stage has a positive delay in the tables")
+    tmax = min(ramp, min(positive_delays) * header.time) / STEPS_PER_SCALE
+    estimate = max(arrival for arrival, _ in estimates.values()) * header.time
+    if not estimate > 0:
+        raise PathError(f"{liberty}: the tables give a chain delay of {estimate!r} s")
+
+    # time the chain both ways
+    sta_started = time.time()
+    sta = sta_arrivals(liberty, chain_stages, transition * header.time / 1e-9,
+                       load * header.capacitance / 1e-12, folder)
+    sta_seconds = time.time() - sta_started
+    spice = spice_delays(corner, chain_stages, levels, ramp, load * header.capacitance,
+                         tmax, estimate, folder)
+
+    rows = [Row(corner.name, edge, sta[edge] * 1e9, spice[edge] * 1e9,
+                relative_error(sta[edge], spice[edge])) for edge in EDGES]
+    return {"corner": corner.name, "rows": rows,
+            "transition_ns": transition * header.time / 1e-9,
+            "load_pf": load * header.capacitance / 1e-12,
+            "tmax_s": tmax, "sta_s": sta_seconds, "seconds": time.time() - started}
+
+
+# report
+
+def table(results):
+    lines = ["| corner | transition (ns) | load (pF) | edge | STA (ns) | SPICE (ns) | error (%) | result |",
+             "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        for row in result["rows"]:
+            lines.append(f"| {row.corner} | {result['transition_ns']:.4g} | {result['load_pf']:.4g} | "
+                         f"{row.edge} | {row.sta:.5g} | {row.spice:.5g} | {100 * row.error:.2f} | "
+                         f"{'pass' if row.passed else 'FAIL'} |")
+    return "\n".join(lines)
+
+
+def report(command, chain, results, failures, worst_row):
+    lines = [f"Made by `{command}` in run {runner.RUNS / 'paths'}.", "",
+             "# Timed paths", "",
+             f"The chain {', '.join(chain)} is timed by OpenSTA (tcl/path.tcl) from each corner's "
+             "library and simulated by ngspice on the extracted netlists with the same input "
+             "transition and output load. Each path and output edge must agree within "
+             f"{100 * BOUND:.0f} % of the ngspice delay.", "",
+             table(results), ""]
+    if worst_row is not None:
+        lines += [f"The worst error is {100 * worst_row.error:.2f} % ({worst_row.corner}, "
+                  f"output {worst_row.edge}).", ""]
+    if failures:
+        lines += ["## Failures", ""]
+        lines += [f"- {name}: {message.splitlines()[0]}" for name, message in failures]
+        lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="warmvt paths",
+                                     description="Time a chain of cells in OpenSTA and ngspice.")
+    parser.add_argument("--libraries", type=Path, default=LIBRARIES,
+                        help="folder of CORNER.lib files (default %(default)s)")
+    parser.add_argument("--corners", nargs="+", help="corner names (default every corner)")
+    parser.add_argument("--chain", default=",".join(CHAIN), help="cells of the chain, comma separated")
+    parser.add_argument("--report", type=Path, default=REPORT, help="report file (default %(default)s)")
+    arguments = parser.parse_args(argv)
+    command = " ".join(["python -m warmvt paths"] + list(argv if argv is not None else sys.argv[1:]))
+
+    # list the corners and their libraries
+    names = [corner.name for corner in corner_table.load()]
+    chosen = arguments.corners or names
+    unknown = [name for name in chosen if name not in names]
+    chain = tuple(cell.strip() for cell in arguments.chain.split(",") if cell.strip())
+    failures = [(name, "no such corner") for name in unknown]
+    tasks = []
+    for name in chosen:
+        if name in unknown:
+            continue
+        liberty = arguments.libraries / f"{name}.lib"
+        if not liberty.is_file():
+            failures.append((name, f"{liberty}: no such Liberty file"))
+            continue
+        tasks.append((name, str(liberty), chain))
+    if not chain:
+        failures.append(("chain", "no cells given"))
+        tasks = []
+
+    # run the corners
+    print(f"paths: {len(tasks)} corners, chain {', '.join(chain)}", flush=True)
+    results, crashed = runner.run(check_corner, tasks, "paths") if tasks else ([], [])
+    failures += [(task[0], message) for task, message in crashed]
+    results = [result for result in results if result is not None]
+
+    # judge and report
+    rows = [row for result in results for row in result["rows"]]
+    worst_row = worst(rows) if rows else None
+    print(table(results))
+    for result in results:
+        print(f"paths: {result['corner']} took {result['seconds']:.1f} s "
+              f"(OpenSTA {result['sta_s']:.1f} s)")
+    for name, message in failures:
+        print(f"paths: {name} FAILED: {message.strip()}", file=sys.stderr)
+    if worst_row is not None:
+        print(f"paths: worst error {100 * worst_row.error:.2f} % at {worst_row.corner} {worst_row.edge}")
+    arguments.report.parent.mkdir(parents=True, exist_ok=True)
+    arguments.report.write_text(report(command, chain, results, failures, worst_row))
+    print(f"paths: wrote {arguments.report}")
+
+    missed = [row for row in rows if not row.passed]
+    if failures or missed or not rows:
+        print(f"paths: FAILED, {len(missed)} edges past {100 * BOUND:.0f} %, {len(failures)} runs failed")
+        return 1
+    print("paths: passed")
+    return 0

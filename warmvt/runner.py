@@ -1,0 +1,62 @@
+"""Process pool with one run folder a worker"""
+
+import os
+import sys
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+RUNS = Path("build/runs")
+
+_folder = None
+
+
+def workers():
+    return max(1, int(os.environ.get("WARMVT_WORKERS") or os.cpu_count() or 1))
+
+
+def _start(root):
+    global _folder
+    _folder = Path(root) / f"w{os.getpid()}"
+    _folder.mkdir(parents=True, exist_ok=True)
+
+
+def folder():
+    """This worker's run folder."""
+    global _folder
+    if _folder is None:
+        _start(RUNS / "local")
+    return _folder
+
+
+def _call(function, task):
+    try:
+        return True, function(task)
+    except Exception as error:  # reported to the parent with its traceback
+        return False, f"{type(error).__name__}: {error}\n{traceback.format_exc(limit=4)}"
+
+
+def run(function, tasks, name, count=None):
+    """Run function(task) over tasks; returns (results, failures) in task order."""
+    tasks = list(tasks)
+    root = RUNS / name
+    root.mkdir(parents=True, exist_ok=True)
+    count = min(count or workers(), max(1, len(tasks)))
+    results = [None] * len(tasks)
+    failures = []
+    started = time.time()
+    done = 0
+    with ProcessPoolExecutor(count, initializer=_start, initargs=(str(root),)) as pool:
+        futures = {pool.submit(_call, function, task): index for index, task in enumerate(tasks)}
+        for future in as_completed(futures):
+            index = futures[future]
+            ok, value = future.result()
+            done += 1
+            if ok:
+                results[index] = value
+            else:
+                failures.append((tasks[index], value))
+            print(f"  {name}: {done}/{len(tasks)} done, {len(failures)} failed, "
+                  f"{time.time() - started:.0f} s", file=sys.stderr, flush=True)
+    return results, failures
