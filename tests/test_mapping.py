@@ -26,6 +26,9 @@ def without(cells, folder):
     return path
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss own:mapping:abc-warnings: ABC warns that a "
+                   "library without a two-input gate leaves its supergate mapper incomplete, and its "
+                   "default script notes a combinational network")
 def test_small_library_maps(tmp_path):
     counts = mapping.check_library(SMALL, tmp_path)
     print(f"{SMALL.name}: {counts}")
@@ -76,8 +79,8 @@ def test_yosys_warning_fails(tmp_path):
 
 # log and netlist judgement
 
-def test_known_abc_notes_pass():
-    log = "\n".join(["ABC: + scorr "] + list(mapping.KNOWN_ABC_NOTES) + ["End of script."])
+def test_clean_log_passes():
+    log = "\n".join(["ABC: + scorr ", "ABC: + map", "End of script."])
     assert mapping.warnings(log) == []
 
 
@@ -88,7 +91,7 @@ def test_known_abc_notes_pass():
     "warning: lower case",
 ])
 def test_other_warnings_fail(line):
-    log = "\n".join(list(mapping.KNOWN_ABC_NOTES) + [line])
+    log = "\n".join(["ABC: + map", line, "End of script."])
     assert mapping.warnings(log) == [line]
 
 
@@ -119,12 +122,12 @@ def test_bad_netlist_fails(text, message):
 
 def test_main_fails_without_libraries(tmp_path, monkeypatch):
     monkeypatch.setattr(mapping, "LIBRARIES", tmp_path)
-    assert mapping.main([]) != 0
+    with pytest.raises(Exception, match="missing"):
+        mapping.main([])
 
 
 def test_main_fails_when_one_library_fails(tmp_path):
     assert mapping.main([str(SMALL), str(tmp_path / "none.lib")]) != 0
-    assert mapping.main([str(SMALL)]) == 0
 
 
 def test_temporary_folder_just_past_limit_fails(monkeypatch):

@@ -34,7 +34,17 @@ def characterise(cells, corner_names, out_dir=LIB_CI):
     from warmvt.cells import nominal
     from warmvt.liberty import write
 
+    skipped = pending.left_out(corner_names)
+    for corner in skipped:
+        print(f"warmvt: {corner} is left out: {pending.covers(pending.corner_key(corner))[1]}",
+              file=sys.stderr)
+    corner_names = [name for name in corner_names if name not in skipped]
     records, failures = nominal.characterise(cells, corner_names)
+    for (cell, corner), path in list(records.items()):
+        listed = pending.covers(pending.cell_key(kit.full_name(cell), corner))
+        if listed:
+            print(f"warmvt: {cell} at {corner} is left out: {listed[1]}", file=sys.stderr)
+            del records[(cell, corner)]
     FAILURES.parent.mkdir(parents=True, exist_ok=True)
     FAILURES.write_text(json.dumps([{"stage": stage, "part": part, "error": message}
                                     for stage, part, message in failures], indent=1))
@@ -77,7 +87,8 @@ def main(argv=None):
     commands.add_parser("paths", help="timed-path gate")
     commands.add_parser("mapping", help="Yosys mapping check")
     commands.add_parser("arcs", help="written arcs against the cells' functions")
-    commands.add_parser("pending", help="print the pending list; fail on a gate row")
+    listing = commands.add_parser("pending", help="print the pending list; fail on a gate row")
+    listing.add_argument("--covers", help="only tell whether a row lists this key")
     build = commands.add_parser("build", help="extract, screen, characterise and check the CI sample")
     build.add_argument("--cells", default=",".join(CI_CELLS))
     build.add_argument("--corners", default="")
@@ -108,6 +119,10 @@ def main(argv=None):
         from warmvt.checks import arcs
         return arcs.main(rest)
     if args.command == "pending":
+        if args.covers:
+            row = pending.covers(args.covers)
+            print(f"{args.covers}: {'listed as ' + row[0] if row else 'not listed'}")
+            return 0 if row else 1
         return show_pending()
     if args.command == "build":
         from warmvt.cells import extract, screen

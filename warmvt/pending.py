@@ -1,14 +1,14 @@
 """The pending list"""
 
 import fnmatch
-import re
 from pathlib import Path
 
 PENDING = Path("signoff/pending")
 NAME = "warmvt"
 
-# rows of the accuracy gates may never stand on the list
-GATE_ROW = re.compile(r"(:reference|unseen|timed|:arcs)")
+# rows of the accuracy gates may never stand on the list: signoff's reference and
+# arcs checks, and the project's unseen-point and timed-path gates
+GATE_CHECKS = ("reference", "arcs", "unseen", "timed", "paths")
 
 
 class PendingError(ValueError):
@@ -41,7 +41,13 @@ def covers(key, path=PENDING):
 
 
 def gate_rows(path=PENDING):
-    return [(key, reason) for key, reason in rows(path) if GATE_ROW.search(key)]
+    """Rows whose check is an accuracy gate, whatever the name in front."""
+    result = []
+    for key, reason in rows(path):
+        parts = key.split(":")
+        if len(parts) > 1 and any(parts[1].startswith(check) for check in GATE_CHECKS):
+            result.append((key, reason))
+    return result
 
 
 def cell_key(cell, corner):
@@ -50,3 +56,25 @@ def cell_key(cell, corner):
 
 def corner_key(corner):
     return f"{NAME}:liberty:{corner}/present"
+
+
+def left_out(corner_names, path=PENDING):
+    """Corners whose library is listed as left out."""
+    return [name for name in corner_names if covers(corner_key(name), path)]
+
+
+def libraries(folder="build/lib/ci", path=PENDING):
+    """The library of every corner not left out; a missing one raises."""
+    from warmvt import corners as corner_table
+
+    names = [corner.name for corner in corner_table.load()]
+    skipped = set(left_out(names, path))
+    result = []
+    for name in names:
+        if name in skipped:
+            continue
+        library = Path(folder) / f"{name}.lib"
+        if not library.is_file():
+            raise PendingError(f"{library}: missing, and {corner_key(name)} is not on the list")
+        result.append(library)
+    return result

@@ -13,6 +13,7 @@ from warmvt import corners as corner_table
 from warmvt import kit, runner
 from warmvt.cells import function
 from warmvt.liberty import header as liberty_header
+from warmvt.liberty import table as table_lookup
 from warmvt.spice import deck, measure
 from warmvt.spice.ngspice import SpiceError, instance
 
@@ -460,16 +461,6 @@ def sessions(cell, corner_name, probe, points):
     return result
 
 
-def bilinear(slews, loads, table, slew, load):
-    """Liberty's linear interpolation inside a grid."""
-    i = min(max(int(np.searchsorted(slews, slew)) - 1, 0), len(slews) - 2)
-    j = min(max(int(np.searchsorted(loads, load)) - 1, 0), len(loads) - 2)
-    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    y = (load - loads[j]) / (loads[j + 1] - loads[j])
-    return ((1 - x) * (1 - y) * table[i][j] + x * (1 - y) * table[i + 1][j]
-            + (1 - x) * y * table[i][j + 1] + x * y * table[i + 1][j + 1])
-
-
 def interpolation_error(measured, predicted, floor=0.5e-12):
     return abs(predicted - measured) / max(abs(measured), floor / REFINE_LIMIT)
 
@@ -491,7 +482,7 @@ def refine(slews, loads, session_results, checks):
             table = _slowest_table(results, session.sides, slews, loads, key)
             for slew, load in checks:
                 measured = _worst_side(results, session.sides, slew, load, key)
-                predicted = bilinear(slews, loads, table, slew, load)
+                predicted = table_lookup.lookup(slews, loads, table, slew, load)
                 if interpolation_error(measured, predicted) > REFINE_LIMIT:
                     if slew not in slews:
                         add_slews.add(slew)
@@ -586,76 +577,35 @@ def characterise(cells, corner_names, out=CHAR):
     failures += [("probe", f"{task[0]}/{task[1]}", message) for task, message in failed]
     probes = {(task[0], task[1]): probe for task, probe in zip(tasks, probe_list) if probe}
 
-    # grid and refinement
+    # base grid with its between-point checks, then refinement rounds
     grids = {key: (list(probe["slews"]), list(probe["loads"])) for key, probe in probes.items()}
-    store = {}
-    pending = {}
-    for key, (slews, loads) in grids.items():
-        points = [(slew, load) for slew in slews for load in loads] + check_points(slews, loads)
-        pending[key] = points
-    broken = set()
+    checks = {key: check_points(*grid) for key, grid in grids.items()}
+    work = {key: [(slew, load) for slew in grid[0] for load in grid[1]] + checks[key]
+            for key, grid in grids.items()}
+    store, broken = {}, set()
     for round_number in range(REFINE_ROUNDS + 1):
-        work = []
-        for key, points in pending.items():
-            if not points or key in broken:
-                continue
-            cell, corner_name = key
-            for session in sessions(cell, corner_name, probes[key], points):
-                if round_number == 0 and session.edge == "rise" and session.pin == function.spec(cell)["inputs"][0]:
-                    slews, loads = grids[key]
-                    session.step_check = (_middle(slews), _middle(loads))
-                work.append(session)
-        if not work:
-            break
-        results, failed = runner.run(run_session, work, f"grid{round_number}")
-        for session, message in failed:
-            broken.add((session.cell, session.corner))
-            failures.append(("grid", f"{session.cell}/{session.corner}/{session.pin}/{session.edge}",
-                             message))
-        for session, result in zip(work, results):
-            if result is not None:
-                _merge(store, session, result)
-        pending = {}
+        failures += _run_round(work, probes, grids, store, broken, round_number)
         if round_number == REFINE_ROUNDS:
             break
+        work = {}
         for key in grids:
             if key in broken:
                 continue
-            cell, corner_name = key
-            slews, loads = grids[key]
-            checks = check_points(slews, loads) if round_number == 0 else last_checks.get(key, [])
-            done = [(session, store[(cell, corner_name, session.pin, session.edge)])
-                    for session in sessions(cell, corner_name, probes[key], [])]
-            add_slews, add_loads = refine(slews, loads, done, checks)
-            if not add_slews and not add_loads:
-                continue
-            new_slews = sorted(set(slews) | set(add_slews))
-            new_loads = sorted(set(loads) | set(add_loads))
-            measured = {(slew, load) for (_, slew, load) in
-                        (k for k in done[0][1] if isinstance(k, tuple))}
-            grid_points = [(slew, load) for slew in new_slews for load in new_loads
-                           if (slew, load) not in measured]
-            intervals_s = _around(new_slews, add_slews)
-            intervals_l = _around(new_loads, add_loads)
-            new_checks = [point for point in check_points(new_slews, new_loads, intervals_s, intervals_l)
-                          if point not in measured]
-            grids[key] = (new_slews, new_loads)
-            pending[key] = grid_points + new_checks
-            last_checks[key] = new_checks
-            print(f"  refine {cell} at {corner_name}: +{len(add_slews)} slews, +{len(add_loads)} loads",
-                  file=sys.stderr)
-        if round_number == 0:
-            pass
+            added = _refine_grid(key, probes[key], grids, checks, store,
+                                 last=round_number + 1 == REFINE_ROUNDS)
+            if added:
+                work[key] = added
+        if not work:
+            break
 
     # records
     records = {}
-    out = Path(out)
     for key, (slews, loads) in grids.items():
         if key in broken:
             continue
         cell, corner_name = key
         record = assemble(cell, corner_name, probes[key], slews, loads, store, fo4[corner_name])
-        folder = out / corner_name
+        folder = Path(out) / corner_name
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{kit.full_name(cell)}.json"
         path.write_text(json.dumps(record, indent=1))
@@ -665,7 +615,54 @@ def characterise(cells, corner_names, out=CHAR):
     return records, failures
 
 
-last_checks = {}
+def _run_round(work, probes, grids, store, broken, round_number):
+    """Run the points of one round in sessions; returns the failures."""
+    sessions_now = []
+    for key, points in work.items():
+        cell, corner_name = key
+        for session in sessions(cell, corner_name, probes[key], points):
+            first_pin = function.spec(cell)["inputs"][0]
+            if round_number == 0 and session.edge == "rise" and session.pin == first_pin:
+                slews, loads = grids[key]
+                session.step_check = (_middle(slews), _middle(loads))
+            sessions_now.append(session)
+    if not sessions_now:
+        return []
+    results, failed = runner.run(run_session, sessions_now, f"grid{round_number}")
+    failures = []
+    for session, message in failed:
+        broken.add((session.cell, session.corner))
+        failures.append(("grid", f"{session.cell}/{session.corner}/{session.pin}/{session.edge}", message))
+    for session, result in zip(sessions_now, results):
+        if result is not None:
+            _merge(store, session, result)
+    return failures
+
+
+def _refine_grid(key, probe, grids, checks, store, last):
+    """Add grid values where the checks failed; returns the points still to run."""
+    cell, corner_name = key
+    slews, loads = grids[key]
+    done = [(session, store[(cell, corner_name, session.pin, session.edge)])
+            for session in sessions(cell, corner_name, probe, [])]
+    add_slews, add_loads = refine(slews, loads, done, checks[key])
+    if not add_slews and not add_loads:
+        checks[key] = []
+        return []
+    measured = {(slew, load) for (_, slew, load) in (item for item in done[0][1] if isinstance(item, tuple))}
+    new_slews = sorted(set(slews) | set(add_slews))
+    new_loads = sorted(set(loads) | set(add_loads))
+    points = [(slew, load) for slew in new_slews for load in new_loads if (slew, load) not in measured]
+    if last:
+        checks[key] = []
+    else:
+        checks[key] = [point for point in check_points(new_slews, new_loads, _around(new_slews, add_slews),
+                                                       _around(new_loads, add_loads))
+                       if point not in measured]
+    grids[key] = (new_slews, new_loads)
+    print(f"  refine {cell} at {corner_name}: +{len(add_slews)} slews, +{len(add_loads)} loads",
+          file=sys.stderr)
+    return points + checks[key]
 
 
 def _around(values, added):

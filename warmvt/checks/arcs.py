@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from warmvt import kit
+from warmvt import kit, pending
 from warmvt.cells import function
 from warmvt.liberty import read
 
@@ -25,7 +25,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="warmvt arcs")
     parser.add_argument("libraries", nargs="*")
     args = parser.parse_args(argv)
-    paths = [Path(path) for path in args.libraries] or sorted(Path("build/lib/ci").glob("*.lib"))
+    paths = [Path(path) for path in args.libraries] or pending.libraries()
     if not paths:
         print("arcs: no library to check", file=sys.stderr)
         return 1

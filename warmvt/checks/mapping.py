@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from warmvt import runner
+from warmvt import pending, runner
 from warmvt.liberty import read
 
 LIBRARIES = Path("build/lib/ci")
@@ -20,14 +20,6 @@ TOP = "mapping_design"
 TERMINAL = "xterm"
 LONGEST_TMPDIR = 32
 
-# ABC lines that every library of these cells draws, each matched in full. The
-# default liberty script runs scorr and dretime, which note a network without
-# flip-flops, and the kit list holds no two-input gate for the genlib reader.
-KNOWN_ABC_NOTES = (
-    'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").',
-    "ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate.",
-    "ABC: Some parts of the supergate-based technology mapper may not work correctly.",
-)
 
 SCRIPT = """\
 read_liberty -lib {liberty}
@@ -45,11 +37,11 @@ class MappingError(RuntimeError):
 
 
 def warnings(log):
-    """Lines of a Yosys log that warn, less the known ABC notes."""
+    """Lines of a Yosys log that warn."""
     found = []
     for line in log.splitlines():
         text = line.strip()
-        if "warning" in text.lower() and text not in KNOWN_ABC_NOTES:
+        if "warning" in text.lower():
             found.append(text)
     return found
 
@@ -129,7 +121,7 @@ def main(argv=None):
     parser.add_argument("libraries", nargs="*", type=Path,
                         help=f"Liberty files (default {LIBRARIES}/*.lib)")
     arguments = parser.parse_args(argv)
-    libraries = arguments.libraries or sorted(LIBRARIES.glob("*.lib"))
+    libraries = arguments.libraries or pending.libraries(LIBRARIES)
     if not libraries:
         print(f"mapping: FAILED, no library in {LIBRARIES}", file=sys.stderr)
         return 1

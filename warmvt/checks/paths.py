@@ -10,6 +10,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from warmvt import pending
 from warmvt import corners as corner_table
 from warmvt import kit, runner
 from warmvt.cells import function
@@ -440,7 +441,8 @@ def main(argv=None):
 
     # list the corners and their libraries
     names = [corner.name for corner in corner_table.load()]
-    chosen = arguments.corners or names
+    skipped = pending.left_out(names)
+    chosen = arguments.corners or [name for name in names if name not in skipped]
     unknown = [name for name in chosen if name not in names]
     chain = tuple(cell.strip() for cell in arguments.chain.split(",") if cell.strip())
     failures = [(name, "no such corner") for name in unknown]

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from warmvt import corners as corner_table
-from warmvt import kit, runner
+from warmvt import kit, pending, runner
 from warmvt.cells import function, nominal
 from warmvt.liberty import header as liberty_header
 from warmvt.liberty import read
@@ -54,7 +54,7 @@ def error(table_value, spice_value, limit_pct=LIMIT_PCT, limit_s=LIMIT_S):
     miss = abs(table_value - spice_value)
     bound = max(limit_pct / 100 * abs(spice_value), limit_s)
     relative = miss / abs(spice_value) if spice_value else float("inf")
-    return relative, miss <= bound
+    return float(relative), bool(miss <= bound)
 
 
 def worst(rows):
@@ -66,7 +66,7 @@ def worst(rows):
 
 def _library_points(library, header):
     """Per cell and related pin: the grid of its tables, in seconds and farads."""
-    time_scale, cap_scale = header.time.scale, header.capacitance.scale
+    time_scale, cap_scale = header.time, header.capacitance
     result = []
     for name, cell in library.cells.items():
         for pin in cell.pins.values():
@@ -131,7 +131,7 @@ def check_library(path):
                           + failures[0][1].splitlines()[0])
     by_task = {(task[0], task[2], task[3]): result for task, result in zip(tasks, results)}
     rows = []
-    time_scale = header.time.scale
+    time_scale = header.time
     for name, pin, timing, points in tables:
         cell = kit.short_name(name)
         for table_name, (kind, out_edge) in TABLES.items():
@@ -146,14 +146,14 @@ def check_library(path):
                     raise UnseenError(f"{name} {table_name}: no simulated {out_edge} edge")
                 spice_value = max(measured)
                 table_value = table.lookup(slew / time_scale,
-                                           load / header.capacitance.scale) * time_scale
+                                           load / header.capacitance) * time_scale
                 relative, passed = error(table_value, spice_value)
                 rows.append({"corner": corner_name, "cell": name, "related_pin": timing.related_pin,
                              "table": table_name, "slew_s": slew, "load_f": load,
                              "table_s": table_value, "spice_s": spice_value,
                              "miss_s": abs(table_value - spice_value),
                              "bound_s": max(LIMIT_PCT / 100 * abs(spice_value), LIMIT_S),
-                             "error_pct": 100 * relative, "pass": passed})
+                             "error_pct": float(100 * relative), "pass": bool(passed)})
     return rows
 
 
@@ -178,7 +178,7 @@ def main(argv=None):
     parser.add_argument("libraries", nargs="*")
     parser.add_argument("--report", default=str(REPORT))
     args = parser.parse_args(argv)
-    paths = [Path(path) for path in args.libraries] or sorted(Path("build/lib/ci").glob("*.lib"))
+    paths = [Path(path) for path in args.libraries] or pending.libraries()
     if not paths:
         print("unseen: no library to check", file=sys.stderr)
         return 1

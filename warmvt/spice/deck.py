@@ -17,8 +17,8 @@ class DeckError(ValueError):
     pass
 
 
-def netlist(cell, folder=EXTRACTED):
-    path = Path(folder) / f"{kit.full_name(cell)}.spice"
+def netlist(cell, folder=None):
+    path = Path(folder or EXTRACTED) / f"{kit.full_name(cell)}.spice"
     if not path.is_file():
         raise DeckError(f"{path}: no extracted netlist (run `python -m warmvt extract`)")
     return path.resolve()

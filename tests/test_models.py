@@ -1,0 +1,46 @@
+"""Model include against the whole combined library"""
+
+import pytest
+
+from warmvt import corners, runner
+from warmvt.spice import deck, measure, models
+from warmvt.spice.ngspice import instance
+
+
+def _fall_delay(include, corner, seed):
+    spice = instance()
+    text = "\n".join([
+        "* model include comparison",
+        include,
+        ".option gmin=1e-15",
+        f".temp {corner.temp}",
+        f".include {deck.netlist('clkinv_8')}",
+        deck.supplies(corner),
+        f"vin a 0 pwl(0 0 20p 0 120p {corner.vdd})",
+        deck.instance("clkinv_8"),
+        "cload y 0 20f",
+    ])
+    spice.command(f"setseed {seed}")
+    spice.load(text)
+    try:
+        spice.command("tran 1p 1.0005n 0 1p")
+        time_axis, vin, vout = spice.vector("time"), spice.vector("a"), spice.vector("y")
+        spice.command("destroy all")
+    finally:
+        spice.command("remcirc")
+    half = corner.vdd / 2
+    return measure.delay(time_axis, vin, vout, "rise", "fall", half, half)
+
+
+@pytest.mark.parametrize("process, mismatch", [("tt", False), ("ss", False), ("tt", True), ("ss", True)])
+def test_include_equals_whole_library(extracted, process, mismatch):
+    corner = corners.by_name("tt_025C_1v80" if process == "tt" else "ss_n40C_1v28")
+    own = _fall_delay(models.include_text(process, mismatch), corner, seed=11)
+    whole = _fall_delay(models.full_library_text(process, mismatch), corner, seed=11)
+    print(f"{process} mismatch {mismatch}: include {own:.9e} s, whole library {whole:.9e} s")
+    assert own == whole
+
+
+def test_unknown_process_fails():
+    with pytest.raises(ValueError):
+        models.include_text("nokit")

@@ -6,19 +6,15 @@ The chain buf_1, clkinv_8, buf_1, clkinv_8 is timed by OpenSTA (tcl/path.tcl) fr
 
 | corner | transition (ns) | load (pF) | edge | STA (ns) | SPICE (ns) | error (%) | result |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.4757 | 0.07297 | rise | 0.66589 | 0.67801 | 1.79 | pass |
-| tt_025C_1v80 | 0.4757 | 0.07297 | fall | 0.79779 | 0.79317 | 0.58 | pass |
-| ss_n40C_1v28 | 3.6 | 0.2698 | rise | 5.507 | 5.5542 | 0.85 | pass |
-| ss_n40C_1v28 | 3.6 | 0.2698 | fall | 6.1232 | 6.0479 | 1.24 | pass |
-| subvt | 2.551e+05 | 0.1711 | rise | 5.5114e+05 | 5.5703e+05 | 1.06 | pass |
-| subvt | 2.551e+05 | 0.1711 | fall | 5.3629e+05 | 5.502e+05 | 2.53 | pass |
-| coldstart | 1.573e+05 | 0.1544 | rise | 2.3825e+05 | 2.4606e+05 | 3.17 | pass |
-| coldstart | 1.573e+05 | 0.1544 | fall | 2.4491e+05 | 2.4706e+05 | 0.87 | pass |
-| hotidle | 3092 | 0.1086 | rise | 5861.5 | 5890.7 | 0.50 | pass |
-| hotidle | 3092 | 0.1086 | fall | 6133.7 | 6140.2 | 0.11 | pass |
+| tt_025C_1v80 | 0.4756 | 0.07297 | rise | 0.66564 | 0.678 | 1.82 | pass |
+| tt_025C_1v80 | 0.4756 | 0.07297 | fall | 0.79745 | 0.79315 | 0.54 | pass |
+| nearvt | 6069 | 0.2462 | rise | 15186 | 15571 | 2.47 | pass |
+| nearvt | 6069 | 0.2462 | fall | 13683 | 14191 | 3.58 | pass |
+| subvt | 2.128e+05 | 0.1711 | rise | 5.3368e+05 | 5.3968e+05 | 1.11 | pass |
+| subvt | 2.128e+05 | 0.1711 | fall | 5.0873e+05 | 5.228e+05 | 2.69 | pass |
+| coldstart | 1.313e+05 | 0.1544 | rise | 2.2777e+05 | 2.3572e+05 | 3.37 | pass |
+| coldstart | 1.313e+05 | 0.1544 | fall | 2.2525e+05 | 2.2777e+05 | 1.11 | pass |
+| hotidle | 3092 | 0.1086 | rise | 5866.3 | 5890.7 | 0.41 | pass |
+| hotidle | 3092 | 0.1086 | fall | 6138.7 | 6140.1 | 0.02 | pass |
 
-The worst error is 3.17 % (coldstart, output rise).
-
-## Failures
-
-- nearvt: PathError: build/lib/ci/nearvt.lib: no cell sky130_fd_sc_hd__buf_1
+The worst error is 3.58 % (nearvt, output fall).
