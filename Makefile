@@ -11,10 +11,7 @@ build:
 	$(PYTHON) -m warmvt build
 
 checks:
-	$(PYTHON) -m warmvt arcs
-	$(PYTHON) -m warmvt unseen
-	$(PYTHON) -m warmvt paths
-	$(PYTHON) -m warmvt mapping
+	$(PYTHON) -m warmvt checks
 
 signoff:
 	signoff run signoff/warmvt.toml

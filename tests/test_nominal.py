@@ -93,7 +93,7 @@ def test_step_scale(delay, transition, ramp, expected):
 
 def test_tstop_is_never_a_whole_number_of_steps():
     for window, tmax in ((50e-9, 10e-12), (79e-9, 10e-12), (80e-9, 10e-12), (1.234e-6, 7e-9)):
-        tstop, count = nominal._steps(window, tmax)
+        tstop, count = deck.stop_time(window, tmax)
         assert tstop >= window
         assert tstop / tmax == pytest.approx(count + 0.5)
 
@@ -121,7 +121,7 @@ def test_check_points_lie_strictly_inside_intervals():
 
 
 def _fake_session(sides=((),)):
-    return nominal.Session("clkinv_8", TT, "A", "rise", sides, [], [], 1e-9)
+    return nominal.Session("clkinv_8", TT, "A", "rise", sides, 1e-9)
 
 
 def test_refine_adds_the_failing_interval_only():

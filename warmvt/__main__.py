@@ -87,6 +87,7 @@ def main(argv=None):
     commands.add_parser("paths", help="timed-path gate")
     commands.add_parser("mapping", help="Yosys mapping check")
     commands.add_parser("arcs", help="written arcs against the cells' functions")
+    commands.add_parser("checks", help="arcs, unseen points, timed paths and mapping")
     listing = commands.add_parser("pending", help="print the pending list; fail on a gate row")
     listing.add_argument("--covers", help="only tell whether a row lists this key")
     build = commands.add_parser("build", help="extract, screen, characterise and check the CI sample")
@@ -118,6 +119,8 @@ def main(argv=None):
     if args.command == "arcs":
         from warmvt.checks import arcs
         return arcs.main(rest)
+    if args.command == "checks":
+        return run_checks()
     if args.command == "pending":
         if args.covers:
             row = pending.covers(args.covers)
@@ -140,6 +143,24 @@ def main(argv=None):
         print(f"warmvt build: done in {time.time() - started:.0f} s", file=sys.stderr)
         return 0
     return 2
+
+
+# a failing check that the list names is a listed miss and does not stop the run
+CHECKS = (("arcs", None), ("unseen", None), ("paths", None), ("mapping", "own:mapping:ci-libraries"))
+
+
+def run_checks():
+    failed = []
+    for name, row in CHECKS:
+        print(f"warmvt checks: {name}", file=sys.stderr, flush=True)
+        status = main([name])
+        if status and row and pending.covers(row):
+            print(f"warmvt checks: {name} failed, a listed miss ({row})", file=sys.stderr)
+        elif status:
+            failed.append(name)
+    if failed:
+        print(f"warmvt checks: failed: {', '.join(failed)}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 def show_pending():

@@ -15,7 +15,7 @@ from warmvt.cells import function
 from warmvt.liberty import header as liberty_header
 from warmvt.liberty import table as table_lookup
 from warmvt.spice import deck, measure
-from warmvt.spice.ngspice import SpiceError, instance
+from warmvt.spice.ngspice import instance
 
 CHAR = Path("build/char")
 
@@ -24,7 +24,7 @@ REFINE_ROUNDS = 2
 REFINE_LIMIT = 0.01            # between-point error that adds a point
 SLEW_SPAN = (0.25, 40.0)       # index limits as multiples of the corner's FO4 transition
 LOAD_SPAN = 1000.0             # largest over smallest load
-STEPS_PER_SCALE = 50           # tmax is this fraction of the smaller of delay and ramp
+STEPS_PER_SCALE = 50           # tmax resolves the step scale this many times
 TMAX_RETRIES = 4
 TMAX_MARGIN = 0.8
 WINDOW_FACTOR = 10.0           # the window covers ten times the slowest delay probed
@@ -91,8 +91,6 @@ class Session:
     pin: str
     edge: str                  # input edge, rise or fall
     sides: tuple               # side states, each a tuple of (pin, level)
-    slews: list
-    loads: list
     slowest: float             # window scale from the cell probe
     points: list = field(default_factory=list)   # (slew, load) pairs to run
     step_check: tuple = ()     # a (slew, load) pair rerun at half the time step
@@ -126,12 +124,6 @@ def _set_sides(spice, corner, side):
         spice.command(f"alter v{other.lower()} dc = {corner.vdd if level else 0:.9g}")
 
 
-def _steps(tstop, tmax):
-    # ngspice 45 aborts with "Timestep too small" when tstop is a whole multiple of tmax
-    count = math.ceil(tstop / tmax)
-    return (count + 0.5) * tmax, count
-
-
 def step_scale(delay, transition, ramp):
     """Time that tmax must resolve fifty times over.
 
@@ -160,7 +152,7 @@ def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window
         lower, upper = lv.slew_lower_fall, lv.slew_upper_fall
     tmax = min(scale, ramp) / STEPS_PER_SCALE / fine
     for _ in range(TMAX_RETRIES):
-        tstop, steps = _steps(window, tmax)
+        tstop, steps = deck.stop_time(window, tmax)
         spice.command("delete all")
         spice.command(f"stop when v({out_net}) {'>' if out_edge == 'rise' else '<'} {stop_level:.9g}")
         spice.command(f"tran {tmax:.6g} {tstop:.9g} 0 {tmax:.6g}")
@@ -457,7 +449,7 @@ def sessions(cell, corner_name, probe, points):
             continue
         for edge in ("rise", "fall"):
             result.append(Session(cell, corner_name, arc.related_pin, edge, arc.side_states,
-                                  probe["slews"], probe["loads"], probe["slowest_s"], list(points)))
+                                  probe["slowest_s"], list(points)))
     return result
 
 

@@ -257,32 +257,25 @@ def sta_arrivals(liberty, chain_stages, transition_ns, load_pf, folder):
 
 # ngspice
 
-def steps(tstop, tmax):
-    """A stop time of a whole number of steps plus a half.
-
-    ngspice 45 aborts with "Timestep too small" when tstop is an exact multiple of tmax.
-    """
-    return (math.ceil(tstop / tmax) + 0.5) * tmax
-
-
 def spice_deck(corner, chain_stages, folder, ramp, start, load_farad, netlists=deck.EXTRACTED):
     """Two copies of the chain, one with a rising and one with a falling input."""
-    lines = [f"* warmvt timed path at {corner.name}", deck.header(folder, corner), deck.supplies(corner)]
-    for name in sorted({stage.cell for stage in chain_stages}):
-        lines.append(f".include {deck.netlist(name, netlists)}")
+    includes = [f".include {deck.netlist(name, netlists)}"
+                for name in sorted({stage.cell for stage in chain_stages})]
     rails = {0: "vgnd", 1: "vpwr"}
+    chains = []
     for input_edge in EDGES:
         prefix = input_edge[0]
         low, high = (0.0, corner.vdd) if input_edge == "rise" else (corner.vdd, 0.0)
-        lines.append(f"v{prefix}in {prefix}0 0 pwl(0 {low:.9g} {start:.9e} {low:.9g} "
-                     f"{start + ramp:.9e} {high:.9g})")
+        chains.append(f"v{prefix}in {prefix}0 0 pwl(0 {low:.9g} {start:.9e} {low:.9g} "
+                      f"{start + ramp:.9e} {high:.9g})")
         for index, stage in enumerate(chain_stages):
             nets = {stage.pin: f"{prefix}{index}", stage.output: f"{prefix}{index + 1}"}
             nets.update({pin: rails[level] for pin, level in stage.sides})
-            lines.append(deck.instance(stage.cell, f"x{prefix}{index + 1}", nets))
-        lines.append(f"c{prefix}load {prefix}{len(chain_stages)} 0 {load_farad:.9e}")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+            chains.append(deck.instance(stage.cell, f"x{prefix}{index + 1}", nets))
+        chains.append(f"c{prefix}load {prefix}{len(chain_stages)} 0 {load_farad:.9e}")
+    return deck.render("path", corner=corner.name, header=deck.header(folder, corner),
+                       includes="\n".join(includes), supplies=deck.supplies(corner),
+                       chains="\n".join(chains))
 
 
 def spice_delays(corner, chain_stages, levels, ramp, load_farad, tmax, estimate, folder,
@@ -296,7 +289,7 @@ def spice_delays(corner, chain_stages, levels, ramp, load_farad, tmax, estimate,
     last = len(chain_stages)
     window = FIRST_WINDOW * estimate
     for attempt in range(WINDOW_TRIES):
-        tstop = steps(start + ramp + window, tmax)
+        tstop, _ = deck.stop_time(start + ramp + window, tmax)
         print(f"paths: {corner.name} try {attempt + 1}, window {tstop:.4g} s in steps of {tmax:.4g} s",
               flush=True)
         spice.command(f"tran {tmax:.9e} {tstop:.9e} 0 {tmax:.9e}")

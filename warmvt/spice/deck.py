@@ -1,5 +1,6 @@
 """Deck templates"""
 
+import math
 import string
 from pathlib import Path
 
@@ -58,3 +59,12 @@ def header(folder, corner, mismatch=False):
         f".option {OPTIONS}",
         f".temp {corner.temp:.9g}",
     ])
+
+
+def stop_time(window, tmax):
+    """A tstop of a whole number of tmax steps plus a half, and that number.
+
+    ngspice 45 aborts with "Timestep too small" when tstop is an exact multiple of tmax.
+    """
+    count = math.ceil(window / tmax)
+    return (count + 0.5) * tmax, count

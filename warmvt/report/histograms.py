@@ -1,0 +1,50 @@
+"""Error histograms"""
+
+import math
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+class HistogramError(ValueError):
+    pass
+
+
+def signed_errors(rows):
+    """Signed error in percent of ngspice, per corner."""
+    if not rows:
+        raise HistogramError("no rows to draw")
+    result = {}
+    for row in rows:
+        spice, table = row["spice_s"], row["table_s"]
+        if not (math.isfinite(spice) and math.isfinite(table)) or spice == 0:
+            raise HistogramError(f"{row.get('corner')} {row.get('cell')}: unusable values "
+                                 f"{table!r} against {spice!r}")
+        result.setdefault(row["corner"], []).append(100 * (table - spice) / abs(spice))
+    return result
+
+
+def draw(rows, folder, title="unseen points"):
+    """One histogram a corner; returns {corner: (median |error|, worst |error|, path)}."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    summary = {}
+    for corner, errors in signed_errors(rows).items():
+        errors = np.array(errors)
+
+        # draw the corner's errors
+        figure, axes = plt.subplots(figsize=(5, 3.2))
+        axes.hist(errors, bins=30)
+        axes.set_xlabel("table - ngspice (% of ngspice)")
+        axes.set_ylabel("count")
+        axes.set_title(f"{title}: {corner}")
+        figure.tight_layout()
+        path = folder / f"{corner}.png"
+        figure.savefig(path, dpi=100)
+        plt.close(figure)
+        summary[corner] = (float(np.median(np.abs(errors))), float(np.max(np.abs(errors))), path)
+    return summary

@@ -1,0 +1,11 @@
+* warmvt timed path at corner $corner
+$header
+$includes
+
+* supplies and body bias
+$supplies
+
+* one chain with a rising and one with a falling input
+$chains
+
+.end

@@ -15,8 +15,8 @@ signoff/warmvt.limits.toml, a locked copy of the specification.
 
 Both need Python 3.11 with the packages of pyproject.toml (`python3 -m pip install -e ".[test]"`),
 and the kit in `$PDK_ROOT`. The steps can also be run one at a time with
-`python3 -m warmvt extract`, `screen`, `characterise`, `liberty`, `arcs`, `unseen`,
-`paths`, `mapping` and `pending`.
+`python3 -m warmvt extract`, `screen`, `characterise`, `liberty`, `checks` (which runs
+`arcs`, `unseen`, `paths` and `mapping`) and `pending`.
 
 ## Tools
 
