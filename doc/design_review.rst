@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of warmvt was reviewed twice before it was built. The first review worked
-its cases in ngspice, Magic and the PDK. The second was done by reading the plan and
-the specification. Each finding is kept below with the fix that the project made and
+Two reviews of the plan are kept here. The first worked its cases in ngspice, Magic
+and the PDK before the build started. The second read the plan and the specification
+and simulated nothing. Each finding is kept below with the fix that the project made and
 the test or run that covers it. A row whose part is not built yet says so, and that
 part stands in signoff/pending until it is.
 
