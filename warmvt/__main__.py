@@ -39,6 +39,10 @@ def characterise(cells, corner_names, out_dir=LIB_CI):
         print(f"warmvt: {corner} is left out: {pending.covers(pending.corner_key(corner))[1]}",
               file=sys.stderr)
     corner_names = [name for name in corner_names if name not in skipped]
+
+    # drop a left-out corner's library from an earlier run, so that none is used by mistake
+    for corner in skipped:
+        (Path(out_dir) / f"{corner}.lib").unlink(missing_ok=True)
     records, failures = nominal.characterise(cells, corner_names)
     for (cell, corner), path in list(records.items()):
         listed = pending.covers(pending.cell_key(kit.full_name(cell), corner))

@@ -3,6 +3,8 @@
 import fnmatch
 from pathlib import Path
 
+from warmvt import corners as corner_table
+
 PENDING = Path("signoff/pending")
 NAME = "warmvt"
 
@@ -65,8 +67,6 @@ def left_out(corner_names, path=PENDING):
 
 def libraries(folder="build/lib/ci", path=PENDING):
     """The library of every corner not left out; a missing one raises."""
-    from warmvt import corners as corner_table
-
     names = [corner.name for corner in corner_table.load()]
     skipped = set(left_out(names, path))
     result = []

@@ -110,13 +110,17 @@ def output_edge(cell, pin, edge, side):
 def _deck(cell, corner, pin, side, folder, template="arc"):
     info = function.spec(cell)
     nets = {port: port.lower() for port in kit.ports(cell)}
-    sides = "\n".join(f"v{other.lower()} {other.lower()} 0 {corner.vdd if level else 0:.9g}"
-                      for other, level in side)
+    sides = _side_sources(corner, side)
     return deck.render(
         template, cell=kit.full_name(cell), pin=pin, corner=corner.name,
         header=deck.header(folder, corner), netlist=deck.netlist(cell),
         supplies=deck.supplies(corner), pin_net=pin.lower(), vdd=f"{corner.vdd:.9g}",
         sides=sides, instance=deck.instance(cell, nets=nets), out_net=info["output"].lower())
+
+
+def _side_sources(corner, side):
+    return "\n".join(f"v{other.lower()} {other.lower()} 0 {corner.vdd if level else 0:.9g}"
+                     for other, level in side)
 
 
 def _set_sides(spice, corner, side):
@@ -268,8 +272,7 @@ def _drive(cell, corner, pin, side, folder):
     """Input capacitance and on-currents of one related pin, for first estimates."""
     info = function.spec(cell)
     nets = {port: port.lower() for port in kit.ports(cell)}
-    sides = "\n".join(f"v{other.lower()} {other.lower()} 0 {corner.vdd if level else 0:.9g}"
-                      for other, level in side)
+    sides = _side_sources(corner, side)
     text = deck.render(
         "probe", cell=kit.full_name(cell), corner=corner.name, header=deck.header(folder, corner),
         netlist=deck.netlist(cell), supplies=deck.supplies(corner), pin_net=pin.lower(),
