@@ -1,11 +1,12 @@
 Design review
 =============
 
-Two reviews of the plan are kept here. The first worked its cases in ngspice, Magic
+Three reviews of the plan are kept here. The first worked its cases in ngspice, Magic
 and the PDK before the build started. The second read the plan and the specification
-and simulated nothing. Each finding is kept below with the fix that the project made and
-the test or run that covers it. A row whose part is not built yet says so, and that
-part stands in signoff/pending until it is.
+and simulated nothing. The third read both again after the first build and checked its
+cases with short Magic and ngspice runs and numpy draws. Each finding is kept below with
+the fix that the project made and the test or run that covers it. A row whose part is
+not built yet says so, and that part stands in signoff/pending until it is.
 
 First review
 ------------
@@ -57,8 +58,13 @@ First review
    * - R5
      - critical
      - The cache key missed the commands sent after the load.
-     - The key hashes the whole job.
-     - Not built yet (unbuilt:device:cache).
+     - The key hashes the whole job: the deck, the content of every file it includes,
+       ngspice's version line and every command sent after the load, with the source
+       of the code that measures the figures.
+     - Cell sessions: tests/test_cache.py (``test_a_command_after_the_load_changes_the_key``
+       gives 25 C and 125 C different keys, ``test_a_damaged_entry_is_dropped_and_rerun``
+       and ``test_an_interrupted_build_reruns_no_finished_session``). The device sweeps
+       do not use it yet (unbuilt:device:cache).
    * - R6
      - major
      - The device fit never saw the supplies the cells run at.
@@ -82,23 +88,27 @@ First review
        written arcs must equal those of each cell's function. Windows end on a stop
        condition within ten times the slowest delay probed at that corner.
      - ``python -m warmvt characterise`` (exit status 1 on an unlisted failure, the
-       failures in build/char/failures.json), ``python -m warmvt arcs`` in CI, and
-       tests/test_liberty_read.py (a missing or extra arc fails). The planted fault
-       kelvin.patch is not built yet (unbuilt:fault:kelvin).
+       failures in build/char/ci/failures.json), ``python -m warmvt arcs`` in CI, and
+       tests/test_liberty_read.py (a missing or extra arc fails). kelvin.patch fails
+       signoff's leakage item of clkinv_8 at coldstart in the faults check.
    * - R10
      - major
      - Fault rebuilds re-ran whole corners with Monte Carlo.
      - Each fault rebuilds one cell at one corner.
-     - Not built yet (unbuilt:fault:*).
+     - bias_pin_swap, nominal_thresholds and kelvin in signoff/warmvt.toml each remake
+       one cell at one corner with ``python -m warmvt characterise``, which keeps the
+       library's other cell from its record. mismatch_dropped is not built yet
+       (unbuilt:fault:mismatch_dropped).
    * - R11
      - major
      - The plan's delay scale was wrong by up to six decades.
      - Grids and windows come from delays measured at each corner.
-     - Each corner's FO4 delay of clkinv_8 is measured first, the index runs from a
-       quarter to forty times its transition, and the load limit is where the cell's
-       own transition reaches the largest slew. ``python -m warmvt characterise``
-       measured an FO4 delay of 90 ps at tt_025C_1v80 and 55 us at subvt.
-       tests/test_nominal.py covers the time step rule.
+     - Each corner's FO4 delay of clkinv_8 is measured first. The slew index runs up
+       to forty times its transition and starts at half the smallest output transition
+       of the library, and max_capacitance is where the cell's own transition reaches
+       the largest slew. ``python -m warmvt characterise`` measured an FO4 delay of
+       90 ps at tt_025C_1v80 and 55 us at subvt. tests/test_nominal.py covers the time
+       step rule, and ``python -m warmvt limits`` checks every written library.
 
 Second review
 -------------
@@ -146,4 +156,63 @@ Second review
      - The Monte Carlo window is sized from the measured log-sigma (nominal delay
        times exp(5 log-sigma)), still limited by count, and no statistic is computed
        from a set with a missing sample.
+     - Not built yet (unbuilt:mc:window-tail).
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R12
+     - none
+     - The reviewer held that ss_n40C_1v28, left out of the libraries, keeps CI red and
+       should pass with its bound widened to 20 %.
+     - No change, because the finding does not hold. CI is green with the corner
+       listed as NAME:liberty:CORNER/present, which signoff accepts for a corner left
+       out, and the specification forbids a widened bound. The corner stays out with
+       its measured error (13.9 %), and no release is cut while it is listed.
+     - Every CI run: signoff ends in SIGNOFF OPEN with only that row failing, and
+       tests/test_gates.py refuses a widened bound.
+   * - R13
+     - major
+     - Negative delays break statistics on ln(delay). Extracted clkinv_8 at 1.8 V and
+       0.5 fF falls +16 ps after a 1.5 ns slew and -158 ps after 5 ns, so about one
+       sample in seven is negative at the last-slew, first-load ocv point.
+     - Statistics on ln(delay + T/2), the time from the start of the input ramp to the
+       output's 50 % point, mapped back by subtracting T/2.
+     - Not built yet (unbuilt:mc:early-late-sigma).
+   * - R14
+     - major
+     - An independent 1000-sample run cannot both pass correct builds and catch a
+       factor of 2 in the ocv tables. At log-sigma 1.5 and 200 samples the late sigma
+       of correct builds spans 0.50 to 2.03 times the truth, and the sample skewness
+       depends on the count.
+     - The library's own seeds are rerun at the check point in a fresh session, with
+       statistics written apart from the builder's, and must agree within 1 %. The
+       point is one where late over early sigma exceeds 2. ocv_skewness holds the
+       fitted distribution's skewness.
+     - Not built yet (unbuilt:mc:lvf-readback).
+   * - R15
+     - major
+     - Sorting Magic's lines did not make the netlist repeatable. Three extractions of
+       nand3_2 gave three md5 sums, because Magic names capacitors in the order it
+       writes them.
+     - The extraction driver drops the capacitor names, sorts on node pair and value,
+       renumbers, and sorts the device lines.
+     - tests/test_extract.py, ``test_three_extractions_give_identical_bytes`` (nand3_2
+       extracted three times) and ``test_write_order_does_not_change_the_bytes``.
+   * - R16
+     - major
+     - The first 20 Monte Carlo samples have no spread-based window. At nand3_2 rise at
+       subvt, ten times the nominal delay is exceeded by 6.2 % of samples, so one of
+       the first 20 fails in 72 % of runs.
+     - Each ocv point's log-sigma is estimated from the hand check's delvto runs before
+       sampling, and every sample's last try is sized from it.
      - Not built yet (unbuilt:mc:window-tail).

@@ -24,14 +24,30 @@ cells and runs the project's checks. You can run the steps one at a time:
    * - ``python -m warmvt screen``
      - reports/screen.md; every output of every cell and input state within 2 % of
        its rail at every corner
-   * - ``python -m warmvt characterise --cells clkinv_8,buf_1``
-     - build/char/CORNER/CELL.json and build/lib/ci/CORNER.lib
+   * - ``python -m warmvt characterise``
+     - build/char/ci/CORNER/CELL.json and build/lib/ci/CORNER.lib for the CI cells
+   * - ``python -m warmvt characterise --cells nand3_2 --out build/lib/mine``
+     - build/char/mine/CORNER/CELL.json and build/lib/mine/CORNER.lib, holding
+       nand3_2 alone
+   * - ``python -m warmvt liberty``
+     - the libraries again from the records, without a simulation
    * - ``python -m warmvt checks``
-     - ``arcs``, ``unseen``, ``paths`` and ``mapping`` on build/lib/ci, with the
-       unseen-point histograms under build/report; a failing check that
-       signoff/pending names is reported as a listed miss
+     - ``arcs``, ``readback``, ``limits``, ``energy``, ``unseen``, ``paths`` and
+       ``mapping`` on build/lib/ci; a failing check that signoff/pending names is
+       reported as a listed miss
    * - ``python -m warmvt pending``
      - prints signoff/pending and fails if a row of an accuracy gate stands on it
+
+The folder build/lib/ci always holds the whole CI sample. ``characterise --cells
+buf_1`` remakes buf_1 there and keeps clkinv_8 from its record, whose figures also
+bound the new index. Any other set of cells needs a folder of its own.
+
+A build checks its cell and corner names and parses every netlist before the first
+simulation, and stops with one line where one is wrong. Records and libraries are
+written to a temporary file and renamed, and a corner's library is only replaced
+when every cell of that corner has passed, so a failed or interrupted build leaves
+the previous library in place. One build runs in a tree at a time, and a second one
+is refused while build/warmvt.lock is held.
 
 Corners and bias
 ----------------
@@ -44,33 +60,91 @@ transition divided by 0.6. Temperature stays in degrees Celsius throughout. The
 hotidle corner at 125 C lies beyond the -40 to 100 C span of the kit's libraries,
 and its library says so in a comment.
 
-Characterisation
+Index and limits
 ----------------
 
 A corner starts with the FO4 delay of clkinv_8, loaded by four times its own input
-capacitance and driven by its own output transition. Each cell's slew index then
-runs from a quarter to forty times that transition, eight points on a log scale. Its
-load index runs over three decades up to the load at which the cell's own output
-transition reaches the largest slew. A check point in the middle of every interval,
-at three cuts across the other axis, is simulated with the grid. Where linear
-interpolation misses such a point by more than 1 % (or 0.5 ps), the point joins the
-index, and this repeats for two rounds.
+capacitance and driven by its own output transition. The slew index runs up to forty
+times that transition. It starts at no more than half the smallest output transition
+of any cell in the library at that corner, measured at the first load, so that a
+chain of the library's own cells is never timed below its tables. Because a faster
+input also speeds the output, the first slew is set to 0.45 times the smallest
+transition and measured again, up to four times.
+
+The load index of each cell runs up to 1.25 times the load at which its output
+transition, at the largest slew, is expected to reach that slew. It starts at half
+the smallest input capacitance of the library, or a thousandth of its top, whichever
+is smaller. Eight points on a log scale make the first grid. A check point in the
+middle of every interval, at three cuts across the other axis, is simulated with it.
+Where linear interpolation misses such a point by more than 1 % (or 0.5 ps), the
+point joins the index, and this repeats for two rounds.
+
+max_transition is the top of the slew index. max_capacitance is the least load at
+which any row of any of the cell's transition tables reaches max_transition, found
+by linear interpolation along the row as OpenSTA reads it, so a cell at its own
+limits stays inside its tables.
+
+Sessions and time step
+----------------------
 
 One ngspice session serves a cell, corner, related pin and input edge. It loads the
 deck once and moves slew and load with ``alter`` on the input source and the load
 capacitor. Each transient stops once the output has moved 98 % of the swing, and its
-window covers ten times the slowest delay probed at that corner. The maximum time
-step is a fiftieth of the smallest of the delay, the output transition and the input
-ramp. A delay near zero counts as a quarter of the transition. At one point of each
-cell and corner the step is halved, and the delay must move by less than 0.5 %.
+window covers ten times the slowest delay probed at that corner.
+
+The maximum time step is a fiftieth of the smaller of the delay and the output
+transition, where a delay near zero counts as a quarter of the transition. The input
+ramp is written as 20 straight pieces, each ending on a breakpoint, so ngspice steps
+across it at least 20 times whatever the time step. A step of a fiftieth of the ramp
+itself costs some forty thousand steps at the fastest slew into the largest load,
+and gives the same delay and transition within 0.05 % (tests/test_nominal.py). At
+one point of each cell and corner the step is halved, and the delay must move by
+less than 0.5 %.
+
+Note that ngspice 45 keeps only the first 1023 characters of a command and drops
+the rest without a word when the cut falls between two numbers. warmvt refuses any
+longer command, which is why the ramp has 20 pieces and not more.
+
+Every session is a job of the cache under build/cache. The figures measured after
+each analysis are stored under a hash of the deck, the content of every file it
+includes, ngspice's version line, every command sent so far, the measurement's own
+parameters and the source of the code that measures. A build that was interrupted
+therefore reruns none of the sessions it finished, and a damaged entry is deleted
+and simulated again. Magic's netlists are sorted before use (capacitors on node
+pair and value, then renumbered), so that re-extraction gives the same bytes and the
+same keys.
+
+Figures
+-------
 
 The library holds cell_rise, cell_fall, rise_transition and fall_transition of the
-slowest side state, the pin capacitance from charge over swing, leakage_power in
-every input state summed over all four supplies, and internal_power as the energy
-from the supplies less leakage and, on a rising output, the load's CV2.
+slowest side state, the pin capacitance from charge over swing, and leakage_power in
+every input state summed over all four supplies. cell_leakage_power is the
+arithmetic mean of the cell's leakage_power states, every input state taken as
+equally likely.
+
+The rise_power and fall_power tables hold the internal energy of one output edge.
+It is the energy that VPWR, VGND, VPB and VNB deliver during the edge (each supply's
+voltage times its current), less the leakage of the input state before the output's
+50 % point and of the state after it, and less vdd times the charge that the load
+gained on a rising output. The timing run stops once the output has moved 98 % of the
+swing and the input ramp has ended. The energy run then goes on for six more output
+transitions, because a first stage can still be charging when the output reaches
+98 %. Runs to full settling at nine points of the CI sample showed that stopping at
+98 % left up to 6.8 % of the edge's energy uncounted, and that four more transitions
+bring it within 0.1 %.
+
+You will find negative values in the fall_power tables of clkinv_8, and they are
+physical. When the input rises, part of the charge that its driver puts on the gate
+flows through the PMOS gate capacitance into VPWR and, below threshold mostly,
+through the gate-to-well capacitance into VPB, so those supplies take energy back
+instead of delivering it. The energy check's second simulation, split by supply at
+nearvt with the fastest input and the smallest load, gave VPWR taking back a net
+0.17 fJ and VPB 0.25 fJ, an edge of -0.42 fJ, and less than 0.0001 fJ of leakage. The same charge is drawn out of VPWR and VPB again when the
+input falls and is added to rise_power, so the energy of a full cycle is positive.
 
 A failed run gives no number. The part stays out of the library, the failure goes to
-build/char/failures.json, and the build fails unless signoff/pending lists that
+build/char/ci/failures.json, and the build fails unless signoff/pending lists that
 cell or corner.
 
 Checks
@@ -87,8 +161,9 @@ Checks
        the last interval of each axis, against direct ngspice
      - 5 % or 2 ps, whichever is larger
    * - timed paths
-     - buf_1, clkinv_8, buf_1, clkinv_8 timed by OpenSTA (tcl/path.tcl) against
-       ngspice on the extracted chain
+     - clkinv_8, buf_1, clkinv_8, buf_1 timed by OpenSTA (tcl/path.tcl) against
+       ngspice on the extracted chain, from the first slew of clkinv_8 with buf_1's
+       pin as its load; every stage's slew and load must lie inside its table
      - 10 % per path and edge
    * - kit median
      - signoff's reference check at tt_025C_1v80 and ss_n40C_1v28
@@ -96,6 +171,20 @@ Checks
    * - arcs
      - the written timing groups against each cell's function
      - equal
+   * - readback
+     - every table, index and value of each written library against the record it
+       was written from
+     - equal to the writer's printed precision
+   * - limits
+     - the first slew against half the smallest output transition, the first load
+       against the smallest input capacitance, and the transition at
+       max_capacitance against max_transition
+     - as stated
+   * - energy
+     - rise_power and fall_power at one point per cell, arc and edge against a second
+       simulation
+     - 4.5 % of the sum of the rise and fall energy magnitudes at the point, which
+       must also be exceeded by a factor of 2, one C vdd^2 and swapped edges
    * - mapping
      - a small design mapped by Yosys onto each library
      - maps, no warning
@@ -108,9 +197,13 @@ Monte Carlo, when it is built
 -----------------------------
 
 These rules bind the Monte Carlo part, which is not built yet. Delays near threshold
-are close to lognormal, so ocv_sigma is written as separate early and late tables,
-each set so that the mean minus or plus three sigma meets the matching 3-sigma
-quantile of the distribution fitted to ln(delay). Each kind of ocv table and edge is
-read back from the written library at one point and compared with a second
-simulation. A Monte Carlo window is sized from the measured log-sigma, still limited
-by count, and no statistic is computed from a set with a missing sample.
+are close to lognormal, and a delay can go negative at a slow slew into a small load,
+so the statistics work on ln(delay + T/2), the time from the start of the input ramp
+to the output's 50 % point, and are mapped back by subtracting T/2. ocv_sigma is
+written as separate early and late tables, each set so that the mean minus or plus
+three sigma meets the matching 3-sigma quantile of the fitted distribution. Each kind
+of ocv table is read back from the written library at one point where late over
+early sigma exceeds 2, and compared within 1 % with the library's own seeds rerun in
+a fresh session. Each point's log-sigma is estimated before any sample runs, and
+every sample's window is sized from it, still limited by count. No statistic is
+computed from a set with a missing sample.

@@ -3,7 +3,16 @@
 import pytest
 
 from warmvt.cells import extract
-from warmvt.spice import deck
+from warmvt.spice import cache, deck
+
+
+@pytest.fixture(scope="session", autouse=True)
+def fresh_cache(tmp_path_factory):
+    """A cache of the test session's own, so that every test simulates afresh."""
+    original = cache.CACHE
+    cache.CACHE = tmp_path_factory.mktemp("cache")
+    yield cache.CACHE
+    cache.CACHE = original
 
 
 @pytest.fixture(scope="session")

@@ -369,19 +369,3 @@ def test_one_edge_only_is_written(tmp_path):
     timing = next(iter(lib.cells.values())).pins["Y"].timing[0]
     assert set(timing.tables) == {"cell_rise", "rise_transition"}
 
-
-# command line
-
-def test_main_writes_each_corner(tmp_path, capsys):
-    assert write.main(["--corner", "nearvt", "--char-dir", str(CASES), "--out-dir", str(tmp_path)]) == 0
-    assert (tmp_path / "nearvt.lib").is_file()
-    assert "nearvt: 3 cells" in capsys.readouterr().out
-    assert set(read.read(tmp_path / "nearvt.lib").cells) == set(cases())
-
-
-def test_main_fails_without_results(tmp_path, capsys):
-    assert write.main(["--corner", "subvt", "--char-dir", str(CASES), "--out-dir", str(tmp_path)]) == 1
-    assert "subvt: no results" in capsys.readouterr().err
-    assert write.main(["--char-dir", str(CASES), "--out-dir", str(tmp_path)]) == 1
-    assert write.main(["--corner", "nokit", "--char-dir", str(CASES), "--out-dir", str(tmp_path)]) == 1
-    assert "not in" in capsys.readouterr().err

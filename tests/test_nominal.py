@@ -1,5 +1,6 @@
 """Nominal characterisation: time step, grid moves, capacitance and refinement"""
 
+import dataclasses
 import math
 
 import numpy as np
@@ -8,15 +9,13 @@ import pytest
 from warmvt import corners, runner
 from warmvt.cells import nominal
 from warmvt.spice import deck, measure
-from warmvt.spice.ngspice import instance
+from warmvt.spice.ngspice import SpiceError, instance
 
 TT = "tt_025C_1v80"
 
 
 def _session_deck(cell, corner):
-    spice = instance()
-    spice.load(nominal._deck(cell, corner, "A", (), runner.folder()))
-    return spice
+    return nominal._job(nominal._deck(cell, corner, "A", (), runner.folder()))
 
 
 def _run(spice, corner, lv, slew, load, edge="rise"):
@@ -35,7 +34,7 @@ def test_grid_move_and_back_gives_identical_delay(extracted):
         moved = _run(spice, corner, lv, 400e-12, 80e-15)
         back = _run(spice, corner, lv, 100e-12, 20e-15)
     finally:
-        spice.command("remcirc")
+        spice.close()
     print(f"delay {first.delay:.6e} s, moved {moved.delay:.6e} s, back {back.delay:.6e} s")
     assert moved.delay != first.delay
     assert back.delay == first.delay
@@ -51,7 +50,7 @@ def test_pin_capacitance_against_current_charging(extracted):
     try:
         point = _run(spice, corner, lv, slew, load)
     finally:
-        spice.command("remcirc")
+        spice.close()
     from_ramp = abs(point.charge) / corner.vdd
 
     # second simulation: a constant current charges the pin from 1 % to 99 % of vdd
@@ -66,6 +65,7 @@ def test_pin_capacitance_against_current_charging(extracted):
         deck.instance("clkinv_8"),
         f"cload y 0 {load}",
     ])
+    spice = instance()
     spice.load(text)
     try:
         spice.command("tran 0.5p 1.00025n 0 0.5p")
@@ -81,14 +81,81 @@ def test_pin_capacitance_against_current_charging(extracted):
     assert from_current == pytest.approx(from_ramp, rel=0.15)
 
 
-@pytest.mark.parametrize("delay, transition, ramp, expected", [
-    (3e-9, 1e-9, 10e-9, 1e-9),        # the transition is the smallest
-    (0.5e-9, 1e-9, 10e-9, 0.5e-9),    # the delay is the smallest
-    (1e-15, 1e-9, 10e-9, 0.25e-9),    # a delay near zero counts as a quarter transition
-    (-2e-9, 3e-9, 1e-9, 1e-9),        # the ramp is the smallest, a negative delay by its size
+@pytest.mark.parametrize("delay, transition, expected", [
+    (3e-9, 1e-9, 1e-9),        # the transition is the smallest
+    (0.5e-9, 1e-9, 0.5e-9),    # the delay is the smallest
+    (1e-15, 1e-9, 0.25e-9),    # a delay near zero counts as a quarter transition
+    (-2e-9, 3e-9, 2e-9),       # a negative delay counts by its size
 ])
-def test_step_scale(delay, transition, ramp, expected):
-    assert nominal.step_scale(delay, transition, ramp) == pytest.approx(expected)
+def test_step_scale(delay, transition, expected):
+    assert nominal.step_scale(delay, transition) == pytest.approx(expected)
+
+
+def test_ramp_points_are_a_straight_line_in_equal_pieces():
+    text = nominal.ramp_points(1e-12, 10e-12, 0.5, 0.0, 5)
+    values = [float(word) for word in text.split()]
+    times, volts = values[0::2], values[1::2]
+    assert times == pytest.approx([0, 1e-12, 3e-12, 5e-12, 7e-12, 9e-12, 11e-12])
+    assert volts == pytest.approx([0.5, 0.5, 0.4, 0.3, 0.2, 0.1, 0.0])
+
+
+def test_pieced_ramp_against_a_step_of_a_fiftieth_of_the_ramp(extracted):
+    """The fastest slew into the largest load, where tmax no longer follows the ramp.
+
+    A second run keeps the one-piece ramp and a tmax of a fiftieth of it, which takes
+    some forty thousand steps, and the two must agree on delay and transition.
+    """
+    corner = corners.by_name(TT)
+    lv = nominal.levels(corner)
+    slew, load = 4e-12, 2.9e-12
+    spice = _session_deck("clkinv_8", corner)
+    try:
+        point = nominal.transient(spice, corner, lv, ("a", "y"), "fall", "rise", slew, load, 50e-12,
+                                  40e-9, (0.0, 0.0))
+    finally:
+        spice.close()
+
+    ramp = lv.ramp(slew)
+    start = ramp / 10
+    spice = instance()
+    spice.load(nominal._deck("clkinv_8", corner, "A", (), runner.folder()))
+    try:
+        spice.command(f"alter @vin[pwl] = [ 0 {corner.vdd} {start} {corner.vdd} {start + ramp} 0 ]")
+        spice.command(f"alter cload = {load}")
+        spice.command(f"stop when v(y) > {0.98 * corner.vdd}")
+        tmax = ramp / 50
+        tstop, _ = deck.stop_time(40e-9, tmax)
+        spice.command(f"tran {tmax:.6g} {tstop:.9g} 0 {tmax:.6g}")
+        time_axis, vin, vout = spice.vector("time"), spice.vector("a"), spice.vector("y")
+        delay = measure.delay(time_axis, vin, vout, "fall", "rise", lv.input_fall, lv.output_rise)
+        transition = measure.transition(time_axis, vout, "rise", lv.slew_lower_rise, lv.slew_upper_rise)
+
+        # run on for the energy, as the characterisation does
+        spice.command("delete all")
+        spice.command(f"stop when time > {time_axis[-1] + nominal.ENERGY_TAIL * transition}")
+        spice.command("resume")
+        time_axis, vout = spice.vector("time"), spice.vector("y")
+        power = sum(-volts * spice.vector(f"v{name}#branch")
+                    for name, volts in nominal._supply_volts(corner).items())
+        steps = len(time_axis)
+        spice.command("destroy all")
+    finally:
+        spice.command("remcirc")
+    energy = measure.integral(time_axis, power, 0.0, time_axis[-1])
+    energy -= nominal.load_energy(corner.vdd, load, vout[0], vout[-1], "rise")
+    print(f"pieced ramp: delay {point.delay:.6e} s, transition {point.transition:.6e} s, energy "
+          f"{point.energy:.6e} J; tmax of a fiftieth of the ramp ({steps} points): {delay:.6e} s, "
+          f"{transition:.6e} s, {energy:.6e} J")
+    assert point.delay == pytest.approx(delay, rel=5e-4)
+    assert point.transition == pytest.approx(transition, rel=5e-4)
+    assert point.energy == pytest.approx(energy, rel=1e-2)
+
+
+def test_a_command_past_ngspice_line_limit_fails():
+    spice = instance()
+    spice.command("echo " + "x" * (1023 - 5))
+    with pytest.raises(SpiceError, match="1023"):
+        spice.command("echo " + "x" * (1024 - 5))
 
 
 def test_tstop_is_never_a_whole_number_of_steps():
@@ -161,3 +228,88 @@ def test_refine_judges_the_slower_side_state(order):
     add_slews, _ = nominal.refine(slews, loads, [(_fake_session(ordered), results)],
                                   [(mid, loads[0])])
     assert add_slews == [mid]
+
+
+# internal energy and index limits
+
+def test_load_energy_by_hand():
+    # 10 fF charged from 0.01 V to 0.49 V at vdd 0.5 V takes 0.5 * 10f * 0.48 = 2.4 fJ from VPWR
+    assert nominal.load_energy(0.5, 10e-15, 0.01, 0.49, "rise") == pytest.approx(2.4e-15, rel=1e-12)
+    assert nominal.load_energy(0.5, 10e-15, 0.49, 0.01, "fall") == 0.0
+    with pytest.raises(nominal.CharacterisationError):
+        nominal.load_energy(0.5, 10e-15, 0.0, 0.5, "up")
+
+
+def test_load_energy_is_the_charge_gained_not_the_whole_swing():
+    # the run stops at 98 % of the swing, so the whole C vdd^2 would be 2 % too much
+    vdd, load = 1.8, 2e-12
+    taken = nominal.load_energy(vdd, load, 0.0, nominal.SETTLE * vdd, "rise")
+    assert load * vdd ** 2 - taken == pytest.approx(0.02 * load * vdd ** 2, rel=1e-9)
+
+
+LOADS = [1e-15, 2e-15, 4e-15, 8e-15]
+
+
+@pytest.mark.parametrize("rows, expected", [
+    # the crossing in the last interval of the second row
+    ([[1.0, 2.0, 3.0, 4.0], [1.5, 2.5, 3.5, 4.6]], 4e-15 + (4.2 - 3.5) / 1.1 * 4e-15),
+    # the same rows in the other order
+    ([[1.5, 2.5, 3.5, 4.6], [1.0, 2.0, 3.0, 4.0]], 4e-15 + (4.2 - 3.5) / 1.1 * 4e-15),
+    # a crossing in the first interval of the first row wins over a later one
+    ([[2.0, 5.0, 6.0, 7.0], [1.0, 2.0, 3.0, 4.3]], 1e-15 + (4.2 - 2.0) / 3.0 * 1e-15),
+])
+def test_max_capacitance_is_where_the_transition_reaches_its_limit(rows, expected):
+    found = nominal.max_capacitance(LOADS, [rows], 4.2)
+    print(f"max_capacitance {found:.6e} F, by hand {expected:.6e} F")
+    assert found == pytest.approx(expected * (1 - 1e-6), rel=1e-12)
+    assert found < expected
+
+
+def test_max_capacitance_over_two_tables_takes_the_least():
+    rise = [[1.0, 2.0, 3.0, 5.0]]
+    fall = [[1.0, 3.0, 5.0, 6.0]]
+    both = nominal.max_capacitance(LOADS, [rise, fall], 4.0)
+    assert both == nominal.max_capacitance(LOADS, [fall, rise], 4.0)
+    assert both == pytest.approx((2e-15 + 0.5 * 2e-15) * (1 - 1e-6))
+
+
+def test_max_capacitance_never_reached_is_the_last_load():
+    assert nominal.max_capacitance(LOADS, [[[1.0, 2.0, 3.0, 3.9]]], 4.0) == pytest.approx(8e-15 * (1 - 1e-6))
+
+
+def test_max_capacitance_past_the_limit_at_the_first_load_fails():
+    with pytest.raises(nominal.CharacterisationError, match="first load"):
+        nominal.max_capacitance(LOADS, [[[4.1, 5.0, 6.0, 7.0]]], 4.0)
+
+
+def test_first_slew_just_past_half_the_smallest_transition():
+    assert nominal.first_slew_ok(4.999e-12, 10e-12)
+    assert nominal.first_slew_ok(5.0e-12, 10e-12)
+    assert not nominal.first_slew_ok(5.001e-12, 10e-12)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_first_load_under_the_smallest_pin_of_any_cell(order):
+    probes = [{"probe_capacitance_f": {"A": 15.9e-15}}, {"probe_capacitance_f": {"A": 1.71e-15}}]
+    chosen = nominal.first_load([probes[index] for index in order])
+    assert chosen == pytest.approx(0.5 * 1.71e-15)
+    with pytest.raises(nominal.CharacterisationError):
+        nominal.first_load([{"probe_capacitance_f": {}}])
+
+
+def test_a_cell_that_settles_before_its_input_crosses_still_measures(extracted):
+    """clkinv_8 at coldstart's bias and supply but 233.15 C, where it is so fast and leaky
+    that its output reaches 98 % of the swing while the input is still above 50 %.
+    The run must go on to the end of the input ramp and give the negative delay."""
+    hot = dataclasses.replace(corners.by_name("coldstart"), temp=233.15)
+    lv = nominal.levels(hot)
+    slew, load = 40.7e-9, 3.41e-15
+    spice = nominal._job(nominal._deck("clkinv_8", hot, "A", (), runner.folder()))
+    try:
+        point = nominal.transient(spice, hot, lv, ("a", "y"), "fall", "rise", slew, load, 1e-9,
+                                  1e-6, (0.0, 0.0))
+    finally:
+        spice.close()
+    print(f"delay {point.delay:.4e} s, transition {point.transition:.4e} s, ramp {lv.ramp(slew):.4e} s")
+    assert point.delay < 0
+    assert point.transition < lv.ramp(slew)

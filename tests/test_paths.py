@@ -97,9 +97,29 @@ def test_side_pins_tied_in_verilog():
     assert "sky130_fd_sc_hd__clkinv_8 stage2 (.A(n1), .Y(out));" in text
 
 
-def test_boundary_is_middle_of_index():
+def test_boundary_starts_at_the_first_slew():
     library = read.read(SMALL)
-    assert paths.boundary(library, paths.stages(paths.CHAIN)) == (0.4, 0.02)
+    assert paths.stages(paths.CHAIN)[0].cell == "clkinv_8"
+    assert paths.boundary(library, paths.stages(paths.CHAIN)) == (0.05, 0.02)
+
+
+@pytest.mark.parametrize("slew, load, passes", [
+    (0.05, 0.001, True), (3.2, 0.08, True),
+    (0.0499, 0.02, False), (3.2001, 0.02, False), (0.4, 0.000999, False), (0.4, 0.0801, False),
+])
+def test_stage_off_its_table_fails(slew, load, passes):
+    found = read.read(SMALL).cells["sky130_fd_sc_hd__buf_1"].pins["X"].timing[0].tables["cell_rise"]
+    if passes:
+        paths.inside(found, slew, load, "buf_1")
+    else:
+        with pytest.raises(paths.PathError, match="outside the table"):
+            paths.inside(found, slew, load, "buf_1")
+
+
+def test_chain_below_the_first_slew_fails():
+    library = read.read(SMALL)
+    with pytest.raises(paths.PathError, match="stage 1 .*slew 0.04"):
+        paths.table_arrivals(library, paths.stages(paths.CHAIN), 0.04, 0.02)
 
 
 def test_cell_missing_from_library_fails():
@@ -149,9 +169,9 @@ def test_sta_equals_tables_through_two_stages(tmp_path):
 
 def test_sta_holds_side_pins_constant(tmp_path):
     library = read.read(SMALL)
-    chain = paths.stages(["nand3_2", "clkinv_8", "buf_1"])
-    arrivals = paths.sta_arrivals(SMALL, chain, 0.3, 0.01, tmp_path)
-    expected = paths.table_arrivals(library, chain, 0.3, 0.01)
+    chain = paths.stages(["nand3_2", "buf_1", "clkinv_8"])
+    arrivals = paths.sta_arrivals(SMALL, chain, 1.0, 0.01, tmp_path)
+    expected = paths.table_arrivals(library, chain, 1.0, 0.01)
     print(f"tables {expected}, OpenSTA {arrivals}")
     for edge in paths.EDGES:
         assert arrivals[edge] * 1e9 == pytest.approx(expected[edge][0], rel=1e-3)

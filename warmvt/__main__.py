@@ -7,157 +7,214 @@ import time
 from pathlib import Path
 
 from warmvt import corners as corner_table
-from warmvt import kit, pending
+from warmvt import kit, lock, pending
 
 CI_CELLS = ["clkinv_8", "buf_1"]
 LIB_CI = Path("build/lib/ci")
-FAILURES = Path("build/char/failures.json")
+
+
+class UsageError(ValueError):
+    pass
+
+
+def _expected():
+    """Errors that end in one line; anything else is a fault of warmvt and keeps its traceback."""
+    from warmvt import corners, kit, lock, pending
+    from warmvt.cells import extract, function, nominal, screen
+    from warmvt.checks import mapping, paths, unseen
+    from warmvt.liberty import header, read, table, write
+    from warmvt.spice import cache, deck, measure, ngspice
+    return (OSError, UsageError, corners.CornerError, kit.KitError, lock.LockError,
+            pending.PendingError, extract.ExtractError, function.FunctionError,
+            nominal.CharacterisationError, screen.ScreenError, mapping.MappingError,
+            paths.PathError, unseen.UnseenError, header.HeaderError, read.LibertyError,
+            table.TableError, write.WriteError, cache.CacheError, deck.DeckError,
+            measure.MeasureError, ngspice.SpiceError)
 
 
 def _cells(text):
-    return [kit.short_name(cell) for cell in text.split(",") if cell]
+    """Cell names, each known to warmvt and present in the kit, before any work starts."""
+    from warmvt.cells import function
+    names = [kit.short_name(cell.strip()) for cell in text.split(",") if cell.strip()]
+    if not names:
+        raise UsageError("no cell given")
+    for name in names:
+        if name not in function.CELLS:
+            raise UsageError(f"no cell {name!r}: warmvt knows {', '.join(function.CELLS)}")
+        kit.mag(name)
+        kit.ports(name)
+    if len(set(names)) != len(names):
+        raise UsageError(f"a cell is named twice in {text!r}")
+    return names
 
 
 def _corners(text):
     names = [corner.name for corner in corner_table.load()]
     if not text:
         return names
-    chosen = text.split(",")
+    chosen = [name.strip() for name in text.split(",") if name.strip()]
     for name in chosen:
         if name not in names:
-            raise SystemExit(f"warmvt: no corner {name!r} in {corner_table.LIMITS}")
+            raise UsageError(f"no corner {name!r} in {corner_table.LIMITS}")
     return chosen
 
 
+def library_cells(cells, out_dir):
+    """Cells that the libraries of a folder hold.
+
+    The CI folder always holds the whole CI sample, so remaking some of its cells keeps
+    the others from their records. Any other folder holds exactly the cells given.
+    """
+    if Path(out_dir).resolve() != LIB_CI.resolve():
+        return list(cells)
+    foreign = [cell for cell in cells if cell not in CI_CELLS]
+    if foreign:
+        raise UsageError(f"{', '.join(foreign)} is not in the CI sample of {LIB_CI}; "
+                         "write other cells to their own folder with --out")
+    return list(CI_CELLS)
+
+
+def check_netlists(cells):
+    """Parse every netlist before the first deck, so a broken file stops the build at once."""
+    from warmvt.cells import extract
+    from warmvt.spice import deck
+    for cell in cells:
+        extract.check_netlist(deck.netlist(cell), cell)
+
+
 def characterise(cells, corner_names, out_dir=LIB_CI):
-    """Characterise, write one library a corner, and hold every failure against the list."""
+    """Characterise, then write each corner's library where every one of its cells passed."""
     from warmvt.cells import nominal
     from warmvt.liberty import write
 
+    out_dir = Path(out_dir)
+    members = library_cells(cells, out_dir)
+    records_root = nominal.CHAR / out_dir.name
+    check_netlists(cells)
+
+    # leave out listed corners, and drop their stale libraries
     skipped = pending.left_out(corner_names)
     for corner in skipped:
         print(f"warmvt: {corner} is left out: {pending.covers(pending.corner_key(corner))[1]}",
               file=sys.stderr)
+        (out_dir / f"{corner}.lib").unlink(missing_ok=True)
     corner_names = [name for name in corner_names if name not in skipped]
 
-    # drop a left-out corner's library from an earlier run, so that none is used by mistake
-    for corner in skipped:
-        (Path(out_dir) / f"{corner}.lib").unlink(missing_ok=True)
-    records, failures = nominal.characterise(cells, corner_names)
-    for (cell, corner), path in list(records.items()):
-        listed = pending.covers(pending.cell_key(kit.full_name(cell), corner))
-        if listed:
-            print(f"warmvt: {cell} at {corner} is left out: {listed[1]}", file=sys.stderr)
-            del records[(cell, corner)]
-    FAILURES.parent.mkdir(parents=True, exist_ok=True)
-    FAILURES.write_text(json.dumps([{"stage": stage, "part": part, "error": message}
-                                    for stage, part, message in failures], indent=1))
+    # the library's other cells stay as recorded, and their figures bound the new index
+    kept = {}
+    for corner in corner_names:
+        for cell in members:
+            if cell in cells or pending.covers(pending.cell_key(kit.full_name(cell), corner)):
+                continue
+            path = records_root / corner / f"{kit.full_name(cell)}.json"
+            if not path.is_file():
+                raise UsageError(f"{path} is missing, so {cell} cannot be kept in "
+                                 f"{out_dir / (corner + '.lib')}; characterise it as well")
+            kept.setdefault(corner, []).append(write.load_cell(path))
+
+    records, failures = nominal.characterise(cells, corner_names, records_root, kept)
+    failures_path = records_root / "failures.json"
+    failures_path.parent.mkdir(parents=True, exist_ok=True)
+    failures_path.write_text(json.dumps([{"stage": stage, "part": part, "error": message}
+                                         for stage, part, message in failures], indent=1))
+
+    # hold every failure against the list; a listed cell stays out of its library
     unlisted = []
+    failed_corners = set()
     for stage, part, message in failures:
         cell, corner = (part.split("/") + [""])[:2] if "/" in part else ("", part)
         keys = [pending.corner_key(corner)]
         if cell:
             keys.insert(0, pending.cell_key(kit.full_name(cell), corner))
         if not any(pending.covers(key) for key in keys):
+            failed_corners.add(corner)
             unlisted.append((keys[0], message.splitlines()[0]))
     for key, message in unlisted:
         print(f"warmvt: failed run with no row in signoff/pending: {key}: {message}", file=sys.stderr)
 
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
+    # write the libraries whose corner passed
+    status = 1 if unlisted else 0
     for corner in corner_names:
-        paths = sorted(path for (cell, name), path in records.items() if name == corner)
-        target = out_dir / f"{corner}.lib"
-        if not paths:
-            target.unlink(missing_ok=True)
-            print(f"warmvt: no cell of {corner} passed; its library is not written", file=sys.stderr)
+        if corner in failed_corners:
+            print(f"warmvt: {corner} had a failed run, so {out_dir / (corner + '.lib')} is kept as it was",
+                  file=sys.stderr)
             continue
-        write.write(corner, paths, target)
-        print(f"warmvt: wrote {target} ({len(paths)} cells)", file=sys.stderr)
-    return 1 if unlisted else 0
+        status |= write_library(corner, members, records_root, out_dir)
+    return status
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="warmvt")
-    commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("extract", help="Magic extraction of the cells")
-    commands.add_parser("screen", help="DC level screen of every corner")
-    run = commands.add_parser("characterise", help="nominal tables and libraries")
-    run.add_argument("--cells", default=",".join(CI_CELLS))
-    run.add_argument("--corners", default="")
-    run.add_argument("--out", default=str(LIB_CI))
-    commands.add_parser("liberty", help="write libraries from build/char")
-    commands.add_parser("unseen", help="unseen-point gate")
-    commands.add_parser("paths", help="timed-path gate")
-    commands.add_parser("mapping", help="Yosys mapping check")
-    commands.add_parser("arcs", help="written arcs against the cells' functions")
-    commands.add_parser("checks", help="arcs, unseen points, timed paths and mapping")
-    listing = commands.add_parser("pending", help="print the pending list; fail on a gate row")
-    listing.add_argument("--covers", help="only tell whether a row lists this key")
-    build = commands.add_parser("build", help="extract, screen, characterise and check the CI sample")
-    build.add_argument("--cells", default=",".join(CI_CELLS))
-    build.add_argument("--corners", default="")
-    args, rest = parser.parse_known_args(argv)
+def write_library(corner, members, records_root, out_dir):
+    """Write one corner's library from its records; a listed cell stays out."""
+    from warmvt.liberty import write
+
+    target = Path(out_dir) / f"{corner}.lib"
+    paths = []
+    for cell in members:
+        listed = pending.covers(pending.cell_key(kit.full_name(cell), corner))
+        if listed:
+            print(f"warmvt: {cell} at {corner} is left out: {listed[1]}", file=sys.stderr)
+            continue
+        path = records_root / corner / f"{kit.full_name(cell)}.json"
+        if not path.is_file():
+            print(f"warmvt: {path} is missing, so {target} is kept as it was", file=sys.stderr)
+            return 1
+        paths.append(path)
+    if not paths:
+        target.unlink(missing_ok=True)
+        print(f"warmvt: every cell of {corner} is left out; its library is not written", file=sys.stderr)
+        return 0
+    write.write(corner, paths, target)
+    print(f"warmvt: wrote {target} ({len(paths)} cells)", file=sys.stderr)
+    return 0
+
+
+def liberty(cells, corner_names, out_dir):
+    """Write libraries from the records of an earlier characterisation."""
+    from warmvt.cells import nominal
+
+    out_dir = Path(out_dir)
+    members = library_cells(cells, out_dir)
+    status = 0
+    for corner in corner_names:
+        if corner in pending.left_out([corner]):
+            continue
+        status |= write_library(corner, members, nominal.CHAR / out_dir.name, out_dir)
+    return status
+
+
+def build(cells, corner_names, out_dir):
+    from warmvt.cells import extract, screen
 
     started = time.time()
-    if args.command == "extract":
-        from warmvt.cells import extract
-        return extract.main(rest)
-    if args.command == "screen":
-        from warmvt.cells import screen
-        return screen.main(rest)
-    if args.command == "characterise":
-        return characterise(_cells(args.cells), _corners(args.corners), args.out)
-    if args.command == "liberty":
-        from warmvt.liberty import write
-        return write.main(rest)
-    if args.command == "unseen":
-        from warmvt.checks import unseen
-        return unseen.main(rest)
-    if args.command == "paths":
-        from warmvt.checks import paths
-        return paths.main(rest)
-    if args.command == "mapping":
-        from warmvt.checks import mapping
-        return mapping.main(rest)
-    if args.command == "arcs":
-        from warmvt.checks import arcs
-        return arcs.main(rest)
-    if args.command == "checks":
-        return run_checks()
-    if args.command == "pending":
-        if args.covers:
-            row = pending.covers(args.covers)
-            print(f"{args.covers}: {'listed as ' + row[0] if row else 'not listed'}")
-            return 0 if row else 1
-        return show_pending()
-    if args.command == "build":
-        from warmvt.cells import extract, screen
-        steps = [
-            ("extract", lambda: extract.main([])),
-            ("screen", lambda: screen.main([])),
-            ("characterise", lambda: characterise(_cells(args.cells), _corners(args.corners))),
-        ]
-        for name, step in steps:
-            print(f"warmvt build: {name}", file=sys.stderr, flush=True)
-            status = step()
-            if status:
-                print(f"warmvt build: {name} failed", file=sys.stderr)
-                return status
-        print(f"warmvt build: done in {time.time() - started:.0f} s", file=sys.stderr)
-        return 0
-    return 2
+    steps = [
+        ("extract", lambda: extract.main([])),
+        ("screen", lambda: screen.main([])),
+        ("characterise", lambda: characterise(cells, corner_names, out_dir)),
+    ]
+    for name, step in steps:
+        print(f"warmvt build: {name}", file=sys.stderr, flush=True)
+        status = step()
+        if status:
+            print(f"warmvt build: {name} failed", file=sys.stderr)
+            return status
+    print(f"warmvt build: done in {time.time() - started:.0f} s", file=sys.stderr)
+    return 0
 
 
 # a failing check that the list names is a listed miss and does not stop the run
-CHECKS = (("arcs", None), ("unseen", None), ("paths", None), ("mapping", "own:mapping:ci-libraries"))
+CHECKS = (("arcs", None), ("readback", None), ("limits", None), ("energy", None),
+          ("unseen", None), ("paths", None), ("mapping", "own:mapping:ci-libraries"))
 
 
 def run_checks():
     failed = []
     for name, row in CHECKS:
         print(f"warmvt checks: {name}", file=sys.stderr, flush=True)
-        status = main([name])
+        try:
+            status = main([name])
+        except _expected() as error:
+            print(f"warmvt checks: {name}: {error}", file=sys.stderr)
+            status = 1
         if status and row and pending.covers(row):
             print(f"warmvt checks: {name} failed, a listed miss ({row})", file=sys.stderr)
         elif status:
@@ -178,5 +235,93 @@ def show_pending():
     return 1 if gates else 0
 
 
+def parser():
+    parser = argparse.ArgumentParser(prog="warmvt")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("extract", help="Magic extraction of the cells")
+    commands.add_parser("screen", help="DC level screen of every corner")
+    for name, text in (("characterise", "nominal tables and libraries"),
+                       ("liberty", "write libraries from the records under build/char"),
+                       ("build", "extract, screen and characterise the CI sample")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--cells", default=",".join(CI_CELLS))
+        command.add_argument("--corners", default="")
+        command.add_argument("--out", default=str(LIB_CI),
+                             help="library folder (default %(default)s, which holds the CI sample)")
+    for name, text in (("unseen", "unseen-point gate"), ("paths", "timed-path gate"),
+                       ("mapping", "Yosys mapping check"),
+                       ("arcs", "written arcs against the cells' functions"),
+                       ("readback", "written libraries against their records"),
+                       ("limits", "slew index, first load and drive limits"),
+                       ("energy", "internal energy against a run to full settling")):
+        commands.add_parser(name, help=text, add_help=False)
+    commands.add_parser("checks", help="every own check and gate on the CI libraries")
+    listing = commands.add_parser("pending", help="print the pending list; fail on a gate row")
+    listing.add_argument("--covers", help="only tell whether a row lists this key")
+    return parser
+
+
+# commands that write under build/ hold its lock
+LOCKED = ("extract", "screen", "characterise", "liberty", "build", "unseen", "paths", "mapping",
+          "energy", "checks")
+
+
+def names(args):
+    """Cells, corners and the library folder of a building command, checked before any work."""
+    cells = _cells(args.cells)
+    corner_names = _corners(args.corners)
+    library_cells(cells, args.out)
+    return cells, corner_names
+
+
+def main(argv=None):
+    args, rest = parser().parse_known_args(argv)
+    if args.command in ("characterise", "liberty", "build"):
+        cells, corner_names = names(args)
+    if args.command == "extract":
+        from warmvt.cells import extract
+        return extract.main(rest)
+    if args.command == "screen":
+        from warmvt.cells import screen
+        return screen.main(rest)
+    if args.command == "characterise":
+        return characterise(cells, corner_names, args.out)
+    if args.command == "liberty":
+        return liberty(cells, corner_names, args.out)
+    if args.command == "build":
+        return build(cells, corner_names, args.out)
+    if args.command in ("unseen", "paths", "mapping", "arcs", "readback", "limits", "energy"):
+        import importlib
+        return importlib.import_module(f"warmvt.checks.{args.command}").main(rest)
+    if args.command == "checks":
+        return run_checks()
+    if args.command == "pending":
+        if args.covers:
+            row = pending.covers(args.covers)
+            print(f"{args.covers}: {'listed as ' + row[0] if row else 'not listed'}")
+            return 0 if row else 1
+        return show_pending()
+    return 2
+
+
+def entry(argv=None):
+    """The command line: one line and a non-zero exit for every expected failure."""
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        args, _ = parser().parse_known_args(argv)
+        if args.command in ("characterise", "liberty", "build"):
+            names(args)
+        if args.command in LOCKED:
+            with lock.held():
+                return main(argv)
+        return main(argv)
+    except KeyboardInterrupt:
+        print("warmvt: interrupted; finished sessions stay in build/cache", file=sys.stderr)
+        return 130
+    except _expected() as error:
+        print(f"warmvt: {error}", file=sys.stderr)
+        return 1
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(entry())

@@ -1,6 +1,7 @@
 """Cell extraction"""
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -20,6 +21,7 @@ CELLS = tuple(function.CELLS)
 FET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 VALUE = re.compile(r"^([0-9.eE+-]+)([apfn])?$")
 SCALE = {None: 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+BANNER = re.compile(r"^Magic (\S+ revision \S+)", re.MULTILINE)
 
 
 class ExtractError(RuntimeError):
@@ -43,29 +45,106 @@ def magic_command():
 
 
 def run_magic(cell, folder=FOLDER, scratch=SCRATCH):
-    """Run tcl/extract.tcl for one cell in its own scratch folder."""
-    folder = Path(folder).resolve()
+    """Run tcl/extract.tcl for one cell and install its sorted netlist in folder."""
+    name = kit.full_name(cell)
     work = Path(scratch).resolve() / kit.short_name(cell)
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    folder.mkdir(parents=True, exist_ok=True)
-    output = folder / f"{kit.full_name(cell)}.spice"
-    output.unlink(missing_ok=True)
+    raw = work / f"{name}.spice"
+    output = Path(folder).resolve() / f"{name}.spice"
 
-    # Close stdin so that Magic exits rather than waiting for commands.
-    env = dict(os.environ, WARMVT_CELL=kit.full_name(cell), WARMVT_EXTRACTED=str(folder))
+    # Extract into the scratch folder
+    # Magic writes its own netlist there, so a failed or interrupted run never
+    # touches the netlist that folder already holds. Closing stdin makes Magic
+    # exit rather than wait for commands.
+    env = dict(os.environ, WARMVT_CELL=name, WARMVT_EXTRACTED=str(work))
     done = subprocess.run(magic_command(), cwd=work, env=env, stdin=subprocess.DEVNULL,
                           capture_output=True, text=True)
     log = done.stdout + done.stderr
     (work / "magic.log").write_text(log)
-    if done.returncode != 0:
-        tail = " | ".join(line for line in log.splitlines()[-5:] if line.strip())
-        raise ExtractError(f"{cell}: magic exited with {done.returncode}: {tail}")
-    if "Creating new cell" in log or "couldn't be read" in log:
-        raise ExtractError(f"{cell}: magic did not read the layout (see {work / 'magic.log'})")
-    if not output.is_file():
-        raise ExtractError(f"{cell}: magic wrote no {output}")
+    check_log(log, cell, done.returncode, work / "magic.log")
+    if not raw.is_file():
+        raise ExtractError(f"{cell}: magic wrote no {raw}")
+
+    # Sort the netlist and install it
+    text = normalise(raw, cell, BANNER.search(log).group(1))
+    install(text, output, lambda partial: _same(raw, partial, cell))
     return output
+
+
+def check_log(log, cell, returncode, path):
+    """Fail unless Magic read the layout and ran the script to its end."""
+    tail = " | ".join(line for line in log.splitlines()[-5:] if line.strip())
+    if returncode != 0:
+        raise ExtractError(f"{cell}: magic exited with {returncode}: {tail}")
+    if "Creating new cell" in log or "couldn't be read" in log:
+        raise ExtractError(f"{cell}: magic did not read the layout (see {path})")
+
+    # Magic exits with 0 after an uncaught Tcl error, so the script's last line
+    # is required as well.
+    if f"extract.tcl: {kit.full_name(cell)}: ports " not in log:
+        errors = [line for line in log.splitlines() if line.startswith("Error")]
+        raise ExtractError(f"{cell}: {SCRIPT.name} stopped early: {(errors or [tail])[0]} "
+                           f"(see {path})")
+    if not BANNER.search(log):
+        raise ExtractError(f"{path}: no Magic version line")
+
+
+def normalise(path, cell, version):
+    """Netlist text in one fixed order, whatever order Magic wrote it in."""
+    check_netlist(path, cell)
+    lines = _lines(path)
+    head = " ".join(lines[0].split())
+    transistors = []
+    capacitors = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if words[0][0].upper() == "X":
+            transistors.append(words[1:])
+        else:
+            nodes = sorted(words[1:3])
+            capacitors.append((*nodes, _farads(words[3]), words[3]))
+
+    # Renumber after sorting
+    # Magic numbers capacitors in the order it happens to write them, so their
+    # names are dropped and given again from the sorted order.
+    transistors.sort()
+    capacitors.sort()
+    body = [f"X{index} " + " ".join(words) for index, words in enumerate(transistors)]
+    body += [f"C{index} {first} {second} {text}"
+             for index, (first, second, _, text) in enumerate(capacitors)]
+    title = (f"* {kit.full_name(cell)} from the kit's layout, extracted by Magic {version} "
+             f"({SCRIPT.parent.name}/{SCRIPT.name}) and sorted by warmvt extract")
+    return "\n".join([title, head, *body, ".ends"]) + "\n"
+
+
+def install(text, output, check):
+    """Write text beside output, check it, then rename it over output."""
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_name(f".{output.name}.{os.getpid()}.partial")
+    try:
+        with open(partial, "w") as stream:
+            stream.write(text)
+            stream.flush()
+            os.fsync(stream.fileno())
+        check(partial)
+
+        # Keep an identical netlist as it is
+        if output.is_file() and output.read_bytes() == partial.read_bytes():
+            partial.unlink()
+        else:
+            os.replace(partial, output)
+    finally:
+        partial.unlink(missing_ok=True)
+    return output
+
+
+def _same(raw, partial, cell):
+    before = check_netlist(raw, cell)
+    after = check_netlist(partial, cell)
+    if before != after:
+        raise ExtractError(f"{raw}: sorting changed the netlist ({before} against {after})")
 
 
 def _lines(path):
@@ -118,8 +197,7 @@ def check_netlist(path, cell):
 
     # Sort the devices
     transistors = {}
-    capacitors = 0
-    total = 0.0
+    values = []
     for line in lines[1:-1]:
         words = line.split()
         kind = words[0][0].upper()
@@ -136,24 +214,28 @@ def check_netlist(path, cell):
             # Magic prints coupling below its precision (sub-aF) as a bare 0.
             if value is None or value < 0:
                 raise ExtractError(f"{path}: unreadable capacitor: {line}")
-            capacitors += 1
-            total += value
+            values.append(value)
         else:
             raise ExtractError(f"{path}: unexpected line: {line}")
 
     # Require transistors and capacitors
     if not transistors:
         raise ExtractError(f"{path}: no transistors")
-    if not capacitors or total <= 0:
+    # Sum with fsum so that any order gives the same total
+    total = math.fsum(values)
+    if not values or total <= 0:
         raise ExtractError(f"{path}: no capacitors")
-    return Netlist(kit.short_name(cell), ports, transistors, capacitors, total * 1e15)
+    return Netlist(kit.short_name(cell), ports, transistors, len(values), total * 1e15)
 
 
 def extract(cells=CELLS, folder=FOLDER, scratch=SCRATCH, progress=None):
     """Extract each cell and check its netlist; raise on the first failure."""
-    result = {}
+    # Check every name before the first run
     for cell in cells:
         kit.mag(cell)
+
+    result = {}
+    for cell in cells:
         started = time.time()
         path = run_magic(cell, folder, scratch)
         netlist = check_netlist(path, cell)
@@ -181,7 +263,7 @@ def main(argv):
         kit.check_kit(args.kit)
         print(f"extracting {len(args.cells)} cells into {args.folder}", flush=True)
         extract(args.cells, args.folder, progress=_report)
-    except (ExtractError, kit.KitError) as error:
+    except (ExtractError, kit.KitError, OSError) as error:
         print(f"extract failed: {error}", file=sys.stderr)
         return 1
     print("extract passed", flush=True)

@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import sys
 import time
 from dataclasses import asdict, dataclass, field
@@ -14,26 +15,39 @@ from warmvt import kit, runner
 from warmvt.cells import function
 from warmvt.liberty import header as liberty_header
 from warmvt.liberty import table as table_lookup
-from warmvt.spice import deck, measure
-from warmvt.spice.ngspice import instance
+from warmvt.spice import cache, deck, measure
 
 CHAR = Path("build/char")
+DECK_LOADS = []                # (round, sessions, deck loads) of the last characterise call
 
 GRID_POINTS = 8
 REFINE_ROUNDS = 2
 REFINE_LIMIT = 0.01            # between-point error that adds a point
 SLEW_SPAN = (0.25, 40.0)       # index limits as multiples of the corner's FO4 transition
-LOAD_SPAN = 1000.0             # largest over smallest load
+LOAD_SPAN = 1000.0             # largest over smallest load, at most
+LOAD_MARGIN = 1.25             # top load over the estimate of max_capacitance
+FIRST_SLEW_SHARE = 0.5         # first slew over the library's smallest output transition
+FIRST_SLEW_AIM = 0.45          # aim a little lower, since a faster input also speeds the output
+FIRST_SLEW_TRIES = 4
+FIRST_LOAD_SHARE = 0.5         # first load over the library's smallest input capacitance
 STEPS_PER_SCALE = 50           # tmax resolves the step scale this many times
+RAMP_PIECES = 20               # breakpoints across the input ramp
 TMAX_RETRIES = 4
 TMAX_MARGIN = 0.8
 WINDOW_FACTOR = 10.0           # the window covers ten times the slowest delay probed
-SETTLE = 0.98                  # the run stops once the output has moved this share of vdd
+SETTLE = 0.98                  # the timing run stops once the output has moved this share of vdd
+ENERGY_TAIL = 6                # the energy run goes on this many output transitions past that
 STEP_CHECK_LIMIT = 0.005       # delay change allowed when tmax is halved
 
 
 class CharacterisationError(RuntimeError):
     pass
+
+
+def record_folder(library):
+    """Records of one library: build/lib/ci/nearvt.lib is written from build/char/ci/nearvt."""
+    library = Path(library)
+    return CHAR / library.parent.name / library.stem
 
 
 @dataclass(frozen=True)
@@ -118,6 +132,11 @@ def _deck(cell, corner, pin, side, folder, template="arc"):
         sides=sides, instance=deck.instance(cell, nets=nets), out_net=info["output"].lower())
 
 
+def _job(text):
+    """A cache job whose figures are measured by this module and warmvt/spice/measure.py."""
+    return cache.Job(text, code=(Path(__file__), Path(measure.__file__)))
+
+
 def _side_sources(corner, side):
     return "\n".join(f"v{other.lower()} {other.lower()} 0 {corner.vdd if level else 0:.9g}"
                      for other, level in side)
@@ -128,23 +147,37 @@ def _set_sides(spice, corner, side):
         spice.command(f"alter v{other.lower()} dc = {corner.vdd if level else 0:.9g}")
 
 
-def step_scale(delay, transition, ramp):
+def step_scale(delay, transition):
     """Time that tmax must resolve fifty times over.
 
-    The output transition joins the delay and the ramp, because a slow ramp into a
-    small load leaves only a few steps across the output edge otherwise. A delay near
-    zero counts as a quarter of the transition, since zero would ask for a zero step.
+    The output transition joins the delay, because a slow ramp into a small load
+    leaves only a few steps across the output edge otherwise. A delay near zero counts
+    as a quarter of the transition, since zero would ask for a zero step. The input
+    ramp is left out: it is written as RAMP_PIECES straight pieces, each ending on a
+    breakpoint, so ngspice steps across it at least that often whatever tmax is.
     """
-    return min(max(abs(delay), transition / 4), transition, ramp)
+    return min(max(abs(delay), transition / 4), transition)
 
 
-def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window, leak, fine=1):
-    """One grid point: delay, transition, internal energy and input charge."""
+def ramp_points(start, ramp, v0, v1, pieces):
+    """PWL points of a flat lead-in and a straight ramp cut into equal pieces."""
+    points = [(0.0, v0), (start, v0)]
+    points += [(start + ramp * index / pieces, v0 + (v1 - v0) * index / pieces)
+               for index in range(1, pieces + 1)]
+    return " ".join(f"{time:.12g} {volts:.9g}" for time, volts in points)
+
+
+def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window, leak, fine=1,
+              energy=True):
+    """One grid point: delay, transition, internal energy and input charge.
+
+    Without energy the run ends at the timing stop, and the point has no energy or charge.
+    """
     in_net, out_net = nets
     ramp = lv.ramp(slew)
     start = ramp / 10
     v0, v1 = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
-    spice.command(f"alter @vin[pwl] = [ 0 {v0:.9g} {start:.9g} {v0:.9g} {start + ramp:.9g} {v1:.9g} ]")
+    spice.command(f"alter @vin[pwl] = [ {ramp_points(start, ramp, v0, v1, RAMP_PIECES)} ]")
     spice.command(f"alter cload = {load:.9g}")
     stop_level = (SETTLE if out_edge == "rise" else 1 - SETTLE) * corner.vdd
     window = start + ramp + window
@@ -154,43 +187,96 @@ def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window
         lower, upper = lv.slew_lower_rise, lv.slew_upper_rise
     else:
         lower, upper = lv.slew_lower_fall, lv.slew_upper_fall
-    tmax = min(scale, ramp) / STEPS_PER_SCALE / fine
+    tmax = scale / STEPS_PER_SCALE / fine
     for _ in range(TMAX_RETRIES):
         tstop, steps = deck.stop_time(window, tmax)
         spice.command("delete all")
-        spice.command(f"stop when v({out_net}) {'>' if out_edge == 'rise' else '<'} {stop_level:.9g}")
+        # stop once the output has settled, but never before the input ramp has ended,
+        # since a hot, fast cell can settle before its input crosses the 50 % level
+        spice.command(f"stop when v({out_net}) {'>' if out_edge == 'rise' else '<'} {stop_level:.9g} "
+                      f"when time > {start + ramp:.12g}")
         spice.command(f"tran {tmax:.6g} {tstop:.9g} 0 {tmax:.6g}")
-        waves = {name: spice.vector(name) for name in
-                 ("time", in_net, out_net, "vin#branch", "vvpwr#branch", "vvgnd#branch",
-                  "vvpb#branch", "vvnb#branch")}
-        spice.command("destroy all")
-        time_axis, vin, vout = waves["time"], waves[in_net], waves[out_net]
-        delay = measure.delay(time_axis, vin, vout, edge, out_edge, in_level, out_level)
-        trans = measure.transition(time_axis, vout, out_edge, lower, upper)
-        needed = step_scale(delay, trans, ramp) / STEPS_PER_SCALE / fine
+        params = {"nets": [in_net, out_net], "edges": [edge, out_edge],
+                  "levels": [in_level, out_level, lower, upper]}
+        figures = spice.measure("timing", params, lambda: timing_figures(spice, **params))
+        delay, trans = figures["delay"], figures["transition"]
+        needed = step_scale(delay, trans) / STEPS_PER_SCALE / fine
         if tmax <= needed:
             break
         # retry with a margin, since a finer step moves the measured scale a little
+        spice.command("destroy all")
         tmax = needed * TMAX_MARGIN
     else:
         raise CharacterisationError(
             f"tmax still above a fiftieth of the delay after {TMAX_RETRIES} tries "
             f"(slew {slew:.4g} s, load {load:.4g} F)")
-    end = time_axis[-1]
-    if (out_edge == "rise" and vout[-1] < stop_level) or (out_edge == "fall" and vout[-1] > stop_level):
+    end, v_end = figures["end"], figures["v_end"]
+    if (out_edge == "rise" and v_end < stop_level) or (out_edge == "fall" and v_end > stop_level):
         raise CharacterisationError(
             f"output stayed short of {stop_level:.4g} V in a window of {end:.4g} s "
             f"(slew {slew:.4g} s, load {load:.4g} F)")
+    if not energy:
+        spice.command("destroy all")
+        return Point(delay, trans, None, None, tmax, steps)
 
-    # supply energy less leakage and the load's CV2
-    power = sum(-volts * waves[f"v{name}#branch"] for name, volts in _supply_volts(corner).items())
-    energy = measure.integral(time_axis, power, 0.0, end)
+    # run on past the timing stop until inner nodes have settled too
+    # The output reaches 98 % while a first stage is still charging, which would
+    # leave up to 6.8 % of the edge's energy uncounted.
+    tail = end + ENERGY_TAIL * trans
+    if tail > tstop:
+        raise CharacterisationError(f"window of {tstop:.4g} s ends before the energy tail at "
+                                    f"{tail:.4g} s (slew {slew:.4g} s, load {load:.4g} F)")
+    spice.command("delete all")
+    spice.command(f"stop when time > {tail:.12g}")
+    spice.command("resume")
+    volts = _supply_volts(corner)
+    tail_figures = spice.measure("energy", {"nets": [in_net, out_net], "volts": volts, "tail": tail},
+                                 lambda: energy_figures(spice, in_net, out_net, volts, tail))
+    spice.command("destroy all")
+
+    # supply energy less leakage and what the load took from VPWR
+    end = tail_figures["end"]
     t_out = start + ramp / 2 + delay
+    energy = tail_figures["supply_energy"]
     energy -= leak[0] * min(max(t_out, 0.0), end) + leak[1] * max(end - t_out, 0.0)
+    energy -= load_energy(corner.vdd, load, tail_figures["v_start"], tail_figures["v_end"], out_edge)
+    return Point(delay, trans, energy, tail_figures["charge"], tmax, steps)
+
+
+def timing_figures(spice, nets, edges, levels):
+    """Delay, transition and the end of a transient stopped on its output."""
+    in_net, out_net = nets
+    edge, out_edge = edges
+    in_level, out_level, lower, upper = levels
+    time_axis, vin, vout = spice.vector("time"), spice.vector(in_net), spice.vector(out_net)
+    return {"delay": measure.delay(time_axis, vin, vout, edge, out_edge, in_level, out_level),
+            "transition": measure.transition(time_axis, vout, out_edge, lower, upper),
+            "end": time_axis[-1], "v_end": vout[-1]}
+
+
+def energy_figures(spice, in_net, out_net, volts, tail):
+    """Supply energy, input charge and output levels of a transient run on to its tail."""
+    time_axis, vout = spice.vector("time"), spice.vector(out_net)
+    end = time_axis[-1]
+    if end < tail * (1 - 1e-9):
+        raise CharacterisationError(f"the run ended at {end:.6g} s, short of its tail at {tail:.6g} s")
+    power = sum(-value * spice.vector(f"v{name}#branch") for name, value in volts.items())
+    return {"supply_energy": measure.integral(time_axis, power, 0.0, end),
+            "charge": measure.integral(time_axis, -spice.vector("vin#branch"), 0.0, end),
+            "end": end, "v_start": vout[0], "v_end": vout[-1]}
+
+
+def load_energy(vdd, load, v_start, v_end, out_edge):
+    """Energy the load took from VPWR: vdd times the charge it gained on a rising output.
+
+    The run stops short of the rail, so the charge actually gained is used rather
+    than the whole load times vdd.
+    """
     if out_edge == "rise":
-        energy -= load * corner.vdd ** 2
-    charge = measure.integral(time_axis, -waves["vin#branch"], 0.0, end)
-    return Point(delay, trans, energy, charge, tmax, steps)
+        return vdd * load * (v_end - v_start)
+    if out_edge == "fall":
+        return 0.0
+    raise CharacterisationError(f"output edge {out_edge!r} is neither rise nor fall")
 
 
 def _supply_volts(corner):
@@ -201,20 +287,20 @@ def _static_power(spice, corner, level):
     """Power drawn from the four supplies with the driven input held at level."""
     spice.command(f"alter @vin[pwl] = [ 0 {level:.9g} 1 {level:.9g} ]")
     spice.command("op")
-    power = sum(-volts * spice.vector(f"v{name}#branch")[0]
-                for name, volts in _supply_volts(corner).items())
+    volts = _supply_volts(corner)
+    figures = spice.measure("static power", volts, lambda: {"power": float(sum(
+        -value * spice.vector(f"v{name}#branch")[0] for name, value in volts.items()))})
     spice.command("destroy all")
-    return float(power)
+    return figures["power"]
 
 
 def run_session(session):
     """Every point of a session on one deck load; returns {(side, slew, load): point}."""
     corner = corner_table.by_name(session.corner)
     lv = levels(corner)
-    spice = instance()
     cell = session.cell
     nets = (session.pin.lower(), function.spec(cell)["output"].lower())
-    spice.load(_deck(cell, corner, session.pin, session.sides[0], runner.folder()))
+    spice = _job(_deck(cell, corner, session.pin, session.sides[0], runner.folder()))
     results = {}
     try:
         for side in session.sides:
@@ -228,14 +314,14 @@ def run_session(session):
                 scale = scales.get(load, scale)
                 point = transient(spice, corner, lv, nets, session.edge, out_edge, slew, load,
                                   scale, WINDOW_FACTOR * session.slowest, leak)
-                scale = step_scale(point.delay, point.transition, math.inf)
+                scale = step_scale(point.delay, point.transition)
                 scales[load] = scale
                 results[(side, slew, load)] = asdict(point) | {"out_edge": out_edge}
             if session.step_check and side == session.sides[0]:
                 slew, load = session.step_check
                 coarse = results[(side, slew, load)]
                 fine = transient(spice, corner, lv, nets, session.edge, out_edge, slew, load,
-                                 step_scale(coarse["delay"], coarse["transition"], math.inf),
+                                 step_scale(coarse["delay"], coarse["transition"]),
                                  WINDOW_FACTOR * session.slowest, leak, fine=2)
                 moved = abs(fine.delay - coarse["delay"]) / abs(coarse["delay"])
                 results["step_check"] = {"slew": slew, "load": load, "delay": coarse["delay"],
@@ -245,7 +331,8 @@ def run_session(session):
                         f"{cell} {session.pin} {session.edge} at {corner.name}: halving tmax moved the "
                         f"delay by {100 * moved:.3f} % (limit {100 * STEP_CHECK_LIMIT} %)")
     finally:
-        spice.command("remcirc")
+        spice.close()
+    results["deck_loads"] = spice.loads
     return results
 
 
@@ -255,17 +342,17 @@ def _drive_current(spice, corner, pin_level, out_level):
     spice.command(f"alter vin dc = {pin_level:.9g}")
     spice.command(f"alter vout dc = {out_level:.9g}")
     spice.command("op")
-    current = abs(float(spice.vector("vout#branch")[0]))
+    figures = spice.measure("drive", {}, lambda: {"current": abs(float(spice.vector("vout#branch")[0]))})
     spice.command("destroy all")
-    return current
+    return figures["current"]
 
 
 def _input_capacitance(spice, corner, level, frequency=1e6):
     spice.command(f"alter @vin[pwl] = [ 0 {level:.9g} 1 {level:.9g} ]")
     spice.command(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
-    current = spice.vector("vin#branch")[0]
+    figures = spice.measure("input current", {}, lambda: {"current": complex(spice.vector("vin#branch")[0])})
     spice.command("destroy all")
-    return abs(current.imag) / (2 * math.pi * frequency)
+    return abs(figures["current"].imag) / (2 * math.pi * frequency)
 
 
 def _drive(cell, corner, pin, side, folder):
@@ -277,21 +364,20 @@ def _drive(cell, corner, pin, side, folder):
         "probe", cell=kit.full_name(cell), corner=corner.name, header=deck.header(folder, corner),
         netlist=deck.netlist(cell), supplies=deck.supplies(corner), pin_net=pin.lower(),
         sides=sides, instance=deck.instance(cell, nets=nets), out_net=info["output"].lower())
-    spice = instance()
-    spice.load(text)
+    spice = _job(text)
     try:
         current = {}
         for edge in ("rise", "fall"):
             final = corner.vdd if edge == "rise" else 0.0
             current[edge] = _drive_current(spice, corner, final, corner.vdd / 2)
     finally:
-        spice.command("remcirc")
-    spice.load(_deck(cell, corner, pin, side, folder))
+        spice.close()
+    spice = _job(_deck(cell, corner, pin, side, folder))
     try:
         capacitance = 0.5 * (_input_capacitance(spice, corner, 0.0)
                              + _input_capacitance(spice, corner, corner.vdd))
     finally:
-        spice.command("remcirc")
+        spice.close()
     for edge, value in current.items():
         if not value > 0:
             raise CharacterisationError(f"{cell} {pin} {edge}: no drive current at {corner.name}")
@@ -308,7 +394,12 @@ def _point(spice, corner, lv, cell, pin, side, edge, slew, load, scale, leak=(0.
     out_edge = output_edge(cell, pin, edge, side)
     nets = (pin.lower(), function.spec(cell)["output"].lower())
     window = WINDOW_FACTOR * (scale + lv.ramp(slew))
-    return transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window, leak)
+    return transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window, leak,
+                     energy=False)
+
+
+def _combinational(cell):
+    return [arc for arc in function.arcs(cell) if arc.timing_type == "combinational"]
 
 
 def corner_probe(corner_name, reference="clkinv_8", iterations=3):
@@ -321,41 +412,44 @@ def corner_probe(corner_name, reference="clkinv_8", iterations=3):
     load = 4 * capacitance
     scale = _estimate(corner, load, min(current.values()))
     slew = scale
-    spice = instance()
-    spice.load(_deck(reference, corner, pin, side, runner.folder()))
+    spice = _job(_deck(reference, corner, pin, side, runner.folder()))
     try:
         for _ in range(iterations):
             points = [_point(spice, corner, lv, reference, pin, side, edge, slew, load, scale)
                       for edge in ("rise", "fall")]
             slew = float(np.mean([point.transition for point in points]))
-            scale = min(step_scale(point.delay, point.transition, math.inf) for point in points)
+            scale = min(step_scale(point.delay, point.transition) for point in points)
     finally:
-        spice.command("remcirc")
+        spice.close()
     return {"corner": corner_name, "reference": kit.full_name(reference),
             "input_capacitance_f": capacitance, "load_f": load,
             "fo4_delay_s": float(np.mean([point.delay for point in points])),
             "fo4_transition_s": slew}
 
 
+def top_slew(fo4):
+    return SLEW_SPAN[1] * fo4["fo4_transition_s"]
+
+
 def cell_probe(task):
-    """Index, window scale and leakage of one cell at one corner."""
+    """Pin capacitances, top load, window scale and leakage of one cell at one corner.
+
+    The top load is where the output transition at the top slew reaches that slew,
+    extrapolated from two loads and then raised by LOAD_MARGIN, so that the crossing
+    that sets max_capacitance falls inside the table.
+    """
     cell, corner_name, fo4 = task
     corner = corner_table.by_name(corner_name)
     lv = levels(corner)
     folder = runner.folder()
-    slews = list(np.geomspace(SLEW_SPAN[0] * fo4["fo4_transition_s"],
-                              SLEW_SPAN[1] * fo4["fo4_transition_s"], GRID_POINTS))
-    slew_max = slews[-1]
-    spice = instance()
-    load_max = math.inf
+    slew_max = top_slew(fo4)
+    estimate = math.inf
     capacitances = {}
-    for arc in function.arcs(cell):
-        if arc.timing_type != "combinational":
-            continue
+    for arc in _combinational(cell):
         side = arc.side_states[0]
         capacitance, current = _drive(cell, corner, arc.related_pin, side, folder)
         capacitances[arc.related_pin] = capacitance
-        spice.load(_deck(cell, corner, arc.related_pin, side, folder))
+        spice = _job(_deck(cell, corner, arc.related_pin, side, folder))
         try:
             _set_sides(spice, corner, side)
             for edge in ("rise", "fall"):
@@ -369,32 +463,64 @@ def cell_probe(task):
                 if not slope > 0:
                     raise CharacterisationError(
                         f"{cell} {arc.related_pin} {edge}: transition does not grow with load")
-                load_max = min(load_max, first + (slew_max - near.transition) / slope)
+                estimate = min(estimate, first + (slew_max - near.transition) / slope)
         finally:
-            spice.command("remcirc")
-    if not load_max > 0:
+            spice.close()
+    if not estimate > 0:
         raise CharacterisationError(f"{cell} at {corner_name}: no load keeps the transition "
                                     f"under {slew_max:.4g} s")
-    loads = list(np.geomspace(load_max / LOAD_SPAN, load_max, GRID_POINTS))
+    load_top = LOAD_MARGIN * estimate
 
     # slowest point of the grid, for the windows
     slowest = 0.0
-    for arc in function.arcs(cell):
-        if arc.timing_type != "combinational":
-            continue
-        spice.load(_deck(cell, corner, arc.related_pin, arc.side_states[0], folder))
+    for arc in _combinational(cell):
+        spice = _job(_deck(cell, corner, arc.related_pin, arc.side_states[0], folder))
         try:
             for side in arc.side_states:
                 _set_sides(spice, corner, side)
                 for edge in ("rise", "fall"):
                     point = _point(spice, corner, lv, cell, arc.related_pin, side, edge, slew_max,
-                                   load_max, slew_max)
+                                   load_top, slew_max)
                     slowest = max(slowest, abs(point.delay) + point.transition)
         finally:
-            spice.command("remcirc")
-    return {"cell": kit.full_name(cell), "corner": corner_name, "slews": slews, "loads": loads,
-            "slowest_s": slowest, "max_transition_s": slew_max, "max_capacitance_f": load_max,
-            "probe_capacitance_f": capacitances, "leakage": leakage(cell, corner, folder)}
+            spice.close()
+    return {"cell": kit.full_name(cell), "corner": corner_name, "slew_max_s": slew_max,
+            "load_top_f": load_top, "slowest_s": slowest, "probe_capacitance_f": capacitances,
+            "leakage": leakage(cell, corner, folder)}
+
+
+def transition_probe(task):
+    """Smallest output transition of one cell at one slew and load, over arcs, edges and sides."""
+    cell, corner_name, slew, load, scale = task
+    corner = corner_table.by_name(corner_name)
+    lv = levels(corner)
+    folder = runner.folder()
+    smallest = math.inf
+    for arc in _combinational(cell):
+        spice = _job(_deck(cell, corner, arc.related_pin, arc.side_states[0], folder))
+        try:
+            for side in arc.side_states:
+                _set_sides(spice, corner, side)
+                for edge in ("rise", "fall"):
+                    point = _point(spice, corner, lv, cell, arc.related_pin, side, edge, slew, load,
+                                   scale)
+                    smallest = min(smallest, point.transition)
+        finally:
+            spice.close()
+    return smallest
+
+
+def first_load(probes):
+    """Half the smallest input capacitance of the library's cells."""
+    capacitances = [value for probe in probes for value in probe["probe_capacitance_f"].values()]
+    if not capacitances:
+        raise CharacterisationError("no input capacitance was probed")
+    return FIRST_LOAD_SHARE * min(capacitances)
+
+
+def first_slew_ok(slew, smallest_transition):
+    """The first slew must be at most half the smallest output transition of the library."""
+    return slew <= FIRST_SLEW_SHARE * smallest_transition
 
 
 def leakage(cell, corner, folder):
@@ -402,9 +528,8 @@ def leakage(cell, corner, folder):
     info = function.spec(cell)
     pins = info["inputs"]
     driven, others = pins[0], pins[1:]
-    spice = instance()
     side = tuple((other, 0) for other in others)
-    spice.load(_deck(cell, corner, driven, side, folder))
+    spice = _job(_deck(cell, corner, driven, side, folder))
     states = []
     try:
         for levels_now in function.input_states(cell):
@@ -412,14 +537,14 @@ def leakage(cell, corner, folder):
             level = corner.vdd if levels_now[driven] else 0.0
             spice.command(f"alter @vin[pwl] = [ 0 {level:.9g} 1 {level:.9g} ]")
             spice.command("op")
-            currents = {name: float(spice.vector(f"v{name}#branch")[0])
-                        for name in ("vpwr", "vgnd", "vpb", "vnb")}
+            currents = spice.measure("supply currents", {}, lambda: {
+                name: float(spice.vector(f"v{name}#branch")[0]) for name in ("vpwr", "vgnd", "vpb", "vnb")})
             spice.command("destroy all")
             power = sum(-volts * currents[name] for name, volts in _supply_volts(corner).items())
             states.append({"when": function.state_string(levels_now), "power_w": power,
                            "currents_a": {name.upper(): value for name, value in currents.items()}})
     finally:
-        spice.command("remcirc")
+        spice.close()
     return states
 
 
@@ -545,7 +670,9 @@ def assemble(cell, corner_name, probe, slews, loads, store, fo4):
                      "three_state": info.get("three_state")},
         "index": {"slew_s": [float(value) for value in slews], "load_f": [float(value) for value in loads]},
         "max_transition_s": float(slews[-1]),
-        "max_capacitance_f": float(loads[-1]),
+        "max_capacitance_f": float(max_capacitance(
+            loads, [arc[key] for arc in arcs for key in ("rise_transition_s", "fall_transition_s")
+                    if key in arc], slews[-1])),
         "pins": pins,
         "arcs": arcs,
         "leakage": probe["leakage"],
@@ -555,10 +682,15 @@ def assemble(cell, corner_name, probe, slews, loads, store, fo4):
     }
 
 
-def characterise(cells, corner_names, out=CHAR):
-    """Probe, run and refine every cell at every corner; returns (records, failures)."""
+def characterise(cells, corner_names, out=CHAR / "ci", kept=None):
+    """Probe, run and refine every cell at every corner; returns (records, failures).
+
+    Records go to out/CORNER/CELL.json. kept maps a corner to the records of the
+    library's other cells, which set its index together with the cells made here.
+    """
     started = time.time()
     failures = []
+    DECK_LOADS.clear()
     print(f"characterise: {len(cells)} cells at {len(corner_names)} corners", file=sys.stderr)
 
     # corner FO4
@@ -572,8 +704,11 @@ def characterise(cells, corner_names, out=CHAR):
     failures += [("probe", f"{task[0]}/{task[1]}", message) for task, message in failed]
     probes = {(task[0], task[1]): probe for task, probe in zip(tasks, probe_list) if probe}
 
+    # library index per corner
+    grids, failed = library_index(probes, fo4, kept)
+    failures += failed
+
     # base grid with its between-point checks, then refinement rounds
-    grids = {key: (list(probe["slews"]), list(probe["loads"])) for key, probe in probes.items()}
     checks = {key: check_points(*grid) for key, grid in grids.items()}
     work = {key: [(slew, load) for slew in grid[0] for load in grid[1]] + checks[key]
             for key, grid in grids.items()}
@@ -600,14 +735,122 @@ def characterise(cells, corner_names, out=CHAR):
             continue
         cell, corner_name = key
         record = assemble(cell, corner_name, probes[key], slews, loads, store, fo4[corner_name])
-        folder = Path(out) / corner_name
-        folder.mkdir(parents=True, exist_ok=True)
-        path = folder / f"{kit.full_name(cell)}.json"
-        path.write_text(json.dumps(record, indent=1))
+        path = Path(out) / corner_name / f"{kit.full_name(cell)}.json"
+        write_record(path, record)
         records[key] = path
     print(f"characterise: {len(records)} records, {len(failures)} failures, "
           f"{time.time() - started:.0f} s", file=sys.stderr)
     return records, failures
+
+
+def kept_figures(records):
+    """Least input capacitance and least output transition of records a library keeps."""
+    capacitances, transitions = [], []
+    for record in records:
+        for pin in record["pins"].values():
+            if pin.get("direction") == "input":
+                capacitances += [pin["rise_capacitance_f"], pin["fall_capacitance_f"]]
+        for arc in record["arcs"]:
+            for key in ("rise_transition_s", "fall_transition_s"):
+                if arc.get(key):
+                    transitions.append(float(np.min(arc[key])))
+    return (min(capacitances, default=math.inf), min(transitions, default=math.inf))
+
+
+def library_index(probes, fo4, kept=None):
+    """Slew and load index of every cell, set corner by corner; returns (grids, failures).
+
+    Every cell of a corner shares the first and last slew. The first load lies under
+    the smallest input capacitance and the first slew under half the smallest output
+    transition of the library's cells, so a chain of the library's own cells is never
+    timed below its tables. kept maps a corner to the records of cells that its
+    library keeps from an earlier run, which count as well.
+    """
+    kept = {name: kept_figures(records) for name, records in (kept or {}).items()}
+    by_corner = {}
+    for (cell, corner_name), probe in probes.items():
+        by_corner.setdefault(corner_name, []).append((cell, probe))
+
+    # loads
+    loads = {}
+    for corner_name, members in by_corner.items():
+        bottom = first_load([probe for _, probe in members])
+        bottom = min(bottom, FIRST_LOAD_SHARE * kept.get(corner_name, (math.inf,))[0])
+        for cell, probe in members:
+            top = probe["load_top_f"]
+            loads[(cell, corner_name)] = list(np.geomspace(min(top / LOAD_SPAN, bottom), top, GRID_POINTS))
+
+    # first slew, lowered until it sits under half the smallest transition
+    first = {name: SLEW_SPAN[0] * fo4[name]["fo4_transition_s"] for name in by_corner}
+    smallest = {}
+    failures = []
+    waiting = list(by_corner)
+    for attempt in range(FIRST_SLEW_TRIES):
+        tasks = [(cell, name, first[name], loads[(cell, name)][0], probe["slowest_s"])
+                 for name in waiting for cell, probe in by_corner[name]]
+        results, failed = runner.run(transition_probe, tasks, f"slew{attempt}")
+        for task, message in failed:
+            failures.append(("index", f"{task[0]}/{task[1]}", message))
+        broken = {task[1] for task, _ in failed}
+        lowered = []
+        for name in waiting:
+            if name in broken:
+                continue
+            least = min([result for task, result in zip(tasks, results) if task[1] == name]
+                        + [kept.get(name, (math.inf, math.inf))[1]])
+            smallest[name] = least
+            if not first_slew_ok(first[name], least):
+                # a faster input also speeds the output, so measure again at the new slew
+                first[name] = FIRST_SLEW_AIM * least
+                lowered.append(name)
+        waiting = lowered
+        if not waiting:
+            break
+    for name in waiting:
+        failures.append(("index", name, f"first slew {first[name]:.4g} s not yet measured under half "
+                         f"the smallest transition after {FIRST_SLEW_TRIES} tries"))
+    grids = {}
+    for name, members in by_corner.items():
+        if name in waiting or any(part.endswith(f"/{name}") for _, part, _ in failures):
+            continue
+        print(f"  index at {name}: first slew {first[name]:.4g} s, smallest transition "
+              f"{smallest[name]:.4g} s", file=sys.stderr)
+        for cell, probe in members:
+            slews = list(np.geomspace(first[name], probe["slew_max_s"], GRID_POINTS))
+            grids[(cell, name)] = (slews, loads[(cell, name)])
+    return grids, failures
+
+
+def max_capacitance(loads, tables, max_transition):
+    """Least load at which any row of any transition table reaches max_transition.
+
+    The look-up is linear in load between index points, so the crossing found on each
+    slew row is where OpenSTA sees it. It is lowered by one part in a million so that
+    the printed figures stay on the safe side.
+    """
+    least = loads[-1]
+    for table in tables:
+        for row in table:
+            for index, value in enumerate(row):
+                if value < max_transition:
+                    continue
+                if index == 0:
+                    raise CharacterisationError(
+                        f"transition {value:.4g} s at the first load already exceeds {max_transition:.4g} s")
+                low, high = row[index - 1], value
+                share = (max_transition - low) / (high - low)
+                least = min(least, loads[index - 1] + share * (loads[index] - loads[index - 1]))
+                break
+    return least * (1 - 1e-6)
+
+
+def write_record(path, record):
+    """Write a record through a temporary file, so that no reader sees half of it."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".part")
+    temporary.write_text(json.dumps(record, indent=1))
+    os.replace(temporary, path)
 
 
 def _run_round(work, probes, grids, store, broken, round_number):
@@ -628,9 +871,13 @@ def _run_round(work, probes, grids, store, broken, round_number):
     for session, message in failed:
         broken.add((session.cell, session.corner))
         failures.append(("grid", f"{session.cell}/{session.corner}/{session.pin}/{session.edge}", message))
+    loads = 0
     for session, result in zip(sessions_now, results):
         if result is not None:
+            loads += result.pop("deck_loads")
             _merge(store, session, result)
+    print(f"  grid{round_number}: {len(sessions_now)} sessions, {loads} deck loads", file=sys.stderr)
+    DECK_LOADS.append((round_number, len(sessions_now), loads))
     return failures
 
 

@@ -14,12 +14,14 @@ from warmvt import pending
 from warmvt import corners as corner_table
 from warmvt import kit, runner
 from warmvt.cells import function
+from warmvt.cells.nominal import RAMP_PIECES, ramp_points
 from warmvt.liberty import header as liberty_header
 from warmvt.liberty import read
+from warmvt.report import provenance
 from warmvt.spice import deck, measure
 from warmvt.spice.ngspice import instance
 
-CHAIN = ("buf_1", "clkinv_8", "buf_1", "clkinv_8")
+CHAIN = ("clkinv_8", "buf_1", "clkinv_8", "buf_1")
 LIBRARIES = Path("build/lib/ci")
 REPORT = Path("reports/paths.md")
 SCRIPT = Path(__file__).resolve().parents[2] / "tcl" / "path.tcl"
@@ -32,6 +34,7 @@ LEAD_STEPS = 10                # steps of flat input before the ramp starts
 FIRST_WINDOW = 2.0             # first window after the ramp, in estimated chain delays
 WINDOW_GROWTH = 4.0
 WINDOW_TRIES = 4
+SETTLE = 0.98                  # both outputs past this share of the swing end the run
 
 ARRIVAL = re.compile(r"warmvt arrival (rise|fall) ([-+0-9.eE]+)")
 
@@ -155,12 +158,24 @@ def middle(values):
 
 
 def boundary(library, chain_stages):
-    """Input transition and output load, the middle of the first and last stage's indexes."""
+    """Input transition and output load: the first stage's first slew, the last stage's middle load.
+
+    The first stage is driven as fast as its table allows and loaded by the next
+    cell's pin alone, so it hands on the fastest transition the library can make.
+    """
     first = timing(library, chain_stages[0]).tables["cell_rise"]
     last = timing(library, chain_stages[-1]).tables["cell_rise"]
     if first.index_1 is None or last.index_2 is None:
         raise PathError(f"{library.source}: cell_rise has no slew or load index")
-    return middle(first.index_1), middle(last.index_2)
+    return float(first.index_1[0]), middle(last.index_2)
+
+
+def inside(table, slew, load, where):
+    """Refuse a stage whose slew or load lies off its table, where OpenSTA would extrapolate."""
+    for name, value, axis in (("slew", slew, table.index_1), ("load", load, table.index_2)):
+        if not axis[0] <= value <= axis[-1]:
+            raise PathError(f"{where}: {name} {value:.6g} lies outside the table's "
+                            f"{axis[0]:.6g} to {axis[-1]:.6g}")
 
 
 def table_arrivals(library, chain_stages, transition, load):
@@ -179,6 +194,8 @@ def table_arrivals(library, chain_stages, transition, load):
             else:
                 stage_load = load
             tables = timing(library, stage).tables
+            inside(tables[f"cell_{edge}"], slew, stage_load,
+                   f"{library.source}: stage {index + 1} ({stage.cell}), output {edge}")
             delay = tables[f"cell_{edge}"].lookup(slew, stage_load)
             slew = tables[f"{edge}_transition"].lookup(slew, stage_load)
             arrival += delay
@@ -266,8 +283,7 @@ def spice_deck(corner, chain_stages, folder, ramp, start, load_farad, netlists=d
     for input_edge in EDGES:
         prefix = input_edge[0]
         low, high = (0.0, corner.vdd) if input_edge == "rise" else (corner.vdd, 0.0)
-        chains.append(f"v{prefix}in {prefix}0 0 pwl(0 {low:.9g} {start:.9e} {low:.9g} "
-                      f"{start + ramp:.9e} {high:.9g})")
+        chains.append(f"v{prefix}in {prefix}0 0 pwl({ramp_points(start, ramp, low, high, RAMP_PIECES)})")
         for index, stage in enumerate(chain_stages):
             nets = {stage.pin: f"{prefix}{index}", stage.output: f"{prefix}{index + 1}"}
             nets.update({pin: rails[level] for pin, level in stage.sides})
@@ -287,11 +303,21 @@ def spice_delays(corner, chain_stages, levels, ramp, load_farad, tmax, estimate,
     spice = instance()
     spice.load(text)
     last = len(chain_stages)
+
+    # end the run once both outputs have settled, as the cell sessions do, so that it
+    # seldom reaches tstop, where ngspice can abort on a last step of 1e-25 s
+    clauses = []
+    for input_edge in EDGES:
+        edge = output_edge(chain_stages, input_edge)
+        level = (SETTLE if edge == "rise" else 1 - SETTLE) * corner.vdd
+        clauses.append(f"when v({input_edge[0]}{last}) {'>' if edge == 'rise' else '<'} {level:.9g}")
     window = FIRST_WINDOW * estimate
     for attempt in range(WINDOW_TRIES):
         tstop, _ = deck.stop_time(start + ramp + window, tmax)
         print(f"paths: {corner.name} try {attempt + 1}, window {tstop:.4g} s in steps of {tmax:.4g} s",
               flush=True)
+        spice.command("delete all")
+        spice.command("stop " + " ".join(clauses) + f" when time > {start + ramp:.12g}")
         spice.command(f"tran {tmax:.9e} {tstop:.9e} 0 {tmax:.9e}")
         times = spice.vector("time")
         waves = {}
@@ -369,7 +395,8 @@ def check_corner(task):
     positive_delays = [delay for _, delays in estimates.values() for delay in delays if delay > 0]
     if not positive_delays:
         raise PathError(f"{liberty}: no stage has a positive delay in the tables")
-    tmax = min(ramp, min(positive_delays) * header.time) / STEPS_PER_SCALE
+    # the ramp is cut into pieces that end on breakpoints, as in the cell sessions
+    tmax = min(positive_delays) * header.time / STEPS_PER_SCALE
     estimate = max(arrival for arrival, _ in estimates.values()) * header.time
     if not estimate > 0:
         raise PathError(f"{liberty}: the tables give a chain delay of {estimate!r} s")
@@ -404,8 +431,7 @@ def table(results):
 
 
 def report(command, chain, results, failures, worst_row):
-    lines = [f"Made by `{command}` in run {runner.RUNS / 'paths'}.", "",
-             "# Timed paths", "",
+    lines = ["", "# Timed paths", "",
              f"The chain {', '.join(chain)} is timed by OpenSTA (tcl/path.tcl) from each corner's "
              "library and simulated by ngspice on the extracted netlists with the same input "
              "transition and output load. Each path and output edge must agree within "
@@ -469,8 +495,7 @@ def main(argv=None):
         print(f"paths: {name} FAILED: {message.strip()}", file=sys.stderr)
     if worst_row is not None:
         print(f"paths: worst error {100 * worst_row.error:.2f} % at {worst_row.corner} {worst_row.edge}")
-    arguments.report.parent.mkdir(parents=True, exist_ok=True)
-    arguments.report.write_text(report(command, chain, results, failures, worst_row))
+    provenance.write(arguments.report, command, report(command, chain, results, failures, worst_row))
     print(f"paths: wrote {arguments.report}")
 
     missed = [row for row in rows if not row.passed]

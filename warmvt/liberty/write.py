@@ -1,11 +1,9 @@
 """Liberty writer"""
 
-import argparse
 import json
 import math
 import os
 import re
-import sys
 from pathlib import Path
 
 from warmvt import __version__, corners, kit
@@ -402,33 +400,10 @@ def write(corner_name, json_paths, out_path, header_path=None):
     text = library_text(corner_name, cells, header, header_path)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(text)
+
+    # rename over the old library only once the whole text is on disk
+    temporary = out_path.with_name(out_path.name + ".part")
+    temporary.write_text(text)
+    os.replace(temporary, out_path)
     return out_path
 
-
-def main(argv):
-    parser = argparse.ArgumentParser(prog="warmvt liberty", description="Write one Liberty library per corner.")
-    parser.add_argument("--corner", action="append", help="corner to write (repeatable, default every corner)")
-    parser.add_argument("--char-dir", default="build/char", help="characterisation results (default build/char)")
-    parser.add_argument("--out-dir", default="build/lib/ci", help="output folder (default build/lib/ci)")
-    parser.add_argument("--limits", default=str(corners.LIMITS), help="corner specification")
-    parser.add_argument("--header", help="Liberty file whose header is used (default the kit's tt_025C_1v80)")
-    options = parser.parse_args(argv)
-
-    try:
-        known = [corner.name for corner in corners.load(options.limits)]
-        chosen = options.corner or known
-        unknown = [name for name in chosen if name not in known]
-        if unknown:
-            raise WriteError(f"corners {unknown} are not in {options.limits}")
-        for name in chosen:
-            paths = sorted((Path(options.char_dir) / name).glob("*.json"))
-            if not paths:
-                raise WriteError(f"{name}: no results in {Path(options.char_dir) / name}")
-            out_path = Path(options.out_dir) / f"{name}.lib"
-            write(name, paths, out_path, options.header)
-            print(f"{name}: {len(paths)} cells written to {out_path}")
-    except (WriteError, kit_header.HeaderError, corners.CornerError, kit.KitError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0

@@ -44,6 +44,9 @@ _HARMLESS = re.compile(
     r"reference value|binary raw file|option keepopinfo|"
     r"errors in the netlist?: none|error on line 0)", re.IGNORECASE)
 
+# ngspice 45 keeps the first 1023 characters of a command
+LONGEST_COMMAND = 1023
+
 _instance = None
 
 
@@ -108,6 +111,9 @@ class NgSpice:
     def command(self, text):
         """Send one command and return what ngspice printed; raise on any error line."""
         self._check_alive()
+        if len(text) > LONGEST_COMMAND:
+            raise SpiceError(f"command of {len(text)} characters: ngspice cuts a command line at "
+                             f"{LONGEST_COMMAND}, silently where the cut falls between words")
         start = len(self._lines)
         status = self._lib.ngSpice_Command(text.encode())
         out = self._lines[start:]

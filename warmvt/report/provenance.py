@@ -1,0 +1,36 @@
+"""Report provenance"""
+
+import os
+import subprocess
+from pathlib import Path
+
+
+def commit():
+    """The commit the tree stands on, and whether it has local changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no git commit"
+    return f"commit {head}" + (" with local changes" if dirty else "")
+
+
+def write(path, command, body):
+    """Write a report whose first line names its command and commit.
+
+    The file is left alone when its figures, everything below that line, are the
+    same, so a rerun on a clean clone changes nothing.
+    """
+    path = Path(path)
+    body = body.rstrip("\n") + "\n"
+    if path.is_file():
+        old = path.read_text().split("\n", 1)
+        if len(old) == 2 and old[1] == body:
+            return False
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".part")
+    temporary.write_text(f"Made by `{command}` at {commit()}.\n{body}")
+    os.replace(temporary, path)
+    return True
