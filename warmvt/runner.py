@@ -1,5 +1,6 @@
 """Process pool with one run folder a worker"""
 
+import multiprocessing
 import os
 import sys
 import time
@@ -47,7 +48,8 @@ def run(function, tasks, name, count=None):
     failures = []
     started = time.time()
     done = 0
-    with ProcessPoolExecutor(count, initializer=_start, initargs=(str(root),)) as pool:
+    pool = ProcessPoolExecutor(count, initializer=_start, initargs=(str(root),))
+    try:
         futures = {pool.submit(_call, function, task): index for index, task in enumerate(tasks)}
         for future in as_completed(futures):
             index = futures[future]
@@ -59,4 +61,12 @@ def run(function, tasks, name, count=None):
                 failures.append((tasks[index], value))
             print(f"  {name}: {done}/{len(tasks)} done, {len(failures)} failed, "
                   f"{time.time() - started:.0f} s", file=sys.stderr, flush=True)
+    except BaseException:
+        # stop at once on Ctrl-C; the sessions that finished are already in the cache
+        pool.shutdown(wait=False, cancel_futures=True)
+        for child in multiprocessing.active_children():
+            child.terminate()
+            child.join()
+        raise
+    pool.shutdown()
     return results, failures
