@@ -2,6 +2,7 @@
 
 import multiprocessing
 import os
+import signal
 import sys
 import time
 import traceback
@@ -19,6 +20,10 @@ def workers():
 
 def _start(root):
     global _folder
+
+    # Ctrl-C reaches the whole process group; only the parent acts on it and ends the
+    # workers, which would otherwise print from inside ngspice's callbacks
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
     _folder = Path(root) / f"w{os.getpid()}"
     _folder.mkdir(parents=True, exist_ok=True)
 

@@ -472,18 +472,8 @@ def cell_probe(task):
     load_top = LOAD_MARGIN * estimate
 
     # slowest point of the grid, for the windows
-    slowest = 0.0
-    for arc in _combinational(cell):
-        spice = _job(_deck(cell, corner, arc.related_pin, arc.side_states[0], folder))
-        try:
-            for side in arc.side_states:
-                _set_sides(spice, corner, side)
-                for edge in ("rise", "fall"):
-                    point = _point(spice, corner, lv, cell, arc.related_pin, side, edge, slew_max,
-                                   load_top, slew_max)
-                    slowest = max(slowest, abs(point.delay) + point.transition)
-        finally:
-            spice.close()
+    slowest = max(abs(point.delay) + point.transition
+                  for point in _every_state(cell, corner, lv, slew_max, load_top, slew_max, folder))
     return {"cell": kit.full_name(cell), "corner": corner_name, "slew_max_s": slew_max,
             "load_top_f": load_top, "slowest_s": slowest, "probe_capacitance_f": capacitances,
             "leakage": leakage(cell, corner, folder)}
@@ -493,21 +483,24 @@ def transition_probe(task):
     """Smallest output transition of one cell at one slew and load, over arcs, edges and sides."""
     cell, corner_name, slew, load, scale = task
     corner = corner_table.by_name(corner_name)
-    lv = levels(corner)
-    folder = runner.folder()
-    smallest = math.inf
+    points = _every_state(cell, corner, levels(corner), slew, load, scale, runner.folder())
+    return min(point.transition for point in points)
+
+
+def _every_state(cell, corner, lv, slew, load, scale, folder):
+    """Points of every combinational arc, side state and input edge at one slew and load."""
+    points = []
     for arc in _combinational(cell):
         spice = _job(_deck(cell, corner, arc.related_pin, arc.side_states[0], folder))
         try:
             for side in arc.side_states:
                 _set_sides(spice, corner, side)
                 for edge in ("rise", "fall"):
-                    point = _point(spice, corner, lv, cell, arc.related_pin, side, edge, slew, load,
-                                   scale)
-                    smallest = min(smallest, point.transition)
+                    points.append(_point(spice, corner, lv, cell, arc.related_pin, side, edge, slew,
+                                         load, scale))
         finally:
             spice.close()
-    return smallest
+    return points
 
 
 def first_load(probes):
