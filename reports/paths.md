@@ -1,20 +1,20 @@
-Made by `python -m warmvt paths` in run build/runs/paths.
+Made by `python -m warmvt paths` at commit 243caba39d01.
 
 # Timed paths
 
-The chain buf_1, clkinv_8, buf_1, clkinv_8 is timed by OpenSTA (tcl/path.tcl) from each corner's library and simulated by ngspice on the extracted netlists with the same input transition and output load. Each path and output edge must agree within 10 % of the ngspice delay.
+The chain clkinv_8, buf_1, clkinv_8, buf_1 is timed by OpenSTA (tcl/path.tcl) from each corner's library and simulated by ngspice on the extracted netlists with the same input transition and output load. Each path and output edge must agree within 10 % of the ngspice delay.
 
 | corner | transition (ns) | load (pF) | edge | STA (ns) | SPICE (ns) | error (%) | result |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.4756 | 0.07297 | rise | 0.66564 | 0.678 | 1.82 | pass |
-| tt_025C_1v80 | 0.4756 | 0.07297 | fall | 0.79745 | 0.79315 | 0.54 | pass |
-| nearvt | 6069 | 0.2462 | rise | 15186 | 15571 | 2.47 | pass |
-| nearvt | 6069 | 0.2462 | fall | 13683 | 14191 | 3.58 | pass |
-| subvt | 2.128e+05 | 0.1711 | rise | 5.3368e+05 | 5.3968e+05 | 1.11 | pass |
-| subvt | 2.128e+05 | 0.1711 | fall | 5.0873e+05 | 5.228e+05 | 2.69 | pass |
-| coldstart | 1.313e+05 | 0.1544 | rise | 2.2777e+05 | 2.3572e+05 | 3.37 | pass |
-| coldstart | 1.313e+05 | 0.1544 | fall | 2.2525e+05 | 2.2777e+05 | 1.11 | pass |
-| hotidle | 3092 | 0.1086 | rise | 5866.3 | 5890.7 | 0.41 | pass |
-| hotidle | 3092 | 0.1086 | fall | 6138.7 | 6140.1 | 0.02 | pass |
+| tt_025C_1v80 | 0.003904 | 0.01452 | rise | 0.43131 | 0.41282 | 4.48 | pass |
+| tt_025C_1v80 | 0.003904 | 0.01452 | fall | 0.47264 | 0.49006 | 3.55 | pass |
+| nearvt | 41.72 | 0.01157 | rise | 4963.1 | 5280.2 | 6.01 | pass |
+| nearvt | 41.72 | 0.01157 | fall | 7434.8 | 7757.4 | 4.16 | pass |
+| subvt | 2187 | 0.01336 | rise | 2.1512e+05 | 2.269e+05 | 5.19 | pass |
+| subvt | 2187 | 0.01336 | fall | 2.8991e+05 | 2.9344e+05 | 1.20 | pass |
+| coldstart | 53.55 | 0.02838 | rise | 1.1433e+05 | 1.1573e+05 | 1.21 | pass |
+| coldstart | 53.55 | 0.02838 | fall | 1.195e+05 | 1.2709e+05 | 5.98 | pass |
+| hotidle | 12.35 | 0.02049 | rise | 3323.8 | 3323.8 | 0.00 | pass |
+| hotidle | 12.35 | 0.02049 | fall | 3133.8 | 3242.3 | 3.35 | pass |
 
-The worst error is 3.58 % (nearvt, output fall).
+The worst error is 6.01 % (nearvt, output rise).
