@@ -130,9 +130,9 @@ voltage times its current), less the leakage of the input state before the outpu
 gained on a rising output. The timing run stops once the output has moved 98 % of the
 swing and the input ramp has ended. The energy run then goes on for six more output
 transitions, because a first stage can still be charging when the output reaches
-98 %. Runs to full settling at nine points of the CI sample showed that stopping at
-98 % left up to 6.8 % of the edge's energy uncounted, and that four more transitions
-bring it within 0.1 %.
+98 %. For buf_1 at tt_025C_1v80 with the fastest input into 1 fF, the energy at the
+timing stop is 5.1 % short of a run five times as long, and the energy at the tail is
+within 0.02 % of it (tests/test_nominal.py, ``test_energy_tail_reaches_a_long_run``).
 
 You will find negative values in the fall_power tables of clkinv_8, and they are
 physical. When the input rises, part of the charge that its driver puts on the gate

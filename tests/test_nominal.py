@@ -313,3 +313,32 @@ def test_a_cell_that_settles_before_its_input_crosses_still_measures(extracted):
     print(f"delay {point.delay:.4e} s, transition {point.transition:.4e} s, ramp {lv.ramp(slew):.4e} s")
     assert point.delay < 0
     assert point.transition < lv.ramp(slew)
+
+
+def test_energy_tail_reaches_a_long_run(extracted):
+    """buf_1 at tt_025C_1v80 with the fastest input into 1 fF, where its first stage is still
+    charging when the output reaches 98 %. The energy at the tail must match a run five times
+    as long within 0.1 %, while the energy at the timing stop misses it by more than 1 %."""
+    corner = corners.by_name(TT)
+    lv = nominal.levels(corner)
+    slew, load = 5e-12, 1e-15
+    spice = nominal._job(nominal._deck("buf_1", corner, "A", (), runner.folder()))
+    try:
+        point = nominal.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, load, 10e-12,
+                                  5e-9, (0.0, 0.0))
+        tail = nominal.ENERGY_TAIL
+        nominal.ENERGY_TAIL = 5 * tail
+        try:
+            long = nominal.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, load,
+                                     10e-12, 5e-9, (0.0, 0.0))
+            nominal.ENERGY_TAIL = 0
+            short = nominal.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, load,
+                                      10e-12, 5e-9, (0.0, 0.0))
+        finally:
+            nominal.ENERGY_TAIL = tail
+    finally:
+        spice.close()
+    print(f"energy at the timing stop {short.energy:.5e} J, at the tail {point.energy:.5e} J, "
+          f"five times longer {long.energy:.5e} J")
+    assert point.energy == pytest.approx(long.energy, rel=1e-3)
+    assert abs(short.energy - long.energy) > 0.01 * abs(long.energy)

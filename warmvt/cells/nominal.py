@@ -221,7 +221,7 @@ def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window
 
     # run on past the timing stop until inner nodes have settled too
     # The output reaches 98 % while a first stage is still charging, which would
-    # leave up to 6.8 % of the edge's energy uncounted.
+    # leave several per cent of the edge's energy uncounted.
     tail = end + ENERGY_TAIL * trans
     if tail > tstop:
         raise CharacterisationError(f"window of {tstop:.4g} s ends before the energy tail at "

@@ -28,10 +28,10 @@ WINDOW_GROWTH = 2.0
 SETTLED = 1e-3                 # end of run within this share of vdd of the quiet run's output
 
 # The bound is 4.5 % of |rise| + |fall| at the point, twice the worst disagreement of a correct
-# build rounded up. A survey of the CI sample (clkinv_8 and buf_1, five corners, both edges, a
-# 4 by 4 subset of every table, 320 points) put the libraries within 0.0125 % of a run to full
-# settling at the median and 2.21 % at worst (clkinv_8 fall at hotidle, first slew, largest load,
-# where the edge's energy is a small difference of large junction leakage terms).
+# build rounded up. simulate() was run at a 4 by 4 subset of every table of a CI build of commit
+# 75085c7 (clkinv_8 and buf_1, five corners, both edges, 320 points). The libraries sat within
+# 0.0125 % of it at the median and 2.21 % at worst (clkinv_8 fall at hotidle, first slew, largest
+# load, where the edge's energy is a small difference of large junction leakage terms).
 BOUND_SHARE = 0.045
 
 

@@ -13,10 +13,49 @@ signoff/warmvt.limits.toml, a locked copy of the specification.
 | `make run` | extracts the cells, screens every corner, characterises the CI cells (clkinv_8 and buf_1) at every corner, writes one library a corner to build/lib/ci, and runs the project's own checks on them |
 | `make test` | runs the tests (`python3 -m pytest -q tests`) |
 
-Both need Python 3.11 with the packages of pyproject.toml (`python3 -m pip install -e ".[test]"`),
-and the kit in `$PDK_ROOT`. The steps can also be run one at a time with
-`python3 -m warmvt extract`, `screen`, `characterise`, `liberty`, `checks` (which runs
-`arcs`, `unseen`, `paths` and `mapping`) and `pending`.
+Both need Python 3.11 and the kit in `$PDK_ROOT`. Install the project in a virtual
+environment of its own, so that its packages do not mix with the system's:
+
+    python3 -m venv .venv
+    . .venv/bin/activate
+    python3 -m pip install -e ".[test]"
+
+The steps can also be run one at a time with `python3 -m warmvt extract`, `screen`,
+`characterise`, `liberty`, `checks` (which runs `arcs`, `readback`, `limits`, `energy`,
+`unseen`, `paths` and `mapping`) and `pending`. `characterise --cells buf_1` remakes
+buf_1 in the CI libraries and keeps clkinv_8 from its record. Any other set of cells
+goes to a folder of its own, given with `--out build/lib/NAME`. A wrong cell or corner
+name, a broken netlist or a library folder that cannot be written stops the command
+with one line before any simulation starts, and a library is only replaced once every
+cell of its corner has passed.
+
+## Settings
+
+| variable | default | use |
+|---|---|---|
+| `PDK_ROOT` | none | folder that holds sky130A |
+| `WARMVT_WORKERS` | the number of cores | worker processes, each with one ngspice instance and one thread |
+| `WARMVT_LIBNGSPICE` | found by the loader | path of libngspice.so, where the loader does not find it |
+| `WARMVT_CACHE` | build/cache | the job cache, which lets an interrupted build resume |
+
+Only one build runs in a tree at a time. A second one is refused while build/warmvt.lock
+is held.
+
+## Run times
+
+Measured on this machine held to 2 cores (`taskset -c 0,1` with `WARMVT_WORKERS=2`), on a
+copy of the tree at commit 2851601 with an empty build folder:
+
+| command | time |
+|---|---|
+| `make test` | 4.7 min (280 s) |
+| `make run`, empty cache | 17 min (1022 s) |
+| `make run` again, full cache | 1.9 min (114 s) |
+
+A build that is interrupted with Ctrl-C ends at once and keeps every session it
+finished. On 4 cores (`taskset -c 2,3,4,5`, `WARMVT_WORKERS=4`) a build of commit 525d4db
+took 495 s uninterrupted. A build of commit 2851601, interrupted after 240 s, took 313 s
+to rerun and loaded no deck for the 20 sessions of its first grid round.
 
 ## Tools
 
@@ -37,13 +76,19 @@ therefore binds libngspice through ctypes itself (warmvt/spice/ngspice.py).
 The machine's `signoff` command is the project's sign-off tool, and warmvt needs it.
 Run `signoff run signoff/warmvt.toml` from the project's root after `make run`. Only a
 run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item stands in signoff/pending with its reason, and that list is printed at the
-end of every CI run. .ci/run installs what the project uses, runs `make test`, builds
-the CI sample afresh, runs the gates and `signoff run signoff/warmvt.toml`, and prints
-signoff/pending last.
+failing item stands in signoff/pending with its reason. It exits with status 0, as does
+`python3 -m warmvt checks` when its only failures are misses that signoff/pending
+lists, so read the verdict and the list rather than the exit status. .ci/run installs
+what the project uses, runs `make test`, builds the CI sample afresh, runs the gates and
+`signoff run signoff/warmvt.toml`, and prints signoff/pending last.
+
+Five libraries are written, not six. The ss_n40C_1v28 corner is left out, because its
+kit median misses the specification's 10 % (13.9 % on the extracted netlists, with the
+kit's own models giving clkinv_8 14 to 22 % faster than the kit's tables). It stands in
+signoff/pending with its measured error, and no release is cut while it does.
 
 ## Documents
 
-doc/design_review.rst keeps the findings of the plan's design review with the test or
-run that covers each. The reports under reports/ are short and each names the command
-that made it.
+doc/guide.rst is the user guide. doc/design_review.rst keeps the findings of the plan's
+design reviews with the test or run that covers each. The reports under reports/ are
+short, and each names the command and the commit that made it.
