@@ -9,7 +9,7 @@ import numpy as np
 
 from warmvt import corners as corner_table
 from warmvt import kit, pending, runner
-from warmvt.cells import function
+from warmvt.cells import function, nominal
 from warmvt.liberty import header as liberty_header
 from warmvt.liberty import read
 from warmvt.report import provenance
@@ -80,18 +80,8 @@ def internal_energy(edge_run, before, after, split, vdd, load, out_edge):
 
 # second simulation
 
-def _deck(cell, corner, pin, side, folder):
-    info = function.spec(cell)
-    nets = {port: port.lower() for port in kit.ports(cell)}
-    sides = "\n".join(f"v{other.lower()} {other.lower()} 0 {corner.vdd if level else 0:.9g}"
-                      for other, level in side)
-    return deck.render(
-        "arc", cell=kit.full_name(cell), pin=pin, corner=corner.name,
-        header=deck.header(folder, corner), netlist=deck.netlist(cell),
-        supplies=deck.supplies(corner), pin_net=pin.lower(), vdd=f"{corner.vdd:.9g}",
-        sides=sides, instance=deck.instance(cell, nets=nets), out_net=info["output"].lower())
-
-
+# The check keeps its own supply volts and load share, apart from the builder's, so that a
+# doubled or missing C vdd^2 there cannot hide in both.
 def _volts(corner):
     return {"vpwr": corner.vdd, "vgnd": 0.0, "vpb": corner.vpb, "vnb": corner.vnb}
 
@@ -149,16 +139,17 @@ def simulate(task):
     nets = (pin.lower(), function.spec(cell)["output"].lower())
     spice = instance()
     runs = []
-    for side in arc.side_states:
-        spice.load(_deck(cell, corner, pin, side, runner.folder()))
-        try:
+    spice.load(nominal._deck(cell, corner, pin, arc.side_states[0], runner.folder()))
+    try:
+        for side in arc.side_states:
+            nominal._set_sides(spice, corner, side)
             for in_edge in EDGES:
-                if _output_edge(cell, pin, in_edge, side) != out_edge:
+                if nominal.output_edge(cell, pin, in_edge, side) != out_edge:
                     continue
                 runs.append(edge(spice, corner, thresholds, nets, in_edge, out_edge, ramp, load,
                                  delay, transition) | {"side": list(side), "in_edge": in_edge})
-        finally:
-            spice.command("remcirc")
+    finally:
+        spice.command("remcirc")
     if not runs:
         raise EnergyError(f"{cell} {pin}: no input edge gives a {out_edge} output")
     return {"energy_j": float(np.mean([run["energy_j"] for run in runs])), "runs": runs}
@@ -169,14 +160,6 @@ def _arc(cell, pin):
         if arc.related_pin == pin and arc.timing_type == "combinational":
             return arc
     raise EnergyError(f"{cell}: no combinational arc from {pin}")
-
-
-def _output_edge(cell, pin, in_edge, side):
-    before = function.output_level(cell, {**dict(side), pin: int(in_edge == "fall")})
-    after = function.output_level(cell, {**dict(side), pin: int(in_edge == "rise")})
-    if before is None or after is None or before == after:
-        return None
-    return "rise" if after > before else "fall"
 
 
 # library side
