@@ -63,18 +63,24 @@ First review
        of the code that measures the figures.
      - Cell sessions: tests/test_cache.py (``test_a_command_after_the_load_changes_the_key``
        gives 25 C and 125 C different keys, ``test_a_damaged_entry_is_dropped_and_rerun``
-       and ``test_an_interrupted_build_reruns_no_finished_session``). The device sweeps
-       do not use it yet (unbuilt:device:cache).
+       and ``test_an_interrupted_build_reruns_no_finished_session``). Device sweeps:
+       tests/test_devices.py (``test_temperature_after_the_load_changes_the_key``,
+       ``test_truncated_entry_is_dropped_and_rerun``, ``test_interrupted_sweep_resumes``
+       and ``test_second_sweep_comes_from_the_cache``), and ``python -m warmvt devices``
+       in every CI run.
    * - R6
      - major
      - The device fit never saw the supplies the cells run at.
      - Each corner's vdd joins the Vds axis, with one fit region per supply.
-     - Not built yet (unbuilt:device:fit).
+     - The drain axis: tests/test_devices.py, ``test_every_corner_supply_is_on_the_drain_axis``.
+       The fit regions are not built yet (unbuilt:device:fit).
    * - R7
      - major
      - The saturation flag tested Vin(t0) instead of Vin(t0 + tn).
-     - The flag tests VDD/2 < Vin(t0 + tn) - Vth.
-     - Not built yet (unbuilt:delay:limits).
+     - The flag tests VDD/2 < Vin(t0 + tn) - Vth, with the form's own Vth at that instant.
+     - tests/test_closed_form.py: ``test_saturation_design_review_case`` (CL 70 fF at 0.5 V
+       is flagged, 50 fF is not) and ``test_saturation_edge`` (0.1 % either side of the
+       edge for each of the three forms).
    * - R8
      - major
      - The linear sigma checks cannot hold for near-lognormal delays.

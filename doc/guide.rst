@@ -35,6 +35,11 @@ cells and runs the project's checks. You can run the steps one at a time:
      - ``arcs``, ``readback``, ``limits``, ``energy``, ``unseen``, ``paths`` and
        ``mapping`` on build/lib/ci; a failing check that signoff/pending names is
        reported as a listed miss
+   * - ``python -m warmvt devices``
+     - build/lut/DEVICE_TEMP.csv for five devices at eight temperatures, and
+       reports/devices.md
+   * - ``python -m warmvt paper``
+     - reports/paper.md, the closed forms at the paper's parameter set
    * - ``python -m warmvt pending``
      - prints signoff/pending and fails if a row of an accuracy gate stands on it
 
@@ -192,6 +197,95 @@ Checks
 The first three are accuracy gates. They are never widened and never stand in
 signoff/pending. A cell, arc or corner that misses one is left out of the library and
 listed in signoff/pending with its measured error.
+
+Device kit
+----------
+
+``python -m warmvt devices`` sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt
+and pfet_01v8_hvt at process tt. The kit has no nfet_01v8_hvt model. Each device is
+one session of one deck (warmvt/spice/decks/device.sp) with the models loaded once.
+Temperature is set with ``option temp`` and the drain voltage with ``alter``, and each
+temperature and drain voltage is one dc sweep of the gate and body sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - points
+   * - vgs
+     - 0 to 1.8 V in 25 mV
+   * - vds
+     - 0.05, 0.1, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.9, 1.2, 1.28 and 1.8 V,
+       and the vdd of every corner in the lock
+   * - vbs
+     - -0.6 to 0.4 V in 0.1 V
+   * - temperature
+     - -40, -20, 0, 25, 50, 85, 100 and 125 C
+
+The devices have the hd cells' sizes, W 0.65 um for an nfet and 1 um for a pfet at
+L 0.15 um. pfet_01v8_lvt is binned from L 0.35 um only, so it is swept at that length.
+
+The result is one table a device and temperature, build/lut/DEVICE_TEMP.csv with the
+temperature written as the kit writes its corners (nfet_01v8_n40C.csv,
+nfet_01v8_025C.csv). Each row holds vgs, vds, vbs, id, gm and gds, and a ``# units``
+line gives V, V, V, A, S and S. A pfet's voltages are referenced to its source with
+their signs turned, so forward body bias is a positive vbs for both types, and its
+current flows from source to drain. id is the drain terminal's current, so at vgs 0
+it includes the drain junction, which the sweep gives no area. gm and gds are the
+model's own derivatives. ``warmvt.device.lut.read`` reads a table back and
+``Table.at(vgs, vds, vbs, figure)`` interpolates it linearly in each axis. A point
+outside the grid is an error, never an extrapolation, and a table with a garbled line,
+a missing point or other units fails with the file and line named.
+
+Each dc sweep is a measurement of the job cache, so a second run loads no deck and an
+interrupted sweep resumes from the sweeps it finished. reports/devices.md gives the
+constant-current threshold (100 nA times W/L at vds 0.05 V), the on current and the
+off current of every device and temperature, and reports/lut_sample.csv is a small cut
+of the nfet_01v8 table at 25 C in the same format.
+
+Closed forms
+------------
+
+``warmvt.delay.closed_form.tphl(form, vdd, T, vth0, beta, cl, gamma, vib)`` gives the
+fall delay of an NMOS that discharges cl under an input ramp of 0 to 100 % time T, by
+equation 10 (body at the source), 15 (body at the gate) or 22 (body following the
+input once it passes vib) of "The Approximate Delay Equations of DTMOS Circuits, in
+the Case of Slow Input" (sections 3 to 5). The drain current is the alpha-power law at
+alpha 1, so beta is in A/V. Equation 22 is evaluated as derived again from section
+5, because the printed equation 20 drops the lower limit of its integral. The two
+agree where vib equals vth0.
+
+The call returns the value with its flags, and the value is a valid estimate only
+when there are no flags.
+
+.. list-table::
+   :header-rows: 1
+
+   * - flag
+     - condition
+     - value
+   * - limit 24
+     - equation 22 only, vib above vdd sqrt(2 cl/(beta T)) + vth0, so the output passes
+       vdd/2 before the input reaches vib
+     - none
+   * - limit 25
+     - the delay is negative
+     - kept, never clipped
+   * - limit 26
+     - equation 22 only, vth0 below vdd (1/2 - sqrt(2 cl/(beta T)))
+     - kept
+   * - not slow
+     - t0 + tn > T, the output reaches vdd/2 after the ramp has ended
+     - none
+   * - not saturated
+     - vdd/2 < Vin(t0 + tn) - Vth, with the form's own Vth at that instant
+     - none
+
+``warmvt.delay.ramp_ode.tphl`` integrates the same drain model for any alpha and for
+inputs that end before the output crosses, with a triode branch below Vdsat = Vgs -
+Vth. Where alpha is 1 and a point is slow and saturated it equals the closed form.
+reports/paper.md gives both at the paper's parameter set, the misprints of its
+Table 1 and its stated differences between the forms beside the computed ones.
 
 Monte Carlo, when it is built
 -----------------------------

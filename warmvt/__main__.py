@@ -22,6 +22,8 @@ def _expected():
     from warmvt import corners, kit, lock, pending
     from warmvt.cells import extract, function, nominal, screen
     from warmvt.checks import mapping, paths, unseen
+    from warmvt.delay import ramp_ode
+    from warmvt.device import lut, sweep
     from warmvt.liberty import header, read, table, write
     from warmvt.spice import cache, deck, measure, ngspice
     return (OSError, UsageError, corners.CornerError, kit.KitError, lock.LockError,
@@ -29,7 +31,8 @@ def _expected():
             nominal.CharacterisationError, screen.ScreenError, mapping.MappingError,
             paths.PathError, unseen.UnseenError, header.HeaderError, read.LibertyError,
             table.TableError, write.WriteError, cache.CacheError, deck.DeckError,
-            measure.MeasureError, ngspice.SpiceError)
+            measure.MeasureError, ngspice.SpiceError, sweep.DeviceError, lut.LutError,
+            ramp_ode.RampError)
 
 
 def _cells(text):
@@ -206,6 +209,19 @@ CHECKS = (("arcs", None), ("readback", None), ("limits", None), ("energy", None)
           ("unseen", None), ("paths", None), ("mapping", "own:mapping:ci-libraries"))
 
 
+def devices(args):
+    """Sweeps of the kit's devices, their look-up tables and, for the whole set, the report."""
+    from warmvt.device import sweep
+    from warmvt.report import devices as report
+    kit.check_kit(args.kit)
+    names = sweep.check_devices(args.devices)
+    tables = sweep.run(names, args.out)
+    if set(names) == set(sweep.DEVICES) and Path(args.out).resolve() == sweep.OUT.resolve():
+        report.write(tables)
+        print(f"warmvt devices: wrote {report.REPORT} and {report.SAMPLE}", file=sys.stderr)
+    return 0
+
+
 def run_checks():
     failed = []
     for name, row in CHECKS:
@@ -256,6 +272,11 @@ def parser():
                        ("energy", "internal energy against a run to full settling")):
         commands.add_parser(name, help=text, add_help=False)
     commands.add_parser("checks", help="every own check and gate on the CI libraries")
+    sweeps = commands.add_parser("devices", help="device sweeps, look-up tables and their report")
+    sweeps.add_argument("--devices", default="nfet_01v8,nfet_01v8_lvt,pfet_01v8,pfet_01v8_lvt,pfet_01v8_hvt")
+    sweeps.add_argument("--kit", default=kit.KIT)
+    sweeps.add_argument("--out", default="build/lut", help="table folder (default %(default)s)")
+    commands.add_parser("paper", help="the closed forms at the paper's parameter set (reports/paper.md)")
     listing = commands.add_parser("pending", help="print the pending list; fail on a gate row")
     listing.add_argument("--covers", help="only tell whether a row lists this key")
     return parser
@@ -263,7 +284,7 @@ def parser():
 
 # commands that write under build/ hold its lock
 LOCKED = ("extract", "screen", "characterise", "liberty", "build", "unseen", "paths", "mapping",
-          "energy", "checks")
+          "energy", "checks", "devices")
 
 
 def names(args):
@@ -295,6 +316,13 @@ def main(argv=None):
         return importlib.import_module(f"warmvt.checks.{args.command}").main(rest)
     if args.command == "checks":
         return run_checks()
+    if args.command == "devices":
+        return devices(args)
+    if args.command == "paper":
+        from warmvt.delay import paper
+        paper.write()
+        print(f"warmvt paper: wrote {paper.REPORT}", file=sys.stderr)
+        return 0
     if args.command == "pending":
         if args.covers:
             row = pending.covers(args.covers)

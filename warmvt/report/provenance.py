@@ -18,11 +18,12 @@ def commit():
     return f"commit {head}" + (" with local changes" if dirty else "")
 
 
-def write(path, command, body):
+def write(path, command, body, prefix=""):
     """Write a report whose first line names its command and commit.
 
     The file is left alone when its figures, everything below that line, are the
-    same, so a rerun on a clean clone changes nothing.
+    same, so a rerun on a clean clone changes nothing. prefix starts the first line,
+    for files whose comments need a mark ("# " in a CSV).
     """
     path = Path(path)
     body = body.rstrip("\n") + "\n"
@@ -32,6 +33,6 @@ def write(path, command, body):
             return False
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(path.name + ".part")
-    temporary.write_text(f"Made by `{command}` at {commit()}.\n{body}")
+    temporary.write_text(f"{prefix}Made by `{command}` at {commit()}.\n{body}")
     os.replace(temporary, path)
     return True

@@ -20,6 +20,11 @@ environment of its own, so that its packages do not mix with the system's:
     . .venv/bin/activate
     python3 -m pip install -e ".[test]"
 
+The device kit has two commands of its own. `python3 -m warmvt devices` sweeps the five
+FET models of the kit in ngspice and writes their look-up tables to build/lut and a
+summary to reports/devices.md. `python3 -m warmvt paper` recomputes the closed-form
+delays of the DTMOS paper at its own parameter set and writes reports/paper.md.
+
 The steps can also be run one at a time with `python3 -m warmvt extract`, `screen`,
 `characterise`, `liberty`, `checks` (which runs `arcs`, `readback`, `limits`, `energy`,
 `unseen`, `paths` and `mapping`) and `pending`. `characterise --cells buf_1` remakes
