@@ -73,7 +73,9 @@ First review
      - The device fit never saw the supplies the cells run at.
      - Each corner's vdd joins the Vds axis, with one fit region per supply.
      - The drain axis: tests/test_devices.py, ``test_every_corner_supply_is_on_the_drain_axis``.
-       The fit regions are not built yet (unbuilt:device:fit).
+       The regions: tests/test_fit.py, ``test_regions_of_the_lock``, and
+       ``python -m warmvt fit`` in every CI run (reports/fits.md), whose test inverter
+       points at each supply are in reports/inverter.md.
    * - R7
      - major
      - The saturation flag tested Vin(t0) instead of Vin(t0 + tn).

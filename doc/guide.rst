@@ -38,6 +38,15 @@ cells and runs the project's checks. You can run the steps one at a time:
    * - ``python -m warmvt devices``
      - build/lut/DEVICE_TEMP.csv for five devices at eight temperatures, and
        reports/devices.md
+   * - ``python -m warmvt fit``
+     - build/fit/fits.json, one residual histogram a device under build/fit, and
+       reports/fits.md
+   * - ``python -m warmvt gamma``
+     - reports/gamma.md; fails when a fitted gamma misses its hand check
+   * - ``python -m warmvt inverter``
+     - reports/inverter.md, the fitted closed forms against the test inverter
+   * - ``python -m warmvt playback``
+     - reports/playback.md, the fitted law and the look-up table in place of the nfet
    * - ``python -m warmvt paper``
      - reports/paper.md, the closed forms at the paper's parameter set
    * - ``python -m warmvt pending``
@@ -242,6 +251,50 @@ interrupted sweep resumes from the sweeps it finished. reports/devices.md gives 
 constant-current threshold (100 nA times W/L at vds 0.05 V), the on current and the
 off current of every device and temperature, and reports/lut_sample.csv is a small cut
 of the nfet_01v8 table at 25 C in the same format.
+
+Fits
+----
+
+``python -m warmvt fit`` fits the alpha-power law Id = (beta/2)(Vgs - Vth)^alpha with
+Vth = Vth0 - gamma Vbs to every look-up table, with lmfit on the relative error of the
+current. beta is in A/V^alpha, so A/V when alpha is 1. The constant-current
+thresholds of the devices lie above most supplies of the lock, so each device and
+temperature gets one fit a corner. Its region is the corner's vdd on the drain and a
+gate from vdd/2 to vdd plus the device's forward bias at that corner. A classical fit
+(drain 1.8 V, gate from 50 mV above the constant-current threshold to 1.8 V) is kept
+beside them, and every fit is made with alpha free in [0.5, 4] and with alpha = 1. Each
+fit in build/fit/fits.json states its domain, W and L. The parameters of a low-supply
+region are effective values for that region alone, and below threshold the law gives
+no current.
+
+Every third gate voltage (grid index k with k mod 3 = 2), the whole vbs = -0.3 V plane
+and the whole 50 C table never reach a fit. At 50 C the parameters are interpolated
+linearly between the 25 C and 85 C fits. The residuals in reports/fits.md are taken at
+those points alone.
+
+``python -m warmvt gamma`` checks the fitted gamma of each device by hand. Two 1 mV
+gate sweeps at 25 C and vds 0.05 V, at vbs 0 and -0.4 V, give the constant-current
+thresholds, and their slope must have the sign of the classical alpha-free gamma at
+25 C and lie within 30 % of it. The command fails otherwise, and the planted fault
+tests/faults/gamma_sign.patch must make it fail.
+
+Test inverter and playback
+--------------------------
+
+``python -m warmvt inverter`` runs the DC-coupled test inverter of nfet_01v8 and
+pfet_01v8 (and of the lvt pair) from a ramp source into 50 fF, with the bodies at the
+rails or, up to 0.5 V, tied to the gate. It compares each ngspice tphl with equation 10
+or 15 evaluated with the nfet's alpha = 1 fit of the supply's region, at each
+supply of the lock, at 1.2 V and at three ramp times a supply. The error is reported
+per point with the closed forms' flags and gates nothing. The report also runs each
+point without the pfet. Below threshold the pfet still conducts while the nfet
+discharges the output ("Characteristics of Depletion-Type CMOS Gates", section 3), and
+the closed forms leave that current out, so the report names the points where it moves
+the delay by more than 10 %.
+
+``python -m warmvt playback`` puts the fitted law, as a behavioural source, and the
+look-up table, as ngspice's table2D code model, in place of the nfet of the same
+inverter, and reports their delays against the transistor inverter.
 
 Closed forms
 ------------

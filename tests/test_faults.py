@@ -22,7 +22,14 @@ def test_every_patch_is_listed_and_every_entry_has_its_patch():
     print(f"patches: {sorted(names)}")
     assert names == set(listed())
     assert {"tests/faults/bias_pin_swap.patch", "tests/faults/nominal_thresholds.patch",
-            "tests/faults/kelvin.patch"} <= names
+            "tests/faults/kelvin.patch", "tests/faults/gamma_sign.patch"} <= names
+
+
+def test_gamma_fault_runs_the_hand_check_on_remade_fits():
+    entry = listed()["tests/faults/gamma_sign.patch"]
+    assert entry["build"] == "python3 -m warmvt fit"
+    assert entry["command"] == "python3 -m warmvt gamma"
+    assert "fails" not in entry
 
 
 @pytest.mark.parametrize("path", FAULTS, ids=lambda path: path.stem)
@@ -37,7 +44,7 @@ def test_patch_says_it_is_a_deliberate_bug_and_applies(path, tmp_path):
     assert "offset" not in done.stdout and "fuzz" not in done.stdout
 
 
-@pytest.mark.parametrize("patch", sorted(listed()))
+@pytest.mark.parametrize("patch", sorted(name for name, entry in listed().items() if "fails" in entry))
 def test_each_fault_remakes_one_cell_at_one_corner(patch):
     words = shlex.split(listed()[patch]["build"])
     assert words[:4] == ["python3", "-m", "warmvt", "characterise"]

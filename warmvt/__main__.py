@@ -22,8 +22,8 @@ def _expected():
     from warmvt import corners, kit, lock, pending
     from warmvt.cells import extract, function, nominal, screen
     from warmvt.checks import mapping, paths, unseen
-    from warmvt.delay import ramp_ode
-    from warmvt.device import lut, sweep
+    from warmvt.delay import inverter, playback, ramp_ode
+    from warmvt.device import fit, gamma, lut, sweep
     from warmvt.liberty import header, read, table, write
     from warmvt.spice import cache, deck, measure, ngspice
     return (OSError, UsageError, corners.CornerError, kit.KitError, lock.LockError,
@@ -32,7 +32,8 @@ def _expected():
             paths.PathError, unseen.UnseenError, header.HeaderError, read.LibertyError,
             table.TableError, write.WriteError, cache.CacheError, deck.DeckError,
             measure.MeasureError, ngspice.SpiceError, sweep.DeviceError, lut.LutError,
-            ramp_ode.RampError)
+            ramp_ode.RampError, fit.FitError, gamma.GammaError, inverter.InverterError,
+            playback.PlaybackError)
 
 
 def _cells(text):
@@ -276,6 +277,10 @@ def parser():
     sweeps.add_argument("--devices", default="nfet_01v8,nfet_01v8_lvt,pfet_01v8,pfet_01v8_lvt,pfet_01v8_hvt")
     sweeps.add_argument("--kit", default=kit.KIT)
     sweeps.add_argument("--out", default="build/lut", help="table folder (default %(default)s)")
+    commands.add_parser("fit", help="alpha-power fits of the look-up tables, with their hold-out residuals")
+    commands.add_parser("gamma", help="fitted gamma against two constant-current threshold runs")
+    commands.add_parser("inverter", help="the fitted closed forms against the test inverter in ngspice")
+    commands.add_parser("playback", help="the fitted law and the look-up table played back in the test inverter")
     commands.add_parser("paper", help="the closed forms at the paper's parameter set (reports/paper.md)")
     listing = commands.add_parser("pending", help="print the pending list; fail on a gate row")
     listing.add_argument("--covers", help="only tell whether a row lists this key")
@@ -284,7 +289,7 @@ def parser():
 
 # commands that write under build/ hold its lock
 LOCKED = ("extract", "screen", "characterise", "liberty", "build", "unseen", "paths", "mapping",
-          "energy", "checks", "devices")
+          "energy", "checks", "devices", "fit", "gamma", "inverter", "playback")
 
 
 def names(args):
@@ -318,6 +323,12 @@ def main(argv=None):
         return run_checks()
     if args.command == "devices":
         return devices(args)
+    if args.command in ("fit", "gamma"):
+        import importlib
+        return importlib.import_module(f"warmvt.device.{args.command}").main()
+    if args.command in ("inverter", "playback"):
+        import importlib
+        return importlib.import_module(f"warmvt.delay.{args.command}").main()
     if args.command == "paper":
         from warmvt.delay import paper
         paper.write()

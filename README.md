@@ -20,10 +20,16 @@ environment of its own, so that its packages do not mix with the system's:
     . .venv/bin/activate
     python3 -m pip install -e ".[test]"
 
-The device kit has two commands of its own. `python3 -m warmvt devices` sweeps the five
-FET models of the kit in ngspice and writes their look-up tables to build/lut and a
-summary to reports/devices.md. `python3 -m warmvt paper` recomputes the closed-form
-delays of the DTMOS paper at its own parameter set and writes reports/paper.md.
+The device kit has commands of its own, each writing one report under reports/:
+
+| command | what it does |
+|---|---|
+| `python3 -m warmvt devices` | sweeps the five FET models of the kit in ngspice and writes their look-up tables to build/lut |
+| `python3 -m warmvt fit` | fits the alpha-power law per device, temperature and supply region, with residuals on held-back points |
+| `python3 -m warmvt gamma` | checks each fitted gamma against two constant-current threshold runs |
+| `python3 -m warmvt inverter` | compares the fitted closed forms with the test inverter in ngspice |
+| `python3 -m warmvt playback` | plays the fitted law and the look-up table back in the test inverter |
+| `python3 -m warmvt paper` | recomputes the closed forms of the DTMOS paper at its own parameter set |
 
 The steps can also be run one at a time with `python3 -m warmvt extract`, `screen`,
 `characterise`, `liberty`, `checks` (which runs `arcs`, `readback`, `limits`, `energy`,
