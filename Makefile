@@ -1,8 +1,8 @@
 PYTHON ?= python3
 
-.PHONY: run test build checks signoff pending
+.PHONY: run test build cells checks signoff signoff-cells pending
 
-run: build checks
+run: build cells checks
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -10,11 +10,17 @@ test:
 build:
 	$(PYTHON) -m warmvt build
 
+cells:
+	$(PYTHON) -m warmvt characterise --cells a22oi_1,mux2i_1 --out build/lib/cells
+
 checks:
 	$(PYTHON) -m warmvt checks
 
 signoff:
 	signoff run signoff/warmvt.toml
+
+signoff-cells:
+	signoff run signoff/cells.toml
 
 pending:
 	$(PYTHON) -m warmvt pending

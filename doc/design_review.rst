@@ -97,8 +97,10 @@ First review
        condition within ten times the slowest delay probed at that corner.
      - ``python -m warmvt characterise`` (exit status 1 on an unlisted failure, the
        failures in build/char/ci/failures.json), ``python -m warmvt arcs`` in CI, and
-       tests/test_liberty_read.py (a missing or extra arc fails). kelvin.patch fails
-       signoff's leakage item of clkinv_8 at coldstart in the faults check.
+       tests/test_liberty_read.py (a missing or extra arc fails). tests/test_cells.py,
+       ``test_arcs_by_hand`` for all six cells, with ``test_arc_check_fails_a_removed_arc``
+       and ``test_arc_check_fails_swapped_enable_and_disable`` on ebufn_4. kelvin.patch
+       fails signoff's leakage item of clkinv_8 at coldstart in the faults check.
    * - R10
      - major
      - Fault rebuilds re-ran whole corners with Monte Carlo.

@@ -25,7 +25,7 @@ cells and runs the project's checks. You can run the steps one at a time:
      - reports/screen.md; every output of every cell and input state within 2 % of
        its rail at every corner
    * - ``python -m warmvt characterise``
-     - build/char/ci/CORNER/CELL.json and build/lib/ci/CORNER.lib for the CI cells
+     - build/char/ci/CORNER/CELL.json and build/lib/ci/CORNER.lib for the CI sample
    * - ``python -m warmvt characterise --cells nand3_2 --out build/lib/mine``
      - build/char/mine/CORNER/CELL.json and build/lib/mine/CORNER.lib, holding
        nand3_2 alone
@@ -52,9 +52,11 @@ cells and runs the project's checks. You can run the steps one at a time:
    * - ``python -m warmvt pending``
      - prints signoff/pending and fails if a row of an accuracy gate stands on it
 
-The folder build/lib/ci always holds the whole CI sample. ``characterise --cells
-buf_1`` remakes buf_1 there and keeps clkinv_8 from its record, whose figures also
-bound the new index. Any other set of cells needs a folder of its own.
+The folder build/lib/ci always holds the whole CI sample, clkinv_8, buf_1, nand3_2
+and ebufn_4. ``characterise --cells buf_1`` remakes buf_1 there and keeps the others
+from their records, whose figures also bound the new index. Any other set of cells
+needs a folder of its own, as a22oi_1 and mux2i_1 have in build/lib/cells (``make
+cells``).
 
 A build checks its cell and corner names and parses every netlist before the first
 simulation, and stops with one line where one is wrong. Records and libraries are
@@ -156,6 +158,43 @@ instead of delivering it. The energy check's second simulation, split by supply 
 nearvt with the fastest input and the smallest load, gave VPWR taking back a net
 0.17 fJ and VPB 0.25 fJ, an edge of -0.42 fJ, and less than 0.0001 fJ of leakage. The same charge is drawn out of VPWR and VPB again when the
 input falls and is added to rise_power, so the energy of a full cycle is positive.
+
+A side state that sensitises an arc is picked point by point. Every timing group is
+written without a ``when``, so each entry of a delay or transition table is the
+slowest of the side states at that slew and load. For a non_unate arc such as S of
+mux2i_1, each output edge is the slower of the S edges and data states that produce
+it.
+
+Three-state outputs
+~~~~~~~~~~~~~~~~~~~
+
+ebufn_4 drives Z from A while TE_B is low. Its library holds the A to Z arc with TE_B
+low, a three_state_enable arc (TE_B falling, negative_unate) and a three_state_disable
+arc (TE_B rising, positive_unate). Z is a three_state pin. Its capacitance with the
+driver off (TE_B high, A low) is measured as the charge over swing of a ramp on Z and
+kept in the record as driver_off_capacitance_f (6 to 8 fF), but it is not written to
+the library. The load index of every table is the capacitor outside the cell, as
+signoff's arcs check reads it, so Z's own capacitance is already inside each delay.
+OpenSTA adds a driver pin's capacitance to the net it drives, and with Z's capacitance
+written it counted that charge twice (21 % on the timed path's ebufn_4 stage at
+coldstart). On a bus of several ebufn_4 you must therefore add the disabled drivers' Z
+capacitance to the net yourself, for example with ``set_load``.
+
+For an enable arc the output is held at the rail opposite the level A sets until the
+transient starts, and the delay and transition are measured as for any arc.
+
+A disable arc is defined as follows. The output keeps its load CL and is pulled
+towards the rail opposite its driven level through a resistor of vdd / (0.1 I_on),
+where I_on is the driver's on current towards the driven level with Z at vdd/2. The
+delay runs from the TE_B threshold to the output having moved 10 % of vdd from the
+level it held before the edge. Once the driver is off, Z relaxes towards the pull rail
+with a time constant of the resistor times CL plus the pin's own capacitance, so the
+delay grows with load. A disabled output has no transition of its own. OpenSTA wants
+a transition beside each delay, so the disable arc's rise_transition and
+fall_transition are written as scalar zeros, and the disable edge has no internal
+energy table. signoff does not simulate three_state_disable arcs, and
+tests/test_cells.py compares the disable delay with a hand calculation from this
+definition.
 
 A failed run gives no number. The part stays out of the library, the failure goes to
 build/char/ci/failures.json, and the build fails unless signoff/pending lists that

@@ -59,7 +59,7 @@ def test_a_wrong_name_leaves_every_library_as_it_was(tree, words):
 
 def test_a_cell_outside_the_ci_sample_needs_its_own_folder(tree):
     before = snapshot(tree / "build")
-    line = one_line(warmvt(tree, "characterise", "--cells", "nand3_2"))
+    line = one_line(warmvt(tree, "characterise", "--cells", "a22oi_1"))
     assert "--out" in line
     assert snapshot(tree / "build") == before
 

@@ -76,7 +76,7 @@ def test_limit_24():
         else:
             assert end >= tb and estimate.raw is not None
     at_bound = dict(SET, vib=bound - 1e-12)
-    assert closed_form.crossing(22, 0.5, **at_bound) == pytest.approx(SET["T"] * bound / 0.5, rel=1e-6)
+    assert closed_form.crossing(22, 0.5, **at_bound) == pytest.approx(SET["T"] * bound / 0.5, rel=1e-6, abs=0)
 
 
 def test_printed_22_differs_where_vib_leads():
@@ -111,7 +111,7 @@ def test_limit_26():
     # derived again at CL 40 fF: Vth0 >= 0.5*(0.5 - sqrt(0.16)) = 0.05 V, with Vib just under
     # the bound of (24) so that the 50 % point sits just after tb = T Vib/VDD
     bound = 0.5 * (0.5 - 0.4)
-    assert closed_form.bound_26(0.5, 0.5e-9, 1e-3, 40e-15, 0.3) == pytest.approx(bound, rel=1e-12)
+    assert closed_form.bound_26(0.5, 0.5e-9, 1e-3, 40e-15, 0.3) == pytest.approx(bound, rel=1e-12, abs=0)
     def at(vth0):
         return closed_form.tphl(22, 0.5, **dict(SET, cl=40e-15, vth0=vth0, vib=vth0 + 0.2 * (1 - 1e-4)))
     above, below = at(bound * (1 + STEP)), at(bound * (1 - STEP))

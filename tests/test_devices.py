@@ -67,11 +67,11 @@ def test_sweep_agrees_with_a_second_simulation(folder, device):
     gds = (drain_up - drain_down) / (2 * step)
     print(f"{device} at 125 C, {point}: id {planes['id'][where]:.6g} against {base:.6g} A, "
           f"gm {planes['gm'][where]:.4g} against {gm:.4g} S, gds {planes['gds'][where]:.4g} against {gds:.4g} S")
-    assert planes["id"][where] == pytest.approx(base, rel=1e-6)
+    assert planes["id"][where] == pytest.approx(base, rel=1e-6, abs=0)
 
     # the model's own derivatives sit up to 2 % from the terminal difference at this point
-    assert planes["gm"][where] == pytest.approx(gm, rel=0.05)
-    assert planes["gds"][where] == pytest.approx(gds, rel=0.05)
+    assert planes["gm"][where] == pytest.approx(gm, rel=0.05, abs=0)
+    assert planes["gds"][where] == pytest.approx(gds, rel=0.05, abs=0)
 
     # forward body bias must give more current than reverse, in both types
     assert planes["id"][where[0], 2, where[2]] > planes["id"][where] > 0

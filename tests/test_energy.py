@@ -50,13 +50,17 @@ def _runs(out_edge):
 ])
 def test_arithmetic_on_known_currents(out_edge, load, expected):
     edge_run, before, after = _runs(out_edge)
-    result = energy.internal_energy(edge_run, before, after, 3e-9, 1.0, load, out_edge)
+
+    # The trapezoid rule sees the sampled leakage step as a ramp from 2.99 to 3 ns, so the
+    # quiet runs split at its middle for the closed form to hold exactly.
+    split = 2.995e-9
+    result = energy.internal_energy(edge_run, before, after, split, 1.0, load, out_edge)
     print(f"{out_edge}: internal {result['energy_j'] / FEMTO:.6f} fJ, expected {expected / FEMTO:.6f} fJ, "
           f"leakage {sum(result['leakage_j'].values()) / FEMTO:.6f} fJ")
-    assert result["energy_j"] == pytest.approx(expected, rel=1e-9)
-    assert result["drawn_j"]["vnb"] == pytest.approx(-0.1 * 3e-15, rel=1e-9)
-    assert sum(result["leakage_j"].values()) == pytest.approx(2e-9 * 3e-9 + 5e-9 * 7e-9 + 1.2e-9 * 10e-9,
-                                                              rel=1e-9)
+    assert result["energy_j"] == pytest.approx(expected, rel=1e-9, abs=0)
+    assert result["drawn_j"]["vnb"] == pytest.approx(-0.1 * 3e-15, rel=1e-9, abs=0)
+    assert sum(result["leakage_j"].values()) == pytest.approx(
+        2e-9 * split + 5e-9 * (10e-9 - split) + 1.2e-9 * 10e-9, rel=1e-9, abs=0)
 
 
 def test_leakage_split_outside_the_run_fails():
@@ -225,6 +229,69 @@ def test_library_without_a_power_table_fails(tmp_path):
     library = _library(tmp_path, TT, cells=["buf_1"])
     library.write_text(library.read_text().replace("fall_power (", "fall_energy ("))
     with pytest.raises(energy.EnergyError, match="no fall_power"):
+        energy.check_library(library)
+
+
+# the enable arc of ebufn_4
+
+THREE_STATE = Path(__file__).parent / "cases" / "liberty" / "nearvt" / "sky130_fd_sc_hd__ebufn_4.json"
+
+
+def _three_state_library(tmp_path):
+    return write.write("nearvt", [THREE_STATE], tmp_path / "nearvt.lib")
+
+
+def test_enable_energy_is_named_not_covered(tmp_path, monkeypatch, capsys):
+    library = _three_state_library(tmp_path)
+    monkeypatch.setattr(energy.runner, "run", _fake_runner(lambda task: 0.0))
+    monkeypatch.setattr(energy.pending, "covers", lambda key: None)
+    monkeypatch.setattr(energy, "RESULT", tmp_path / "energy.json")
+    rows = energy.check_library(library)
+    enable = [row for row in rows if row["pin"] == "TE_B"]
+    print(f"TE_B rows: {[(row['edge'], row['result']) for row in enable]}")
+    assert [(row["edge"], row["result"]) for row in enable] == [("rise", "not covered"), ("fall", "not covered")]
+    assert all(row["key"] == "own:energy:ebufn_4/TE_B/three_state_enable" for row in enable)
+    assert all("simulated_j" not in row for row in enable)
+    assert {row["pin"] for row in rows} == {"A", "TE_B"}
+
+    # the statement is printed and written, and the check fails
+    report = tmp_path / "energy.md"
+    assert energy.main([str(library), "--report", str(report)]) == 1
+    printed = [line for line in capsys.readouterr().err.splitlines() if "NOT COVERED" in line]
+    print("\n".join(printed))
+    assert len(printed) == 2
+    assert all("three_state_enable arc's energy, which this check does not simulate" in line for line in printed)
+    assert "| nearvt | ebufn_4 TE_B | rise |" in report.read_text()
+
+
+def test_listed_enable_energy_does_not_fail(tmp_path, monkeypatch):
+    library = _three_state_library(tmp_path)
+    keys = []
+
+    def covers(key):
+        keys.append(key)
+        return ("own:energy:ebufn_4/TE_B/*", "a reason")
+
+    monkeypatch.setattr(energy.pending, "covers", covers)
+    monkeypatch.setattr(energy, "RESULT", tmp_path / "energy.json")
+    monkeypatch.setattr(energy.runner, "run", _fake_runner(lambda task: 0.0))
+    rows = energy.check_library(library)
+    print(f"results: {[(row['pin'], row['edge'], row['result']) for row in rows]}, keys asked {keys}")
+    assert [row["result"] for row in rows if row["pin"] == "TE_B"] == ["listed", "listed"]
+    assert keys == ["own:energy:ebufn_4/TE_B/three_state_enable"] * 2
+
+    # with the A rows passing, the listed rows leave the check passing
+    monkeypatch.setattr(energy.runner, "run", _fake_runner(
+        lambda task: next(row["library_j"] for row in rows if row["pin"] == task[2] and row["edge"] == task[3])))
+    assert energy.main([str(library), "--report", str(tmp_path / "energy.md")]) == 0
+
+
+def test_enable_pin_without_a_power_table_fails(tmp_path):
+    library = _three_state_library(tmp_path)
+    text = library.read_text()
+    start = text.index('related_pin : "TE_B";', text.index("internal_power ()"))
+    library.write_text(text[:start] + text[start:].replace("rise_power (", "rise_energy (", 1))
+    with pytest.raises(energy.EnergyError, match="related_pin TE_B: no rise_power"):
         energy.check_library(library)
 
 

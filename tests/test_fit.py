@@ -44,7 +44,7 @@ def test_current_at_one_point():
           f"by hand {expected:.6e} A")
     assert record.threshold(0.3) == pytest.approx(0.34, abs=1e-12)
     assert record.threshold(-0.3) == pytest.approx(0.46, abs=1e-12)
-    assert record.current(1.0, 0.3) == pytest.approx(expected, rel=1e-12)
+    assert record.current(1.0, 0.3) == pytest.approx(expected, rel=1e-12, abs=0)
     assert record.current(0.3, 0.3) == 0.0
 
 
@@ -58,10 +58,10 @@ def test_recovers_known_parameters(alpha_free):
     print(f"alpha {'free' if alpha_free else '1'}: vth0 {result.vth0:.6f}, gamma {result.gamma:.6f}, "
           f"beta {result.beta:.6e}, alpha {result.alpha:.6f}, {result.points} points, planes {result.vbs}")
     assert min(result.vbs) < -0.3
-    assert result.gamma == pytest.approx(truth["gamma"], rel=1e-3)
+    assert result.gamma == pytest.approx(truth["gamma"], rel=1e-3, abs=0)
     assert result.vth0 == pytest.approx(truth["vth0"], abs=1e-4)
-    assert result.beta == pytest.approx(truth["beta"], rel=1e-3)
-    assert result.alpha == pytest.approx(truth["alpha"], rel=1e-3)
+    assert result.beta == pytest.approx(truth["beta"], rel=1e-3, abs=0)
+    assert result.alpha == pytest.approx(truth["alpha"], rel=1e-3, abs=0)
 
     # the opposite sign of gamma must fit far worse
     fit_mask, _ = fit.split(domain.vgs, domain.vbs)
@@ -78,8 +78,8 @@ def test_recovers_a_pfet_region():
     table = synthetic(truth, device="pfet_01v8")
     result = fit.fit_domain(fit.domain(table, fit.Region("low", 0.05, 0.4, 0.9)), True)
     print(f"pfet: vth0 {result.vth0:.6f}, gamma {result.gamma:.6f}, alpha {result.alpha:.6f}")
-    assert result.gamma == pytest.approx(0.3, rel=1e-3)
-    assert result.alpha == pytest.approx(2.5, rel=1e-3)
+    assert result.gamma == pytest.approx(0.3, rel=1e-3, abs=0)
+    assert result.alpha == pytest.approx(2.5, rel=1e-3, abs=0)
 
 
 # hold-out
@@ -132,7 +132,7 @@ def test_held_points_never_reach_the_fit():
     values = residuals["nfet_01v8", 25.0, "synthetic", True]
     print(f"gamma {result.gamma:.6f}, {result.points} fit points, {values.size} held, "
           f"residual {values.min():.6f} to {values.max():.6f}")
-    assert result.gamma == pytest.approx(KNOWN["gamma"], rel=1e-3)
+    assert result.gamma == pytest.approx(KNOWN["gamma"], rel=1e-3, abs=0)
     assert result.points == int((~held).sum())
     assert values.size == int(held.sum())
     assert np.allclose(values, 0.1 - 1, atol=1e-4)
@@ -189,7 +189,7 @@ def test_interpolation_at_50C(order):
     assert middle.vth0 == pytest.approx(0.70 + 25 / 60 * (0.64 - 0.70), abs=1e-12)
     assert middle.vth0 == pytest.approx(0.675, abs=1e-12)
     assert middle.gamma == pytest.approx(0.1375, abs=1e-12)
-    assert middle.beta == pytest.approx(5e-4 - 25 / 60 * 1e-4, rel=1e-12)
+    assert middle.beta == pytest.approx(5e-4 - 25 / 60 * 1e-4, rel=1e-12, abs=0)
     assert middle.alpha == pytest.approx(1.425, abs=1e-12)
     assert middle.interpolated and middle.temp == 50.0 and middle.points == 0
     assert fit.fit_at(fits, "nfet_01v8", 25.0, "nearvt", True) == record(25.0, 0.70, 0.15, 5e-4, 1.3)
@@ -235,7 +235,7 @@ def test_too_few_points_fail():
     result = fit.fit_domain(tiny, False)
     print(f"alpha = 1 on {result.points} points: gamma {result.gamma:.6f}")
     assert result.points == 9
-    assert result.gamma == pytest.approx(KNOWN["gamma"], rel=1e-3)
+    assert result.gamma == pytest.approx(KNOWN["gamma"], rel=1e-3, abs=0)
     with pytest.raises(fit.FitError, match="nfet_01v8 at 25 C, region tiny: 9 fit points") as error:
         fit.fit_domain(tiny, True)
     print(error.value)
@@ -275,7 +275,7 @@ def test_points_without_positive_current_are_left_out():
     print(f"{result.dropped} points left out, {result.points} fit points, {values.size} held; gamma {result.gamma:.6f}")
     assert result.dropped == 2
     assert result.points == 10 * 25 - 1 and values.size == 11 * 12 + 25 - 1
-    assert result.gamma == pytest.approx(KNOWN["gamma"], rel=1e-3)
+    assert result.gamma == pytest.approx(KNOWN["gamma"], rel=1e-3, abs=0)
 
     # a domain with no positive current at all cannot be fitted
     table = replace(table, values=dict(table.values, id=-np.abs(spoiled)))

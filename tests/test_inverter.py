@@ -34,7 +34,7 @@ def test_constant_current_discharge(tmp_path):
     result = inverter.simulate(case, folder=tmp_path)
     expected = CL * 0.5 / (2 * current) + edge / 2
     print(f"current source: tphl {result['tphl'] * 1e9:.6f} ns against {expected * 1e9:.6f} ns by hand")
-    assert result["tphl"] == pytest.approx(expected, rel=1e-3)
+    assert result["tphl"] == pytest.approx(expected, rel=1e-3, abs=0)
 
 
 def test_window_grows_until_the_crossing_is_inside(tmp_path):
@@ -45,7 +45,7 @@ def test_window_grows_until_the_crossing_is_inside(tmp_path):
     grown = inverter.simulate(replace(short, tries=2), folder=tmp_path)
     print(f"one try: {failed}; two tries: {grown}")
     assert failed["tphl"] is None
-    assert grown["tries"] == 2 and grown["tphl"] == pytest.approx(1.25e-9 + 0.5e-12, rel=1e-3)
+    assert grown["tries"] == 2 and grown["tphl"] == pytest.approx(1.25e-9 + 0.5e-12, rel=1e-3, abs=0)
 
 
 def test_current_ratio_against_an_operating_point(tmp_path):
@@ -77,7 +77,7 @@ xmn nd in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
     print(f"0.35 V inverter: t50 {t50 * 1e6:.3f} us at vin {vin:.5f} V; pfet/nfet current {result['ratio']:.5f} "
           f"in the transient, {ratio:.5f} at the operating point")
     assert 0.05 < ratio < 1
-    assert result["ratio"] == pytest.approx(ratio, rel=0.01)
+    assert result["ratio"] == pytest.approx(ratio, rel=0.01, abs=0)
 
 
 def test_inverter_against_ngspice_measure(tmp_path):
@@ -96,7 +96,7 @@ def test_inverter_against_ngspice_measure(tmp_path):
     spice.command("remcirc")
     print(f"nearvt inverter: tphl {result['tphl'] * 1e6:.6f} us, ngspice meas {second * 1e6:.6f} us, "
           f"pfet/nfet current {result['ratio']:.3g}")
-    assert result["tphl"] == pytest.approx(second, rel=1e-3)
+    assert result["tphl"] == pytest.approx(second, rel=1e-3, abs=0)
     assert 0 < result["ratio"] < 1
 
 
@@ -115,10 +115,10 @@ def test_closed_form_rows_by_hand():
         row = inverter.Row(case, "nearvt", estimate, 10e-9, 9e-9, 0.01)
         print(f"({form}): {estimate.value * 1e9:.7f} ns against {by_hand[form] * 1e9:.7f} ns, "
               f"error {row.error:+.6f}, flags {set(estimate.flags)}")
-        assert estimate.value == pytest.approx(by_hand[form], rel=1e-9)
-        assert row.valid and row.error == pytest.approx(by_hand[form] / 10e-9 - 1, rel=1e-9)
-        assert row.pmos == pytest.approx(0.1, rel=1e-12)
-        assert row.bare_error == pytest.approx(by_hand[form] / 9e-9 - 1, rel=1e-9)
+        assert estimate.value == pytest.approx(by_hand[form], rel=1e-9, abs=0)
+        assert row.valid and row.error == pytest.approx(by_hand[form] / 10e-9 - 1, rel=1e-9, abs=0)
+        assert row.pmos == pytest.approx(0.1, rel=1e-12, abs=0)
+        assert row.bare_error == pytest.approx(by_hand[form] / 9e-9 - 1, rel=1e-9, abs=0)
     assert abs(by_hand[10] - 9.0710678e-9) < 1e-15 and abs(by_hand[15] - 6.4549722e-9) < 1e-15
 
     # an alpha-free fit is refused by the closed forms
@@ -132,8 +132,8 @@ def test_scale_and_timing_from_the_fit():
     by_hand = CL * 0.5 / (1e-4 / 2 * 0.2**1.5)
     driven = inverter.scale(free, 0.5, body="gate")
     print(f"tau {tau * 1e9:.5f} ns by hand {by_hand * 1e9:.5f} ns, bodies to the gate {driven * 1e9:.5f} ns")
-    assert tau == pytest.approx(by_hand, rel=1e-12)
-    assert driven == pytest.approx(CL * 0.5 / (1e-4 / 2 * 0.3**1.5), rel=1e-12)
+    assert tau == pytest.approx(by_hand, rel=1e-12, abs=0)
+    assert driven == pytest.approx(CL * 0.5 / (1e-4 / 2 * 0.3**1.5), rel=1e-12, abs=0)
     with pytest.raises(inverter.InverterError, match="no current"):
         inverter.scale(make_fit(True, vth0=0.6), 0.5)
 
@@ -141,8 +141,8 @@ def test_scale_and_timing_from_the_fit():
     step, window = inverter.timing(make_fit(), 0.5, 20e-9)
     duration = 19.0710678e-9 - 12e-9
     print(f"tmax {step * 1e12:.4f} ps, window {window * 1e9:.4f} ns")
-    assert step == pytest.approx(duration / inverter.STEPS, rel=1e-6)
-    assert window == pytest.approx(20e-9 + inverter.SETTLE * duration, rel=1e-6)
+    assert step == pytest.approx(duration / inverter.STEPS, rel=1e-6, abs=0)
+    assert window == pytest.approx(20e-9 + inverter.SETTLE * duration, rel=1e-6, abs=0)
 
 
 def rows_with(errors):
@@ -159,8 +159,8 @@ def test_summary_picks_the_worst_in_any_order(order):
     failed = inverter.Row(point(ramp=5e-9), "nearvt", closed_form.Estimate(1e-9, frozenset(), 1e-9), None, None, None)
     line, = inverter.summary(rows + [flagged, failed])
     print(f"order {order}: {line}")
-    assert line["worst"] == pytest.approx(-0.2, rel=1e-9)
-    assert line["median"] == pytest.approx(0.1, rel=1e-9)
+    assert line["worst"] == pytest.approx(-0.2, rel=1e-9, abs=0)
+    assert line["median"] == pytest.approx(0.1, rel=1e-9, abs=0)
     assert (line["points"], line["flagged"], line["failed"], line["valid"]) == (5, 1, 1, 3)
 
 
@@ -177,7 +177,7 @@ def test_pmos_change_just_past_ten_percent():
     # an inverter that crosses before T/2 without its pfet
     leading = inverter.Row(point(), "nearvt", estimate, 1e-9, -0.5e-9, 0.5)
     print(f"1 ns against -0.5 ns without the pfet: {leading.pmos:+.3f}")
-    assert leading.pmos == pytest.approx(1.5, rel=1e-12)
+    assert leading.pmos == pytest.approx(1.5, rel=1e-12, abs=0)
 
 
 def test_a_point_that_never_falls_is_failed(tmp_path):

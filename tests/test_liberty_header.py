@@ -64,13 +64,13 @@ def test_kit_header_matches_file(kit_text, header_text):
 
 def test_kit_header_scales():
     read = header.read_header()
-    assert read.time == pytest.approx(1e-9, rel=1e-12)
-    assert read.capacitance == pytest.approx(1e-12, rel=1e-12)
-    assert read.leakage_power == pytest.approx(1e-9, rel=1e-12)
+    assert read.time == pytest.approx(1e-9, rel=1e-12, abs=0)
+    assert read.capacitance == pytest.approx(1e-12, rel=1e-12, abs=0)
+    assert read.leakage_power == pytest.approx(1e-9, rel=1e-12, abs=0)
     assert read.voltage == 1.0
-    assert read.current == pytest.approx(1e-3, rel=1e-12)
-    assert read.resistance == pytest.approx(1e3, rel=1e-12)
-    assert read.energy == pytest.approx(1e-12, rel=1e-12)
+    assert read.current == pytest.approx(1e-3, rel=1e-12, abs=0)
+    assert read.resistance == pytest.approx(1e3, rel=1e-12, abs=0)
+    assert read.energy == pytest.approx(1e-12, rel=1e-12, abs=0)
     assert read.thresholds["input_threshold_pct_rise"] == 50
     assert read.thresholds["slew_lower_threshold_pct_fall"] == 20
     assert read.thresholds["slew_upper_threshold_pct_rise"] == 80

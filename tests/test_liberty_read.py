@@ -135,12 +135,22 @@ def test_empty_text_fails():
 
 def test_written_tables_have_indexes(written):
     library = read.read(written)
+    constants = []
     for cell in library.cells.values():
         for pin in cell.pins.values():
             for timing in pin.timing:
-                for table in timing.tables.values():
+                for kind, table in timing.tables.items():
+                    # a disable arc's transitions are the writer's scalar 0
+                    if timing.timing_type == "three_state_disable" and kind.endswith("_transition"):
+                        assert table.index_1 is None and table.index_2 is None
+                        assert table.values.shape == () and float(table.values) == 0.0
+                        constants.append(f"{cell.name} {timing.related_pin} {kind}")
+                        continue
                     assert table.values.shape == (len(table.index_1), len(table.index_2))
                     assert np.all(np.diff(table.index_1) > 0) and np.all(np.diff(table.index_2) > 0)
+    print(f"scalar 0 read back for {constants}")
+    assert constants == ["sky130_fd_sc_hd__ebufn_4 TE_B rise_transition",
+                         "sky130_fd_sc_hd__ebufn_4 TE_B fall_transition"]
 
 
 def test_written_arcs_match_function(written):
@@ -175,7 +185,7 @@ def test_missing_arc_is_found(written, tmp_path):
     broken.write_text(text[:start] + text[end:])
     differences = read.arc_differences(read.written_arcs(broken)["sky130_fd_sc_hd__ebufn_4"],
                                        function.arcs("ebufn_4"))
-    assert differences == ["missing arc ('TE_B', 'Z', 'non_unate', 'three_state_disable')"]
+    assert differences == ["missing arc ('TE_B', 'Z', 'positive_unate', 'three_state_disable')"]
 
 
 def test_extra_arc_is_found(written, tmp_path):

@@ -40,7 +40,7 @@ def test_grid_points_return_values():
 def test_off_grid_matches_hand_calculation(slew, load, expected):
     value = lookup(SLEWS, LOADS, VALUES, slew, load)
     print(f"slew {slew}, load {load}: {value} against {expected}")
-    assert value == pytest.approx(expected, rel=1e-12)
+    assert value == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_hand_values():
@@ -60,7 +60,7 @@ def test_hand_values():
     (0.5, 5.0, 2.25 * 3 - 0.75 * 5 - 0.75 * 4 + 0.25 * 7.5),
 ])
 def test_outside_grid_extrapolates_linearly(slew, load, expected):
-    assert lookup(SLEWS, LOADS, VALUES, slew, load) == pytest.approx(expected, rel=1e-12)
+    assert lookup(SLEWS, LOADS, VALUES, slew, load) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_extrapolation_is_straight():
@@ -126,4 +126,4 @@ def test_lookup_agrees_with_opensta(tmp_path):
         ours = [timing[name].lookup(slew, load)
                 for name in ("cell_fall", "fall_transition", "cell_rise", "rise_transition")]
         print(f"slew {slew} ns, load {load} pF: OpenSTA {found}, warmvt {ours}")
-        assert ours == pytest.approx(found, rel=1e-5)
+        assert ours == pytest.approx(found, rel=1e-5, abs=0)

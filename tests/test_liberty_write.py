@@ -63,15 +63,19 @@ def test_read_back_tables(library, units):
             timing = timing_group(cell, arc)
             assert timing.timing_sense == arc["timing_sense"]
             for table, key in TIMING:
+                if key not in arc and table.endswith("transition") and arc["timing_type"] == "three_state_disable":
+                    # a disabled output is written with a scalar zero transition
+                    assert timing.tables[table].template == "scalar" and float(timing.tables[table].values) == 0
+                    continue
                 if key not in arc:
                     assert table not in timing.tables
                     continue
                 read_table = timing.tables[table]
-                assert read_table.index_1 * units.time == pytest.approx(data["index"]["slew_s"], rel=1e-6)
-                assert read_table.index_2 * units.capacitance == pytest.approx(data["index"]["load_f"], rel=1e-6)
+                assert read_table.index_1 * units.time == pytest.approx(data["index"]["slew_s"], rel=1e-6, abs=0)
+                assert read_table.index_2 * units.capacitance == pytest.approx(data["index"]["load_f"], rel=1e-6, abs=0)
                 assert read_table.values.shape == (len(data["index"]["slew_s"]), len(data["index"]["load_f"]))
                 for row, expected in zip(read_table.values, arc[key]):
-                    assert list(row * units.time) == pytest.approx(expected, rel=1e-6)
+                    assert list(row * units.time) == pytest.approx(expected, rel=1e-6, abs=0)
 
             # compare energies, written in pF times V squared
             present = [(table, key) for table, key in POWER if key in arc]
@@ -81,9 +85,9 @@ def test_read_back_tables(library, units):
             assert len(powers) == 1
             for table, key in present:
                 read_table = powers[0].tables[table]
-                assert read_table.index_1 * units.time == pytest.approx(data["index"]["slew_s"], rel=1e-6)
+                assert read_table.index_1 * units.time == pytest.approx(data["index"]["slew_s"], rel=1e-6, abs=0)
                 for row, expected in zip(read_table.values, arc[key]):
-                    assert list(row * units.energy) == pytest.approx(expected, rel=1e-6)
+                    assert list(row * units.energy) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_negative_delay_written_as_measured(library, units):
@@ -91,22 +95,22 @@ def test_negative_delay_written_as_measured(library, units):
     measured = data["arcs"][0]["cell_fall_s"][2][0]
     assert measured < 0
     value = library.cells["sky130_fd_sc_hd__clkinv_8"].pins["Y"].timing[0].tables["cell_fall"].values[2, 0]
-    assert value * units.time == pytest.approx(measured, rel=1e-6)
+    assert value * units.time == pytest.approx(measured, rel=1e-6, abs=0)
 
 
 def test_read_back_pins_and_leakage(library, units):
     for name, data in cases().items():
         cell = library.cells[name]
-        assert cell.area == pytest.approx(data["area_um2"], rel=1e-6)
+        assert cell.area == pytest.approx(data["area_um2"], rel=1e-6, abs=0)
 
         # compare capacitances, the mean being of rise and fall
         for pin, record in data["pins"].items():
             attributes = cell.pins[pin].attributes
             assert cell.pins[pin].direction == record["direction"]
             rise, fall = record["rise_capacitance_f"], record["fall_capacitance_f"]
-            assert float(attributes["rise_capacitance"]) * units.capacitance == pytest.approx(rise, rel=1e-6)
-            assert float(attributes["fall_capacitance"]) * units.capacitance == pytest.approx(fall, rel=1e-6)
-            assert float(attributes["capacitance"]) * units.capacitance == pytest.approx((rise + fall) / 2, rel=1e-6)
+            assert float(attributes["rise_capacitance"]) * units.capacitance == pytest.approx(rise, rel=1e-6, abs=0)
+            assert float(attributes["fall_capacitance"]) * units.capacitance == pytest.approx(fall, rel=1e-6, abs=0)
+            assert float(attributes["capacitance"]) * units.capacitance == pytest.approx((rise + fall) / 2, rel=1e-6, abs=0)
             assert attributes["related_power_pin"] == "VPWR"
             assert attributes["related_ground_pin"] == "VGND"
 
@@ -123,9 +127,9 @@ def test_read_back_pins_and_leakage(library, units):
         states = [(state["when"], state["power_w"]) for state in data["leakage"]]
         assert [when for when, _ in cell.leakage] == [when for when, _ in states]
         assert [value * units.leakage_power for _, value in cell.leakage] == \
-            pytest.approx([power for _, power in states], rel=1e-6)
+            pytest.approx([power for _, power in states], rel=1e-6, abs=0)
         mean = sum(power for _, power in states) / len(states)
-        assert float(cell.attributes["cell_leakage_power"]) * units.leakage_power == pytest.approx(mean, rel=1e-6)
+        assert float(cell.attributes["cell_leakage_power"]) * units.leakage_power == pytest.approx(mean, rel=1e-6, abs=0)
 
 
 def test_internal_power_groups(library):

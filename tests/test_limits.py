@@ -273,3 +273,103 @@ def test_delay_without_transition(tmp_path):
     assert "test_buf pin X timing from A line" in messages[0]
     assert messages[0].endswith("cell_fall without fall_transition, so its transition at max_capacitance "
                                 "is unknown")
+
+
+# three-state arcs
+
+def three_state(tmp_path, library, enable=None, disable_transition='values ("0");', disable_slews=None):
+    """The library with a TE_B pin and its enable and disable arcs added to test_buf.
+
+    The enable arc's tables are test_buf's own, each value raised by 0.0003, unless
+    enable replaces some of them. The disable arc has delays alone, with the given
+    text as the body of its scalar transitions.
+    """
+    buffer = library[0]
+    tables = {kind: [[round(value + 0.0003, 7) for value in row] for row in buffer["tables"][kind]]
+              for kind in KINDS[:4]}
+    tables.update(enable or {})
+    disable = {"slews": disable_slews or buffer["slews"], "loads": buffer["loads"],
+               "tables": {kind: [[round(value + 0.0006, 7) for value in row] for row in buffer["tables"][kind]]
+                          for kind in KINDS[:2]}}
+    groups = ('      timing () {\n        related_pin : "TE_B";\n        timing_sense : negative_unate;\n'
+              "        timing_type : three_state_enable;\n"
+              + "".join(table_text(kind, "delay_3x3", {**buffer, "tables": tables}) for kind in KINDS[:4])
+              + '      }\n      timing () {\n        related_pin : "TE_B";\n'
+              "        timing_sense : positive_unate;\n        timing_type : three_state_disable;\n"
+              + "".join(table_text(kind, "delay_3x3", disable) for kind in KINDS[:2])
+              + "".join(f"        {kind} (scalar) {{\n          {disable_transition}\n        }}\n"
+                        for kind in KINDS[2:4])
+              + "      }\n")
+    path = write(tmp_path, library)
+    text = path.read_text()
+    head = text.index("  cell (test_buf) {")
+    output = text.index("    pin (X) {", head)
+    timing = text.index("      timing () {", output)
+    text = (text[:output] + "    pin (TE_B) {\n      direction : input;\n      capacitance : 0.0061;\n    }\n"
+            + text[output:timing].replace('function : "A";', 'function : "A";\n      three_state : "TE_B";')
+            + groups + text[timing:])
+    path.write_text(text)
+    return path
+
+
+def test_three_state_library_passes(tmp_path):
+    path = three_state(tmp_path, cells())
+    figures, messages = limits.survey(path)
+    print(f"smallest transition {figures.smallest_transition}, {len(messages)} problems")
+    assert messages == []
+    assert figures.smallest_transition == limits.Extreme(0.035, "test_buf, fall_transition")
+
+
+@pytest.mark.parametrize("enable_least, first_slew, fails", [
+    (0.0300, 0.0151, True), (0.0300, 0.0149, False), (0.0400, 0.0151, False)])
+def test_enable_transition_sets_first_slew(tmp_path, enable_least, first_slew, fails):
+    library = cells()
+    library[1]["slews"][0] = first_slew
+    enable = {"fall_transition": [[enable_least, 0.1107, 0.9007], [0.1007, 0.1777, 0.9677], [0.1677, 0.2447, 1.0347]]}
+    path = three_state(tmp_path, library, enable=enable)
+    figures, messages = limits.survey(path)
+    print(f"enable arc's least {enable_least}, first slew {first_slew}: smallest transition "
+          f"{figures.smallest_transition}, {len(messages)} problems")
+    assert figures.smallest_transition.value == min(enable_least, 0.035)
+    assert bool(messages) is fails
+    if fails:
+        assert len(messages) == len(KINDS)
+        assert all("test_inv pin Y" in message and "half the smallest transition 0.03" in message
+                   for message in messages)
+
+
+def test_disable_delay_index_is_held_to_the_rules(tmp_path):
+    library = cells()
+    path = three_state(tmp_path, library, disable_slews=[0.0176, 0.1, 1.0])
+    messages = run(path)
+    assert len(messages) == 2
+    for message, kind in zip(messages, KINDS[:2]):
+        assert f"test_buf pin X timing from TE_B line" in message and kind in message
+        assert "first slew 0.0176 is above 0.0175, half the smallest transition 0.035" in message
+
+
+@pytest.mark.parametrize("max_transition, fails", [(0.9009, True), (0.9011, False)])
+def test_enable_transition_at_max_capacitance(tmp_path, max_transition, fails):
+    library = cells()
+    library[0]["max_transition"] = max_transition
+    rows = copy.deepcopy(WORST_FIRST)
+    rows[0][1], rows[0][2] = 0.2010, 1.6010
+    path = three_state(tmp_path, library, enable={"rise_transition": rows})
+    messages = run(path)
+    print(f"enable rise_transition 0.901 at max_capacitance, max_transition {max_transition}")
+    assert bool(messages) is fails
+    if fails:
+        assert len(messages) == 1
+        assert "test_buf pin X timing from TE_B line" in messages[0]
+        assert "rise_transition: 0.901 at slew 0.01 and max_capacitance 0.055" in messages[0]
+
+
+@pytest.mark.parametrize("body", ['values ("0.001");', 'index_1 ("0.01");\n          values ("0");'])
+def test_disable_transition_other_than_zero_fails(tmp_path, body):
+    path = three_state(tmp_path, cells(), disable_transition=body)
+    with pytest.raises(limits.LimitsError) as error:
+        limits.problems(path)
+    print(error.value)
+    assert "test_buf pin X timing from TE_B line" in str(error.value)
+    assert str(error.value).endswith("rise_transition: a three_state_disable transition must be the scalar 0")
+    assert limits.main([str(path)]) == 1

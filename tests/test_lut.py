@@ -57,15 +57,15 @@ def test_interpolation_off_the_grid(written, point):
     back = lut.read(written)
     got = back.at(*point)
     print(f"id at {point}: {got:.6g}, law {law(*point):.6g}")
-    assert got == pytest.approx(law(*point), rel=1e-6)
-    assert back.at(*point, figure="gm") == pytest.approx(2 * law(*point), rel=1e-6)
+    assert got == pytest.approx(law(*point), rel=1e-6, abs=0)
+    assert back.at(*point, figure="gm") == pytest.approx(2 * law(*point), rel=1e-6, abs=0)
 
 
 def test_interpolation_by_hand_in_the_last_interval(written):
     # vgs 0.75 is halfway between 0.5 and 1.0; vds 1.8 and vbs 0.2 are grid points
     corner_low = law(0.5, 1.8, 0.2)
     corner_high = law(1.0, 1.8, 0.2)
-    assert lut.read(written).at(0.75, 1.8, 0.2) == pytest.approx((corner_low + corner_high) / 2, rel=1e-9)
+    assert lut.read(written).at(0.75, 1.8, 0.2) == pytest.approx((corner_low + corner_high) / 2, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("point", [(1.01, 0.4, 0.0), (0.5, 0.04, 0.0), (0.5, 0.4, 0.21), (float("nan"), 0.4, 0.0)])

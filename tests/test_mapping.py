@@ -11,6 +11,7 @@ from warmvt.liberty import read
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "paths_small.lib"
+CHAIN = CASES / "paths_chain.lib"
 
 
 def without(cells, folder):
@@ -32,6 +33,14 @@ def without(cells, folder):
 def test_small_library_maps(tmp_path):
     counts = mapping.check_library(SMALL, tmp_path)
     print(f"{SMALL.name}: {counts}")
+    assert counts == {"sky130_fd_sc_hd__clkinv_8": 4}
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss own:mapping:abc-warnings: with nand3_2 and ebufn_4 "
+                   "beside the inverter and buffer, ABC still finds no two-input gate and warns")
+def test_four_cell_library_maps(tmp_path):
+    counts = mapping.check_library(CHAIN, tmp_path)
+    print(f"{CHAIN.name}: {counts}")
     assert counts == {"sky130_fd_sc_hd__clkinv_8": 4}
 
 
@@ -141,3 +150,66 @@ def test_temporary_folder_just_past_limit_fails(monkeypatch):
     kept = mapping.short_folder()
     print(f"temporary folder {kept} ({length} characters)")
     kept.rmdir()
+
+
+# abc variants and the report
+
+def test_variants_on_the_four_cell_library(tmp_path):
+    outcomes = mapping.try_variants(CHAIN, tmp_path)
+    for abc, outcome in zip(mapping.VARIANTS, outcomes):
+        print(f"{mapping.variant_name(abc)}: {outcome}")
+    assert len(outcomes) == len(mapping.VARIANTS)
+    assert mapping.VARIANTS[0] == mapping.ABC
+    assert all(str(CHAIN.resolve()) not in outcome and "|" not in outcome for outcome in outcomes)
+    assert outcomes[0].startswith("yosys warned: ABC: Warnings: genlib library reader cannot detect the AND2")
+    assert outcomes[0].endswith("; the netlist maps to 4 sky130_fd_sc_hd__clkinv_8")
+
+
+def fake_outcomes(table):
+    """try_variants giving, per library stem, the outcome of each variant in turn."""
+    def outcomes(liberty, folder):
+        return table[Path(liberty).stem]
+    return outcomes
+
+
+@pytest.mark.parametrize("order", [("first", "second"), ("second", "first")])
+def test_report_gives_a_shared_outcome_once(order):
+    count = len(mapping.VARIANTS)
+    clean = "maps with no warning to 4 sky130_fd_sc_hd__clkinv_8"
+    table = {"first": ["warns"] * (count - 1) + [clean], "second": ["warns"] * (count - 2) + ["other", clean]}
+    variants = {Path(f"{name}.lib"): table[name] for name in order}
+    text = mapping.report(list(variants), ["a", "b"], variants)
+    print(text)
+    rows = [line for line in text.splitlines() if line.startswith("| `")]
+    assert len(rows) == count
+    assert rows[0] == f"| `{mapping.variant_name(mapping.VARIANTS[0])}` | warns |"
+    assert rows[-2].endswith("| first: warns; second: other |") or rows[-2].endswith("| second: other; first: warns |")
+    assert rows[-1] == f"| `{mapping.variant_name(mapping.VARIANTS[-1])}` | {clean} |"
+    assert text.rstrip().endswith(f"with no warning: `{mapping.variant_name(mapping.VARIANTS[-1])}`.")
+
+
+def test_report_says_when_no_variant_is_clean():
+    variants = {Path("one.lib"): ["warns"] * len(mapping.VARIANTS)}
+    text = mapping.report(list(variants), ["FAIL: warns"], variants)
+    assert text.rstrip().endswith("No variant maps every library with no warning.")
+
+
+def test_main_writes_the_report_for_its_own_libraries(tmp_path, monkeypatch, capsys):
+    library = tmp_path / "nearvt.lib"
+    library.write_text(CHAIN.read_text())
+    report = tmp_path / "mapping.md"
+    monkeypatch.setattr(mapping, "REPORT", report)
+    monkeypatch.setattr(mapping.pending, "libraries", lambda folder: [library])
+    monkeypatch.setattr(mapping.runner, "RUNS", tmp_path / "runs")
+    assert mapping.main([]) == 1
+    assert f"mapping: wrote {report}" in capsys.readouterr().out
+    text = report.read_text()
+    print(text)
+    assert text.startswith("Made by `python -m warmvt mapping` at ")
+    assert "| nearvt.lib | FAIL: yosys warned: ABC: Warnings: genlib library reader" in text
+    assert text.count("| `") == len(mapping.VARIANTS)
+
+    # a library named on the command line maps without the variants or a report
+    report.unlink()
+    assert mapping.main([str(library)]) == 1
+    assert "wrote" not in capsys.readouterr().out and not report.exists()

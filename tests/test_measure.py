@@ -14,14 +14,14 @@ def ramp(start, stop, low=0.0, high=1.0):
 
 def test_crossing_interpolates_between_samples():
     wave = ramp(1e-9, 3e-9)
-    assert measure.crossing(TIME, wave, 0.5, "rise") == pytest.approx(2e-9, rel=1e-9)
-    assert measure.crossing(TIME, 1 - wave, 0.5, "fall") == pytest.approx(2e-9, rel=1e-9)
+    assert measure.crossing(TIME, wave, 0.5, "rise") == pytest.approx(2e-9, rel=1e-9, abs=0)
+    assert measure.crossing(TIME, 1 - wave, 0.5, "fall") == pytest.approx(2e-9, rel=1e-9, abs=0)
 
 
 def test_crossing_inside_window_passes_and_just_past_fails():
     # the wave reaches 0.5 V at 9.99 ns, inside the 10 ns window
     inside = ramp(9.98e-9, 10.0e-9)
-    assert measure.crossing(TIME, inside, 0.5, "rise") == pytest.approx(9.99e-9, rel=1e-6)
+    assert measure.crossing(TIME, inside, 0.5, "rise") == pytest.approx(9.99e-9, rel=1e-6, abs=0)
     # stretched so that 0.5 V falls at 10.01 ns, just past the window's end
     past = ramp(10.0e-9, 10.02e-9)
     with pytest.raises(measure.MeasureError, match="window's end"):
@@ -33,17 +33,17 @@ def test_transition_fails_when_output_never_reaches_upper_threshold():
     with pytest.raises(measure.MeasureError):
         measure.transition(TIME, stuck, "rise", 0.2, 0.8)
     full = ramp(1e-9, 3e-9)
-    assert measure.transition(TIME, full, "rise", 0.2, 0.8) == pytest.approx(1.2e-9, rel=1e-6)
-    assert measure.transition(TIME, 1 - full, "fall", 0.2, 0.8) == pytest.approx(1.2e-9, rel=1e-6)
+    assert measure.transition(TIME, full, "rise", 0.2, 0.8) == pytest.approx(1.2e-9, rel=1e-6, abs=0)
+    assert measure.transition(TIME, 1 - full, "fall", 0.2, 0.8) == pytest.approx(1.2e-9, rel=1e-6, abs=0)
 
 
 def test_delay_sign_and_edges():
     vin = ramp(1e-9, 2e-9)
     late = 1 - ramp(2e-9, 3e-9)
     early = 1 - ramp(0.5e-9, 1.5e-9)
-    assert measure.delay(TIME, vin, late, "rise", "fall", 0.5, 0.5) == pytest.approx(1e-9, rel=1e-6)
+    assert measure.delay(TIME, vin, late, "rise", "fall", 0.5, 0.5) == pytest.approx(1e-9, rel=1e-6, abs=0)
     # an output that leads the input gives a negative delay, kept as measured
-    assert measure.delay(TIME, vin, early, "rise", "fall", 0.5, 0.5) == pytest.approx(-0.5e-9, rel=1e-6)
+    assert measure.delay(TIME, vin, early, "rise", "fall", 0.5, 0.5) == pytest.approx(-0.5e-9, rel=1e-6, abs=0)
     # a swapped edge finds no crossing
     with pytest.raises(measure.MeasureError):
         measure.delay(TIME, vin, late, "rise", "rise", 0.5, 0.5)
@@ -73,6 +73,6 @@ def test_garbled_or_missing_inputs_fail():
 
 def test_integral_of_a_constant_and_outside_window():
     wave = np.full_like(TIME, 2.0)
-    assert measure.integral(TIME, wave, 1e-9, 3.5e-9) == pytest.approx(5e-9, rel=1e-9)
+    assert measure.integral(TIME, wave, 1e-9, 3.5e-9) == pytest.approx(5e-9, rel=1e-9, abs=0)
     with pytest.raises(measure.MeasureError):
         measure.integral(TIME, wave, 1e-9, 11e-9)

@@ -78,7 +78,7 @@ def test_pin_capacitance_against_current_charging(extracted):
     from_current = current * (end - start) / (0.98 * corner.vdd)
     print(f"capacitance from the ramp {from_ramp * 1e15:.3f} fF, "
           f"from constant current {from_current * 1e15:.3f} fF")
-    assert from_current == pytest.approx(from_ramp, rel=0.15)
+    assert from_current == pytest.approx(from_ramp, rel=0.15, abs=0)
 
 
 @pytest.mark.parametrize("delay, transition, expected", [
@@ -146,9 +146,9 @@ def test_pieced_ramp_against_a_step_of_a_fiftieth_of_the_ramp(extracted):
     print(f"pieced ramp: delay {point.delay:.6e} s, transition {point.transition:.6e} s, energy "
           f"{point.energy:.6e} J; tmax of a fiftieth of the ramp ({steps} points): {delay:.6e} s, "
           f"{transition:.6e} s, {energy:.6e} J")
-    assert point.delay == pytest.approx(delay, rel=5e-4)
-    assert point.transition == pytest.approx(transition, rel=5e-4)
-    assert point.energy == pytest.approx(energy, rel=1e-2)
+    assert point.delay == pytest.approx(delay, rel=5e-4, abs=0)
+    assert point.transition == pytest.approx(transition, rel=5e-4, abs=0)
+    assert point.energy == pytest.approx(energy, rel=1e-2, abs=0)
 
 
 def test_a_command_past_ngspice_line_limit_fails():
@@ -234,7 +234,7 @@ def test_refine_judges_the_slower_side_state(order):
 
 def test_load_energy_by_hand():
     # 10 fF charged from 0.01 V to 0.49 V at vdd 0.5 V takes 0.5 * 10f * 0.48 = 2.4 fJ from VPWR
-    assert nominal.load_energy(0.5, 10e-15, 0.01, 0.49, "rise") == pytest.approx(2.4e-15, rel=1e-12)
+    assert nominal.load_energy(0.5, 10e-15, 0.01, 0.49, "rise") == pytest.approx(2.4e-15, rel=1e-12, abs=0)
     assert nominal.load_energy(0.5, 10e-15, 0.49, 0.01, "fall") == 0.0
     with pytest.raises(nominal.CharacterisationError):
         nominal.load_energy(0.5, 10e-15, 0.0, 0.5, "up")
@@ -244,7 +244,7 @@ def test_load_energy_is_the_charge_gained_not_the_whole_swing():
     # the run stops at 98 % of the swing, so the whole C vdd^2 would be 2 % too much
     vdd, load = 1.8, 2e-12
     taken = nominal.load_energy(vdd, load, 0.0, nominal.SETTLE * vdd, "rise")
-    assert load * vdd ** 2 - taken == pytest.approx(0.02 * load * vdd ** 2, rel=1e-9)
+    assert load * vdd ** 2 - taken == pytest.approx(0.02 * load * vdd ** 2, rel=1e-9, abs=0)
 
 
 LOADS = [1e-15, 2e-15, 4e-15, 8e-15]
@@ -261,7 +261,7 @@ LOADS = [1e-15, 2e-15, 4e-15, 8e-15]
 def test_max_capacitance_is_where_the_transition_reaches_its_limit(rows, expected):
     found = nominal.max_capacitance(LOADS, [rows], 4.2)
     print(f"max_capacitance {found:.6e} F, by hand {expected:.6e} F")
-    assert found == pytest.approx(expected * (1 - 1e-6), rel=1e-12)
+    assert found == pytest.approx(expected * (1 - 1e-6), rel=1e-12, abs=0)
     assert found < expected
 
 
@@ -326,19 +326,44 @@ def test_energy_tail_reaches_a_long_run(extracted):
     try:
         point = nominal.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, load, 10e-12,
                                   5e-9, (0.0, 0.0))
-        tail = nominal.ENERGY_TAIL
+        tail, output_tail = nominal.ENERGY_TAIL, nominal.OUTPUT_TAIL
         nominal.ENERGY_TAIL = 5 * tail
         try:
             long = nominal.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, load,
                                      10e-12, 5e-9, (0.0, 0.0))
-            nominal.ENERGY_TAIL = 0
+            nominal.ENERGY_TAIL = nominal.OUTPUT_TAIL = 0
             short = nominal.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, load,
                                       10e-12, 5e-9, (0.0, 0.0))
         finally:
-            nominal.ENERGY_TAIL = tail
+            nominal.ENERGY_TAIL, nominal.OUTPUT_TAIL = tail, output_tail
     finally:
         spice.close()
     print(f"energy at the timing stop {short.energy:.5e} J, at the tail {point.energy:.5e} J, "
           f"five times longer {long.energy:.5e} J")
-    assert point.energy == pytest.approx(long.energy, rel=1e-3)
+    assert point.energy == pytest.approx(long.energy, rel=1e-3, abs=0)
     assert abs(short.energy - long.energy) > 0.01 * abs(long.energy)
+
+
+def test_energy_tail_cut_to_the_least_load_settles():
+    """buf_1 at tt_025C_1v80, fastest input into 200 fF: a tail of six transitions of the
+    1 fF point's output must give the energy of a run on to six of its own transitions
+    within 0.1 %, with leakage taken out as the characteriser takes it."""
+    corner = corners.by_name(TT)
+    lv = nominal.levels(corner)
+    slew = 5e-12
+    spice = nominal._job(nominal._deck("buf_1", corner, "A", (), runner.folder()))
+    try:
+        leak = (nominal._static_power(spice, corner, corner.vdd), nominal._static_power(spice, corner, 0.0))
+        small = nominal.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, 1e-15, 10e-12,
+                                  50e-9, leak)
+        full = nominal.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, 200e-15, 10e-12,
+                                 50e-9, leak)
+        cut = nominal.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, 200e-15, 10e-12,
+                                50e-9, leak, settle=small.transition)
+    finally:
+        spice.close()
+    print(f"transitions {small.transition:.4e} s at 1 fF, {full.transition:.4e} s at 200 fF; leakage "
+          f"{leak[0]:.3e} and {leak[1]:.3e} W; energy with its own tail {full.energy:.5e} J, with the "
+          f"cut tail {cut.energy:.5e} J")
+    assert full.transition > 10 * small.transition
+    assert cut.energy == pytest.approx(full.energy, rel=1e-3, abs=0)

@@ -4,14 +4,16 @@ from pathlib import Path
 
 import pytest
 
-from warmvt import corners
-from warmvt.cells import extract
+from warmvt import corners, kit
+from warmvt.cells import extract, function
 from warmvt.checks import paths
 from warmvt.liberty import header as liberty_header
 from warmvt.liberty import read, table
+from warmvt.spice.ngspice import SpiceError
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "paths_small.lib"
+CHAIN_LIBRARY = CASES / "paths_chain.lib"
 
 GOOD = """\
 warmvt arrival rise 5.167283268e-10
@@ -81,10 +83,12 @@ def test_garbled_sta_output_fails(text):
 
 # chain description
 
-def test_ci_chain_follows_its_input():
+def test_ci_chain_output_edge():
     chain = paths.stages(paths.CHAIN)
-    assert paths.positive(chain)
-    assert paths.output_edge(chain, "rise") == "rise"
+    print(f"{', '.join(paths.CHAIN)}: output {paths.output_edge(chain, 'rise')} on a rising input")
+    assert not paths.positive(chain)
+    assert paths.output_edge(chain, "rise") == "fall"
+    assert paths.positive(paths.stages(paths.CHAIN[:4]))
     two = paths.stages(["buf_1", "clkinv_8"])
     assert not paths.positive(two)
     assert paths.output_edge(two, "rise") == "fall"
@@ -97,10 +101,63 @@ def test_side_pins_tied_in_verilog():
     assert "sky130_fd_sc_hd__clkinv_8 stage2 (.A(n1), .Y(out));" in text
 
 
+def test_ci_chain_holds_its_side_inputs():
+    chain = paths.stages(paths.CHAIN)
+    assert [stage.cell for stage in chain] == ["clkinv_8", "buf_1", "nand3_2", "ebufn_4", "clkinv_8"]
+    assert [stage.pin for stage in chain] == ["A"] * 5
+    assert paths.ties(chain) == [("stage3/B", 1), ("stage3/C", 1), ("stage4/TE_B", 0)]
+    text = paths.verilog(chain)
+    print(text)
+    assert "sky130_fd_sc_hd__nand3_2 stage3 (.A(n2), .B(1'b1), .C(1'b1), .Y(n3));" in text
+    assert "sky130_fd_sc_hd__ebufn_4 stage4 (.A(n3), .TE_B(1'b0), .Z(n4));" in text
+
+
+def test_ci_chain_deck_ties_the_same_side_inputs(tmp_path):
+    chain = paths.stages(paths.CHAIN)
+    for cell in {stage.cell for stage in chain}:
+        (tmp_path / f"sky130_fd_sc_hd__{cell}.spice").write_text("* stand-in\n")
+    text = paths.spice_deck(corners.by_name("nearvt"), chain, tmp_path, 1e-10, 1e-10, 1e-15, tmp_path)
+    rails = {0: "vgnd", 1: "vpwr"}
+    for prefix in ("r", "f"):
+        for index, stage in enumerate(chain, 1):
+            line = next(line for line in text.splitlines() if line.startswith(f"x{prefix}{index} "))
+            nets = dict(zip(kit.ports(stage.cell), line.split()[1:-1]))
+            print(line)
+            assert nets[stage.pin] == f"{prefix}{index - 1}"
+            assert nets[stage.output] == f"{prefix}{index}"
+            for pin, level in stage.sides:
+                assert nets[pin] == rails[level]
+            free = set(function.spec(stage.cell)["inputs"]) - {stage.pin} - dict(stage.sides).keys()
+            assert not free
+
+
 def test_boundary_starts_at_the_first_slew():
-    library = read.read(SMALL)
+    library = read.read(CHAIN_LIBRARY)
     assert paths.stages(paths.CHAIN)[0].cell == "clkinv_8"
-    assert paths.boundary(library, paths.stages(paths.CHAIN)) == (0.05, 0.02)
+    assert paths.boundary(library, paths.stages(paths.CHAIN)) == (0.01, 0.02)
+
+
+def test_ci_chain_stays_inside_every_table():
+    library = read.read(CHAIN_LIBRARY)
+    chain = paths.stages(paths.CHAIN)
+    transition, load = paths.boundary(library, chain)
+    for input_edge, points in paths.stage_points(library, chain, transition, load).items():
+        for point, stage in zip(points, chain):
+            tables = paths.timing(library, stage).tables
+            print(f"input {input_edge}: stage {point.stage} {point.cell} {point.edge}, "
+                  f"slew {point.slew:.4g}, load {point.load:.4g}")
+            for kind in (f"cell_{point.edge}", f"{point.edge}_transition"):
+                assert tables[kind].index_1[0] <= point.slew <= tables[kind].index_1[-1]
+                assert tables[kind].index_2[0] <= point.load <= tables[kind].index_2[-1]
+        assert points[0].slew == transition
+        assert points[-1].load == load
+
+
+def test_second_stage_below_its_first_slew_fails():
+    # clkinv_8 into buf_1 falls in 0.0284 ns, under the small library's first slew of 0.05 ns
+    library = read.read(SMALL)
+    with pytest.raises(paths.PathError, match=r"stage 2 \(buf_1\), output fall cell_fall: slew 0.0284"):
+        paths.stage_points(library, paths.stages(["clkinv_8", "buf_1"]), 0.05, 0.02)
 
 
 @pytest.mark.parametrize("slew, load, passes", [
@@ -162,9 +219,9 @@ def test_sta_equals_tables_through_two_stages(tmp_path):
     # a swap of edges would move the result by far more than the bound
     assert abs(expected["rise"] / expected["fall"] - 1) > 0.05
     for edge in paths.EDGES:
-        assert arrivals[edge] * 1e9 == pytest.approx(expected[edge], rel=1e-3)
+        assert arrivals[edge] * 1e9 == pytest.approx(expected[edge], rel=1e-3, abs=0)
         assert paths.table_arrivals(library, chain, transition, load)[edge][0] == \
-            pytest.approx(expected[edge], rel=1e-9)
+            pytest.approx(expected[edge], rel=1e-9, abs=0)
 
 
 def test_sta_holds_side_pins_constant(tmp_path):
@@ -174,7 +231,49 @@ def test_sta_holds_side_pins_constant(tmp_path):
     expected = paths.table_arrivals(library, chain, 1.0, 0.01)
     print(f"tables {expected}, OpenSTA {arrivals}")
     for edge in paths.EDGES:
-        assert arrivals[edge] * 1e9 == pytest.approx(expected[edge][0], rel=1e-3)
+        assert arrivals[edge] * 1e9 == pytest.approx(expected[edge][0], rel=1e-3, abs=0)
+
+
+def test_three_state_output_adds_its_own_capacitance():
+    library = read.read(CHAIN_LIBRARY)
+    chain = paths.stages(paths.CHAIN)
+    found = {stage.cell: (paths.driver_capacitance(library, stage, "rise"),
+                          paths.driver_capacitance(library, stage, "fall")) for stage in chain}
+    print(found)
+    assert found == {"clkinv_8": (0.0, 0.0), "buf_1": (0.0, 0.0), "nand3_2": (0.0, 0.0),
+                     "ebufn_4": (0.005, 0.0056)}
+
+
+def test_sta_times_the_ci_chain_as_the_tables(tmp_path):
+    library = read.read(CHAIN_LIBRARY)
+    chain = paths.stages(paths.CHAIN)
+    transition, load = paths.boundary(library, chain)
+    arrivals = paths.sta_arrivals(CHAIN_LIBRARY, chain, transition, load, tmp_path)
+    expected = paths.table_arrivals(library, chain, transition, load)
+
+    # by hand, ebufn_4 driving clkinv_8's pin alone, as a tool that left Z out would
+    ebufn = paths.timing(library, chain[3]).tables
+    points = paths.stage_points(library, chain, transition, load)
+    for input_edge, edge in (("rise", "fall"), ("fall", "rise")):
+        point = points[input_edge][3]
+        z = 0.005 if point.edge == "rise" else 0.0056
+        pin_only = ebufn[f"cell_{point.edge}"].lookup(point.slew, point.load - z)
+        print(f"output {edge}: OpenSTA {arrivals[edge] * 1e9:.6f} ns, tables {expected[edge][0]:.6f} ns, "
+              f"ebufn_4 {point.delay:.6f} ns with Z, {pin_only:.6f} ns without")
+        assert arrivals[edge] * 1e9 == pytest.approx(expected[edge][0], rel=1e-3, abs=0)
+        assert point.delay - pin_only > 10 * 1e-3 * expected[edge][0]
+
+
+@pytest.mark.parametrize("ties, message", [
+    ([("stage3/B", 1), ("stage3/C", 1), ("stage4/TE_B", 1)], "stage4/TE_B is 0, not tied to 1"),
+    ([("stage3/B", 1), ("stage3/C", 0)], "stage3/C is 1, not tied to 0"),
+    ([("stage2/A", 1)], "stage2/A is X, not tied to 1"),
+])
+def test_sta_refuses_a_side_input_not_tied(tmp_path, monkeypatch, ties, message):
+    monkeypatch.setattr(paths, "ties", lambda chain: ties)
+    with pytest.raises(paths.PathError, match=message) as error:
+        paths.sta_arrivals(CHAIN_LIBRARY, paths.stages(paths.CHAIN), 0.01, 0.02, tmp_path)
+    print(error.value)
 
 
 def test_missing_liberty_fails(tmp_path):
@@ -244,3 +343,53 @@ def test_window_grows_until_the_output_crosses(tmp_path, netlists, capsys):
 def test_crossing_beyond_last_window_fails(tmp_path, netlists, monkeypatch):
     with pytest.raises(paths.PathError, match="beyond the window"):
         one_inverter(tmp_path, netlists, 1e-10, tries=1, monkeypatch=monkeypatch)
+
+
+# side inputs in ngspice
+
+@pytest.fixture(scope="module")
+def gate_netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gates")
+    extract.extract(["nand3_2", "ebufn_4"], folder, tmp_path_factory.mktemp("scratch"))
+    return folder
+
+
+def two_gates(tmp_path, netlists):
+    """nand3_2 into ebufn_4 at tt_025C_1v80, 100 ps in, 10 fF out."""
+    corner = corners.by_name("tt_025C_1v80")
+    header = liberty_header.read_header(SMALL)
+    levels = liberty_header.threshold_voltages(header, corner.vdd)
+    ramp = 100e-12 / 0.6
+    return paths.spice_delays(corner, paths.stages(["nand3_2", "ebufn_4"]), levels, ramp, 10e-15,
+                              ramp / paths.STEPS_PER_SCALE, 2e-10, tmp_path, netlists)
+
+
+def test_tied_gates_pass_both_edges(tmp_path, gate_netlists):
+    delays = two_gates(tmp_path, gate_netlists)
+    print(f"nand3_2 (B, C high) into ebufn_4 (TE_B low): {delays}")
+    assert set(delays) == {"rise", "fall"}
+    for edge, delay in delays.items():
+        assert 20e-12 < delay < 1e-9, edge
+
+
+@pytest.mark.parametrize("index, cell, pin, rail", [(2, "ebufn_4", "TE_B", "vpwr"), (1, "nand3_2", "C", "vgnd")])
+def test_side_input_on_the_other_rail_stops_the_chain(tmp_path, gate_netlists, monkeypatch, index, cell, pin, rail):
+    render = paths.spice_deck
+
+    def moved(*args, **kwargs):
+        lines = render(*args, **kwargs).splitlines()
+        position = kit.ports(cell).index(pin) + 1
+        for number, line in enumerate(lines):
+            if line.split()[:1] in ([f"xr{index}"], [f"xf{index}"]):
+                words = line.split()
+                words[position] = rail
+                lines[number] = " ".join(words)
+        return "\n".join(lines) + "\n"
+
+    monkeypatch.setattr(paths, "spice_deck", moved)
+    monkeypatch.setattr(paths, "WINDOW_TRIES", 1)
+    # a stuck chain can also end ngspice's run early, which fails the check as well
+    with pytest.raises((paths.PathError, SpiceError)) as error:
+        two_gates(tmp_path, gate_netlists)
+    print(f"{cell} {pin} on {rail}: {error.value}")
+    assert any(text in str(error.value) for text in ("beyond the window", "past its", "aborted"))

@@ -21,7 +21,7 @@ def test_behavioural_source_in_saturation(vgs, vds, vbs):
     current = playback.bias_current(source(), vgs, vds, vbs)
     expected = FIT.current(vgs, vbs)
     print(f"vgs {vgs}, vds {vds}, vbs {vbs}: {current:.9g} A against the fit's {expected:.9g} A")
-    assert expected > 0 and current == pytest.approx(expected, rel=1e-6)
+    assert expected > 0 and current == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_behavioural_source_in_triode_and_below_threshold():
@@ -31,7 +31,7 @@ def test_behavioural_source_in_triode_and_below_threshold():
     expected = FIT.current(0.6, -0.3) * (2 - ratio) * ratio
     below = playback.bias_current(source(), 0.35, 0.5, -0.3)
     print(f"triode {current:.9g} A against {expected:.9g} A; 10 mV below threshold {below:.3g} A")
-    assert current == pytest.approx(expected, rel=1e-6)
+    assert current == pytest.approx(expected, rel=1e-6, abs=0)
     assert below == 0.0 and FIT.current(0.35, -0.3) == 0.0
 
 
@@ -45,7 +45,7 @@ def test_behavioural_inverter_against_the_integration(tmp_path):
     measured = inverter.simulate(case, folder=tmp_path)["tphl"]
     integrated = ramp_ode.tphl("plain", 0.5, case.ramp, fit.vth0, fit.beta, case.cl, 0.0, alpha=fit.alpha).tphl
     print(f"B source on 50 fF: {measured * 1e9:.5f} ns, integration {integrated * 1e9:.5f} ns")
-    assert measured == pytest.approx(integrated, rel=2e-3)
+    assert measured == pytest.approx(integrated, rel=2e-3, abs=0)
 
 
 def synthetic_table(vbs=(-0.1, 0.0, 0.1)):
@@ -69,7 +69,7 @@ def test_table_model_on_and_off_the_grid(tmp_path):
 
     on_grid = playback.bias_current(element, 0.5, 0.6, 0.0)
     print(f"grid point vgs 0.5, vds 0.6: {on_grid:.9g} A, table {table.at(0.5, 0.6, 0.0):.9g} A")
-    assert on_grid == pytest.approx(table.at(0.5, 0.6, 0.0), rel=1e-8)
+    assert on_grid == pytest.approx(table.at(0.5, 0.6, 0.0), rel=1e-8, abs=0)
 
     # the last interval of both axes, off the grid in each
     off_grid = playback.bias_current(element, 0.8, 1.0, 0.0)
@@ -77,12 +77,12 @@ def test_table_model_on_and_off_the_grid(tmp_path):
     print(f"vgs 0.8, vds 1.0: {off_grid:.9g} A, bilinear {table.at(0.8, 1.0, 0.0):.9g} A, corners {corners}")
     assert len(set(corners)) == 4
     assert min(corners) < off_grid < max(corners)
-    assert off_grid == pytest.approx(table.at(0.8, 1.0, 0.0), rel=1e-8)
+    assert off_grid == pytest.approx(table.at(0.8, 1.0, 0.0), rel=1e-8, abs=0)
 
     # the added row: no current at vds 0, and half the first row's at vds 0.05
     assert playback.bias_current(element, 1.0, 0.0, 0.0) == 0.0
     half = playback.bias_current(element, 1.0, 0.05, 0.0)
-    assert half == pytest.approx(table.at(1.0, 0.1, 0.0) / 2, rel=1e-8)
+    assert half == pytest.approx(table.at(1.0, 0.1, 0.0) / 2, rel=1e-8, abs=0)
 
 
 def test_table_inputs_held_inside_the_grid(tmp_path):
@@ -90,7 +90,7 @@ def test_table_inputs_held_inside_the_grid(tmp_path):
     element = table_source(tmp_path, table)
     above = playback.bias_current(element, 1.0, 1.5, 0.0)
     print(f"vds 1.5 V past the 1.2 V edge: {above:.9g} A, edge {table.at(1.0, 1.2, 0.0):.9g} A")
-    assert above == pytest.approx(table.at(1.0, 1.2, 0.0), rel=1e-8)
+    assert above == pytest.approx(table.at(1.0, 1.2, 0.0), rel=1e-8, abs=0)
 
 
 def test_table_without_a_zero_body_plane_fails():
@@ -113,7 +113,7 @@ def test_garbled_table_data_fails(tmp_path):
         playback.bias_current(element, 0.5, 0.6, 0.0)
     print(caught.value)
     assert "not enough numbers" in str(caught.value).lower()
-    assert playback.bias_current(source(), 0.6, 0.5, -0.3) == pytest.approx(FIT.current(0.6, -0.3), rel=1e-6)
+    assert playback.bias_current(source(), 0.6, 0.5, -0.3) == pytest.approx(FIT.current(0.6, -0.3), rel=1e-6, abs=0)
 
 
 def test_missing_table_or_fits_fail_naming_the_file(tmp_path):

@@ -270,6 +270,89 @@ def test_changed_when_fails(tmp_path):
                         f'{where} "B&!C": in the library, not in the record']
 
 
+# three-state arcs
+
+def three_state_group(timing_type):
+    return rf'related_pin : "TE_B";\s*timing_sense : \w+;\s*timing_type : {timing_type};'
+
+
+def timing_group(block, timing_type):
+    """The ebufn_4 timing group of one three-state type, as a pattern for edit_group."""
+    head = re.search(three_state_group(timing_type), block).start()
+    return re.escape(block[block.rindex("timing () {", 0, head):head])
+
+
+def change_table(timing_type, kind, change):
+    """Apply change to one table of one three-state timing group of ebufn_4."""
+    def edit(block):
+        start, end = group_span(block, timing_group(block, timing_type) + three_state_group(timing_type))
+        group = block[start:end]
+        table_start, table_end = group_span(group, rf"{kind} \(")
+        edited = change(group[table_start:table_end])
+        assert edited != group[table_start:table_end]
+        return block[:start] + group[:table_start] + edited + group[table_end:] + block[end:]
+    return edit
+
+
+def test_three_state_library_matches_records(tmp_path, capsys):
+    library, records = build(tmp_path, "nearvt", source=NEARVT)
+    assert check(library, records) == []
+    capsys.readouterr()
+    notes = []
+    readback.check(library, records, notes)
+    print(notes)
+    assert notes == [f"sky130_fd_sc_hd__ebufn_4 pin Z timing TE_B three_state_disable {edge}_transition"
+                     for edge in ("rise", "fall")]
+
+
+@pytest.mark.parametrize("timing_type, kind", [
+    ("three_state_enable", "cell_rise"), ("three_state_enable", "fall_transition"),
+    ("three_state_disable", "cell_fall"),
+])
+def test_changed_three_state_entry_fails(tmp_path, timing_type, kind):
+    library, records = build(tmp_path, "nearvt", source=NEARVT)
+
+    def nudge_second(table):
+        items = re.search(r'values \("([^"]*)"', table).group(1).split(", ")
+        items[1] = nudged(items[1], 1)
+        return re.sub(r'values \("[^"]*"', 'values ("' + ", ".join(items) + '"', table, count=1)
+
+    edit_cell(library, "ebufn_4", change_table(timing_type, kind, nudge_second))
+    messages = check(library, records)
+    where = f"{library}: sky130_fd_sc_hd__ebufn_4: pin Z: timing TE_B {timing_type}: {kind} values[0][1]"
+    assert len(messages) == 1
+    assert messages[0].startswith(f"{where}: library ")
+
+
+@pytest.mark.parametrize("edge", ("rise", "fall"))
+def test_changed_disable_transition_fails(tmp_path, edge):
+    library, records = build(tmp_path, "nearvt", source=NEARVT)
+    edit_cell(library, "ebufn_4", change_table("three_state_disable", f"{edge}_transition",
+                                               lambda table: table.replace('values ("0")', 'values ("0.001")')))
+    messages = check(library, records)
+    assert messages == [f"{library}: sky130_fd_sc_hd__ebufn_4: pin Z: timing TE_B three_state_disable: "
+                        f"{edge}_transition values: library 0.001, record 0.0"]
+
+
+def test_dropped_disable_transition_fails(tmp_path):
+    library, records = build(tmp_path, "nearvt", source=NEARVT)
+    edit_cell(library, "ebufn_4", change_table("three_state_disable", "fall_transition", lambda table: " "))
+    messages = check(library, records)
+    assert messages == [f"{library}: sky130_fd_sc_hd__ebufn_4: pin Z: timing TE_B three_state_disable: "
+                        "fall_transition: in the record, not in the library"]
+
+
+def test_disable_transition_with_an_index_fails(tmp_path):
+    library, records = build(tmp_path, "nearvt", source=NEARVT)
+    edit_cell(library, "ebufn_4", change_table(
+        "three_state_disable", "rise_transition",
+        lambda table: table.replace('("scalar") {', '("scalar") {\n          index_1 ("1");', 1)))
+    messages = check(library, records)
+    where = f"{library}: sky130_fd_sc_hd__ebufn_4: pin Z: timing TE_B three_state_disable: rise_transition"
+    assert messages == [f"{where} index_1: in the library, not in the record",
+                        f"{where} values: library shape (1,), record ()"]
+
+
 # edits of the records
 
 def test_output_capacitance_missing_from_record_fails(tmp_path):

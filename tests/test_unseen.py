@@ -1,10 +1,15 @@
 """Unseen-point gate: drawing, judging and picking the worst"""
 
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from warmvt.cells import extract
 from warmvt.checks import unseen
-from warmvt.liberty import read
+from warmvt.liberty import read, write
+from warmvt.spice import deck
 
 SLEWS = [1e-10, 2e-10, 5e-10, 1e-9]
 LOADS = [1e-15, 4e-15, 1.6e-14]
@@ -64,3 +69,122 @@ def test_missing_or_garbled_library_fails(tmp_path):
     garbled.write_text('library ("x") { cell ("y") { area : 1.0; ')
     with pytest.raises(read.LibertyError):
         unseen.check_library(garbled)
+
+
+# three-state arcs
+
+THREE_STATE = Path(__file__).parent / "cases" / "liberty" / "nearvt" / "sky130_fd_sc_hd__ebufn_4.json"
+
+
+def test_input_edges_of_each_arc():
+    assert unseen.input_edges("ebufn_4", "A", "combinational") == ("rise", "fall")
+    assert unseen.input_edges("ebufn_4", "TE_B", "three_state_enable") == ("fall",)
+    assert unseen.input_edges("ebufn_4", "TE_B", "three_state_disable") == ("rise",)
+
+
+def fake_runs(tasks_seen, delay_of):
+    """runner.run that gives each simulated point the library's own value, less a share."""
+    def run(function, tasks, name):
+        tasks_seen.extend(tasks)
+        if function is unseen._pulls_task:
+            return [(2.0e5, 1.0e5) for _ in tasks], []
+        results = []
+        for cell, corner, pin, edge, points, slowest, timing_type, pulls in tasks:
+            results.append({point: {out_edge: {"delay": delay_of(pin, timing_type, "cell", out_edge, point),
+                                               "transition": delay_of(pin, timing_type, "transition", out_edge, point)}
+                                    for out_edge in ("rise", "fall")} for point in points})
+        return results, []
+    return run
+
+
+@pytest.mark.parametrize("share, passes", [(1.0, True), (1.0 / 1.051, False)])
+def test_three_state_tables_are_compared(tmp_path, monkeypatch, share, passes):
+    library_path = write.write("nearvt", [THREE_STATE], tmp_path / "lib" / "three" / "nearvt.lib")
+    monkeypatch.setattr(unseen.nominal, "CHAR", tmp_path / "char")
+    records = unseen.nominal.record_folder(library_path)
+    records.mkdir(parents=True)
+    record = json.loads(THREE_STATE.read_text()) | {"slowest_s": 1e-6}
+    (records / THREE_STATE.name).write_text(json.dumps(record))
+    library = read.read(library_path)
+    header = unseen.liberty_header.from_group(library.group, library_path.name)
+    timings = {(timing.related_pin, timing.timing_type): timing
+               for timing in library.cells["sky130_fd_sc_hd__ebufn_4"].pins["Z"].timing}
+
+    # the disable arc's fall delay is off by the share, everything else is the table's own
+    def delay_of(pin, timing_type, kind, out_edge, point):
+        name = f"cell_{out_edge}" if kind == "cell" else f"{out_edge}_transition"
+        table = timings[(pin, timing_type)].tables.get(name)
+        if table is None or table.index_1 is None:
+            return 1e-9
+        value = table.lookup(point[0] / header.time, point[1] / header.capacitance) * header.time
+        return value * share if (timing_type, kind, out_edge) == ("three_state_disable", "cell", "fall") else value
+
+    tasks = []
+    monkeypatch.setattr(unseen.runner, "run", fake_runs(tasks, delay_of))
+    notes = []
+    rows = unseen.check_library(library_path, notes)
+    kinds = sorted({(row["related_pin"], row["timing_type"], row["table"]) for row in rows})
+    print(f"{len(rows)} rows over {kinds}; not compared: {notes}")
+
+    # every table but the disable transitions, the disable runs with the pulls
+    assert notes == [f"nearvt ebufn_4 TE_B three_state_disable {edge}_transition" for edge in ("rise", "fall")]
+    assert len(kinds) == 10 and ("TE_B", "three_state_disable", "rise_transition") not in kinds
+    simulated = [(task[2], task[3], task[6], task[7]) for task in tasks if len(task) == 8]
+    assert sorted(simulated) == [("A", "fall", "combinational", ()), ("A", "rise", "combinational", ()),
+                                 ("TE_B", "fall", "three_state_enable", ()),
+                                 ("TE_B", "rise", "three_state_disable", (2.0e5, 1.0e5))]
+    missed = {(row["timing_type"], row["table"]) for row in rows if not row["pass"]}
+    assert missed == (set() if passes else {("three_state_disable", "cell_fall")})
+
+
+@pytest.mark.parametrize("field", [None, "fast", -1e-9])
+def test_record_without_a_window_scale_fails(tmp_path, monkeypatch, field):
+    monkeypatch.setattr(unseen.nominal, "CHAR", tmp_path / "char")
+    library = tmp_path / "lib" / "three" / "nearvt.lib"
+    records = unseen.nominal.record_folder(library)
+    records.mkdir(parents=True)
+    record = json.loads(THREE_STATE.read_text())
+    if field is not None:
+        record["slowest_s"] = field
+    (records / THREE_STATE.name).write_text(json.dumps(record))
+    with pytest.raises(unseen.UnseenError, match="slowest_s") as error:
+        unseen._slowest("ebufn_4", library)
+    print(error.value)
+
+
+# the disable pull against the characteriser's own run
+
+RECORD = Path(__file__).parent / "cases" / "three_state" / "tt_025C_1v80" / "sky130_fd_sc_hd__ebufn_4.json"
+
+
+@pytest.fixture(scope="module")
+def ebufn_netlist(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ebufn")
+    extract.extract(["ebufn_4"], folder, tmp_path_factory.mktemp("scratch"))
+    original = deck.EXTRACTED
+    deck.EXTRACTED = folder
+    yield folder
+    deck.EXTRACTED = original
+
+
+def test_disable_delay_repeats_the_record_at_a_grid_point(ebufn_netlist):
+    record = json.loads(RECORD.read_text())
+    arc = next(arc for arc in record["arcs"] if arc["timing_type"] == "three_state_disable")
+    i, j = 7, 7
+    point = (record["index"]["slew_s"][i], record["index"]["load_f"][j])
+    pulls = unseen.pulls("ebufn_4", "tt_025C_1v80")
+
+    def delays(resistances):
+        task = ("ebufn_4", "tt_025C_1v80", "TE_B", "rise", [point], record["slowest_s"],
+                "three_state_disable", resistances)
+        found = unseen.simulate(task)[point]
+        return {edge: found[edge]["delay"] for edge in ("rise", "fall")}
+
+    found, swapped = delays(pulls), delays(tuple(reversed(pulls)))
+    for edge in ("rise", "fall"):
+        recorded = arc[f"cell_{edge}_s"][i][j]
+        print(f"0 to Z is a rise, 1 to Z a fall. {edge}: record {recorded * 1e12:.3f} ps, again "
+              f"{found[edge] * 1e12:.3f} ps, with the pulls swapped {swapped[edge] * 1e12:.3f} ps "
+              f"(pulls {pulls[0]:.4g} and {pulls[1]:.4g} ohm)")
+        assert found[edge] == pytest.approx(recorded, rel=5e-3, abs=0)
+        assert abs(swapped[edge] / recorded - 1) > 0.05

@@ -9,7 +9,7 @@ from pathlib import Path
 from warmvt import corners as corner_table
 from warmvt import kit, lock, pending
 
-CI_CELLS = ["clkinv_8", "buf_1"]
+CI_CELLS = ["clkinv_8", "buf_1", "nand3_2", "ebufn_4"]
 LIB_CI = Path("build/lib/ci")
 
 

@@ -36,6 +36,16 @@ class Arc:
         return state_string(dict(side))
 
 
+def input_edge(arc):
+    """The input edge of a three-state arc: the one that enables or disables the driver."""
+    enabling_fall = arc.timing_sense == "negative_unate"
+    if arc.timing_type == "three_state_enable":
+        return "fall" if enabling_fall else "rise"
+    if arc.timing_type == "three_state_disable":
+        return "rise" if arc.timing_sense == "positive_unate" else "fall"
+    raise FunctionError(f"{arc.related_pin}: a {arc.timing_type} arc switches on both edges")
+
+
 def spec(cell):
     name = kit.short_name(cell)
     if name not in CELLS:
@@ -95,12 +105,14 @@ def arcs(cell):
     for pin in info["inputs"]:
         others = [other for other in info["inputs"] if other != pin]
         if pin == enable:
-            for timing_type, disabled_after in (("three_state_enable", 0), ("three_state_disable", 1)):
-                sides = []
-                for values in itertools.product((0, 1), repeat=len(others)):
-                    sides.append(tuple(zip(others, values)))
-                result.append(Arc(pin, output, "non_unate" if len(sides) > 1 else "positive_unate",
-                                  timing_type, tuple(sides)))
+            # an enable pin that turns the driver off when high enables on its fall
+            off_high = evaluate(enable, {pin: 1, **{other: 0 for other in others}})
+            sides = tuple(tuple(zip(others, values))
+                          for values in itertools.product((0, 1), repeat=len(others)))
+            result.append(Arc(pin, output, "negative_unate" if off_high else "positive_unate",
+                              "three_state_enable", sides))
+            result.append(Arc(pin, output, "positive_unate" if off_high else "negative_unate",
+                              "three_state_disable", sides))
             continue
         senses = set()
         sides = []

@@ -37,7 +37,14 @@ TMAX_MARGIN = 0.8
 WINDOW_FACTOR = 10.0           # the window covers ten times the slowest delay probed
 SETTLE = 0.98                  # the timing run stops once the output has moved this share of vdd
 ENERGY_TAIL = 6                # the energy run goes on this many output transitions past that
+OUTPUT_TAIL = 2                # and at least this many of its own, for the output's last 2 %
 STEP_CHECK_LIMIT = 0.005       # delay change allowed when tmax is halved
+HOLD_GAIN = 1e-3               # S; holds a disabled output at the other rail until the edge
+HOLD_RELEASE = 1e-15           # s; the hold ends this soon after the transient starts
+PULL_SHARE = 0.1               # disable pull current over the driver's on current
+PULL_OFF = 1e15                # ohm; the pull resistor when no pull is wanted
+DISABLE_SHARE = 0.1            # share of vdd the output moves to end a disable delay
+DISABLE_STOP = 0.2             # share of vdd the output moves before a disable run stops
 
 
 class CharacterisationError(RuntimeError):
@@ -108,6 +115,23 @@ class Session:
     slowest: float             # window scale from the cell probe
     points: list = field(default_factory=list)   # (slew, load) pairs to run
     step_check: tuple = ()     # a (slew, load) pair rerun at half the time step
+    timing_type: str = "combinational"
+    pulls: tuple = ()          # (pull-up, pull-down) resistance of a disable session
+    quick: frozenset = frozenset()   # between-point checks, which need no energy
+
+
+def three_state_edge(cell, timing_type, side):
+    """Output edge of a three-state arc: Z to the driven level, or the driven level to Z.
+
+    Liberty writes 0 to Z as a rise and 1 to Z as a fall.
+    """
+    info = function.spec(cell)
+    level = function.evaluate(info["function"], dict(side))
+    if timing_type == "three_state_enable":
+        return "rise" if level else "fall"
+    if timing_type == "three_state_disable":
+        return "fall" if level else "rise"
+    raise CharacterisationError(f"{cell}: {timing_type} is not a three-state arc")
 
 
 def output_edge(cell, pin, edge, side):
@@ -147,6 +171,19 @@ def _set_sides(spice, corner, side):
         spice.command(f"alter v{other.lower()} dc = {corner.vdd if level else 0:.9g}")
 
 
+def nearest_scale(scales, slew, load, default):
+    """Step scale of the nearest measured point at or below both the slew and the load.
+
+    Delay and transition grow with both, so that point's scale gives a time step no
+    coarser than the new point needs, and the transient rarely has to run again. With
+    no such point the least scale measured so far is taken, or default before any.
+    """
+    below = [key for key in scales if key[0] <= slew and key[1] <= load]
+    if below:
+        return scales[max(below, key=lambda key: math.log(key[0]) + math.log(key[1]))]
+    return min(scales.values(), default=default)
+
+
 def step_scale(delay, transition):
     """Time that tmax must resolve fifty times over.
 
@@ -168,10 +205,15 @@ def ramp_points(start, ramp, v0, v1, pieces):
 
 
 def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window, leak, fine=1,
-              energy=True):
+              energy=True, settle=None):
     """One grid point: delay, transition, internal energy and input charge.
 
     Without energy the run ends at the timing stop, and the point has no energy or charge.
+    settle, where given, is the output transition of the same edge at the least load: the
+    cell's inner stages drive fixed loads, so they settle within ENERGY_TAIL of it even
+    when a large load keeps the output slow, and the tail is cut to that. It still covers
+    OUTPUT_TAIL of the point's own transitions, because the output's last 2 % pulls Miller
+    charge through the inner stage from VPWR.
     """
     in_net, out_net = nets
     ramp = lv.ramp(slew)
@@ -222,7 +264,7 @@ def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window
     # run on past the timing stop until inner nodes have settled too
     # The output reaches 98 % while a first stage is still charging, which would
     # leave several per cent of the edge's energy uncounted.
-    tail = end + ENERGY_TAIL * trans
+    tail = end + max(ENERGY_TAIL * min(trans, settle or trans), OUTPUT_TAIL * trans)
     if tail > tstop:
         raise CharacterisationError(f"window of {tstop:.4g} s ends before the energy tail at "
                                     f"{tail:.4g} s (slew {slew:.4g} s, load {load:.4g} F)")
@@ -241,6 +283,83 @@ def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window
     energy -= leak[0] * min(max(t_out, 0.0), end) + leak[1] * max(end - t_out, 0.0)
     energy -= load_energy(corner.vdd, load, tail_figures["v_start"], tail_figures["v_end"], out_edge)
     return Point(delay, trans, energy, tail_figures["charge"], tmax, steps)
+
+
+def disable_transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window, leak,
+                      fine=1, energy=True, settle=None):
+    """One point of a disable arc: the output, pulled towards the other rail, leaves its level.
+
+    The delay runs from the input threshold to the output having moved DISABLE_SHARE of
+    vdd from where it stood before the edge. The point's transition is the time from
+    there to DISABLE_STOP; it sets the time step and is never written to a library.
+    """
+    in_net, out_net = nets
+    ramp = lv.ramp(slew)
+    start = ramp / 10
+    v0, v1 = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+    spice.command(f"alter @vin[pwl] = [ {ramp_points(start, ramp, v0, v1, RAMP_PIECES)} ]")
+    spice.command(f"alter cload = {load:.9g}")
+    towards = 1.0 if out_edge == "rise" else -1.0
+    driven = 0.0 if out_edge == "rise" else corner.vdd
+    # stop past the second level, since the pull may hold the output a little off its rail
+    stop_level = driven + towards * (DISABLE_STOP + DISABLE_SHARE) * corner.vdd
+    window = start + ramp + window
+    in_level = lv.input_rise if edge == "rise" else lv.input_fall
+    tmax = scale / STEPS_PER_SCALE / fine
+    for _ in range(TMAX_RETRIES):
+        tstop, steps = deck.stop_time(window, tmax)
+        spice.command("delete all")
+        spice.command(f"stop when v({out_net}) {'>' if out_edge == 'rise' else '<'} {stop_level:.9g} "
+                      f"when time > {start + ramp:.12g}")
+        spice.command(f"tran {tmax:.6g} {tstop:.9g} 0 {tmax:.6g}")
+        params = {"nets": [in_net, out_net], "edge": edge, "out_edge": out_edge, "in_level": in_level,
+                  "shares": [DISABLE_SHARE * corner.vdd, DISABLE_STOP * corner.vdd]}
+        figures = spice.measure("disable", params, lambda: disable_figures(spice, **params))
+        delay, trans = figures["delay"], figures["transition"]
+        needed = step_scale(delay, trans) / STEPS_PER_SCALE / fine
+        if tmax <= needed:
+            break
+        spice.command("destroy all")
+        tmax = needed * TMAX_MARGIN
+    else:
+        raise CharacterisationError(
+            f"tmax still above a fiftieth of the disable delay after {TMAX_RETRIES} tries "
+            f"(slew {slew:.4g} s, load {load:.4g} F)")
+    end = figures["end"]
+    if not energy:
+        spice.command("destroy all")
+        return Point(delay, trans, None, None, tmax, steps)
+
+    # run on until the cell's inner nodes have settled; the pull, not VPWR, moves the load
+    tail = max(end, start + ramp) + ENERGY_TAIL * min(trans, settle or trans)
+    if tail > tstop:
+        raise CharacterisationError(f"window of {tstop:.4g} s ends before the energy tail at "
+                                    f"{tail:.4g} s (slew {slew:.4g} s, load {load:.4g} F)")
+    spice.command("delete all")
+    spice.command(f"stop when time > {tail:.12g}")
+    spice.command("resume")
+    volts = _supply_volts(corner)
+    tail_figures = spice.measure("energy", {"nets": [in_net, out_net], "volts": volts, "tail": tail},
+                                 lambda: energy_figures(spice, in_net, out_net, volts, tail))
+    spice.command("destroy all")
+    end = tail_figures["end"]
+    t_edge = start + ramp / 2 + delay
+    energy = tail_figures["supply_energy"]
+    energy -= leak[0] * min(max(t_edge, 0.0), end) + leak[1] * max(end - t_edge, 0.0)
+    return Point(delay, trans, energy, tail_figures["charge"], tmax, steps)
+
+
+def disable_figures(spice, nets, edge, out_edge, in_level, shares):
+    """Delay to the output's first move of shares[0] from its level before the edge."""
+    in_net, out_net = nets
+    time_axis, vin, vout = spice.vector("time"), spice.vector(in_net), spice.vector(out_net)
+    t_in = measure.crossing(time_axis, vin, in_level, edge)
+    before = float(vout[0])
+    sign = 1.0 if out_edge == "rise" else -1.0
+    first = measure.crossing(time_axis, vout, before + sign * shares[0], out_edge)
+    second = measure.crossing(time_axis, vout, before + sign * shares[1], out_edge, start=first)
+    return {"delay": first - t_in, "transition": second - first, "end": time_axis[-1],
+            "v_start": before, "v_end": vout[-1]}
 
 
 def timing_figures(spice, nets, edges, levels):
@@ -285,6 +404,8 @@ def _supply_volts(corner):
 
 def _static_power(spice, corner, level):
     """Power drawn from the four supplies with the driven input held at level."""
+    # a stop condition left from a transient would be tested in the operating point
+    spice.command("delete all")
     spice.command(f"alter @vin[pwl] = [ 0 {level:.9g} 1 {level:.9g} ]")
     spice.command("op")
     volts = _supply_volts(corner)
@@ -294,35 +415,67 @@ def _static_power(spice, corner, level):
     return figures["power"]
 
 
+def _hold(spice, corner, level=None):
+    """Hold the output at level in the operating point, or let it float from the start.
+
+    The hold's gain falls to zero within HOLD_RELEASE of the transient's start, long
+    before any input edge.
+    """
+    gain = HOLD_GAIN if level is not None else 0.0
+    spice.command(f"alter @vholdgain[pwl] = [ 0 {gain:.9g} {HOLD_RELEASE:.3g} 0 ]")
+    spice.command(f"alter vholdlevel dc = {level or 0:.9g}")
+
+
+def _pull(spice, corner, out_edge=None, resistance=PULL_OFF):
+    """Pull the output towards the rail it leaves for Z, through resistance."""
+    spice.command(f"alter vpull dc = {corner.vdd if out_edge == 'rise' else 0:.9g}")
+    spice.command(f"alter rpull = {resistance:.9g}")
+
+
 def run_session(session):
     """Every point of a session on one deck load; returns {(side, slew, load): point}."""
     corner = corner_table.by_name(session.corner)
     lv = levels(corner)
     cell = session.cell
+    kind = session.timing_type
     nets = (session.pin.lower(), function.spec(cell)["output"].lower())
-    spice = _job(_deck(cell, corner, session.pin, session.sides[0], runner.folder()))
+    template = "arc" if kind == "combinational" else "tristate"
+    spice = _job(_deck(cell, corner, session.pin, session.sides[0], runner.folder(), template))
     results = {}
     try:
         for side in session.sides:
             _set_sides(spice, corner, side)
-            out_edge = output_edge(cell, session.pin, session.edge, side)
+            if kind == "combinational":
+                out_edge = output_edge(cell, session.pin, session.edge, side)
+            else:
+                out_edge = three_state_edge(cell, kind, side)
+                _hold(spice, corner)
+                pull = session.pulls[0 if out_edge == "rise" else 1] if kind == "three_state_disable" else PULL_OFF
+                _pull(spice, corner, out_edge, pull)
             low, high = _static_power(spice, corner, 0.0), _static_power(spice, corner, corner.vdd)
             leak = (low, high) if session.edge == "rise" else (high, low)
+            if kind == "three_state_enable":
+                # the enabled output starts at the other rail
+                _hold(spice, corner, 0.0 if out_edge == "rise" else corner.vdd)
+            run = disable_transient if kind == "three_state_disable" else transient
             scales = {}
-            scale = session.slowest
+            least = {}         # slew -> (least load run, its transition)
             for slew, load in session.points:
-                scale = scales.get(load, scale)
-                point = transient(spice, corner, lv, nets, session.edge, out_edge, slew, load,
-                                  scale, WINDOW_FACTOR * session.slowest, leak)
-                scale = step_scale(point.delay, point.transition)
-                scales[load] = scale
+                scale = nearest_scale(scales, slew, load, session.slowest)
+                settle = least[slew][1] if slew in least and least[slew][0] < load else None
+                point = run(spice, corner, lv, nets, session.edge, out_edge, slew, load,
+                            scale, WINDOW_FACTOR * session.slowest, leak,
+                            energy=(slew, load) not in session.quick, settle=settle)
+                scales[(slew, load)] = step_scale(point.delay, point.transition)
+                if slew not in least or load < least[slew][0]:
+                    least[slew] = (load, point.transition)
                 results[(side, slew, load)] = asdict(point) | {"out_edge": out_edge}
             if session.step_check and side == session.sides[0]:
                 slew, load = session.step_check
                 coarse = results[(side, slew, load)]
-                fine = transient(spice, corner, lv, nets, session.edge, out_edge, slew, load,
-                                 step_scale(coarse["delay"], coarse["transition"]),
-                                 WINDOW_FACTOR * session.slowest, leak, fine=2)
+                fine = run(spice, corner, lv, nets, session.edge, out_edge, slew, load,
+                           step_scale(coarse["delay"], coarse["transition"]),
+                           WINDOW_FACTOR * session.slowest, leak, fine=2)
                 moved = abs(fine.delay - coarse["delay"]) / abs(coarse["delay"])
                 results["step_check"] = {"slew": slew, "load": load, "delay": coarse["delay"],
                                          "half_step_delay": fine.delay, "moved": moved}
@@ -348,6 +501,7 @@ def _drive_current(spice, corner, pin_level, out_level):
 
 
 def _input_capacitance(spice, corner, level, frequency=1e6):
+    spice.command("delete all")
     spice.command(f"alter @vin[pwl] = [ 0 {level:.9g} 1 {level:.9g} ]")
     spice.command(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
     figures = spice.measure("input current", {}, lambda: {"current": complex(spice.vector("vin#branch")[0])})
@@ -384,6 +538,59 @@ def _drive(cell, corner, pin, side, folder):
     if not capacitance > 0:
         raise CharacterisationError(f"{cell} {pin}: no input capacitance at {corner.name}")
     return capacitance, current
+
+
+def off_state(cell):
+    """Input levels that turn a three-state driver off, every other input low."""
+    info = function.spec(cell)
+    enable = info.get("three_state")
+    if not enable:
+        raise CharacterisationError(f"{cell} has no three-state output")
+    for level in (0, 1):
+        side = tuple((pin, level if pin == enable else 0) for pin in info["inputs"])
+        if function.output_level(cell, dict(side)) is None:
+            return side
+    raise CharacterisationError(f"{cell}: no level of {enable} turns the driver off")
+
+
+def output_capacitance(cell, corner, ramp, folder):
+    """Charge over swing of a three-state output with its driver off, rising and falling.
+
+    The output is driven by a ramp of 0 to 100 % time ramp, and the charge taken at
+    the ramp's level before it is left out, so leakage into the pin does not count.
+    """
+    info = function.spec(cell)
+    nets = {port: port.lower() for port in kit.ports(cell)}
+    text = deck.render("output", cell=kit.full_name(cell), corner=corner.name,
+                       header=deck.header(folder, corner), netlist=deck.netlist(cell),
+                       supplies=deck.supplies(corner), sides=_side_sources(corner, off_state(cell)),
+                       vdd=f"{corner.vdd:.9g}", instance=deck.instance(cell, nets=nets),
+                       out_net=info["output"].lower())
+    spice = _job(text)
+    found = {}
+    try:
+        for edge in ("rise", "fall"):
+            v0, v1 = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+            start = ramp / 10
+            spice.command(f"alter @vout[pwl] = [ {ramp_points(start, ramp, v0, v1, RAMP_PIECES)} ]")
+            tstop, _ = deck.stop_time(start + 1.5 * ramp, ramp / 200)
+            spice.command(f"tran {ramp / 200:.6g} {tstop:.9g} 0 {ramp / 200:.6g}")
+            figures = spice.measure("output charge", {"start": start, "ramp": ramp}, lambda: {
+                "charge": measure.integral(spice.vector("time"), -spice.vector("vout#branch"), 0.0,
+                                           start + 1.5 * ramp),
+                "before": -float(spice.vector("vout#branch")[0]),
+                "after": -float(spice.vector("vout#branch")[-1])})
+            spice.command("destroy all")
+
+            # leave out the static current before and after the ramp
+            static = figures["before"] * (start + ramp / 2) + figures["after"] * ramp
+            found[f"{edge}_capacitance_f"] = abs(figures["charge"] - static) / corner.vdd
+    finally:
+        spice.close()
+    for name, value in found.items():
+        if not value > 0:
+            raise CharacterisationError(f"{cell}: {name} of {value} at {corner.name}")
+    return found
 
 
 def _estimate(corner, load, current):
@@ -449,6 +656,7 @@ def cell_probe(task):
         side = arc.side_states[0]
         capacitance, current = _drive(cell, corner, arc.related_pin, side, folder)
         capacitances[arc.related_pin] = capacitance
+        drives = current
         spice = _job(_deck(cell, corner, arc.related_pin, side, folder))
         try:
             _set_sides(spice, corner, side)
@@ -471,12 +679,20 @@ def cell_probe(task):
                                     f"under {slew_max:.4g} s")
     load_top = LOAD_MARGIN * estimate
 
+    # a three-state output: its own capacitance with the driver off, and the disable pulls
+    extra = {}
+    if function.spec(cell).get("three_state"):
+        extra["output_capacitance_f"] = output_capacitance(cell, corner, fo4["fo4_transition_s"] / lv.slew_span,
+                                                           folder)
+        extra["pulls_ohm"] = [corner.vdd / (PULL_SHARE * drives["fall"]),
+                              corner.vdd / (PULL_SHARE * drives["rise"])]
+
     # slowest point of the grid, for the windows
     slowest = max(abs(point.delay) + point.transition
                   for point in _every_state(cell, corner, lv, slew_max, load_top, slew_max, folder))
     return {"cell": kit.full_name(cell), "corner": corner_name, "slew_max_s": slew_max,
             "load_top_f": load_top, "slowest_s": slowest, "probe_capacitance_f": capacitances,
-            "leakage": leakage(cell, corner, folder)}
+            "leakage": leakage(cell, corner, folder), **extra}
 
 
 def transition_probe(task):
@@ -563,14 +779,20 @@ def check_points(slews, loads, new_slews=None, new_loads=None):
     return points
 
 
-def sessions(cell, corner_name, probe, points):
+def sessions(cell, corner_name, probe, points, quick=frozenset()):
+    """Sessions of every arc and input edge; the points in quick run without energy."""
+    quick = frozenset(quick)
     result = []
     for arc in function.arcs(cell):
         if arc.timing_type != "combinational":
+            result.append(Session(cell, corner_name, arc.related_pin, function.input_edge(arc),
+                                  arc.side_states, probe["slowest_s"], list(points),
+                                  timing_type=arc.timing_type, pulls=tuple(probe.get("pulls_ohm", ())),
+                                  quick=quick))
             continue
         for edge in ("rise", "fall"):
             result.append(Session(cell, corner_name, arc.related_pin, edge, arc.side_states,
-                                  probe["slowest_s"], list(points)))
+                                  probe["slowest_s"], list(points), quick=quick))
     return result
 
 
@@ -579,19 +801,25 @@ def interpolation_error(measured, predicted, floor=0.5e-12):
 
 
 def _slowest_table(results, sides, slews, loads, key):
-    tables = [[[results[(side, slew, load)][key] for load in loads] for slew in slews] for side in sides]
-    return measure.slowest(tables) if key in ("delay", "transition") else np.array(tables[0])
+    """The delay or transition table of the slowest side state at each point."""
+    tables = {name: [[[results[(side, slew, load)][name] for load in loads] for slew in slews]
+                     for side in sides] for name in ("delay", "transition")}
+    pair = measure.slowest_pair(tables["delay"], tables["transition"])
+    return pair[0] if key == "delay" else pair[1]
 
 
 def _worst_side(results, sides, slew, load, key):
-    return max(results[(side, slew, load)][key] for side in sides)
+    """The figure of the side state with the greatest delay at one point."""
+    slowest = max(sides, key=lambda side: results[(side, slew, load)]["delay"])
+    return results[(slowest, slew, load)][key]
 
 
 def refine(slews, loads, session_results, checks):
     """Grid values whose interval failed the between-point test, per axis."""
     add_slews, add_loads = set(), set()
     for session, results in session_results:
-        for key in ("delay", "transition"):
+        keys = ("delay",) if session.timing_type == "three_state_disable" else ("delay", "transition")
+        for key in keys:
             table = _slowest_table(results, session.sides, slews, loads, key)
             for slew, load in checks:
                 measured = _worst_side(results, session.sides, slew, load, key)
@@ -623,10 +851,10 @@ def assemble(cell, corner_name, probe, slews, loads, store, fo4):
     capacitances = {}
     step_checks = []
     for arc in function.arcs(cell):
-        if arc.timing_type != "combinational":
-            continue
+        three_state = arc.timing_type != "combinational"
+        edges = (function.input_edge(arc),) if three_state else ("rise", "fall")
         by_edge = {"rise": [], "fall": []}
-        for edge in ("rise", "fall"):
+        for edge in edges:
             results = store[(cell, corner_name, arc.related_pin, edge)]
             if "step_check" in results:
                 step_checks.append({"pin": arc.related_pin, "edge": edge, **results["step_check"]})
@@ -642,15 +870,25 @@ def assemble(cell, corner_name, probe, slews, loads, store, fo4):
         for out_edge, grids in by_edge.items():
             if not grids:
                 continue
-            record[f"cell_{out_edge}_s"] = measure.slowest(
-                [[[point["delay"] for point in row] for row in grid] for grid in grids]).tolist()
-            record[f"{out_edge}_transition_s"] = measure.slowest(
-                [[[point["transition"] for point in row] for row in grid] for grid in grids]).tolist()
+            delays, transitions = measure.slowest_pair(
+                [[[point["delay"] for point in row] for row in grid] for grid in grids],
+                [[[point["transition"] for point in row] for row in grid] for grid in grids])
+            record[f"cell_{out_edge}_s"] = delays.tolist()
+
+            # a disable arc has a delay alone; its transition is the pull's, not the cell's
+            if arc.timing_type == "three_state_disable":
+                continue
+            record[f"{out_edge}_transition_s"] = transitions.tolist()
             record[f"{out_edge}_energy_j"] = np.mean(
                 [[[point["energy"] for point in row] for row in grid] for grid in grids], axis=0).tolist()
         arcs.append(record)
     pins = {pin: {"direction": "input", "rise_capacitance_f": capacitances[pin]["rise"],
                   "fall_capacitance_f": capacitances[pin]["fall"]} for pin in info["inputs"]}
+
+    # A three-state output's capacitance stays in the record and out of the library:
+    # OpenSTA adds a driver pin's capacitance to its own net, while the tables, as signoff
+    # reads them, already hold it inside the cell, so it would count twice.
+    off = {"pin": info["output"], **probe["output_capacitance_f"]} if "output_capacitance_f" in probe else None
     return {
         "generator": "warmvt characterise (warmvt/cells/nominal.py)",
         "cell": kit.full_name(cell),
@@ -672,6 +910,7 @@ def assemble(cell, corner_name, probe, slews, loads, store, fo4):
         "fo4": fo4,
         "slowest_s": probe["slowest_s"],
         "step_checks": step_checks,
+        **({"driver_off_capacitance_f": off} if off else {}),
     }
 
 
@@ -707,7 +946,7 @@ def characterise(cells, corner_names, out=CHAR / "ci", kept=None):
             for key, grid in grids.items()}
     store, broken = {}, set()
     for round_number in range(REFINE_ROUNDS + 1):
-        failures += _run_round(work, probes, grids, store, broken, round_number)
+        failures += _run_round(work, probes, grids, checks, store, broken, round_number)
         if round_number == REFINE_ROUNDS:
             break
         work = {}
@@ -846,12 +1085,12 @@ def write_record(path, record):
     os.replace(temporary, path)
 
 
-def _run_round(work, probes, grids, store, broken, round_number):
+def _run_round(work, probes, grids, checks, store, broken, round_number):
     """Run the points of one round in sessions; returns the failures."""
     sessions_now = []
     for key, points in work.items():
         cell, corner_name = key
-        for session in sessions(cell, corner_name, probes[key], points):
+        for session in sessions(cell, corner_name, probes[key], points, quick=checks.get(key, ())):
             first_pin = function.spec(cell)["inputs"][0]
             if round_number == 0 and session.edge == "rise" and session.pin == first_pin:
                 slews, loads = grids[key]
@@ -884,7 +1123,10 @@ def _refine_grid(key, probe, grids, checks, store, last):
     if not add_slews and not add_loads:
         checks[key] = []
         return []
-    measured = {(slew, load) for (_, slew, load) in (item for item in done[0][1] if isinstance(item, tuple))}
+    # a between-point check ran without energy, so one that lands on the grid runs again
+    first = done[0][1]
+    measured = {(slew, load) for (side, slew, load) in (item for item in first if isinstance(item, tuple))
+                if first[(side, slew, load)]["energy"] is not None}
     new_slews = sorted(set(slews) | set(add_slews))
     new_loads = sorted(set(loads) | set(add_loads))
     points = [(slew, load) for slew in new_slews for load in new_loads if (slew, load) not in measured]

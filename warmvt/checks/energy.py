@@ -20,6 +20,8 @@ REPORT = Path("reports/energy.md")
 RESULT = Path("build/checks/energy.json")
 SUPPLIES = ("vpwr", "vgnd", "vpb", "vnb")
 EDGES = ("rise", "fall")
+POWER_KINDS = ("rise_power", "fall_power")
+ACCEPTED = ("pass", "listed")
 
 STEPS_PER_SCALE = 200          # tmax resolves the output transition, or a ramp down to a tenth of it
 TAIL_TRANSITIONS = 10          # the first window runs this many output transitions past the 50 % point
@@ -192,12 +194,28 @@ def read_library(path):
     return corner, header, entries
 
 
+def uncovered_key(cell, pin, timing_type):
+    """The signoff/pending key of a pin's energies that the check does not compare."""
+    return f"own:energy:{kit.short_name(cell)}/{pin}/{timing_type}"
+
+
 def _entries(path, header, name, pin, power):
     where = f"{path}: {name} pin {pin.name} related_pin {power.related_pin}"
     if power.when:
         raise EnergyError(f"{where}: internal_power with when is not handled yet")
-    timing = [group for group in pin.timing if group.related_pin == power.related_pin
-              and group.timing_type == "combinational" and not group.when]
+    related = [group for group in pin.timing if group.related_pin == power.related_pin and not group.when]
+    timing = [group for group in related if group.timing_type == "combinational"]
+
+    # The second simulation drives a combinational arc only. An enable pin's energies come
+    # from its three_state_enable arc, whose run starts from a disabled output, so they are
+    # named as not covered rather than compared.
+    enable = [group for group in related if group.timing_type == "three_state_enable"]
+    if not timing and len(enable) == 1:
+        missing = [kind for kind in POWER_KINDS if kind not in power.tables]
+        if missing:
+            raise EnergyError(f"{where}: no {', '.join(missing)}")
+        return [{"cell": name, "pin": power.related_pin, "output": pin.name, "edge": out_edge,
+                 "uncovered": "three_state_enable"} for out_edge in EDGES]
     if len(timing) != 1:
         raise EnergyError(f"{where}: {len(timing)} combinational timing groups")
     tables = {**power.tables, **timing[0].tables}
@@ -304,6 +322,9 @@ def check_library(path, only=None):
         row = {"library": str(path), "corner": corner.name, "cell": entry["cell"], "pin": entry["pin"],
                "output": entry["output"], "edge": entry["edge"]}
         rows.append(row)
+        if entry.get("uncovered"):
+            row |= uncovered_row(entry)
+            continue
         try:
             (i, j), score = choose_point(entry["energy"], entry["other"], entry["loads"], corner.vdd)
         except EnergyError as error:
@@ -328,6 +349,18 @@ def check_library(path, only=None):
         row |= {"simulated_j": result["energy_j"], "runs": result["runs"]}
         row |= judge(row["library_j"], row["other_j"], row["load_f"], corner.vdd, result["energy_j"])
     return rows
+
+
+def uncovered_row(entry):
+    """Result and message of energies the check does not compare, listed or not."""
+    key = uncovered_key(entry["cell"], entry["pin"], entry["uncovered"])
+    statement = (f"{entry['edge']}_power of {entry['pin']} holds the {entry['uncovered']} arc's energy, "
+                 "which this check does not simulate")
+    listed = pending.covers(key)
+    if listed:
+        return {"result": "listed", "key": key, "message": f"{statement}; listed as {listed[0]}"}
+    return {"result": "not covered", "key": key,
+            "message": f"{statement}, and signoff/pending has no row {key}"}
 
 
 def _femto(value):
@@ -358,8 +391,9 @@ def write_report(rows, failures, path):
     lines = table_lines(rows)
     text = (
         "\n# Internal energy\n\n"
-        "Each rise_power and fall_power table of the libraries under build/lib/ci is compared at one "
-        "grid point with a second simulation. That run drives the same edge into the same load to full "
+        "Each rise_power and fall_power table of a combinational arc in the libraries under "
+        "build/lib/ci is compared at one grid point with a second simulation. That run drives the same "
+        "edge into the same load to full "
         "settling, in a session of its own, and takes leakage from quiet runs of the same length with the "
         "input held still. The quiet run in the state before the edge covers the time up to the output's "
         "50 % point, and the one in the state after covers the rest. The internal energy is the energy of "
@@ -370,6 +404,10 @@ def write_report(rows, failures, path):
         "library's value, over the bound. The grid point whose smallest margin is greatest is taken, and "
         "that margin must exceed 1. A row passes when its error is inside the bound and each of those "
         "faults would land outside it.\n\n"
+        "The energies of an enable pin (TE_B of ebufn_4) come from its three_state_enable arc, whose run "
+        "starts from a disabled output, and the second simulation drives combinational arcs only. Those "
+        "tables are not compared. Each is a row marked not covered, which fails the check, or listed "
+        "where signoff/pending holds its key (own:energy:CELL/PIN/three_state_enable).\n\n"
         + "\n".join(lines) + "\n")
     if failures:
         text += "\n" + "\n".join(f"Not checked: {message}" for message in failures) + "\n"
@@ -405,7 +443,7 @@ def main(argv=None):
     RESULT.parent.mkdir(parents=True, exist_ok=True)
     RESULT.write_text(json.dumps({"rows": rows, "failures": failures}, indent=1, default=float))
     write_report(rows, failures, args.report)
-    return 1 if failures or any(row["result"] != "pass" for row in rows) else 0
+    return 1 if failures or any(row["result"] not in ACCEPTED for row in rows) else 0
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ LOAD_VARIABLE = "total_output_net_capacitance"
 TRANSITIONS = ("rise_transition", "fall_transition")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 INPUTS = ("input", "inout")
+DISABLE = "three_state_disable"
 OUTPUTS = ("output", "inout")
 
 
@@ -63,19 +64,32 @@ def value(attributes, name, where, path):
         raise LimitsError(path, str(error)) from None
 
 
+def constant_transition(timing, kind):
+    """True for a disable arc's transition, which the writer prints as the scalar 0."""
+    return timing is not None and timing.timing_type == DISABLE and kind in TRANSITIONS
+
+
 def tables(library, path):
-    """(cell, pin, group, kind, table) of every timing and internal_power table."""
+    """(cell, pin, group, kind, table) of every timing and internal_power table.
+
+    A disable arc's transitions are left out: they must be the scalar 0, which has
+    neither a slew nor a load and is no transition the cell makes.
+    """
     result = []
     for cell in library.cells.values():
         for pin in cell.pins.values():
-            groups = [(f"timing from {timing.related_pin} line {timing.line}", timing.tables)
+            groups = [(f"timing from {timing.related_pin} line {timing.line}", timing.tables, timing)
                       for timing in pin.timing]
             groups += [(f"internal_power from {power.related_pin}"
-                        + (f" when {power.when}" if power.when else ""), power.tables)
+                        + (f" when {power.when}" if power.when else ""), power.tables, None)
                        for power in pin.internal_power]
-            for group, found in groups:
+            for group, found, timing in groups:
                 for kind, table in found.items():
                     where = f"{cell.name} pin {pin.name} {group} {kind}"
+                    if constant_transition(timing, kind):
+                        if table.index_1 is not None or table.values.shape != () or float(table.values) != 0:
+                            raise LimitsError(path, f"{where}: a {DISABLE} transition must be the scalar 0")
+                        continue
 
                     # refuse an axis order other than slew then load
                     template = library.templates.get(table.template)
@@ -167,6 +181,8 @@ def survey(path):
                 group = f"timing from {timing.related_pin} line {timing.line}"
                 for edge in ("rise", "fall"):
                     kind = f"{edge}_transition"
+                    if constant_transition(timing, kind):
+                        continue
                     table = timing.tables.get(kind)
                     if table is None:
                         if f"cell_{edge}" in timing.tables:

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from warmvt import pending, runner
 from warmvt.liberty import read
+from warmvt.report import provenance
 
 LIBRARIES = Path("build/lib/ci")
 DESIGN = Path(__file__).with_name("mapping.v")
@@ -25,11 +26,28 @@ SCRIPT = """\
 read_liberty -lib {liberty}
 read_verilog {design}
 synth -top {top} -flatten -noabc
-abc -liberty {liberty}
+{abc}
 opt_clean
 check -assert
 write_json {mapped}
 """
+ABC = "abc -liberty {liberty}"
+REPORT = Path("reports/mapping.md")
+
+# other ways Yosys 0.69 offers to map onto a Liberty file, tried on the same design for the report
+VARIANTS = (
+    ABC,
+    "abc -liberty {liberty} -D 10000",
+    "abc -liberty {liberty} -constr {constraints}",
+    "abc -liberty {liberty} -script +strash;map",
+    "abc -liberty {liberty} -script +strash;dch,-f;map",
+    "abc -liberty {liberty} -script +strash;&get,-n;&nf;&put",
+    "abc -liberty {liberty} -script +strash;amap",
+    "abc -fast -liberty {liberty}",
+    "abc_new -liberty {liberty}",
+    "abc9 -liberty {liberty}",
+)
+CONSTRAINTS = "set_driving_cell sky130_fd_sc_hd__buf_1\nset_load 10.0\n"
 
 
 class MappingError(RuntimeError):
@@ -71,7 +89,7 @@ def short_folder():
     return folder
 
 
-def check_library(liberty, folder, design=DESIGN, top=TOP):
+def check_library(liberty, folder, design=DESIGN, top=TOP, abc=ABC):
     """Map the design onto one library; returns the cell count per type."""
     liberty = Path(liberty)
     library = read.read(liberty)
@@ -85,9 +103,12 @@ def check_library(liberty, folder, design=DESIGN, top=TOP):
     log = folder / "yosys.log"
     for stale in (mapped, log):
         stale.unlink(missing_ok=True)
+    constraints = folder / "abc.constr"
+    constraints.write_text(CONSTRAINTS)
     script = folder / "mapping.ys"
+    line = abc.format(liberty=liberty.resolve(), constraints=constraints.resolve())
     script.write_text(SCRIPT.format(liberty=liberty.resolve(), design=Path(design).resolve(),
-                                    top=top, mapped=mapped.resolve()))
+                                    top=top, mapped=mapped.resolve(), abc=line))
 
     # run Yosys in a short temporary folder
     scratch = short_folder()
@@ -115,12 +136,81 @@ def check_library(liberty, folder, design=DESIGN, top=TOP):
     return {kind: types.count(kind) for kind in sorted(set(types))}
 
 
+def variant_name(abc):
+    return abc.replace(" {liberty}", "").replace(" {constraints}", " FILE")
+
+
+def try_variants(liberty, folder):
+    """Outcome of each abc variant on one library, in the order of VARIANTS."""
+    outcomes = []
+    cells = set(read.read(liberty).cells)
+    for number, abc in enumerate(VARIANTS, 1):
+        place = Path(folder) / f"variant{number}"
+        try:
+            counts = check_library(liberty, place, abc=abc)
+            outcome = "maps with no warning to " + summary(counts)
+        except (MappingError, read.LibertyError, OSError) as error:
+            outcome = str(error)
+
+            # keep Yosys's own error line, and tell whether a warned run mapped all the same
+            if outcome.startswith("yosys exited"):
+                errors = [part[part.index("ERROR"):] for part in outcome.split(" | ") if "ERROR" in part]
+                outcome = "Yosys stops: " + " / ".join(errors) if errors else outcome
+            elif outcome.startswith("yosys warned") and (place / "mapped.json").is_file():
+                try:
+                    types = used_cells((place / "mapped.json").read_text(), TOP, cells)
+                    counts = {kind: types.count(kind) for kind in sorted(set(types))}
+                    outcome += "; the netlist maps to " + summary(counts)
+                except MappingError as netlist_error:
+                    outcome += f"; {netlist_error}"
+        outcomes.append(outcome.replace(str(Path(liberty).resolve()), Path(liberty).name).replace("|", "/"))
+    return outcomes
+
+
+def summary(counts):
+    return ", ".join(f"{count} {kind}" for kind, count in counts.items())
+
+
+def report(libraries, results, variants):
+    """The report: each library's result, then each variant's outcomes over the libraries."""
+    lines = ["", "# Yosys mapping", "",
+             f"The design {DESIGN.name} (three inverters and an inverted clock with two loads) is mapped "
+             f"by Yosys onto each library under {LIBRARIES} with `{variant_name(ABC)}` after "
+             "`synth -flatten -noabc`. A library passes when Yosys writes no warning and every cell of "
+             "the mapped netlist is one of the library's.", "",
+             "| library | result |", "|---|---|"]
+    lines += [f"| {Path(liberty).name} | {result} |" for liberty, result in zip(libraries, results)]
+    lines += ["", "## Other abc variants", "",
+              "Each variant replaces the abc line of the same script and is judged by the same rule. "
+              "The constraint file names buf_1 as the driving cell and a load of 10 fF. An outcome "
+              "shared by every library is given once.", "",
+              "| variant | outcome |", "|---|---|"]
+    clean = []
+    for position, abc in enumerate(VARIANTS):
+        found = {}
+        for liberty, outcomes in variants.items():
+            found.setdefault(outcomes[position], []).append(Path(liberty).stem)
+        if len(found) == 1:
+            shown = next(iter(found))
+        else:
+            shown = "; ".join(f"{', '.join(names)}: {outcome}" for outcome, names in found.items())
+        lines.append(f"| `{variant_name(abc)}` | {shown} |")
+        if found and all(outcome.startswith("maps with no warning") for outcome in found):
+            clean.append(f"`{variant_name(abc)}`")
+    lines += ["", "These variants map every library with no warning: " + ", ".join(clean) + "." if clean
+              else "No variant maps every library with no warning.", ""]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="warmvt mapping",
                                      description="Map a small design onto each written library with Yosys.")
     parser.add_argument("libraries", nargs="*", type=Path,
                         help=f"Liberty files (default {LIBRARIES}/*.lib)")
+    parser.add_argument("--report", type=Path, help="write this report, with the other abc variants")
     arguments = parser.parse_args(argv)
+    if not arguments.libraries and arguments.report is None:
+        arguments.report = REPORT
     libraries = arguments.libraries or pending.libraries(LIBRARIES)
     if not libraries:
         print(f"mapping: FAILED, no library in {LIBRARIES}", file=sys.stderr)
@@ -128,16 +218,27 @@ def main(argv=None):
 
     # map onto each library in turn
     failed = 0
+    results, variants = [], {}
     for index, liberty in enumerate(libraries, 1):
         folder = runner.RUNS / "mapping" / liberty.stem
         try:
             counts = check_library(liberty, folder)
         except (MappingError, read.LibertyError, OSError) as error:
             failed += 1
+            results.append(f"FAIL: {str(error).replace('|', '/')}")
             print(f"mapping: {index}/{len(libraries)} {liberty} FAILED: {error}", flush=True)
-            continue
-        summary = ", ".join(f"{count} {kind}" for kind, count in counts.items())
-        print(f"mapping: {index}/{len(libraries)} {liberty} maps to {summary}", flush=True)
+        else:
+            results.append(f"maps to {summary(counts)}")
+            print(f"mapping: {index}/{len(libraries)} {liberty} maps to {summary(counts)}", flush=True)
+
+        # try the other variants, which do not count towards the result
+        if arguments.report is not None:
+            variants[liberty] = try_variants(liberty, folder / "variants")
+            for abc, outcome in zip(VARIANTS, variants[liberty]):
+                print(f"mapping:   {liberty.name} `{variant_name(abc)}`: {outcome}", flush=True)
+    if arguments.report is not None:
+        provenance.write(arguments.report, "python -m warmvt mapping", report(libraries, results, variants))
+        print(f"mapping: wrote {arguments.report}")
 
     if failed:
         print(f"mapping: FAILED, {failed} of {len(libraries)} libraries")

@@ -21,7 +21,7 @@ from warmvt.report import provenance
 from warmvt.spice import deck, measure
 from warmvt.spice.ngspice import instance
 
-CHAIN = ("clkinv_8", "buf_1", "clkinv_8", "buf_1")
+CHAIN = ("clkinv_8", "buf_1", "nand3_2", "ebufn_4", "clkinv_8")
 LIBRARIES = Path("build/lib/ci")
 REPORT = Path("reports/paths.md")
 SCRIPT = Path(__file__).resolve().parents[2] / "tcl" / "path.tcl"
@@ -35,6 +35,7 @@ FIRST_WINDOW = 2.0             # first window after the ramp, in estimated chain
 WINDOW_GROWTH = 4.0
 WINDOW_TRIES = 4
 SETTLE = 0.98                  # both outputs past this share of the swing end the run
+TABLE_AGREEMENT = 1e-3         # OpenSTA's arrival against the same look-ups done here
 
 ARRIVAL = re.compile(r"warmvt arrival (rise|fall) ([-+0-9.eE]+)")
 
@@ -103,6 +104,12 @@ def output_edge(chain_stages, input_edge):
     return "fall" if input_edge == "rise" else "rise"
 
 
+def ties(chain_stages):
+    """(instance pin, level) of every side pin, named as in the netlist."""
+    return [(f"stage{index + 1}/{pin}", level)
+            for index, stage in enumerate(chain_stages) for pin, level in stage.sides]
+
+
 def verilog(chain_stages, top=TOP):
     nets = [f"n{index}" for index in range(1, len(chain_stages))]
     lines = [f"// chain of {len(chain_stages)} cells for the timed-path check",
@@ -142,15 +149,36 @@ def timing(library, stage):
     return chosen[0]
 
 
+def edge_capacitance(library, cell, pin, edge):
+    """A pin's capacitance for one edge, as OpenSTA picks it."""
+    for attribute in (f"{edge}_capacitance", "capacitance"):
+        if attribute in pin.attributes:
+            return read.number(pin.attributes[attribute], f"{cell} {pin.name} {attribute}")
+    raise PathError(f"{library.source}: {cell} {pin.name} has no capacitance")
+
+
 def pin_capacitance(library, stage, edge):
     """Input capacitance seen by a driver making this edge, as OpenSTA picks it."""
     pin = library.cells[stage.name].pins.get(stage.pin)
     if pin is None:
         raise PathError(f"{library.source}: {stage.name} has no pin {stage.pin}")
-    for attribute in (f"{edge}_capacitance", "capacitance"):
-        if attribute in pin.attributes:
-            return read.number(pin.attributes[attribute], f"{stage.name} {stage.pin} {attribute}")
-    raise PathError(f"{library.source}: {stage.name} {stage.pin} has no capacitance")
+    return edge_capacitance(library, stage.name, pin, edge)
+
+
+def driver_capacitance(library, stage, edge):
+    """The stage's own output capacitance that OpenSTA adds to the load it drives.
+
+    OpenSTA counts a three-state output pin as a load of its net, the driving pin
+    included, so the capacitance of an enabled ebufn_4's Z joins the load of its own
+    tables. Any other output adds nothing, and so does a three-state output that
+    gives no capacitance, which Liberty takes as zero.
+    """
+    pin = library.cells[stage.name].pins.get(stage.output)
+    if pin is None:
+        raise PathError(f"{library.source}: {stage.name} has no pin {stage.output}")
+    if "three_state" not in pin.attributes or not {"capacitance", f"{edge}_capacitance"} & set(pin.attributes):
+        return 0.0
+    return edge_capacitance(library, stage.name, pin, edge)
 
 
 def middle(values):
@@ -178,29 +206,53 @@ def inside(table, slew, load, where):
                             f"{axis[0]:.6g} to {axis[-1]:.6g}")
 
 
-def table_arrivals(library, chain_stages, transition, load):
-    """Arrival at the output per output edge and the stage delays, from the tables alone.
+@dataclass(frozen=True)
+class StagePoint:
+    stage: int                 # 1 for the first stage
+    cell: str
+    edge: str                  # output edge
+    slew: float                # input transition, library units
+    load: float                # library units
+    delay: float
+    transition: float
+
+
+def stage_points(library, chain_stages, transition, load):
+    """Each stage's look-up per chain input edge, from the tables alone.
 
     Each stage sees the previous stage's output transition and drives the next
-    stage's pin capacitance for its own output edge, in library units.
+    stage's pin capacitance for its own output edge, in library units, with its own
+    three-state output capacitance added as OpenSTA adds it. A slew or load off a
+    stage's tables fails.
     """
     result = {}
     for input_edge in EDGES:
-        edge, slew, arrival, delays = input_edge, transition, 0.0, []
+        edge, slew, points = input_edge, transition, []
         for index, stage in enumerate(chain_stages):
             edge = edge if output_level(stage, 1) == 1 else ("fall" if edge == "rise" else "rise")
+            tables = timing(library, stage).tables
             if index + 1 < len(chain_stages):
                 stage_load = pin_capacitance(library, chain_stages[index + 1], edge)
             else:
                 stage_load = load
-            tables = timing(library, stage).tables
-            inside(tables[f"cell_{edge}"], slew, stage_load,
-                   f"{library.source}: stage {index + 1} ({stage.cell}), output {edge}")
+            stage_load += driver_capacitance(library, stage, edge)
+            where = f"{library.source}: stage {index + 1} ({stage.cell}), output {edge}"
+            for kind in (f"cell_{edge}", f"{edge}_transition"):
+                inside(tables[kind], slew, stage_load, f"{where} {kind}")
             delay = tables[f"cell_{edge}"].lookup(slew, stage_load)
-            slew = tables[f"{edge}_transition"].lookup(slew, stage_load)
-            arrival += delay
-            delays.append(delay)
-        result[edge] = (arrival, delays)
+            output = tables[f"{edge}_transition"].lookup(slew, stage_load)
+            points.append(StagePoint(index + 1, stage.cell, edge, slew, stage_load, delay, output))
+            slew = output
+        result[input_edge] = points
+    return result
+
+
+def table_arrivals(library, chain_stages, transition, load):
+    """Arrival at the output per output edge and the stage delays, from the tables alone."""
+    result = {}
+    for points in stage_points(library, chain_stages, transition, load).values():
+        delays = [point.delay for point in points]
+        result[points[-1].edge] = (sum(delays), delays)
     return result
 
 
@@ -257,7 +309,8 @@ def sta_arrivals(liberty, chain_stages, transition_ns, load_pf, folder):
                        WARMVT_NETLIST=str(netlist.resolve()),
                        WARMVT_TOP=TOP, WARMVT_INPUT="in", WARMVT_OUTPUT="out",
                        WARMVT_TRANSITION=repr(float(transition_ns)),
-                       WARMVT_LOAD=repr(float(load_pf)))
+                       WARMVT_LOAD=repr(float(load_pf)),
+                       WARMVT_TIES=" ".join(f"{pin} {level}" for pin, level in ties(chain_stages)))
     try:
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)],
                               cwd=folder, env=environment, capture_output=True, text=True,
@@ -387,6 +440,7 @@ def check_corner(task):
     # pick the boundary and estimate from the tables
     chain_stages = stages(chain)
     transition, load = boundary(library, chain_stages)
+    points = stage_points(library, chain_stages, transition, load)
     estimates = table_arrivals(library, chain_stages, transition, load)
     ramps = {edge: liberty_header.ramp_time(header, transition, edge) * header.time for edge in EDGES}
     if not math.isclose(ramps["rise"], ramps["fall"], rel_tol=1e-12):
@@ -406,12 +460,17 @@ def check_corner(task):
     sta = sta_arrivals(liberty, chain_stages, transition * header.time / 1e-9,
                        load * header.capacitance / 1e-12, folder)
     sta_seconds = time.time() - sta_started
+    for edge in EDGES:
+        tables = estimates[edge][0] * header.time
+        if abs(sta[edge] - tables) > TABLE_AGREEMENT * abs(tables):
+            raise PathError(f"{liberty}: OpenSTA's {edge} arrival {sta[edge]:.6g} s is not the tables' "
+                            f"{tables:.6g} s, so the stage slews and loads checked here are not OpenSTA's")
     spice = spice_delays(corner, chain_stages, levels, ramp, load * header.capacitance,
                          tmax, estimate, folder)
 
     rows = [Row(corner.name, edge, sta[edge] * 1e9, spice[edge] * 1e9,
                 relative_error(sta[edge], spice[edge])) for edge in EDGES]
-    return {"corner": corner.name, "rows": rows,
+    return {"corner": corner.name, "rows": rows, "points": points,
             "transition_ns": transition * header.time / 1e-9,
             "load_pf": load * header.capacitance / 1e-12,
             "tmax_s": tmax, "sta_s": sta_seconds, "seconds": time.time() - started}
@@ -436,6 +495,13 @@ def report(command, chain, results, failures, worst_row):
              "library and simulated by ngspice on the extracted netlists with the same input "
              "transition and output load. Each path and output edge must agree within "
              f"{100 * BOUND:.0f} % of the ngspice delay.", "",
+             "Each cell is entered at its first data pin. Its other inputs are held at their first "
+             "sensitising levels, tied to 1'b0 or 1'b1 in the OpenSTA netlist and to the VGND or VPWR "
+             "rail in the ngspice deck, and path.tcl confirms that OpenSTA sees each of them as a "
+             "constant. The first stage is driven at the first slew of its table and every stage "
+             "drives the next cell's input pin, so the check fails when any stage's input slew or "
+             "load lies outside its tables. OpenSTA adds a three-state output's own capacitance to "
+             "the load it drives, and the table look-ups here do the same.", "",
              table(results), ""]
     if worst_row is not None:
         lines += [f"The worst error is {100 * worst_row.error:.2f} % ({worst_row.corner}, "
@@ -489,6 +555,9 @@ def main(argv=None):
     worst_row = worst(rows) if rows else None
     print(table(results))
     for result in results:
+        for input_edge, points in result["points"].items():
+            shown = ", ".join(f"{point.cell} {point.edge} {point.slew:.4g}/{point.load:.4g}" for point in points)
+            print(f"paths: {result['corner']} input {input_edge}, stage slew/load: {shown}")
         print(f"paths: {result['corner']} took {result['seconds']:.1f} s "
               f"(OpenSTA {result['sta_s']:.1f} s)")
     for name, message in failures:

@@ -77,6 +77,10 @@ def printed_table(kind, slews, loads, rows, scale, units):
                       np.array([[printed(value / scale) for value in row] for row in rows]))
 
 
+def constant_table(kind, value):
+    return read.Table(kind, "scalar", None, None, np.array(printed(value)))
+
+
 def when_label(when):
     return f' when "{when}"' if when else ""
 
@@ -101,8 +105,13 @@ def expected_library(corner):
     return {"": items, f"operating_conditions {corner['name']}": conditions}
 
 
-def expected_cell(data, units):
-    """Groups of one cell as {label: {item: value}}, and labels given twice."""
+def expected_cell(data, units, notes=None):
+    """Groups of one cell as {label: {item: value}}, and labels given twice.
+
+    A disable arc has no transition of its own, so the writer prints a scalar
+    transition of 0 beside each of its delays; that constant is expected here.
+    Where notes is a list, each such constant is named in it.
+    """
     groups = {}
     duplicates = []
     slews = data["index"]["slew_s"]
@@ -149,6 +158,13 @@ def expected_cell(data, units):
         for kind, key in write.TIMING_TABLES:
             if arc.get(key) is not None:
                 timing[kind] = printed_table(kind, slews, loads, arc[key], units.time, units)
+        if arc["timing_type"] == "three_state_disable":
+            for edge in ("rise", "fall"):
+                if arc.get(f"cell_{edge}_s") is not None:
+                    timing[f"{edge}_transition"] = constant_table(f"{edge}_transition", 0.0)
+                    if notes is not None:
+                        notes.append(f"{kit.full_name(data['cell'])} pin {arc['pin']} timing "
+                                     f"{arc['related_pin']} three_state_disable {edge}_transition")
         add(groups, f"pin {arc['pin']}: timing {arc['related_pin']} {arc['timing_type']}{when}", timing, duplicates)
         power = {kind: printed_table(kind, slews, loads, arc[key], units.energy, units)
                  for kind, key in write.POWER_TABLES if arc.get(key) is not None}
@@ -226,6 +242,10 @@ def shown(value):
 
 
 def axis_differences(where, name, found, expected):
+    if found is None and expected is None:
+        return []
+    if expected is None:
+        return [f"{where} {name}: in the library, not in the record"]
     if found is None:
         return [f"{where} {name}: in the record, not in the library"]
     if len(found) != len(expected):
@@ -240,9 +260,11 @@ def table_differences(where, found, expected):
     if found.values.shape != expected.values.shape:
         messages.append(f"{where} values: library shape {found.values.shape}, record {expected.values.shape}")
         return messages
-    for (i, j), value in np.ndenumerate(found.values):
-        if value != expected.values[i, j]:
-            messages.append(f"{where} values[{i}][{j}]: library {shown(value)}, record {shown(expected.values[i, j])}")
+    for position, value in np.ndenumerate(found.values):
+        if value != expected.values[position]:
+            cells = "".join(f"[{index}]" for index in position)
+            messages.append(f"{where} values{cells}: library {shown(value)}, "
+                            f"record {shown(expected.values[position])}")
     return messages
 
 
@@ -282,8 +304,11 @@ def group_differences(prefix, found, expected):
     return messages
 
 
-def check(library, records=None):
-    """Cell count and messages of one library, the count being None when it cannot be read."""
+def check(library, records=None, notes=None):
+    """Cell count and messages of one library, the count being None when it cannot be read.
+
+    Where notes is a list, the tables expected as the writer's constants are named in it.
+    """
     library = Path(library)
     folder = Path(records) if records is not None else nominal.record_folder(library)
     messages = []
@@ -320,7 +345,7 @@ def check(library, records=None):
                 messages.append(f"{prefix}: recorded in {cells[name]['_source']}, not in the library")
             continue
         found, found_twice = found_cell(parsed.cells[name])
-        expected, expected_twice = expected_cell(cells[name], units)
+        expected, expected_twice = expected_cell(cells[name], units, notes)
         messages += [f"{prefix}: {label}: given twice in the library" for label in found_twice]
         messages += [f"{prefix}: {label}: given twice in the record" for label in expected_twice]
         messages += group_differences(prefix, found, expected)
@@ -353,10 +378,13 @@ def main(argv=None):
 
     failed = False
     for path in paths:
-        cells, messages = check(path)
+        notes = []
+        cells, messages = check(path, notes=notes)
         count = "" if cells is None else f" {cells} cells,"
         print(f"readback: {path}:{count} {'FAIL' if messages or cells is None else 'ok'}")
         for message in messages:
             print(f"  {message}")
+        for note in notes:
+            print(f"  compared with the writer's constant 0: {note}")
         failed = failed or bool(messages)
     return 1 if failed else 0

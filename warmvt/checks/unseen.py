@@ -24,6 +24,8 @@ PICTURES = Path("build/report/unseen")
 RESULT = Path("build/checks/unseen.json")
 TABLES = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall"),
           "rise_transition": ("transition", "rise"), "fall_transition": ("transition", "fall")}
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+DISABLE = "three_state_disable"
 
 
 class UnseenError(RuntimeError):
@@ -66,13 +68,13 @@ def worst(rows):
 
 
 def _library_points(library, header):
-    """Per cell and related pin: the grid of its tables, in seconds and farads."""
+    """Per cell and timing group: the grid of its tables, in seconds and farads."""
     time_scale, cap_scale = header.time, header.capacitance
     result = []
     for name, cell in library.cells.items():
         for pin in cell.pins.values():
             for timing in pin.timing:
-                if timing.timing_type != "combinational":
+                if timing.timing_type not in TIMING_TYPES:
                     raise UnseenError(f"{name}: timing type {timing.timing_type} is not handled yet")
                 table = timing.tables.get("cell_rise") or timing.tables.get("cell_fall")
                 if table is None:
@@ -84,11 +86,12 @@ def _library_points(library, header):
 
 
 def simulate(task):
-    """Direct ngspice at the drawn points of one cell, corner, related pin and input edge."""
-    cell, corner_name, pin, edge, points, slowest = task
+    """Direct ngspice at the drawn points of one cell, corner, arc and input edge."""
+    cell, corner_name, pin, edge, points, slowest, timing_type, pulls = task
     arc = next(arc for arc in function.arcs(cell) if arc.related_pin == pin
-               and arc.timing_type == "combinational")
-    session = nominal.Session(cell, corner_name, pin, edge, arc.side_states, slowest, list(points))
+               and arc.timing_type == timing_type)
+    session = nominal.Session(cell, corner_name, pin, edge, arc.side_states, slowest, list(points),
+                              timing_type=timing_type, pulls=tuple(pulls))
     results = nominal.run_session(session)
     out = {}
     for slew, load in points:
@@ -96,49 +99,113 @@ def simulate(task):
         for side in arc.side_states:
             point = results[(side, slew, load)]
             edges.setdefault(point["out_edge"], []).append(point)
-        out[(slew, load)] = {edge_name: {"delay": max(p["delay"] for p in group),
-                                         "transition": max(p["transition"] for p in group)}
+        # the transition is that of the state whose delay is the slowest, as the tables pair them
+        out[(slew, load)] = {edge_name: {"delay": max(group, key=lambda p: p["delay"])["delay"],
+                                         "transition": max(group, key=lambda p: p["delay"])["transition"]}
                              for edge_name, group in edges.items()}
     return out
+
+
+def input_edges(cell, pin, timing_type):
+    """Input edges of an arc: both for a combinational one, else the one that switches it."""
+    if timing_type == "combinational":
+        return ("rise", "fall")
+    arc = next(arc for arc in function.arcs(cell) if arc.related_pin == pin and arc.timing_type == timing_type)
+    return (function.input_edge(arc),)
+
+
+def pulls(cell, corner_name):
+    """(pull-up, pull-down) resistance of a disable run, found as the characteriser's probe finds it.
+
+    The pull draws PULL_SHARE of the on-current of the last combinational arc's
+    driver, measured in that arc's first side state. The records do not keep the
+    resistances, so they are measured again with the characteriser's own probe.
+    """
+    corner = corner_table.by_name(corner_name)
+    arcs = [arc for arc in function.arcs(cell) if arc.timing_type == "combinational"]
+    if not arcs:
+        raise UnseenError(f"{cell}: no combinational arc to set the disable pull")
+    _, drives = nominal._drive(cell, corner, arcs[-1].related_pin, arcs[-1].side_states[0], runner.folder())
+    return (corner.vdd / (nominal.PULL_SHARE * drives["fall"]),
+            corner.vdd / (nominal.PULL_SHARE * drives["rise"]))
+
+
+def _pulls_task(task):
+    return pulls(*task)
 
 
 def _slowest(cell, library):
     record = nominal.record_folder(library) / f"{kit.full_name(cell)}.json"
     if not record.is_file():
         raise UnseenError(f"{record}: no characterisation record for the window scale")
-    return json.loads(record.read_text())["slowest_s"]
+    try:
+        slowest = float(json.loads(record.read_text())["slowest_s"])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise UnseenError(f"{record}: no slowest_s for the window scale ({error!r})") from None
+    if not slowest > 0:
+        raise UnseenError(f"{record}: slowest_s {slowest!r} is not a positive time")
+    return slowest
 
 
-def check_library(path):
-    """Every timing table of one library at its drawn points; returns result rows."""
+def check_library(path, notes=None):
+    """Every timing table of one library at its drawn points; returns result rows.
+
+    A disable arc's transitions are the writer's scalar 0 and no measurement, so they
+    are not compared; where notes is a list, each is named in it.
+    """
     path = Path(path)
     library = read.read(path)
     header = liberty_header.from_group(library.group, path.name)
     corner_name = library.attributes.get("default_operating_conditions", "").strip('"')
     corner_table.by_name(corner_name)
+    found = _library_points(library, header)
+
+    # find the disable pulls of three-state cells
+    disabled = sorted({kit.short_name(name) for name, _, timing, _, _ in found
+                       if timing.timing_type == DISABLE})
+    resistances, failures = runner.run(_pulls_task, [(cell, corner_name) for cell in disabled],
+                                       f"unseen-pulls-{corner_name}") if disabled else ([], [])
+    if failures:
+        raise UnseenError(f"{corner_name}: the disable pull of {failures[0][0][0]} was not found: "
+                          + failures[0][1].splitlines()[0])
+    resistances = dict(zip(disabled, resistances))
+
+    # simulate each arc at its drawn points
     tasks, tables = [], []
-    for name, pin, timing, slews, loads in _library_points(library, header):
+    for name, pin, timing, slews, loads in found:
         cell = kit.short_name(name)
-        points = draw(slews, loads, f"{name}/{timing.related_pin}/{pin}/{corner_name}")
-        for edge in ("rise", "fall"):
-            tasks.append((cell, corner_name, timing.related_pin, edge, points, _slowest(cell, path)))
-        tables.append((name, pin, timing, points))
+        label = f"{name}/{timing.related_pin}/{pin}/{corner_name}"
+        if timing.timing_type != "combinational":
+            label += f"/{timing.timing_type}"
+        points = draw(slews, loads, label)
+        edges = input_edges(cell, timing.related_pin, timing.timing_type)
+        for edge in edges:
+            tasks.append((cell, corner_name, timing.related_pin, edge, points, _slowest(cell, path),
+                          timing.timing_type, resistances.get(cell, ()) if timing.timing_type == DISABLE else ()))
+        tables.append((name, pin, timing, points, edges))
     results, failures = runner.run(simulate, tasks, f"unseen-{corner_name}")
     if failures:
         raise UnseenError(f"{corner_name}: {len(failures)} ngspice sessions failed: "
                           + failures[0][1].splitlines()[0])
-    by_task = {(task[0], task[2], task[3]): result for task, result in zip(tasks, results)}
+    by_task = {(task[0], task[2], task[6], task[3]): result for task, result in zip(tasks, results)}
+
+    # compare every table at its points
     rows = []
     time_scale = header.time
-    for name, pin, timing, points in tables:
+    for name, pin, timing, points, edges in tables:
         cell = kit.short_name(name)
         for table_name, (kind, out_edge) in TABLES.items():
             table = timing.tables.get(table_name)
             if table is None:
                 continue
+            if timing.timing_type == DISABLE and kind == "transition":
+                if notes is not None:
+                    notes.append(f"{corner_name} {kit.short_name(name)} {timing.related_pin} {DISABLE} "
+                                 f"{table_name}")
+                continue
             for slew, load in points:
-                measured = [by_task[(cell, timing.related_pin, edge)][(slew, load)].get(out_edge)
-                            for edge in ("rise", "fall")]
+                runs = [by_task[(cell, timing.related_pin, timing.timing_type, edge)] for edge in edges]
+                measured = [run[(slew, load)].get(out_edge) for run in runs]
                 measured = [value[kind] for value in measured if value]
                 if not measured:
                     raise UnseenError(f"{name} {table_name}: no simulated {out_edge} edge")
@@ -147,7 +214,8 @@ def check_library(path):
                                            load / header.capacitance) * time_scale
                 relative, passed = error(table_value, spice_value)
                 rows.append({"corner": corner_name, "cell": name, "related_pin": timing.related_pin,
-                             "table": table_name, "slew_s": slew, "load_f": load,
+                             "timing_type": timing.timing_type, "table": table_name,
+                             "slew_s": slew, "load_f": load,
                              "table_s": table_value, "spice_s": spice_value,
                              "miss_s": abs(table_value - spice_value),
                              "bound_s": max(LIMIT_PCT / 100 * abs(spice_value), LIMIT_S),
@@ -160,11 +228,14 @@ def summary(rows):
              "|---|---|---|---|---|---|---|---|"]
     groups = {}
     for row in rows:
-        groups.setdefault((row["corner"], row["cell"], row["table"]), []).append(row)
-    for (corner, cell, table), group in groups.items():
+        label = kit.short_name(row["cell"])
+        if row.get("timing_type", "combinational") != "combinational":
+            label += f" {row['related_pin']} {row['timing_type'].split('_')[-1]}"
+        groups.setdefault((row["corner"], label, row["table"]), []).append(row)
+    for (corner, label, table), group in groups.items():
         row = worst(group)
         lines.append(
-            f"| {corner} | {kit.short_name(cell)} | {table} | {row['error_pct']:.2f} | "
+            f"| {corner} | {label} | {table} | {row['error_pct']:.2f} | "
             f"{row['table_s'] * 1e9:.6g} ns | {row['spice_s'] * 1e9:.6g} ns | "
             f"{row['slew_s'] * 1e9:.4g} ns, {row['load_f'] * 1e15:.4g} fF | "
             f"{'pass' if all(item['pass'] for item in group) else 'FAIL'} |")
@@ -180,10 +251,12 @@ def main(argv=None):
     if not paths:
         print("unseen: no library to check", file=sys.stderr)
         return 1
-    rows = []
+    rows, notes = [], []
     for path in paths:
         print(f"unseen: {path}", file=sys.stderr, flush=True)
-        rows += check_library(path)
+        rows += check_library(path, notes)
+    for note in notes:
+        print(f"unseen: not compared, the writer's constant 0: {note}", file=sys.stderr)
     lines = summary(rows)
     print("\n".join(lines))
     misses = [row for row in rows if not row["pass"]]
@@ -200,6 +273,11 @@ def main(argv=None):
         f"ngspice at {POINTS} fixed-seed points strictly inside its grid cells, the last interval "
         f"of each axis included. The bound is {LIMIT_PCT:g} % or {LIMIT_S * 1e12:g} ps, whichever "
         "is larger. The histograms are written under build/report and are not committed.\n\n"
+        "The three-state arcs of ebufn_4 are run as the characteriser runs them, the enable arc from "
+        "an output held at the other rail and the disable arc against the same pull. A disable arc's "
+        f"delay runs until the output has moved {100 * nominal.DISABLE_SHARE:g} % of vdd, and its "
+        "transitions are the writer's scalar 0, which is no measurement and is not compared "
+        f"({len(notes)} tables).\n\n"
         + "\n".join(corner_lines) + "\n\n"
         + "\n".join(lines) + f"\n\n{len(rows)} comparisons, {len(misses)} misses.\n")
     for row in misses:

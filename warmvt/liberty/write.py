@@ -176,7 +176,10 @@ def load_cell(path):
             raise WriteError(f"{arc_where}: no delay or transition table")
 
         # refuse a delay without its transition, since OpenSTA warns about either alone
-        for edge in ("rise", "fall"):
+        disable = arc["timing_type"] == "three_state_disable"
+        if disable and any(key.endswith("_transition_s") for key in keys):
+            raise WriteError(f"{arc_where}: a disable arc has no transition of its own")
+        for edge in () if disable else ("rise", "fall"):
             delay = f"cell_{edge}_s" in keys
             transition = f"{edge}_transition_s" in keys
             if delay != transition:
@@ -308,6 +311,13 @@ def cell_lines(data, header):
             if arc.get(key) is not None:
                 lines += table_lines(kind, template_name("delay", *shape), arc[key], slews, loads,
                                      header.time, axes, 8)
+
+        # a disabled output goes to Z and has no transition, but OpenSTA wants one beside each delay
+        if arc["timing_type"] == "three_state_disable":
+            for edge in ("rise", "fall"):
+                if arc.get(f"cell_{edge}_s") is not None:
+                    lines += [f'        {edge}_transition ("scalar") {{', '          values ("0");',
+                              "        }"]
         lines.append("      }")
 
     # write internal power

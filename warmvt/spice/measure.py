@@ -82,3 +82,20 @@ def slowest(tables):
     if stack.ndim < 2 or not np.all(np.isfinite(stack)):
         raise MeasureError("side-state tables are unequal in shape or hold non-finite values")
     return stack.max(axis=0)
+
+
+def slowest_pair(delays, transitions):
+    """Delay and transition tables of the side state with the greatest delay, point by point.
+
+    The transition at each point is that of the state whose delay is taken, so that the
+    two stay a pair. On a tie the first state wins.
+    """
+    slowest(delays)
+    slowest(transitions)
+    delay_stack = np.array([np.asarray(table, dtype=float) for table in delays])
+    transition_stack = np.array([np.asarray(table, dtype=float) for table in transitions])
+    if delay_stack.shape != transition_stack.shape:
+        raise MeasureError("delay and transition tables differ in shape or number of side states")
+    pick = np.argmax(delay_stack, axis=0)[None, ...]
+    return (np.take_along_axis(delay_stack, pick, axis=0)[0],
+            np.take_along_axis(transition_stack, pick, axis=0)[0])

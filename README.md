@@ -10,7 +10,7 @@ signoff/warmvt.limits.toml, a locked copy of the specification.
 
 | command | what it does |
 |---|---|
-| `make run` | extracts the cells, screens every corner, characterises the CI cells (clkinv_8 and buf_1) at every corner, writes one library a corner to build/lib/ci, and runs the project's own checks on them |
+| `make run` | extracts the six cells, screens every corner, characterises the CI sample (clkinv_8, buf_1, nand3_2 and ebufn_4) into build/lib/ci and a22oi_1 and mux2i_1 into build/lib/cells, one library a corner, and runs the project's own checks on the CI sample |
 | `make test` | runs the tests (`python3 -m pytest -q tests`) |
 
 Both need Python 3.11 and the kit in `$PDK_ROOT`. Install the project in a virtual
@@ -91,7 +91,9 @@ failing item stands in signoff/pending with its reason. It exits with status 0, 
 `python3 -m warmvt checks` when its only failures are misses that signoff/pending
 lists, so read the verdict and the list rather than the exit status. .ci/run installs
 what the project uses, runs `make test`, builds the CI sample afresh, runs the gates and
-`signoff run signoff/warmvt.toml`, and prints signoff/pending last.
+`signoff run signoff/warmvt.toml`, and prints signoff/pending last. a22oi_1 and mux2i_1
+are signed off with `make signoff-cells` (`signoff run signoff/cells.toml`) after `make
+run`; CI does not run that configuration.
 
 Five libraries are written, not six. The ss_n40C_1v28 corner is left out, because its
 kit median misses the specification's 10 % (13.9 % on the extracted netlists, with the
