@@ -265,24 +265,35 @@ def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window
     # The output reaches 98 % while a first stage is still charging, which would
     # leave several per cent of the edge's energy uncounted.
     tail = end + max(ENERGY_TAIL * min(trans, settle or trans), OUTPUT_TAIL * trans)
+    energy, tail_figures = _energy_tail(spice, corner, nets, tail, tstop, start + ramp / 2 + delay, leak,
+                                        (slew, load))
+
+    # less what the load took from VPWR
+    energy -= load_energy(corner.vdd, load, tail_figures["v_start"], tail_figures["v_end"], out_edge)
+    return Point(delay, trans, energy, tail_figures["charge"], tmax, steps)
+
+
+def _energy_tail(spice, corner, nets, tail, tstop, t_edge, leak, point):
+    """Resume a stopped transient to tail; returns its supply energy less leakage, and its figures.
+
+    The leakage of the state before the edge counts up to t_edge, that of the state after
+    it from there on.
+    """
+    in_net, out_net = nets
     if tail > tstop:
         raise CharacterisationError(f"window of {tstop:.4g} s ends before the energy tail at "
-                                    f"{tail:.4g} s (slew {slew:.4g} s, load {load:.4g} F)")
+                                    f"{tail:.4g} s (slew {point[0]:.4g} s, load {point[1]:.4g} F)")
     spice.command("delete all")
     spice.command(f"stop when time > {tail:.12g}")
     spice.command("resume")
     volts = _supply_volts(corner)
-    tail_figures = spice.measure("energy", {"nets": [in_net, out_net], "volts": volts, "tail": tail},
-                                 lambda: energy_figures(spice, in_net, out_net, volts, tail))
+    figures = spice.measure("energy", {"nets": [in_net, out_net], "volts": volts, "tail": tail},
+                            lambda: energy_figures(spice, in_net, out_net, volts, tail))
     spice.command("destroy all")
-
-    # supply energy less leakage and what the load took from VPWR
-    end = tail_figures["end"]
-    t_out = start + ramp / 2 + delay
-    energy = tail_figures["supply_energy"]
-    energy -= leak[0] * min(max(t_out, 0.0), end) + leak[1] * max(end - t_out, 0.0)
-    energy -= load_energy(corner.vdd, load, tail_figures["v_start"], tail_figures["v_end"], out_edge)
-    return Point(delay, trans, energy, tail_figures["charge"], tmax, steps)
+    end = figures["end"]
+    energy = figures["supply_energy"]
+    energy -= leak[0] * min(max(t_edge, 0.0), end) + leak[1] * max(end - t_edge, 0.0)
+    return energy, figures
 
 
 def disable_transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window, leak,
@@ -332,20 +343,8 @@ def disable_transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale
 
     # run on until the cell's inner nodes have settled; the pull, not VPWR, moves the load
     tail = max(end, start + ramp) + ENERGY_TAIL * min(trans, settle or trans)
-    if tail > tstop:
-        raise CharacterisationError(f"window of {tstop:.4g} s ends before the energy tail at "
-                                    f"{tail:.4g} s (slew {slew:.4g} s, load {load:.4g} F)")
-    spice.command("delete all")
-    spice.command(f"stop when time > {tail:.12g}")
-    spice.command("resume")
-    volts = _supply_volts(corner)
-    tail_figures = spice.measure("energy", {"nets": [in_net, out_net], "volts": volts, "tail": tail},
-                                 lambda: energy_figures(spice, in_net, out_net, volts, tail))
-    spice.command("destroy all")
-    end = tail_figures["end"]
-    t_edge = start + ramp / 2 + delay
-    energy = tail_figures["supply_energy"]
-    energy -= leak[0] * min(max(t_edge, 0.0), end) + leak[1] * max(end - t_edge, 0.0)
+    energy, tail_figures = _energy_tail(spice, corner, nets, tail, tstop, start + ramp / 2 + delay, leak,
+                                        (slew, load))
     return Point(delay, trans, energy, tail_figures["charge"], tmax, steps)
 
 

@@ -2,15 +2,11 @@
 
 from pathlib import Path
 
-import matplotlib
+import numpy as np
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
-
-from warmvt.device import fit as fitting  # noqa: E402
-from warmvt.device import sweep  # noqa: E402
-from warmvt.report import provenance  # noqa: E402
+from warmvt.device import fit as fitting
+from warmvt.device import sweep
+from warmvt.report import histograms, provenance
 
 REPORT = Path("reports/fits.md")
 COMMAND = fitting.COMMAND
@@ -168,15 +164,6 @@ def draw(residuals, folder):
     for device in _devices(residuals):
         values = 100 * _pooled(residuals, device, True)
 
-        # draw the device's residuals
-        figure, axes = plt.subplots(figsize=(5, 3.2))
-        axes.hist(values, bins=50)
-        axes.set_xlabel("(model - table)/table (%)")
-        axes.set_ylabel("points")
-        axes.set_title(f"{device}: left-out points, alpha free")
-        figure.tight_layout()
-        path = folder / f"{device}.png"
-        figure.savefig(path, dpi=100)
-        plt.close(figure)
-        paths.append(path)
+        paths.append(histograms.histogram(values, folder / f"{device}.png", "(model - table)/table (%)",
+                                          "points", f"{device}: left-out points, alpha free", bins=50))
     return paths

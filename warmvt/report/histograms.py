@@ -28,6 +28,19 @@ def signed_errors(rows):
     return result
 
 
+def histogram(values, path, xlabel, ylabel, title, bins):
+    """Draw one histogram to a PNG file and return its path."""
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.hist(values, bins=bins)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return path
+
+
 def draw(rows, folder, title="unseen points"):
     """One histogram a corner; returns {corner: (median |error|, worst |error|, path)}."""
     folder = Path(folder)
@@ -36,15 +49,7 @@ def draw(rows, folder, title="unseen points"):
     for corner, errors in signed_errors(rows).items():
         errors = np.array(errors)
 
-        # draw the corner's errors
-        figure, axes = plt.subplots(figsize=(5, 3.2))
-        axes.hist(errors, bins=30)
-        axes.set_xlabel("table - ngspice (% of ngspice)")
-        axes.set_ylabel("count")
-        axes.set_title(f"{title}: {corner}")
-        figure.tight_layout()
-        path = folder / f"{corner}.png"
-        figure.savefig(path, dpi=100)
-        plt.close(figure)
+        path = histogram(errors, folder / f"{corner}.png", "table - ngspice (% of ngspice)", "count",
+                         f"{title}: {corner}", bins=30)
         summary[corner] = (float(np.median(np.abs(errors))), float(np.max(np.abs(errors))), path)
     return summary
