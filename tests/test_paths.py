@@ -1,5 +1,6 @@
 """Timed-path check tests"""
 
+import shutil
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,7 @@ from warmvt.liberty import header as liberty_header
 from warmvt.liberty import read, table
 from warmvt.spice.ngspice import SpiceError
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "paths_small.lib"
 CHAIN_LIBRARY = CASES / "paths_chain.lib"
@@ -393,3 +395,19 @@ def test_side_input_on_the_other_rail_stops_the_chain(tmp_path, gate_netlists, m
         two_gates(tmp_path, gate_netlists)
     print(f"{cell} {pin} on {rail}: {error.value}")
     assert any(text in str(error.value) for text in ("beyond the window", "past its", "aborted"))
+
+
+def test_corner_whose_library_leaves_out_a_chain_cell_is_not_timed(tmp_path, monkeypatch, capsys):
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    with open(tmp_path / "signoff" / "pending", "a") as rows:
+        rows.write("warmvt:liberty:sky130_fd_sc_hd__ebufn_4/hotidle/present  left out for this test\n")
+    monkeypatch.chdir(tmp_path)
+    report = tmp_path / "paths.md"
+    status = paths.main(["--libraries", str(tmp_path / "lib"), "--corners", "hotidle", "--report", str(report)])
+    out = capsys.readouterr().out
+    print(out)
+    assert "hotidle is not timed: ebufn_4 left out" in out
+    assert "not timed at hotidle, because ebufn_4 is left out" in report.read_text()
+
+    # nothing was timed, so the gate cannot pass
+    assert status == 1

@@ -532,8 +532,18 @@ def main(argv=None):
     chain = tuple(cell.strip() for cell in arguments.chain.split(",") if cell.strip())
     failures = [(name, "no such corner") for name in unknown]
     tasks = []
+    untimed = []
     for name in chosen:
         if name in unknown:
+            continue
+
+        # a corner whose library leaves out a cell of the chain, as the list says, cannot be timed
+        listed = [(cell, pending.covers(pending.cell_key(kit.full_name(cell), name))) for cell in dict.fromkeys(chain)]
+        listed = [(cell, row) for cell, row in listed if row]
+        if listed:
+            untimed += [(name, cell, row[0]) for cell, row in listed]
+            print(f"paths: {name} is not timed: {', '.join(cell for cell, _ in listed)} left out of its "
+                  f"library ({', '.join(row[0] for _, row in listed)})", flush=True)
             continue
         liberty = arguments.libraries / f"{name}.lib"
         if not liberty.is_file():
@@ -564,7 +574,11 @@ def main(argv=None):
         print(f"paths: {name} FAILED: {message.strip()}", file=sys.stderr)
     if worst_row is not None:
         print(f"paths: worst error {100 * worst_row.error:.2f} % at {worst_row.corner} {worst_row.edge}")
-    provenance.write(arguments.report, command, report(command, chain, results, failures, worst_row))
+    text = report(command, chain, results, failures, worst_row)
+    if untimed:
+        text += "\n" + "\n".join(f"The chain is not timed at {name}, because {cell} is left out of that library "
+                                   f"and listed in signoff/pending as {key}." for name, cell, key in untimed) + "\n"
+    provenance.write(arguments.report, command, text)
     print(f"paths: wrote {arguments.report}")
 
     missed = [row for row in rows if not row.passed]

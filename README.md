@@ -54,19 +54,23 @@ is held.
 
 ## Run times
 
-Measured on this machine held to 2 cores (`taskset -c 0,1` with `WARMVT_WORKERS=2`), on a
-copy of the tree at commit 2851601 with an empty build folder:
+Measured with `.ci/run` on a clean clone of commit 5ed1c91 on this machine's 8 cores
+(an empty build folder and cache; a signoff run of another configuration shared the
+cores for its first minutes):
 
-| command | time |
+| step | wall time |
 |---|---|
-| `make test` | 4.7 min (280 s) |
-| `make run`, empty cache | 17 min (1022 s) |
-| `make run` again, full cache | 1.9 min (114 s) |
+| `make test` | 7.5 min |
+| device kit (`devices`, `fit`, `gamma`, `inverter`, `playback`, `paper`) | 0.9 min |
+| build of the CI sample (four cells at five corners) | 15.1 min |
+| own checks | 4.6 min |
+| `signoff run signoff/warmvt.toml`, faults included | 5.1 min |
+| whole run | 33.5 min, 135 CPU-minutes |
 
-A build that is interrupted with Ctrl-C ends at once and keeps every session it
-finished. On 4 cores (`taskset -c 2,3,4,5`, `WARMVT_WORKERS=4`) a build of commit 525d4db
-took 495 s uninterrupted. A build of commit 2851601, interrupted after 240 s, took 313 s
-to rerun and loaded no deck for the 20 sessions of its first grid round.
+On 2 cores that is about 67 minutes at best, more than the 50 minutes CI should take,
+and signoff/pending lists it. `make cells` (a22oi_1 and mux2i_1) took 22.5 min on 8
+cores, 141 CPU-minutes. A build that is interrupted with Ctrl-C ends at once and keeps
+every session it finished, and a second run reads them from build/cache.
 
 ## Tools
 
