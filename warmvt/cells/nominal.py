@@ -204,6 +204,42 @@ def ramp_points(start, ramp, v0, v1, pieces):
     return " ".join(f"{time:.12g} {volts:.9g}" for time, volts in points)
 
 
+def _set_point(spice, corner, lv, edge, slew, load):
+    """Put the input ramp and the load of one point on the deck; returns the ramp's start and length."""
+    ramp = lv.ramp(slew)
+    start = ramp / 10
+    v0, v1 = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+    spice.command(f"alter @vin[pwl] = [ {ramp_points(start, ramp, v0, v1, RAMP_PIECES)} ]")
+    spice.command(f"alter cload = {load:.9g}")
+    return start, ramp
+
+
+def _stopped_run(spice, out_net, out_edge, stop_level, ramp_end, window, tmax, fine, label, params,
+                 compute, what):
+    """Run until the output passes stop_level after the ramp, with tmax fine enough for the figures.
+
+    Returns the figures, tmax, tstop and its step count. A run whose figures ask for a
+    finer tmax is repeated, up to TMAX_RETRIES times.
+    """
+    for _ in range(TMAX_RETRIES):
+        tstop, steps = deck.stop_time(window, tmax)
+        spice.command("delete all")
+        # stop once the output has passed its level, but never before the input ramp has ended,
+        # since a hot, fast cell can settle before its input crosses the 50 % level
+        spice.command(f"stop when v({out_net}) {'>' if out_edge == 'rise' else '<'} {stop_level:.9g} "
+                      f"when time > {ramp_end:.12g}")
+        spice.command(f"tran {tmax:.6g} {tstop:.9g} 0 {tmax:.6g}")
+        figures = spice.measure(label, params, compute)
+        needed = step_scale(figures["delay"], figures["transition"]) / STEPS_PER_SCALE / fine
+        if tmax <= needed:
+            return figures, tmax, tstop, steps
+
+        # retry with a margin, since a finer step moves the measured scale a little
+        spice.command("destroy all")
+        tmax = needed * TMAX_MARGIN
+    raise CharacterisationError(f"tmax still above a fiftieth of {what} after {TMAX_RETRIES} tries")
+
+
 def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window, leak, fine=1,
               energy=True, settle=None):
     """One grid point: delay, transition, internal energy and input charge.
@@ -216,42 +252,21 @@ def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window
     charge through the inner stage from VPWR.
     """
     in_net, out_net = nets
-    ramp = lv.ramp(slew)
-    start = ramp / 10
-    v0, v1 = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
-    spice.command(f"alter @vin[pwl] = [ {ramp_points(start, ramp, v0, v1, RAMP_PIECES)} ]")
-    spice.command(f"alter cload = {load:.9g}")
+    start, ramp = _set_point(spice, corner, lv, edge, slew, load)
     stop_level = (SETTLE if out_edge == "rise" else 1 - SETTLE) * corner.vdd
-    window = start + ramp + window
     in_level = lv.input_rise if edge == "rise" else lv.input_fall
     out_level = lv.output_rise if out_edge == "rise" else lv.output_fall
     if out_edge == "rise":
         lower, upper = lv.slew_lower_rise, lv.slew_upper_rise
     else:
         lower, upper = lv.slew_lower_fall, lv.slew_upper_fall
-    tmax = scale / STEPS_PER_SCALE / fine
-    for _ in range(TMAX_RETRIES):
-        tstop, steps = deck.stop_time(window, tmax)
-        spice.command("delete all")
-        # stop once the output has settled, but never before the input ramp has ended,
-        # since a hot, fast cell can settle before its input crosses the 50 % level
-        spice.command(f"stop when v({out_net}) {'>' if out_edge == 'rise' else '<'} {stop_level:.9g} "
-                      f"when time > {start + ramp:.12g}")
-        spice.command(f"tran {tmax:.6g} {tstop:.9g} 0 {tmax:.6g}")
-        params = {"nets": [in_net, out_net], "edges": [edge, out_edge],
-                  "levels": [in_level, out_level, lower, upper]}
-        figures = spice.measure("timing", params, lambda: timing_figures(spice, **params))
-        delay, trans = figures["delay"], figures["transition"]
-        needed = step_scale(delay, trans) / STEPS_PER_SCALE / fine
-        if tmax <= needed:
-            break
-        # retry with a margin, since a finer step moves the measured scale a little
-        spice.command("destroy all")
-        tmax = needed * TMAX_MARGIN
-    else:
-        raise CharacterisationError(
-            f"tmax still above a fiftieth of the delay after {TMAX_RETRIES} tries "
-            f"(slew {slew:.4g} s, load {load:.4g} F)")
+    params = {"nets": [in_net, out_net], "edges": [edge, out_edge],
+              "levels": [in_level, out_level, lower, upper]}
+    figures, tmax, tstop, steps = _stopped_run(
+        spice, out_net, out_edge, stop_level, start + ramp, start + ramp + window,
+        scale / STEPS_PER_SCALE / fine, fine, "timing", params, lambda: timing_figures(spice, **params),
+        f"the delay (slew {slew:.4g} s, load {load:.4g} F)")
+    delay, trans = figures["delay"], figures["transition"]
     end, v_end = figures["end"], figures["v_end"]
     if (out_edge == "rise" and v_end < stop_level) or (out_edge == "fall" and v_end > stop_level):
         raise CharacterisationError(
@@ -305,37 +320,19 @@ def disable_transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale
     there to DISABLE_STOP; it sets the time step and is never written to a library.
     """
     in_net, out_net = nets
-    ramp = lv.ramp(slew)
-    start = ramp / 10
-    v0, v1 = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
-    spice.command(f"alter @vin[pwl] = [ {ramp_points(start, ramp, v0, v1, RAMP_PIECES)} ]")
-    spice.command(f"alter cload = {load:.9g}")
+    start, ramp = _set_point(spice, corner, lv, edge, slew, load)
     towards = 1.0 if out_edge == "rise" else -1.0
     driven = 0.0 if out_edge == "rise" else corner.vdd
     # stop past the second level, since the pull may hold the output a little off its rail
     stop_level = driven + towards * (DISABLE_STOP + DISABLE_SHARE) * corner.vdd
-    window = start + ramp + window
     in_level = lv.input_rise if edge == "rise" else lv.input_fall
-    tmax = scale / STEPS_PER_SCALE / fine
-    for _ in range(TMAX_RETRIES):
-        tstop, steps = deck.stop_time(window, tmax)
-        spice.command("delete all")
-        spice.command(f"stop when v({out_net}) {'>' if out_edge == 'rise' else '<'} {stop_level:.9g} "
-                      f"when time > {start + ramp:.12g}")
-        spice.command(f"tran {tmax:.6g} {tstop:.9g} 0 {tmax:.6g}")
-        params = {"nets": [in_net, out_net], "edge": edge, "out_edge": out_edge, "in_level": in_level,
-                  "shares": [DISABLE_SHARE * corner.vdd, DISABLE_STOP * corner.vdd]}
-        figures = spice.measure("disable", params, lambda: disable_figures(spice, **params))
-        delay, trans = figures["delay"], figures["transition"]
-        needed = step_scale(delay, trans) / STEPS_PER_SCALE / fine
-        if tmax <= needed:
-            break
-        spice.command("destroy all")
-        tmax = needed * TMAX_MARGIN
-    else:
-        raise CharacterisationError(
-            f"tmax still above a fiftieth of the disable delay after {TMAX_RETRIES} tries "
-            f"(slew {slew:.4g} s, load {load:.4g} F)")
+    params = {"nets": [in_net, out_net], "edge": edge, "out_edge": out_edge, "in_level": in_level,
+              "shares": [DISABLE_SHARE * corner.vdd, DISABLE_STOP * corner.vdd]}
+    figures, tmax, tstop, steps = _stopped_run(
+        spice, out_net, out_edge, stop_level, start + ramp, start + ramp + window,
+        scale / STEPS_PER_SCALE / fine, fine, "disable", params, lambda: disable_figures(spice, **params),
+        f"the disable delay (slew {slew:.4g} s, load {load:.4g} F)")
+    delay, trans = figures["delay"], figures["transition"]
     end = figures["end"]
     if not energy:
         spice.command("destroy all")
