@@ -54,23 +54,23 @@ is held.
 
 ## Run times
 
-Measured with `.ci/run` on a clean clone of commit 5ed1c91 on this machine's 8 cores
-(an empty build folder and cache; a signoff run of another configuration shared the
-cores for its first minutes):
+Measured with `.ci/run` on a clean clone of commit 53b2898 on this machine's 8 cores,
+with an empty build folder and cache:
 
 | step | wall time |
 |---|---|
-| `make test` | 7.5 min |
-| device kit (`devices`, `fit`, `gamma`, `inverter`, `playback`, `paper`) | 0.9 min |
-| build of the CI sample (four cells at five corners) | 15.1 min |
-| own checks | 4.6 min |
-| `signoff run signoff/warmvt.toml`, faults included | 5.1 min |
-| whole run | 33.5 min, 135 CPU-minutes |
+| `make test` | 5.2 min |
+| device kit (`devices`, `fit`, `gamma`, `inverter`, `playback`, `paper`) | 0.8 min |
+| build of the CI sample (four cells at five corners) | 13.4 min |
+| own checks | 3.7 min |
+| `signoff run signoff/warmvt.toml`, faults included | 4.6 min |
+| whole run | 27.8 min, 119 CPU-minutes |
 
-On 2 cores that is about 67 minutes at best, more than the 50 minutes CI should take,
+On 2 cores that is about 60 minutes at best, more than the 50 minutes CI should take,
 and signoff/pending lists it. `make cells` (a22oi_1 and mux2i_1) took 22.5 min on 8
-cores, 141 CPU-minutes. A build that is interrupted with Ctrl-C ends at once and keeps
-every session it finished, and a second run reads them from build/cache.
+cores, 141 CPU-minutes, while other runs shared the machine. A build that is
+interrupted with Ctrl-C ends at once and keeps every session it finished, and a second
+run reads them from build/cache.
 
 ## Tools
 

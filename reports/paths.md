@@ -1,20 +1,22 @@
-Made by `python -m warmvt paths` at commit 243caba39d01.
+Made by `python -m warmvt paths` at commit 53b289847d39.
 
 # Timed paths
 
-The chain clkinv_8, buf_1, clkinv_8, buf_1 is timed by OpenSTA (tcl/path.tcl) from each corner's library and simulated by ngspice on the extracted netlists with the same input transition and output load. Each path and output edge must agree within 10 % of the ngspice delay.
+The chain clkinv_8, buf_1, nand3_2, ebufn_4, clkinv_8 is timed by OpenSTA (tcl/path.tcl) from each corner's library and simulated by ngspice on the extracted netlists with the same input transition and output load. Each path and output edge must agree within 10 % of the ngspice delay.
+
+Each cell is entered at its first data pin. Its other inputs are held at their first sensitising levels, tied to 1'b0 or 1'b1 in the OpenSTA netlist and to the VGND or VPWR rail in the ngspice deck, and path.tcl confirms that OpenSTA sees each of them as a constant. The first stage is driven at the first slew of its table and every stage drives the next cell's input pin, so the check fails when any stage's input slew or load lies outside its tables. OpenSTA adds a three-state output's own capacitance to the load it drives, and the table look-ups here do the same.
 
 | corner | transition (ns) | load (pF) | edge | STA (ns) | SPICE (ns) | error (%) | result |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.003904 | 0.01452 | rise | 0.43131 | 0.41282 | 4.48 | pass |
-| tt_025C_1v80 | 0.003904 | 0.01452 | fall | 0.47264 | 0.49006 | 3.55 | pass |
-| nearvt | 41.72 | 0.01157 | rise | 4963.1 | 5280.2 | 6.01 | pass |
-| nearvt | 41.72 | 0.01157 | fall | 7434.8 | 7757.4 | 4.16 | pass |
-| subvt | 2187 | 0.01336 | rise | 2.1512e+05 | 2.269e+05 | 5.19 | pass |
-| subvt | 2187 | 0.01336 | fall | 2.8991e+05 | 2.9344e+05 | 1.20 | pass |
-| coldstart | 53.55 | 0.02838 | rise | 1.1433e+05 | 1.1573e+05 | 1.21 | pass |
-| coldstart | 53.55 | 0.02838 | fall | 1.195e+05 | 1.2709e+05 | 5.98 | pass |
-| hotidle | 12.35 | 0.02049 | rise | 3323.8 | 3323.8 | 0.00 | pass |
-| hotidle | 12.35 | 0.02049 | fall | 3133.8 | 3242.3 | 3.35 | pass |
+| tt_025C_1v80 | 0.003904 | 0.09078 | rise | 0.45308 | 0.4537 | 0.14 | pass |
+| tt_025C_1v80 | 0.003904 | 0.09078 | fall | 0.47354 | 0.48035 | 1.42 | pass |
+| nearvt | 41.72 | 0.273 | rise | 10534 | 10652 | 1.11 | pass |
+| nearvt | 41.72 | 0.273 | fall | 9004.2 | 9329.7 | 3.49 | pass |
+| subvt | 2187 | 0.1272 | rise | 3.5154e+05 | 3.5417e+05 | 0.74 | pass |
+| subvt | 2187 | 0.1272 | fall | 3.4971e+05 | 3.5934e+05 | 2.68 | pass |
+| coldstart | 53.55 | 0.1258 | rise | 1.5473e+05 | 1.5676e+05 | 1.30 | pass |
+| coldstart | 53.55 | 0.1258 | fall | 1.5608e+05 | 1.5345e+05 | 1.71 | pass |
 
-The worst error is 6.01 % (nearvt, output rise).
+The worst error is 3.49 % (nearvt, output fall).
+
+The chain is not timed at hotidle, because ebufn_4 is left out of that library and listed in signoff/pending as warmvt:liberty:sky130_fd_sc_hd__ebufn_4/hotidle/present.
