@@ -238,11 +238,14 @@ class Row:
     bare: float | None
     ratio: float | None
 
+    def _against(self, measured):
+        if measured is None or self.estimate.value is None:
+            return None
+        return self.estimate.value / measured - 1
+
     @property
     def error(self):
-        if self.tphl is None or self.estimate.value is None:
-            return None
-        return self.estimate.value / self.tphl - 1
+        return self._against(self.tphl)
 
     @property
     def valid(self):
@@ -250,9 +253,7 @@ class Row:
 
     @property
     def bare_error(self):
-        if self.bare is None or self.estimate.value is None:
-            return None
-        return self.estimate.value / self.bare - 1
+        return self._against(self.bare)
 
     @property
     def pmos(self):
