@@ -52,9 +52,10 @@ First review
      - The timed-path gate chained all six cells while CI builds fewer.
      - CI times a chain of its own sample's cells at every corner. The six-cell chain
        runs on the committed libraries.
-     - ``python -m warmvt paths`` in CI chains buf_1, clkinv_8, buf_1 and clkinv_8 at
-       every corner that has a library (reports/paths.md). The six-cell chain is not
-       built yet (unbuilt:release:libraries).
+     - ``python -m warmvt paths`` in CI chains clkinv_8, buf_1, nand3_2, an enabled
+       ebufn_4 and clkinv_8 at every corner whose library holds all four cells
+       (reports/paths.md). hotidle is not timed while ebufn_4 is left out of its
+       library. The six-cell chain is not built yet (unbuilt:release:libraries).
    * - R5
      - critical
      - The cache key missed the commands sent after the load.
@@ -107,7 +108,7 @@ First review
      - Each fault rebuilds one cell at one corner.
      - bias_pin_swap, nominal_thresholds and kelvin in signoff/warmvt.toml each remake
        one cell at one corner with ``python -m warmvt characterise``, which keeps the
-       library's other cell from its record. mismatch_dropped is not built yet
+       library's other cells from their records. mismatch_dropped is not built yet
        (unbuilt:fault:mismatch_dropped).
    * - R11
      - major

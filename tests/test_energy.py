@@ -320,3 +320,44 @@ def test_case_one_passes_and_its_old_cv2_fault_is_caught(extracted, tmp_path):
           f"{judged['result']}; old code {old / FEMTO:.4f} fJ, {old_judged['result']}")
     assert judged["result"] == "pass"
     assert old_judged["result"] == "miss"
+
+
+# each output edge on its own grid
+
+def _split(data):
+    from conftest import split_grids
+
+    split = split_grids(data)
+    data.clear()
+    data.update(split)
+
+
+def _split_off_grid(data):
+    """Each edge on its own grid, the fall grid's second slew and load between the rise grid's points."""
+    _split(data)
+    for arc in data["arcs"]:
+        rise, fall = arc["index"]["rise"], arc["index"]["fall"]
+        fall["slew_s"][1] = rise["slew_s"][1] + 0.3 * (rise["slew_s"][2] - rise["slew_s"][1])
+        fall["load_f"][1] = rise["load_f"][1] + 0.6 * (rise["load_f"][2] - rise["load_f"][1])
+
+
+def test_other_edge_is_looked_up_on_this_edge_grid(tmp_path):
+    library = _library(tmp_path, TT, _split_off_grid, cells=["buf_1"])
+    _, header, entries = energy.read_library(library)
+    record = json.loads((RECORDS / TT / "sky130_fd_sc_hd__buf_1.json").read_text())
+    rise, fall = (next(entry for entry in entries if entry["edge"] == edge) for edge in ("rise", "fall"))
+    assert len(fall["slews"]) == len(rise["slews"]) - 1 and len(fall["loads"]) == len(rise["loads"]) - 1
+
+    # bilinear by hand between the rise grid's second and third slews and loads
+    table = np.array(record["arcs"][0]["rise_energy_j"])
+    corners = table[1:3, 1:3]
+    assert len(set(corners.ravel())) == 4
+    by_hand = ((1 - 0.3) * (1 - 0.6) * corners[0, 0] + (1 - 0.3) * 0.6 * corners[0, 1]
+               + 0.3 * (1 - 0.6) * corners[1, 0] + 0.3 * 0.6 * corners[1, 1])
+    print(f"rise energy at the fall grid's point (1, 1): {fall['other'][1, 1]:.6e} J, by hand {by_hand:.6e} J")
+    assert fall["other"][1, 1] == pytest.approx(by_hand, rel=1e-5, abs=0)
+
+    # this edge's own energies stay on its own grid
+    assert fall["energy"] == pytest.approx(np.delete(np.delete(np.array(record["arcs"][0]["fall_energy_j"]), 1, 0),
+                                                     1, 1), rel=1e-5, abs=0)
+    assert rise["energy"] == pytest.approx(table, rel=1e-5, abs=0)

@@ -32,11 +32,31 @@ def _fall_delay(include, corner, seed):
     return measure.delay(time_axis, vin, vout, "rise", "fall", half, half)
 
 
-@pytest.mark.parametrize("process, mismatch", [("tt", False), ("ss", False), ("tt", True), ("ss", True)])
-def test_include_equals_whole_library(extracted, process, mismatch):
+CASES = [("tt", False), ("ss", False), ("tt", True), ("ss", True)]
+
+
+def _delay(task):
+    process, mismatch, whole = task
     corner = corners.by_name("tt_025C_1v80" if process == "tt" else "ss_n40C_1v28")
-    own = _fall_delay(models.include_text(process, mismatch), corner, seed=11)
-    whole = _fall_delay(models.full_library_text(process, mismatch), corner, seed=11)
+    text = models.full_library_text(process, mismatch) if whole else models.include_text(process, mismatch)
+    return _fall_delay(text, corner, seed=11)
+
+
+@pytest.fixture(scope="module")
+def delays(extracted):
+    """Every case's delay with the include and with the whole library, spread over the workers.
+
+    Loading the whole library takes up to a minute, so the loads run side by side.
+    """
+    tasks = [(process, mismatch, whole) for whole in (True, False) for process, mismatch in reversed(CASES)]
+    results, failures = runner.run(_delay, tasks, "models")
+    assert not failures, failures[0][1]
+    return dict(zip(tasks, results))
+
+
+@pytest.mark.parametrize("process, mismatch", CASES)
+def test_include_equals_whole_library(delays, process, mismatch):
+    own, whole = delays[(process, mismatch, False)], delays[(process, mismatch, True)]
     print(f"{process} mismatch {mismatch}: include {own:.9e} s, whole library {whole:.9e} s")
     assert own == whole
 

@@ -188,3 +188,85 @@ def test_disable_delay_repeats_the_record_at_a_grid_point(ebufn_netlist):
               f"(pulls {pulls[0]:.4g} and {pulls[1]:.4g} ohm)")
         assert found[edge] == pytest.approx(recorded, rel=5e-3, abs=0)
         assert abs(swapped[edge] / recorded - 1) > 0.05
+
+
+# delay and transition stay a pair
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_run_keeps_its_own_transition(order):
+    runs = [{"delay": 2e-9, "transition": 1e-9}, {"delay": 1e-9, "transition": 5e-9}]
+    picked = unseen.slowest_run([runs[index] for index in order])
+    assert picked == {"delay": 2e-9, "transition": 1e-9}
+
+
+def test_slowest_run_of_nothing_fails():
+    with pytest.raises(unseen.UnseenError, match="no simulated edge"):
+        unseen.slowest_run([])
+
+
+# each output edge on its own grid
+
+def split_library(tmp_path, monkeypatch, change=None):
+    from conftest import split_grids
+
+    record = split_grids(json.loads(THREE_STATE.read_text())) | {"slowest_s": 1e-6}
+    if change:
+        change(record)
+    source = tmp_path / THREE_STATE.name
+    source.write_text(json.dumps(record))
+    library_path = write.write("nearvt", [source], tmp_path / "lib" / "three" / "nearvt.lib")
+    monkeypatch.setattr(unseen.nominal, "CHAR", tmp_path / "char")
+    records = unseen.nominal.record_folder(library_path)
+    records.mkdir(parents=True)
+    (records / THREE_STATE.name).write_text(json.dumps(record))
+    return library_path, record
+
+
+def test_points_are_drawn_on_each_edge_grid(tmp_path, monkeypatch):
+    library_path, record = split_library(tmp_path, monkeypatch)
+    library = read.read(library_path)
+    header = unseen.liberty_header.from_group(library.group, library_path.name)
+    timings = {(timing.related_pin, timing.timing_type): timing
+               for timing in library.cells["sky130_fd_sc_hd__ebufn_4"].pins["Z"].timing}
+
+    def delay_of(pin, timing_type, kind, out_edge, point):
+        table = timings[(pin, timing_type)].tables.get(f"cell_{out_edge}" if kind == "cell" else f"{out_edge}_transition")
+        if table is None or table.index_1 is None:
+            return 1e-9
+        return table.lookup(point[0] / header.time, point[1] / header.capacitance) * header.time
+
+    tasks = []
+    monkeypatch.setattr(unseen.runner, "run", fake_runs(tasks, delay_of))
+    rows = unseen.check_library(library_path, [])
+    arcs = {(arc["related_pin"], arc["timing_type"]): arc for arc in record["arcs"]}
+    for row in rows:
+        out_edge = "rise" if "rise" in row["table"] else "fall"
+        index = arcs[(row["related_pin"], row["timing_type"])]["index"][out_edge]
+        label = f"sky130_fd_sc_hd__ebufn_4/{row['related_pin']}/Z/nearvt"
+        if row["timing_type"] != "combinational":
+            label += f"/{row['timing_type']}"
+        drawn = np.array(unseen.draw(index["slew_s"], index["load_f"], f"{label}/{out_edge}"))
+        assert np.any(np.all(np.isclose(drawn, (row["slew_s"], row["load_f"]), rtol=1e-6, atol=0), axis=1))
+    assert rows and all(row["pass"] for row in rows)
+
+    # A rise gives Z rise alone, so its run holds the points of the rise grid only
+    a_rise = next(task for task in tasks if len(task) == 8 and task[2:4] == ("A", "rise"))
+    rise_index = arcs[("A", "combinational")]["index"]["rise"]
+    expected = unseen.draw(rise_index["slew_s"], rise_index["load_f"], "sky130_fd_sc_hd__ebufn_4/A/Z/nearvt/rise")
+    assert np.array(a_rise[4]) == pytest.approx(np.array(expected), rel=1e-6, abs=0)
+    print(f"{len(rows)} rows, each at a point drawn on its own edge's grid")
+
+
+def test_transition_off_its_delay_grid_fails(tmp_path, monkeypatch):
+    def shift(record):
+        arc = next(arc for arc in record["arcs"] if arc["timing_type"] == "combinational")
+        arc["index"]["rise"] = {"slew_s": arc["index"]["rise"]["slew_s"],
+                                "load_f": [value * 1.1 for value in arc["index"]["rise"]["load_f"]]}
+    library_path, _ = split_library(tmp_path, monkeypatch, shift)
+    library = read.read(library_path)
+    header = unseen.liberty_header.from_group(library.group, library_path.name)
+    timing = next(timing for timing in library.cells["sky130_fd_sc_hd__ebufn_4"].pins["Z"].timing
+                  if timing.related_pin == "A")
+    timing.tables["rise_transition"].index_2 = timing.tables["rise_transition"].index_2 * 1.01
+    with pytest.raises(unseen.UnseenError, match="rise_transition is not on the grid of cell_rise"):
+        unseen._library_points(library, header)

@@ -500,8 +500,9 @@ def report(command, chain, results, failures, worst_row):
              "rail in the ngspice deck, and path.tcl confirms that OpenSTA sees each of them as a "
              "constant. The first stage is driven at the first slew of its table and every stage "
              "drives the next cell's input pin, so the check fails when any stage's input slew or "
-             "load lies outside its tables. OpenSTA adds a three-state output's own capacitance to "
-             "the load it drives, and the table look-ups here do the same.", "",
+             "load lies outside its tables. Where a library gives a three-state output a capacitance, "
+             "OpenSTA adds it to the load that output drives, and the table look-ups here do the same. "
+             "These libraries give ebufn_4's Z none, because its tables hold that charge already.", "",
              table(results), ""]
     if worst_row is not None:
         lines += [f"The worst error is {100 * worst_row.error:.2f} % ({worst_row.corner}, "
