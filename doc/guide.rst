@@ -95,15 +95,6 @@ middle of every interval, at three cuts across the other axis, is simulated with
 Where linear interpolation misses such a point by more than 1 % (or 0.5 ps), the
 point joins the index, and this repeats for two rounds.
 
-Each session (related pin and input edge) refines its own grid, because the tables
-of one output edge need points where the other edge's are straight. The two input
-edges of a non-unate arc share one grid, since each output edge's table takes the
-slower of the two at every point. Every grid keeps the first grid's points, so all
-tables of a cell share their first and last slew and load, and the tables of one
-output edge (delay, transition and internal energy) share one index. The tables of
-the other edge may have another, and each table in the library carries its own
-``index_1`` and ``index_2``.
-
 max_transition is the top of the slew index. max_capacitance is the least load at
 which any row of any of the cell's transition tables reaches max_transition, found
 by linear interpolation along the row as OpenSTA reads it, so a cell at its own
@@ -219,9 +210,8 @@ Checks
      - compared
      - bound
    * - unseen points
-     - 8 fixed-seed points a cell, arc, output edge and corner, strictly inside the
-       grid cells of that edge's index and in the last interval of each axis, against
-       direct ngspice
+     - 8 fixed-seed points a cell, arc and corner, strictly inside grid cells and in
+       the last interval of each axis, against direct ngspice
      - 5 % or 2 ps, whichever is larger
    * - timed paths
      - clkinv_8, buf_1, nand3_2, an enabled ebufn_4 and clkinv_8 timed by OpenSTA

@@ -114,8 +114,7 @@ def synthetic_probe(cell):
 
 def assembled(cell, store):
     fo4 = {"fo4_delay_s": 1e-9, "fo4_transition_s": 1e-9}
-    grids = {group: (SLEWS, LOADS) for group in nominal.grid_groups(cell)}
-    return nominal.assemble(cell, NEARVT, synthetic_probe(cell), (SLEWS, LOADS), grids, store, fo4)
+    return nominal.assemble(cell, NEARVT, synthetic_probe(cell), SLEWS, LOADS, store, fo4)
 
 
 def record_arc(record, pin):
@@ -611,63 +610,3 @@ def test_enabled_output_starts_at_the_other_rail(cells, monkeypatch):
         print(f"{function.state_string(dict(side))}: Z {out_edge}s, first sample {run['first']:.6f} V")
         assert out_edge == ("rise" if dict(side)["A"] else "fall")
         assert abs(run["first"] - other) < 0.01 * corner.vdd
-
-
-# grid groups: each session refines its own grid
-
-def test_grid_groups_by_hand():
-    assert nominal.grid_groups("clkinv_8") == [(("A", "rise", "combinational"),), (("A", "fall", "combinational"),)]
-    mux = nominal.grid_groups("mux2i_1")
-    assert (("S", "rise", "combinational"), ("S", "fall", "combinational")) in mux
-    assert sum(len(group) == 1 for group in mux) == 4 and len(mux) == 5
-    assert nominal.grid_groups("ebufn_4") == [
-        (("A", "rise", "combinational"),), (("A", "fall", "combinational"),),
-        (("TE_B", "fall", "three_state_enable"),), (("TE_B", "rise", "three_state_disable"),)]
-    print(f"mux2i_1 groups: {mux}")
-
-
-def _drop(values, position=1):
-    return [value for index, value in enumerate(values) if index != position]
-
-
-def test_each_output_edge_keeps_its_own_session_grid():
-    store = synthetic_store("clkinv_8")
-    coarse = (_drop(SLEWS), _drop(LOADS))
-    grids = {(("A", "rise", "combinational"),): coarse, (("A", "fall", "combinational"),): (SLEWS, LOADS)}
-    fo4 = {"fo4_delay_s": 1e-9, "fo4_transition_s": 1e-9}
-    record = nominal.assemble("clkinv_8", NEARVT, synthetic_probe("clkinv_8"), (SLEWS, LOADS), grids, store, fo4)
-    arc = record_arc(record, "A")
-    print(f"index: {arc['index']}")
-
-    # the rising input gives the falling output, so the fall tables sit on the coarse grid
-    assert arc["index"]["fall"] == {"slew_s": coarse[0], "load_f": coarse[1]}
-    assert arc["index"]["rise"] == {"slew_s": SLEWS, "load_f": LOADS}
-    for key in ("cell_fall_s", "fall_transition_s", "fall_energy_j"):
-        assert np.shape(arc[key]) == (2, 2)
-    for key in ("cell_rise_s", "rise_transition_s", "rise_energy_j"):
-        assert np.shape(arc[key]) == (3, 3)
-    assert arc["cell_fall_s"][1][1] == base_delay(SLEWS[2], LOADS[2])
-    assert "index" not in record and record["max_transition_s"] == SLEWS[-1]
-
-
-@pytest.mark.parametrize("slow_edge", ["rise", "fall"])
-def test_max_capacitance_is_the_least_over_both_edges(slow_edge):
-    # eight times the base transition reaches the top slew at 12.5 fF, the other edge never does
-    store = synthetic_store("clkinv_8", transition_factor=lambda pin, edge, side, i, j: 8.0 if edge == slow_edge else 1.0)
-    grids = {(("A", "rise", "combinational"),): (_drop(SLEWS), _drop(LOADS)),
-             (("A", "fall", "combinational"),): (SLEWS, LOADS)}
-    fo4 = {"fo4_delay_s": 1e-9, "fo4_transition_s": 1e-9}
-    record = nominal.assemble("clkinv_8", NEARVT, synthetic_probe("clkinv_8"), (SLEWS, LOADS), grids, store, fo4)
-    print(f"{slow_edge} input slow: max_capacitance {record['max_capacitance_f']:.6e} F")
-    assert record["max_capacitance_f"] == pytest.approx(12.5e-15 * (1 - 1e-6), rel=1e-9, abs=0)
-
-
-def test_non_unate_edges_on_two_grids_fail():
-    store = synthetic_store("mux2i_1")
-    grids = {group: (SLEWS, LOADS) for group in nominal.grid_groups("mux2i_1") if len(group) == 1}
-    grids[(("S", "rise", "combinational"),)] = (SLEWS, LOADS)
-    grids[(("S", "fall", "combinational"),)] = (_drop(SLEWS), _drop(LOADS))
-    fo4 = {"fo4_delay_s": 1e-9, "fo4_transition_s": 1e-9}
-    with pytest.raises(nominal.CharacterisationError, match="sessions on different grids") as error:
-        nominal.assemble("mux2i_1", NEARVT, synthetic_probe("mux2i_1"), (SLEWS, LOADS), grids, store, fo4)
-    print(error.value)

@@ -7,7 +7,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from warmvt import corners
@@ -374,91 +373,3 @@ def test_one_edge_only_is_written(tmp_path):
     timing = next(iter(lib.cells.values())).pins["Y"].timing[0]
     assert set(timing.tables) == {"cell_rise", "rise_transition"}
 
-
-
-# each output edge on its own index
-
-@pytest.fixture(scope="module")
-def split(tmp_path_factory):
-    from conftest import split_grids
-
-    folder = tmp_path_factory.mktemp("split")
-    sources, records = [], {}
-    for path in NEARVT:
-        record = split_grids(json.loads(path.read_text()))
-        records[record["cell"]] = record
-        (folder / path.name).write_text(json.dumps(record))
-        sources.append(folder / path.name)
-    written_path = write.write("nearvt", sources, folder / "lib" / "nearvt.lib")
-    return written_path, records
-
-
-def test_each_edge_read_back_on_its_own_index(split, units):
-    path, records = split
-    library = read.read(path)
-    compared = 0
-    for name, data in records.items():
-        cell = library.cells[name]
-        for arc in data["arcs"]:
-            timing = timing_group(cell, arc)
-            powers = power_groups(cell, arc)
-            for table, key in TIMING + POWER:
-                if key not in arc:
-                    continue
-                edge = "rise" if "rise" in table else "fall"
-                index = arc["index"][edge]
-                read_table = (powers[0] if table.endswith("power") else timing).tables[table]
-                assert read_table.index_1 * units.time == pytest.approx(index["slew_s"], rel=1e-6, abs=0)
-                assert read_table.index_2 * units.capacitance == pytest.approx(index["load_f"], rel=1e-6, abs=0)
-                scale = units.energy if table.endswith("power") else units.time
-                assert read_table.values * scale == pytest.approx(np.array(arc[key]), rel=1e-6, abs=0)
-                compared += 1
-    print(f"{compared} tables on their own edge's index")
-    assert compared > 20
-    text = path.read_text()
-    rows, columns = len(NEARVT_INDEX()["slew_s"]), len(NEARVT_INDEX()["load_f"])
-    for kind, group in (("delay", "lu_table_template"), ("energy", "power_lut_template")):
-        for shape in ((rows, columns), (rows - 1, columns - 1)):
-            assert f'{group} ("{kind}_{shape[0]}x{shape[1]}")' in text
-
-
-def NEARVT_INDEX():
-    return json.loads(NEARVT[0].read_text())["index"]
-
-
-def test_opensta_and_yosys_read_split_indices(split):
-    path, _ = split
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit"], input=f"read_liberty {path}\n",
-                            capture_output=True, text=True, timeout=60)
-    output = result.stdout + result.stderr
-    print(output or "sta: no output")
-    assert result.returncode == 0 and not re.search(r"warning|error", output, re.IGNORECASE)
-    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
-                            timeout=60)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0 and not re.search(r"warning|error", output, re.IGNORECASE), output
-
-
-def split_case(tmp_path, change):
-    from conftest import split_grids
-
-    data = split_grids(json.loads(NEARVT[0].read_text()))
-    change(data)
-    path = tmp_path / NEARVT[0].name
-    path.write_text(json.dumps(data))
-    return path
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda data: data["arcs"][0]["index"].pop("fall"), "no index for its fall tables"),
-    (lambda data: data["arcs"][0].update(index=[]), "no index for its rise tables"),
-    (lambda data: data["arcs"][0]["index"]["fall"]["slew_s"].pop(), "rows of"),
-    (lambda data: data["arcs"][0]["index"]["rise"].pop("load_f"), "no load_f"),
-    (lambda data: data["arcs"][0]["index"]["fall"].update(slew_s=[2e-7, 1e-7]), "not strictly increasing"),
-])
-def test_broken_edge_index_fails(tmp_path, change, message):
-    path = split_case(tmp_path, change)
-    with pytest.raises(write.WriteError, match=message) as error:
-        write.write("nearvt", [path], tmp_path / "out.lib")
-    print(error.value)
-    assert not (tmp_path / "out.lib").exists()

@@ -367,3 +367,32 @@ def test_energy_tail_cut_to_the_least_load_settles():
           f"cut tail {cut.energy:.5e} J")
     assert full.transition > 10 * small.transition
     assert cut.energy == pytest.approx(full.energy, rel=1e-3, abs=0)
+
+
+# the longest sessions start first
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_round_starts_the_longest_session_first(monkeypatch, order):
+    points = [(1e-10 * (index + 1), 1e-15) for index in range(4)]
+    three_sides = ((("B", 0),), (("B", 1),), (("C", 1),))
+    made = [nominal.Session("clkinv_8", TT, "A", "rise", ((),), 1e-9, points[:1]),
+            nominal.Session("clkinv_8", TT, "A", "fall", three_sides, 1e-9, points[:2], quick=frozenset(points[:2])),
+            nominal.Session("clkinv_8", TT, "A", "rise", ((),), 1e-9, points, quick=frozenset(points[2:]))]
+    costs = [nominal.session_cost(session) for session in made]
+    print(f"costs {costs}")
+    assert costs == [3, 12, 10]
+
+    def fake_sessions(cell, corner, probe, points_now, quick=frozenset()):
+        return [made[index] for index in order]
+
+    seen = []
+
+    def fake_run(function, tasks, name):
+        seen.extend(tasks)
+        return [{"deck_loads": 1} for _ in tasks], []
+
+    monkeypatch.setattr(nominal, "sessions", fake_sessions)
+    monkeypatch.setattr(nominal.runner, "run", fake_run)
+    key = ("clkinv_8", TT)
+    failures = nominal._run_round({key: points}, {key: {}}, {key: ([1e-10], [1e-15])}, {}, {}, set(), 1)
+    assert failures == [] and seen == [made[1], made[2], made[0]]

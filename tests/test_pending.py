@@ -51,3 +51,33 @@ def test_missing_library_without_row_fails(tmp_path):
     found = pending.libraries(tmp_path, path)
     assert [library.stem for library in found] == ["tt_025C_1v80", "nearvt", "subvt", "coldstart",
                                                    "hotidle"]
+
+
+# a left-out cell is named by the configuration that judges its folder
+
+def test_cell_key_by_folder():
+    cell = "sky130_fd_sc_hd__mux2i_1"
+    assert pending.cell_key(cell, "hotidle") == f"warmvt:liberty:{cell}/hotidle/present"
+    assert pending.cell_key(cell, "hotidle", "build/lib/ci") == f"warmvt:liberty:{cell}/hotidle/present"
+    assert pending.cell_key(cell, "hotidle", "build/lib/cells") == f"cells:liberty:{cell}/hotidle/present"
+    assert pending.cell_key(cell, "hotidle", "build/lib/mine") == f"warmvt:liberty:{cell}/hotidle/present"
+
+
+def test_cells_row_leaves_the_cell_out_of_its_own_folder_only(tmp_path, monkeypatch):
+    from pathlib import Path
+
+    from warmvt.__main__ import write_library
+    from warmvt.liberty import read
+
+    records = Path(__file__).parent / "cases" / "records"
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text(
+        "cells:liberty:sky130_fd_sc_hd__buf_1/tt_025C_1v80/present  left out for this test\n")
+    monkeypatch.chdir(tmp_path)
+    found = {}
+    for folder in ("cells", "ci"):
+        assert write_library("tt_025C_1v80", ["clkinv_8", "buf_1"], records, tmp_path / "lib" / folder) == 0
+        found[folder] = sorted(read.read(tmp_path / "lib" / folder / "tt_025C_1v80.lib").cells)
+    print(found)
+    assert found == {"cells": ["sky130_fd_sc_hd__clkinv_8"],
+                     "ci": ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__clkinv_8"]}

@@ -489,30 +489,3 @@ def test_main_takes_pending_libraries(tmp_path, monkeypatch, capsys):
     print("\n".join(lines))
     assert lines == [f"readback: {library}: {len(list(records.glob('*.json')))} cells, ok",
                      "readback: build/lib/ci/nokit.lib: missing, and it is not on the list"]
-
-
-# each output edge on its own index
-
-def split_build(folder):
-    from conftest import split_grids
-
-    source = folder / "split"
-    source.mkdir()
-    for path in sorted(SOURCES["tt_025C_1v80"].glob("*.json")):
-        (source / path.name).write_text(json.dumps(split_grids(json.loads(path.read_text()))))
-    return build(folder, "tt_025C_1v80", source=source)
-
-
-def test_split_indices_match_records(tmp_path):
-    library, records = split_build(tmp_path)
-    assert "index" not in record(records, "buf_1")
-    assert check(library, records) == []
-
-
-@pytest.mark.parametrize("table", ["cell_fall", "fall_power"])
-def test_changed_index_of_one_edge_fails(tmp_path, table):
-    library, records = split_build(tmp_path)
-    edit_cell(library, "buf_1", lambda block: edit_group(block, rf"{table} \(", raise_third_load))
-    messages = check(library, records)
-    assert messages and all(table in message for message in messages)
-    assert any("index_2" in message for message in messages)

@@ -108,7 +108,7 @@ def characterise(cells, corner_names, out_dir=LIB_CI):
     kept = {}
     for corner in corner_names:
         for cell in members:
-            if cell in cells or pending.covers(pending.cell_key(kit.full_name(cell), corner)):
+            if cell in cells or pending.covers(pending.cell_key(kit.full_name(cell), corner, out_dir)):
                 continue
             path = records_root / corner / f"{kit.full_name(cell)}.json"
             if not path.is_file():
@@ -129,7 +129,7 @@ def characterise(cells, corner_names, out_dir=LIB_CI):
         cell, corner = (part.split("/") + [""])[:2] if "/" in part else ("", part)
         keys = [pending.corner_key(corner)]
         if cell:
-            keys.insert(0, pending.cell_key(kit.full_name(cell), corner))
+            keys.insert(0, pending.cell_key(kit.full_name(cell), corner, out_dir))
         if not any(pending.covers(key) for key in keys):
             failed_corners.add(corner)
             unlisted.append((keys[0], message.splitlines()[0]))
@@ -154,7 +154,7 @@ def write_library(corner, members, records_root, out_dir):
     target = Path(out_dir) / f"{corner}.lib"
     paths = []
     for cell in members:
-        listed = pending.covers(pending.cell_key(kit.full_name(cell), corner))
+        listed = pending.covers(pending.cell_key(kit.full_name(cell), corner, out_dir))
         if listed:
             print(f"warmvt: {cell} at {corner} is left out: {listed[1]}", file=sys.stderr)
             continue

@@ -52,8 +52,14 @@ def gate_rows(path=PENDING):
     return result
 
 
-def cell_key(cell, corner):
-    return f"{NAME}:liberty:{cell}/{corner}/present"
+# signoff configurations by the folder of the libraries they judge
+CONFIGS = {"ci": NAME, "cells": "cells"}
+
+
+def cell_key(cell, corner, folder=None):
+    """The row that leaves a cell out of a corner's library, named by the configuration that judges it."""
+    name = CONFIGS.get(Path(folder).name, NAME) if folder is not None else NAME
+    return f"{name}:liberty:{cell}/{corner}/present"
 
 
 def corner_key(corner):

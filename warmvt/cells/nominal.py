@@ -143,31 +143,6 @@ def output_edge(cell, pin, edge, side):
     return "rise" if after > before else "fall"
 
 
-def session_edges(cell, arc, edge):
-    """Output edges that one input edge of an arc gives over its side states."""
-    if arc.timing_type == "combinational":
-        return {output_edge(cell, arc.related_pin, edge, side) for side in arc.side_states}
-    return {three_state_edge(cell, arc.timing_type, side) for side in arc.side_states}
-
-
-def grid_groups(cell):
-    """Sessions that share one grid, each as (pin, input edge, timing type).
-
-    Each session refines its own grid, except where both input edges of an arc give
-    the same output edge (a non-unate arc), since that edge's table takes the slower
-    of the two at every point.
-    """
-    groups = []
-    for arc in function.arcs(cell):
-        edges = (function.input_edge(arc),) if arc.timing_type != "combinational" else ("rise", "fall")
-        members = [((arc.related_pin, edge, arc.timing_type), session_edges(cell, arc, edge)) for edge in edges]
-        if len(members) == 2 and members[0][1] & members[1][1]:
-            groups.append((members[0][0], members[1][0]))
-        else:
-            groups += [(key,) for key, _ in members]
-    return groups
-
-
 # deck building
 
 def _deck(cell, corner, pin, side, folder, template="arc"):
@@ -800,22 +775,18 @@ def check_points(slews, loads, new_slews=None, new_loads=None):
     return points
 
 
-def sessions(cell, corner_name, probe, points, quick=frozenset(), group=None):
-    """Sessions of every arc and input edge, or of one grid group; the points in quick run without energy."""
+def sessions(cell, corner_name, probe, points, quick=frozenset()):
+    """Sessions of every arc and input edge; the points in quick run without energy."""
     quick = frozenset(quick)
     result = []
     for arc in function.arcs(cell):
         if arc.timing_type != "combinational":
-            if group is not None and (arc.related_pin, function.input_edge(arc), arc.timing_type) not in group:
-                continue
             result.append(Session(cell, corner_name, arc.related_pin, function.input_edge(arc),
                                   arc.side_states, probe["slowest_s"], list(points),
                                   timing_type=arc.timing_type, pulls=tuple(probe.get("pulls_ohm", ())),
                                   quick=quick))
             continue
         for edge in ("rise", "fall"):
-            if group is not None and (arc.related_pin, edge, arc.timing_type) not in group:
-                continue
             result.append(Session(cell, corner_name, arc.related_pin, edge, arc.side_states,
                                   probe["slowest_s"], list(points), quick=quick))
     return result
@@ -868,53 +839,36 @@ def _middle(values):
     return values[len(values) // 2]
 
 
-def assemble(cell, corner_name, probe, base, grids, store, fo4):
-    """The characterisation record of one cell at one corner, in SI units.
-
-    base is the grid every session started from and grids maps each grid group to the
-    grid it was refined to. Each arc keeps the index of each output edge's tables.
-    """
+def assemble(cell, corner_name, probe, slews, loads, store, fo4):
+    """The characterisation record of one cell at one corner, in SI units."""
     corner = corner_table.by_name(corner_name)
     info = function.spec(cell)
-    by_session = {key: grid for group, grid in grids.items() for key in group}
-    middle = (_middle(base[0]), _middle(base[1]))
-    top = base[0][-1]
     arcs = []
     capacitances = {}
     step_checks = []
-    crossings = []
     for arc in function.arcs(cell):
         three_state = arc.timing_type != "combinational"
         edges = (function.input_edge(arc),) if three_state else ("rise", "fall")
         by_edge = {"rise": [], "fall": []}
         for edge in edges:
-            slews, loads = by_session[(arc.related_pin, edge, arc.timing_type)]
-            if slews[-1] != top:
-                raise CharacterisationError(f"{cell} {arc.related_pin} {edge}: the grid ends at slew "
-                                            f"{slews[-1]:.4g} s, not at the cell's {top:.4g} s")
             results = store[(cell, corner_name, arc.related_pin, edge)]
             if "step_check" in results:
                 step_checks.append({"pin": arc.related_pin, "edge": edge, **results["step_check"]})
             for side in arc.side_states:
                 out_edge = results[(side, slews[0], loads[0])]["out_edge"]
-                by_edge[out_edge].append(((slews, loads),
-                                          [[results[(side, slew, load)] for load in loads] for slew in slews]))
-            charges = [abs(results[(side, *middle)]["charge"]) for side in arc.side_states]
+                by_edge[out_edge].append(
+                    [[results[(side, slew, load)] for load in loads] for slew in slews])
+            charges = [abs(results[(side, _middle(slews), _middle(loads))]["charge"])
+                       for side in arc.side_states]
             capacitances.setdefault(arc.related_pin, {})[edge] = float(np.mean(charges)) / corner.vdd
         record = {"related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.timing_sense,
-                  "timing_type": arc.timing_type, "when": None, "index": {}}
-        for out_edge, tables in by_edge.items():
-            if not tables:
+                  "timing_type": arc.timing_type, "when": None}
+        for out_edge, grids in by_edge.items():
+            if not grids:
                 continue
-            (slews, loads), grids_now = tables[0][0], [grid for _, grid in tables]
-            if any(index != (slews, loads) for index, _ in tables):
-                raise CharacterisationError(f"{cell} {arc.related_pin}: the {out_edge} tables come from "
-                                            "sessions on different grids")
-            record["index"][out_edge] = {"slew_s": [float(value) for value in slews],
-                                         "load_f": [float(value) for value in loads]}
             delays, transitions = measure.slowest_pair(
-                [[[point["delay"] for point in row] for row in grid] for grid in grids_now],
-                [[[point["transition"] for point in row] for row in grid] for grid in grids_now])
+                [[[point["delay"] for point in row] for row in grid] for grid in grids],
+                [[[point["transition"] for point in row] for row in grid] for grid in grids])
             record[f"cell_{out_edge}_s"] = delays.tolist()
 
             # a disable arc has a delay alone; its transition is the pull's, not the cell's
@@ -922,8 +876,7 @@ def assemble(cell, corner_name, probe, base, grids, store, fo4):
                 continue
             record[f"{out_edge}_transition_s"] = transitions.tolist()
             record[f"{out_edge}_energy_j"] = np.mean(
-                [[[point["energy"] for point in row] for row in grid] for grid in grids_now], axis=0).tolist()
-            crossings.append(max_capacitance(loads, [transitions.tolist()], top))
+                [[[point["energy"] for point in row] for row in grid] for grid in grids], axis=0).tolist()
         arcs.append(record)
     pins = {pin: {"direction": "input", "rise_capacitance_f": capacitances[pin]["rise"],
                   "fall_capacitance_f": capacitances[pin]["fall"]} for pin in info["inputs"]}
@@ -942,8 +895,11 @@ def assemble(cell, corner_name, probe, base, grids, store, fo4):
         "area_um2": kit.area(cell),
         "function": {"output": info["output"], "function": info["function"],
                      "three_state": info.get("three_state")},
-        "max_transition_s": float(top),
-        "max_capacitance_f": float(min(crossings)),
+        "index": {"slew_s": [float(value) for value in slews], "load_f": [float(value) for value in loads]},
+        "max_transition_s": float(slews[-1]),
+        "max_capacitance_f": float(max_capacitance(
+            loads, [arc[key] for arc in arcs for key in ("rise_transition_s", "fall_transition_s")
+                    if key in arc], slews[-1])),
         "pins": pins,
         "arcs": arcs,
         "leakage": probe["leakage"],
@@ -980,24 +936,20 @@ def characterise(cells, corner_names, out=CHAR / "ci", kept=None):
     grids, failed = library_index(probes, fo4, kept)
     failures += failed
 
-    # every grid group starts from its cell's grid with its between-point checks
-    tables = {(cell, corner_name, group): (list(slews), list(loads))
-              for (cell, corner_name), (slews, loads) in grids.items() for group in grid_groups(cell)}
-    checks = {key: check_points(*grid) for key, grid in tables.items()}
+    # base grid with its between-point checks, then refinement rounds
+    checks = {key: check_points(*grid) for key, grid in grids.items()}
     work = {key: [(slew, load) for slew in grid[0] for load in grid[1]] + checks[key]
-            for key, grid in tables.items()}
-
-    # refinement rounds, each group on its own
+            for key, grid in grids.items()}
     store, broken = {}, set()
     for round_number in range(REFINE_ROUNDS + 1):
-        failures += _run_round(work, probes, tables, checks, store, broken, round_number)
+        failures += _run_round(work, probes, grids, checks, store, broken, round_number)
         if round_number == REFINE_ROUNDS:
             break
         work = {}
-        for key in tables:
-            if key[:2] in broken:
+        for key in grids:
+            if key in broken:
                 continue
-            added = _refine_grid(key, probes[key[:2]], tables, checks, store,
+            added = _refine_grid(key, probes[key], grids, checks, store,
                                  last=round_number + 1 == REFINE_ROUNDS)
             if added:
                 work[key] = added
@@ -1006,12 +958,11 @@ def characterise(cells, corner_names, out=CHAR / "ci", kept=None):
 
     # records
     records = {}
-    for key, base in grids.items():
+    for key, (slews, loads) in grids.items():
         if key in broken:
             continue
         cell, corner_name = key
-        refined = {group: grid for (name, corner_now, group), grid in tables.items() if (name, corner_now) == key}
-        record = assemble(cell, corner_name, probes[key], base, refined, store, fo4[corner_name])
+        record = assemble(cell, corner_name, probes[key], slews, loads, store, fo4[corner_name])
         path = Path(out) / corner_name / f"{kit.full_name(cell)}.json"
         write_record(path, record)
         records[key] = path
@@ -1130,20 +1081,22 @@ def write_record(path, record):
     os.replace(temporary, path)
 
 
-def _run_round(work, probes, tables, checks, store, broken, round_number):
+def _run_round(work, probes, grids, checks, store, broken, round_number):
     """Run the points of one round in sessions; returns the failures."""
     sessions_now = []
     for key, points in work.items():
-        cell, corner_name, group = key
-        for session in sessions(cell, corner_name, probes[(cell, corner_name)], points,
-                                quick=checks.get(key, ()), group=group):
+        cell, corner_name = key
+        for session in sessions(cell, corner_name, probes[key], points, quick=checks.get(key, ())):
             first_pin = function.spec(cell)["inputs"][0]
             if round_number == 0 and session.edge == "rise" and session.pin == first_pin:
-                slews, loads = tables[key]
+                slews, loads = grids[key]
                 session.step_check = (_middle(slews), _middle(loads))
             sessions_now.append(session)
     if not sessions_now:
         return []
+
+    # start the longest sessions first, so that no core waits on one at the end of the round
+    sessions_now.sort(key=session_cost, reverse=True)
     results, failed = runner.run(run_session, sessions_now, f"grid{round_number}")
     failures = []
     for session, message in failed:
@@ -1161,12 +1114,18 @@ def _run_round(work, probes, tables, checks, store, broken, round_number):
     return failures
 
 
-def _refine_grid(key, probe, tables, checks, store, last):
-    """Add grid values where the checks of one grid group failed; returns the points still to run."""
-    cell, corner_name, group = key
-    slews, loads = tables[key]
+def session_cost(session):
+    """Relative time of a session: a point with its energy tail costs about 1.5 times one without."""
+    weight = sum(2 if point in session.quick else 3 for point in session.points)
+    return weight * len(session.sides)
+
+
+def _refine_grid(key, probe, grids, checks, store, last):
+    """Add grid values where the checks failed; returns the points still to run."""
+    cell, corner_name = key
+    slews, loads = grids[key]
     done = [(session, store[(cell, corner_name, session.pin, session.edge)])
-            for session in sessions(cell, corner_name, probe, [], group=group)]
+            for session in sessions(cell, corner_name, probe, [])]
     add_slews, add_loads = refine(slews, loads, done, checks[key])
     if not add_slews and not add_loads:
         checks[key] = []
@@ -1184,9 +1143,8 @@ def _refine_grid(key, probe, tables, checks, store, last):
         checks[key] = [point for point in check_points(new_slews, new_loads, _around(new_slews, add_slews),
                                                        _around(new_loads, add_loads))
                        if point not in measured]
-    tables[key] = (new_slews, new_loads)
-    names = ", ".join(f"{pin} {edge}" for pin, edge, _ in group)
-    print(f"  refine {cell} {names} at {corner_name}: +{len(add_slews)} slews, +{len(add_loads)} loads",
+    grids[key] = (new_slews, new_loads)
+    print(f"  refine {cell} at {corner_name}: +{len(add_slews)} slews, +{len(add_loads)} loads",
           file=sys.stderr)
     return points + checks[key]
 

@@ -224,25 +224,20 @@ def _entries(path, header, name, pin, power):
     missing = [kind for kind in needed if kind not in tables]
     if missing:
         raise EnergyError(f"{where}: no {', '.join(missing)}")
+    grid = tables["rise_power"]
+    for kind in needed:
+        table = tables[kind]
+        if (table.values.shape != grid.values.shape or not np.array_equal(table.index_1, grid.index_1)
+                or not np.array_equal(table.index_2, grid.index_2)):
+            raise EnergyError(f"{where}: {kind} is not on the grid of rise_power")
     entries = []
     for out_edge in EDGES:
         other = "fall" if out_edge == "rise" else "rise"
-        grid = tables[f"{out_edge}_power"]
-        for kind in (f"cell_{out_edge}", f"{out_edge}_transition"):
-            table = tables[kind]
-            if (table.values.shape != grid.values.shape or not np.array_equal(table.index_1, grid.index_1)
-                    or not np.array_equal(table.index_2, grid.index_2)):
-                raise EnergyError(f"{where}: {kind} is not on the grid of {out_edge}_power")
-
-        # the other edge's energy at this edge's grid points, as a look-up would give it
-        other_table = tables[f"{other}_power"]
-        other_values = np.array([[other_table.lookup(slew, load) for load in grid.index_2]
-                                 for slew in grid.index_1])
         entries.append({
             "cell": name, "pin": power.related_pin, "output": pin.name, "edge": out_edge,
             "slews": grid.index_1 * header.time, "loads": grid.index_2 * header.capacitance,
-            "energy": grid.values * header.energy,
-            "other": other_values * header.energy,
+            "energy": tables[f"{out_edge}_power"].values * header.energy,
+            "other": tables[f"{other}_power"].values * header.energy,
             "delay": tables[f"cell_{out_edge}"].values * header.time,
             "transition": tables[f"{out_edge}_transition"].values * header.time})
     return entries

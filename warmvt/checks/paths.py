@@ -539,7 +539,8 @@ def main(argv=None):
             continue
 
         # a corner whose library leaves out a cell of the chain, as the list says, cannot be timed
-        listed = [(cell, pending.covers(pending.cell_key(kit.full_name(cell), name))) for cell in dict.fromkeys(chain)]
+        listed = [(cell, pending.covers(pending.cell_key(kit.full_name(cell), name, arguments.libraries)))
+                  for cell in dict.fromkeys(chain)]
         listed = [(cell, row) for cell, row in listed if row]
         if listed:
             untimed += [(name, cell, row[0]) for cell, row in listed]

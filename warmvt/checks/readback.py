@@ -114,6 +114,8 @@ def expected_cell(data, units, notes=None):
     """
     groups = {}
     duplicates = []
+    slews = data["index"]["slew_s"]
+    loads = data["index"]["load_f"]
     function = data["function"]
     output = function["output"]
 
@@ -155,7 +157,7 @@ def expected_cell(data, units, notes=None):
         timing = {"timing_sense": arc["timing_sense"]}
         for kind, key in write.TIMING_TABLES:
             if arc.get(key) is not None:
-                timing[kind] = printed_table(kind, *write.table_index(data, arc, key), arc[key], units.time, units)
+                timing[kind] = printed_table(kind, slews, loads, arc[key], units.time, units)
         if arc["timing_type"] == "three_state_disable":
             for edge in ("rise", "fall"):
                 if arc.get(f"cell_{edge}_s") is not None:
@@ -164,7 +166,7 @@ def expected_cell(data, units, notes=None):
                         notes.append(f"{kit.full_name(data['cell'])} pin {arc['pin']} timing "
                                      f"{arc['related_pin']} three_state_disable {edge}_transition")
         add(groups, f"pin {arc['pin']}: timing {arc['related_pin']} {arc['timing_type']}{when}", timing, duplicates)
-        power = {kind: printed_table(kind, *write.table_index(data, arc, key), arc[key], units.energy, units)
+        power = {kind: printed_table(kind, slews, loads, arc[key], units.energy, units)
                  for kind, key in write.POWER_TABLES if arc.get(key) is not None}
         if power:
             add(groups, f"pin {arc['pin']}: internal_power {arc['related_pin']}{when}", power, duplicates)
@@ -339,7 +341,7 @@ def check(library, records=None, notes=None):
             messages.append(f"{prefix}: no record in {folder}")
             continue
         if name not in parsed.cells:
-            if not pending.covers(pending.cell_key(name, first["corner"]["name"])):
+            if not pending.covers(pending.cell_key(name, first["corner"]["name"], library.parent)):
                 messages.append(f"{prefix}: recorded in {cells[name]['_source']}, not in the library")
             continue
         found, found_twice = found_cell(parsed.cells[name])

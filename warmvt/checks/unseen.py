@@ -68,11 +68,7 @@ def worst(rows):
 
 
 def _library_points(library, header):
-    """Per cell, timing group and output edge: the grid of its delay table, in seconds and farads.
-
-    A transition table must lie on the grid of the delay table of its edge, since the
-    points drawn there must be unseen by both.
-    """
+    """Per cell and timing group: the grid of its tables, in seconds and farads."""
     time_scale, cap_scale = header.time, header.capacitance
     result = []
     for name, cell in library.cells.items():
@@ -80,22 +76,12 @@ def _library_points(library, header):
             for timing in pin.timing:
                 if timing.timing_type not in TIMING_TYPES:
                     raise UnseenError(f"{name}: timing type {timing.timing_type} is not handled yet")
-                grids = {}
-                for out_edge in ("rise", "fall"):
-                    table = timing.tables.get(f"cell_{out_edge}")
-                    if table is None:
-                        continue
-                    transition = timing.tables.get(f"{out_edge}_transition")
-                    if (transition is not None and transition.index_1 is not None
-                            and (not np.array_equal(transition.index_1, table.index_1)
-                                 or not np.array_equal(transition.index_2, table.index_2))):
-                        raise UnseenError(f"{name} {timing.related_pin}: {out_edge}_transition is not on "
-                                          f"the grid of cell_{out_edge}")
-                    grids[out_edge] = ([value * time_scale for value in table.index_1],
-                                       [value * cap_scale for value in table.index_2])
-                if not grids:
+                table = timing.tables.get("cell_rise") or timing.tables.get("cell_fall")
+                if table is None:
                     raise UnseenError(f"{name} {timing.related_pin}: no delay table")
-                result.append((name, pin.name, timing, grids))
+                slews = [value * time_scale for value in table.index_1]
+                loads = [value * cap_scale for value in table.index_2]
+                result.append((name, pin.name, timing, slews, loads))
     return result
 
 
@@ -125,12 +111,6 @@ def slowest_run(measured):
     if not measured:
         raise UnseenError("no simulated edge to pick from")
     return max(measured, key=lambda figures: figures["delay"])
-
-
-def output_edges(cell, pin, timing_type, edge):
-    """Output edges that one input edge of an arc gives over its side states."""
-    arc = next(arc for arc in function.arcs(cell) if arc.related_pin == pin and arc.timing_type == timing_type)
-    return nominal.session_edges(cell, arc, edge)
 
 
 def input_edges(cell, pin, timing_type):
@@ -188,7 +168,7 @@ def check_library(path, notes=None):
     found = _library_points(library, header)
 
     # find the disable pulls of three-state cells
-    disabled = sorted({kit.short_name(name) for name, _, timing, _ in found
+    disabled = sorted({kit.short_name(name) for name, _, timing, _, _ in found
                        if timing.timing_type == DISABLE})
     resistances, failures = runner.run(_pulls_task, [(cell, corner_name) for cell in disabled],
                                        f"unseen-pulls-{corner_name}") if disabled else ([], [])
@@ -197,32 +177,29 @@ def check_library(path, notes=None):
                           + failures[0][1].splitlines()[0])
     resistances = dict(zip(disabled, resistances))
 
-    # simulate each arc at the points drawn on the grids of the output edges it gives
+    # simulate each arc at its drawn points
     tasks, tables = [], []
-    for name, pin, timing, grids in found:
+    for name, pin, timing, slews, loads in found:
         cell = kit.short_name(name)
         label = f"{name}/{timing.related_pin}/{pin}/{corner_name}"
         if timing.timing_type != "combinational":
             label += f"/{timing.timing_type}"
-        drawn = {out_edge: draw(slews, loads, f"{label}/{out_edge}") for out_edge, (slews, loads) in grids.items()}
+        points = draw(slews, loads, label)
         edges = input_edges(cell, timing.related_pin, timing.timing_type)
-        gives = {}
         for edge in edges:
-            gives[edge] = output_edges(cell, timing.related_pin, timing.timing_type, edge)
-            points = [point for out_edge in sorted(gives[edge] & set(drawn)) for point in drawn[out_edge]]
             tasks.append((cell, corner_name, timing.related_pin, edge, points, _slowest(cell, path),
                           timing.timing_type, resistances.get(cell, ()) if timing.timing_type == DISABLE else ()))
-        tables.append((name, pin, timing, drawn, gives))
+        tables.append((name, pin, timing, points, edges))
     results, failures = runner.run(simulate, tasks, f"unseen-{corner_name}")
     if failures:
         raise UnseenError(f"{corner_name}: {len(failures)} ngspice sessions failed: "
                           + failures[0][1].splitlines()[0])
     by_task = {(task[0], task[2], task[6], task[3]): result for task, result in zip(tasks, results)}
 
-    # compare every table at the points of its own grid
+    # compare every table at its points
     rows = []
     time_scale = header.time
-    for name, pin, timing, drawn, gives in tables:
+    for name, pin, timing, points, edges in tables:
         cell = kit.short_name(name)
         for table_name, (kind, out_edge) in TABLES.items():
             table = timing.tables.get(table_name)
@@ -233,11 +210,8 @@ def check_library(path, notes=None):
                     notes.append(f"{corner_name} {kit.short_name(name)} {timing.related_pin} {DISABLE} "
                                  f"{table_name}")
                 continue
-            if out_edge not in drawn:
-                raise UnseenError(f"{name} {table_name}: no cell_{out_edge} table to draw its points from")
-            runs = [by_task[(cell, timing.related_pin, timing.timing_type, edge)]
-                    for edge, out_edges in gives.items() if out_edge in out_edges]
-            for slew, load in drawn[out_edge]:
+            for slew, load in points:
+                runs = [by_task[(cell, timing.related_pin, timing.timing_type, edge)] for edge in edges]
                 measured = [run[(slew, load)].get(out_edge) for run in runs]
                 if not any(measured):
                     raise UnseenError(f"{name} {table_name}: no simulated {out_edge} edge")

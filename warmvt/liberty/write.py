@@ -76,31 +76,6 @@ def check_index(values, what):
     return values
 
 
-def table_edge(key):
-    """Output edge of a record's table: cell_rise_s, rise_transition_s and rise_energy_j are rise."""
-    for edge in ("rise", "fall"):
-        if key.startswith((f"cell_{edge}_", f"{edge}_")):
-            return edge
-    raise WriteError(f"{key}: not a table of a rising or falling output")
-
-
-def table_index(data, arc, key, where="record"):
-    """(slews, loads) of one table: the arc's own index of its output edge, else the record's."""
-    edge = table_edge(key)
-    if "index" in arc:
-        indices = arc["index"]
-        if not isinstance(indices, dict) or edge not in indices:
-            raise WriteError(f"{where}: no index for its {edge} tables")
-        index, what = indices[edge], f"{where} {edge} index"
-    elif "index" in data:
-        index, what = data["index"], "record index"
-    else:
-        raise WriteError(f"{where}: no index for its {edge} tables, and the record has none")
-    slews = check_index(require(index, "slew_s", what), f"{what} slew_s")
-    loads = check_index(require(index, "load_f", what), f"{what} load_f")
-    return slews, loads
-
-
 def check_expression(expression, inputs, where):
     if not isinstance(expression, str) or not expression.strip():
         raise WriteError(f"{where}: {expression!r} is not a logic expression")
@@ -142,10 +117,9 @@ def load_cell(path):
     if corner["extrapolated"] != (not low <= corner["temp"] <= high):
         raise WriteError(f"{where}: extrapolated is {corner['extrapolated']} at {corner['temp']} C")
     number(require(data, "area_um2", where), f"{where} area_um2")
-    if "index" in data:
-        index = data["index"]
-        check_index(require(index, "slew_s", f"{where} index"), f"{where} slew_s")
-        check_index(require(index, "load_f", f"{where} index"), f"{where} load_f")
+    index = require(data, "index", where)
+    slews = check_index(require(index, "slew_s", f"{where} index"), f"{where} slew_s")
+    loads = check_index(require(index, "load_f", f"{where} index"), f"{where} load_f")
     number(require(data, "max_transition_s", where), f"{where} max_transition_s")
     number(require(data, "max_capacitance_f", where), f"{where} max_capacitance_f")
 
@@ -214,7 +188,6 @@ def load_cell(path):
                 raise WriteError(f"{arc_where}: {given} is given without {missing}")
         for key in keys:
             rows = arc[key]
-            slews, loads = table_index(data, arc, key, arc_where)
             if (not isinstance(rows, list) or len(rows) != len(slews)
                     or any(not isinstance(row, list) or len(row) != len(loads) for row in rows)):
                 raise WriteError(f"{arc_where}: {key} is not {len(slews)} rows of {len(loads)}")
@@ -266,6 +239,9 @@ def cell_lines(data, header):
     name = kit.full_name(data["cell"])
     function = data["function"]
     output = function["output"]
+    slews = data["index"]["slew_s"]
+    loads = data["index"]["load_f"]
+    shape = (len(slews), len(loads))
     axes = (header.time, header.capacitance)
     leakage = data["leakage"]
     mean_leakage = sum(state["power_w"] for state in leakage) / len(leakage)
@@ -333,9 +309,8 @@ def cell_lines(data, header):
             lines.append(f'        when : "{arc["when"]}";')
         for kind, key in TIMING_TABLES:
             if arc.get(key) is not None:
-                slews, loads = table_index(data, arc, key)
-                lines += table_lines(kind, template_name("delay", len(slews), len(loads)), arc[key], slews,
-                                     loads, header.time, axes, 8)
+                lines += table_lines(kind, template_name("delay", *shape), arc[key], slews, loads,
+                                     header.time, axes, 8)
 
         # a disabled output goes to Z and has no transition, but OpenSTA wants one beside each delay
         if arc["timing_type"] == "three_state_disable":
@@ -355,9 +330,8 @@ def cell_lines(data, header):
         if arc.get("when"):
             lines.append(f'        when : "{arc["when"]}";')
         for kind, key in present:
-            slews, loads = table_index(data, arc, key)
-            lines += table_lines(kind, template_name("energy", len(slews), len(loads)), arc[key], slews,
-                                 loads, header.energy, axes, 8)
+            lines += table_lines(kind, template_name("energy", *shape), arc[key], slews, loads,
+                                 header.energy, axes, 8)
         lines.append("      }")
 
     lines += ["    }", "  }"]
@@ -407,18 +381,11 @@ def library_text(corner_name, cells, header, header_path):
     for supply, value in (("VPWR", corner["vdd"]), ("VGND", 0.0), ("VPB", corner["vpb"]), ("VNB", corner["vnb"])):
         lines.append(f"  voltage_map ({supply}, {number(value)});")
 
-    # write one template per table shape
-    shapes = {"delay": set(), "energy": set()}
-    for data in cells:
-        for arc in data["arcs"]:
-            for tables, kind in ((TIMING_TABLES, "delay"), (POWER_TABLES, "energy")):
-                for _, key in tables:
-                    if arc.get(key) is not None:
-                        slews, loads = table_index(data, arc, key)
-                        shapes[kind].add((len(slews), len(loads)))
+    # write one template per grid shape
+    shapes = sorted({(len(data["index"]["slew_s"]), len(data["index"]["load_f"])) for data in cells})
     for kind, group, variable_1 in (("delay", "lu_table_template", "input_net_transition"),
                                     ("energy", "power_lut_template", "input_transition_time")):
-        for rows, columns in sorted(shapes[kind]):
+        for rows, columns in shapes:
             lines += [f'  {group} ("{template_name(kind, rows, columns)}") {{',
                       f"    variable_1 : {variable_1};",
                       "    variable_2 : total_output_net_capacitance;",
