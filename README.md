@@ -54,23 +54,25 @@ is held.
 
 ## Run times
 
-Measured with `.ci/run` on a clean clone of commit 53b2898 on this machine's 8 cores,
+Measured with `.ci/run` on a clean clone of commit c262270 on this machine's 8 cores,
 with an empty build folder and cache:
 
 | step | wall time |
 |---|---|
-| `make test` | 5.2 min |
-| device kit (`devices`, `fit`, `gamma`, `inverter`, `playback`, `paper`) | 0.8 min |
-| build of the CI sample (four cells at five corners) | 13.4 min |
-| own checks | 3.7 min |
-| `signoff run signoff/warmvt.toml`, faults included | 4.6 min |
-| whole run | 27.8 min, 119 CPU-minutes |
+| `make test` | 3.4 min |
+| device kit (`devices`, `fit`, `gamma`, `inverter`, `playback`, `paper`) | 1.0 min |
+| build of the CI sample (four cells at five corners) | 13.9 min |
+| own checks | 4.0 min |
+| `signoff run signoff/warmvt.toml`, faults included | 5.6 min |
+| whole run | 28.0 min, 129 CPU-minutes |
 
-On 2 cores that is about 60 minutes at best, more than the 50 minutes CI should take,
-and signoff/pending lists it. `make cells` (a22oi_1 and mux2i_1) took 22.5 min on 8
-cores, 141 CPU-minutes, while other runs shared the machine. A build that is
-interrupted with Ctrl-C ends at once and keeps every session it finished, and a second
-run reads them from build/cache.
+Held to 2 cores (taskset -c 0,1 and WARMVT_WORKERS=2), a clean clone of commit 3d26860
+took 68.5 min while other runs used the other cores, of which the build took 46.0 min.
+That is more than the 50 minutes CI should take, and signoff/pending lists it. The
+characterisation of `make cells` (a22oi_1 and mux2i_1) took 24 min on 6 cores, 135
+CPU-minutes, while the test suite ran on the other two. A build that is interrupted with
+Ctrl-C ends at once and keeps every session it finished, and a second run reads them from
+build/cache.
 
 ## Tools
 
