@@ -63,6 +63,14 @@ def test_cell_key_by_folder():
     assert pending.cell_key(cell, "hotidle", "build/lib/mine") == f"warmvt:liberty:{cell}/hotidle/present"
 
 
+def test_cells_corner_row_leaves_the_corner_out_of_its_own_folder_only(tmp_path):
+    path = write(tmp_path, "cells:liberty:hotidle/present  left out for this test\n")
+    assert pending.corner_key("hotidle", "build/lib/cells") == "cells:liberty:hotidle/present"
+    assert pending.left_out(["nearvt", "hotidle"], path, "build/lib/cells") == ["hotidle"]
+    assert pending.left_out(["nearvt", "hotidle"], path, "build/lib/ci") == []
+    assert pending.left_out(["nearvt", "hotidle"], path) == []
+
+
 def test_cells_row_leaves_the_cell_out_of_its_own_folder_only(tmp_path, monkeypatch):
     from pathlib import Path
 

@@ -97,9 +97,9 @@ def characterise(cells, corner_names, out_dir=LIB_CI):
     check_netlists(cells)
 
     # leave out listed corners, and drop their stale libraries
-    skipped = pending.left_out(corner_names)
+    skipped = pending.left_out(corner_names, folder=out_dir)
     for corner in skipped:
-        print(f"warmvt: {corner} is left out: {pending.covers(pending.corner_key(corner))[1]}",
+        print(f"warmvt: {corner} is left out: {pending.covers(pending.corner_key(corner, out_dir))[1]}",
               file=sys.stderr)
         (out_dir / f"{corner}.lib").unlink(missing_ok=True)
     corner_names = [name for name in corner_names if name not in skipped]
@@ -127,7 +127,7 @@ def characterise(cells, corner_names, out_dir=LIB_CI):
     failed_corners = set()
     for stage, part, message in failures:
         cell, corner = (part.split("/") + [""])[:2] if "/" in part else ("", part)
-        keys = [pending.corner_key(corner)]
+        keys = [pending.corner_key(corner, out_dir)]
         if cell:
             keys.insert(0, pending.cell_key(kit.full_name(cell), corner, out_dir))
         if not any(pending.covers(key) for key in keys):
@@ -180,7 +180,7 @@ def liberty(cells, corner_names, out_dir):
     members = library_cells(cells, out_dir)
     status = 0
     for corner in corner_names:
-        if corner in pending.left_out([corner]):
+        if corner in pending.left_out([corner], folder=out_dir):
             continue
         status |= write_library(corner, members, nominal.CHAR / out_dir.name, out_dir)
     return status

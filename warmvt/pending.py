@@ -56,31 +56,35 @@ def gate_rows(path=PENDING):
 CONFIGS = {"ci": NAME, "cells": "cells"}
 
 
+def _config(folder):
+    return CONFIGS.get(Path(folder).name, NAME) if folder is not None else NAME
+
+
 def cell_key(cell, corner, folder=None):
     """The row that leaves a cell out of a corner's library, named by the configuration that judges it."""
-    name = CONFIGS.get(Path(folder).name, NAME) if folder is not None else NAME
-    return f"{name}:liberty:{cell}/{corner}/present"
+    return f"{_config(folder)}:liberty:{cell}/{corner}/present"
 
 
-def corner_key(corner):
-    return f"{NAME}:liberty:{corner}/present"
+def corner_key(corner, folder=None):
+    """The row that leaves a corner's library out, named as cell_key names it."""
+    return f"{_config(folder)}:liberty:{corner}/present"
 
 
-def left_out(corner_names, path=PENDING):
+def left_out(corner_names, path=PENDING, folder=None):
     """Corners whose library is listed as left out."""
-    return [name for name in corner_names if covers(corner_key(name), path)]
+    return [name for name in corner_names if covers(corner_key(name, folder), path)]
 
 
 def libraries(folder="build/lib/ci", path=PENDING):
     """The library of every corner not left out; a missing one raises."""
     names = [corner.name for corner in corner_table.load()]
-    skipped = set(left_out(names, path))
+    skipped = set(left_out(names, path, folder))
     result = []
     for name in names:
         if name in skipped:
             continue
         library = Path(folder) / f"{name}.lib"
         if not library.is_file():
-            raise PendingError(f"{library}: missing, and {corner_key(name)} is not on the list")
+            raise PendingError(f"{library}: missing, and {corner_key(name, folder)} is not on the list")
         result.append(library)
     return result

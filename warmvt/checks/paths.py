@@ -527,7 +527,7 @@ def main(argv=None):
 
     # list the corners and their libraries
     names = [corner.name for corner in corner_table.load()]
-    skipped = pending.left_out(names)
+    skipped = pending.left_out(names, folder=arguments.libraries)
     chosen = arguments.corners or [name for name in names if name not in skipped]
     unknown = [name for name in chosen if name not in names]
     chain = tuple(cell.strip() for cell in arguments.chain.split(",") if cell.strip())

@@ -100,14 +100,13 @@ def simulate(task):
             point = results[(side, slew, load)]
             edges.setdefault(point["out_edge"], []).append(point)
         # the transition is that of the state whose delay is the slowest, as the tables pair them
-        out[(slew, load)] = {edge_name: {"delay": max(group, key=lambda p: p["delay"])["delay"],
-                                         "transition": max(group, key=lambda p: p["delay"])["transition"]}
+        out[(slew, load)] = {edge_name: {key: slowest_run(group)[key] for key in ("delay", "transition")}
                              for edge_name, group in edges.items()}
     return out
 
 
 def slowest_run(measured):
-    """Figures of the input edge whose delay is the slowest, since the tables pair delay and transition."""
+    """Figures of the run (side state or input edge) whose delay is the slowest, as the tables pair them."""
     if not measured:
         raise UnseenError("no simulated edge to pick from")
     return max(measured, key=lambda figures: figures["delay"])
