@@ -181,7 +181,13 @@ coldstart). On a bus of several ebufn_4 you must therefore add the disabled driv
 capacitance to the net yourself, for example with ``set_load``.
 
 For an enable arc the output is held at the rail opposite the level A sets until the
-transient starts, and the delay and transition are measured as for any arc.
+input ramp starts, and the delay and transition are measured as for any arc. A floating
+Z leaks towards the level the enable will drive, so a hold that let go when the
+transient started made the delay depend on the length of the lead-in (at hotidle, with
+a 27.2 us slew into 5 fF, -2.01 us floating against -1.66 us held). A run whose Z sits
+more than 2 % of vdd from its rail when the ramp starts fails. tests/test_cells.py
+compares the held delay at that point with Z tied to an ideal source until the ramp
+starts.
 
 A disable arc is defined as follows. The output keeps its load CL and is pulled
 towards the rail opposite its driven level through a resistor of vdd / (0.1 I_on),

@@ -610,3 +610,102 @@ def test_enabled_output_starts_at_the_other_rail(cells, monkeypatch):
         print(f"{function.state_string(dict(side))}: Z {out_edge}s, first sample {run['first']:.6f} V")
         assert out_edge == ("rise" if dict(side)["A"] else "fall")
         assert abs(run["first"] - other) < 0.01 * corner.vdd
+
+
+# the enable arc's hold
+
+HOTIDLE = "hotidle"
+ENABLE_SLEW = 27.2e-6          # where a hold let go at the transient's start moved cell_rise by 13 %
+ENABLE_LOAD = 5e-15
+ENABLE_SIDE = (("A", 1),)      # Z rises from VGND once TE_B falls
+IDEAL_AGREEMENT = 0.005
+
+
+@pytest.mark.parametrize("share, fails", [(0.0199, False), (0.0201, True)])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_hold_drift_just_inside_and_past_the_limit(share, fails, sign):
+    vdd, level = 0.4, 0.4 if sign < 0 else 0.0
+    found = level + sign * share * vdd
+    print(f"held at {level} V, found {found:.6f} V ({100 * share:.2f} % of vdd): "
+          f"{'fails' if fails else 'passes'}")
+    if fails:
+        with pytest.raises(nominal.CharacterisationError, match="held output"):
+            nominal.check_hold(found, level, vdd, "test")
+    else:
+        nominal.check_hold(found, level, vdd, "test")
+
+
+def enable_point(spice, corner, hold=None):
+    lv = nominal.levels(corner)
+    window = 10 * lv.ramp(ENABLE_SLEW)
+    return nominal.transient(spice, corner, lv, ("te_b", "z"), "fall", "rise", ENABLE_SLEW, ENABLE_LOAD,
+                             1e-6, window, (0.0, 0.0), energy=False, hold=hold)
+
+
+def enable_session(corner, extra=""):
+    text = nominal._deck("ebufn_4", corner, "TE_B", ENABLE_SIDE, runner.folder(), template="tristate")
+    if extra:
+        text = text.replace("\n.end", f"\n{extra}\n.end")
+    spice = nominal._job(text)
+    nominal._set_sides(spice, corner, ENABLE_SIDE)
+    nominal._hold(spice, corner)
+    nominal._pull(spice, corner)
+    return spice
+
+
+def test_hold_that_ends_before_the_ramp_fails(cells, monkeypatch):
+    corner = corners.by_name(HOTIDLE)
+    held = nominal._hold
+
+    # let the hold go 1 fs into the transient, as the enable arc once did
+    def early(spice, corner, level=None, until=None, fade=None):
+        return held(spice, corner, level, until=None if level is None else 1e-15,
+                    fade=None if level is None else 1e-15)
+
+    monkeypatch.setattr(nominal, "_hold", early)
+    spice = enable_session(corner)
+    try:
+        with pytest.raises(nominal.CharacterisationError, match="held output") as raised:
+            enable_point(spice, corner, hold=0.0)
+    finally:
+        spice.close()
+    print(f"hold let go at 1 fs: {raised.value}")
+
+
+def test_enable_delay_against_an_ideal_source_until_the_ramp(cells):
+    corner = corners.by_name(HOTIDLE)
+    lv = nominal.levels(corner)
+    start = lv.ramp(ENABLE_SLEW) / 10
+
+    # the characteriser's hold
+    spice = enable_session(corner)
+    try:
+        held = enable_point(spice, corner, hold=0.0)
+    finally:
+        spice.close()
+
+    # Z tied to VGND through a closed switch that opens as the ramp starts
+    ideal = "\n".join([
+        "vforce force 0 dc 0",
+        f"vopen open 0 pwl(0 1 {start:.12g} 1 {start * 1.0001:.12g} 0)",
+        "sforce z force open 0 tie",
+        ".model tie sw vt=0.5 vh=0.1 ron=1e-3 roff=1e18"])
+    spice = enable_session(corner, ideal)
+    try:
+        tied = enable_point(spice, corner)
+    finally:
+        spice.close()
+
+    # the float the arc once had, for scale
+    spice = enable_session(corner)
+    try:
+        spice.command("alter @vholdgain[pwl] = [ 0 1e-3 1e-15 0 ]")
+        floated = enable_point(spice, corner)
+    finally:
+        spice.close()
+    error = abs(held.delay - tied.delay) / abs(tied.delay)
+    print(f"hotidle, slew {ENABLE_SLEW:.3g} s, load {ENABLE_LOAD:.3g} F: delay held {held.delay:.6g} s, "
+          f"tied to an ideal source {tied.delay:.6g} s ({100 * error:.3f} %), floating from the start "
+          f"{floated.delay:.6g} s ({100 * abs(floated.delay - tied.delay) / abs(tied.delay):.2f} %)")
+    assert error < IDEAL_AGREEMENT
+    assert abs(floated.delay - tied.delay) > IDEAL_AGREEMENT * abs(tied.delay)

@@ -39,8 +39,9 @@ SETTLE = 0.98                  # the timing run stops once the output has moved 
 ENERGY_TAIL = 6                # the energy run goes on this many output transitions past that
 OUTPUT_TAIL = 2                # and at least this many of its own, for the output's last 2 %
 STEP_CHECK_LIMIT = 0.005       # delay change allowed when tmax is halved
-HOLD_GAIN = 1e-3               # S; holds a disabled output at the other rail until the edge
-HOLD_RELEASE = 1e-15           # s; the hold ends this soon after the transient starts
+HOLD_GAIN = 1e-3               # S; holds a disabled output at the other rail until the input ramp starts
+HOLD_FADE = 1e-4               # share of the ramp over which the hold lets go
+HOLD_DRIFT = 0.02              # share of vdd the held output may sit off its rail when let go
 PULL_SHARE = 0.1               # disable pull current over the driver's on current
 PULL_OFF = 1e15                # ohm; the pull resistor when no pull is wanted
 DISABLE_SHARE = 0.1            # share of vdd the output moves to end a disable delay
@@ -241,7 +242,7 @@ def _stopped_run(spice, out_net, out_edge, stop_level, ramp_end, window, tmax, f
 
 
 def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window, leak, fine=1,
-              energy=True, settle=None):
+              energy=True, settle=None, hold=None):
     """One grid point: delay, transition, internal energy and input charge.
 
     Without energy the run ends at the timing stop, and the point has no energy or charge.
@@ -250,9 +251,13 @@ def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window
     when a large load keeps the output slow, and the tail is cut to that. It still covers
     OUTPUT_TAIL of the point's own transitions, because the output's last 2 % pulls Miller
     charge through the inner stage from VPWR.
+    hold, where given, is the level a three-state output is held at until the input ramp
+    starts; a run whose output has drifted more than HOLD_DRIFT of vdd from it by then fails.
     """
     in_net, out_net = nets
     start, ramp = _set_point(spice, corner, lv, edge, slew, load)
+    if hold is not None:
+        _hold(spice, corner, hold, until=start, fade=HOLD_FADE * ramp)
     stop_level = (SETTLE if out_edge == "rise" else 1 - SETTLE) * corner.vdd
     in_level = lv.input_rise if edge == "rise" else lv.input_fall
     out_level = lv.output_rise if out_edge == "rise" else lv.output_fall
@@ -262,12 +267,17 @@ def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window
         lower, upper = lv.slew_lower_fall, lv.slew_upper_fall
     params = {"nets": [in_net, out_net], "edges": [edge, out_edge],
               "levels": [in_level, out_level, lower, upper]}
+    if hold is not None:
+        params["release"] = start
     figures, tmax, tstop, steps = _stopped_run(
         spice, out_net, out_edge, stop_level, start + ramp, start + ramp + window,
         scale / STEPS_PER_SCALE / fine, fine, "timing", params, lambda: timing_figures(spice, **params),
         f"the delay (slew {slew:.4g} s, load {load:.4g} F)")
     delay, trans = figures["delay"], figures["transition"]
     end, v_end = figures["end"], figures["v_end"]
+    if hold is not None:
+        check_hold(figures["v_release"], hold, corner.vdd,
+                   f"ramp start {start:.4g} s, slew {slew:.4g} s, load {load:.4g} F, delay {delay:.4g} s")
     if (out_edge == "rise" and v_end < stop_level) or (out_edge == "fall" and v_end > stop_level):
         raise CharacterisationError(
             f"output stayed short of {stop_level:.4g} V in a window of {end:.4g} s "
@@ -358,15 +368,21 @@ def disable_figures(spice, nets, edge, out_edge, in_level, shares):
             "v_start": before, "v_end": vout[-1]}
 
 
-def timing_figures(spice, nets, edges, levels):
-    """Delay, transition and the end of a transient stopped on its output."""
+def timing_figures(spice, nets, edges, levels, release=None):
+    """Delay, transition and the end of a transient stopped on its output.
+
+    With a release time, the output's level at that moment as well.
+    """
     in_net, out_net = nets
     edge, out_edge = edges
     in_level, out_level, lower, upper = levels
     time_axis, vin, vout = spice.vector("time"), spice.vector(in_net), spice.vector(out_net)
-    return {"delay": measure.delay(time_axis, vin, vout, edge, out_edge, in_level, out_level),
-            "transition": measure.transition(time_axis, vout, out_edge, lower, upper),
-            "end": time_axis[-1], "v_end": vout[-1]}
+    figures = {"delay": measure.delay(time_axis, vin, vout, edge, out_edge, in_level, out_level),
+               "transition": measure.transition(time_axis, vout, out_edge, lower, upper),
+               "end": time_axis[-1], "v_end": vout[-1]}
+    if release is not None:
+        figures["v_release"] = float(np.interp(release, time_axis, vout))
+    return figures
 
 
 def energy_figures(spice, in_net, out_net, volts, tail):
@@ -411,15 +427,30 @@ def _static_power(spice, corner, level):
     return figures["power"]
 
 
-def _hold(spice, corner, level=None):
-    """Hold the output at level in the operating point, or let it float from the start.
+def _hold(spice, corner, level=None, until=None, fade=None):
+    """Hold the output at level until the input ramp starts, or let it float from the start.
 
-    The hold's gain falls to zero within HOLD_RELEASE of the transient's start, long
-    before any input edge.
+    A floating three-state output leaks towards the level the enable will drive, so
+    a hold let go early moves the enable delay with the length of the lead-in (13 % at
+    hotidle). The gain falls to zero over fade, from until on.
     """
-    gain = HOLD_GAIN if level is not None else 0.0
-    spice.command(f"alter @vholdgain[pwl] = [ 0 {gain:.9g} {HOLD_RELEASE:.3g} 0 ]")
-    spice.command(f"alter vholdlevel dc = {level or 0:.9g}")
+    if level is None:
+        spice.command("alter @vholdgain[pwl] = [ 0 0 1 0 ]")
+        spice.command("alter vholdlevel dc = 0")
+        return
+    if until is None or fade is None or not (until > 0 and fade > 0):
+        raise CharacterisationError(f"a hold needs a positive end and fade, not {until!r} and {fade!r}")
+    spice.command(f"alter @vholdgain[pwl] = [ 0 {HOLD_GAIN:.9g} {until:.12g} {HOLD_GAIN:.9g} "
+                  f"{until + fade:.12g} 0 ]")
+    spice.command(f"alter vholdlevel dc = {level:.9g}")
+
+
+def check_hold(v_release, hold, vdd, where):
+    """Fail a run whose held output sat more than HOLD_DRIFT of vdd off its level when let go."""
+    if abs(v_release - hold) > HOLD_DRIFT * vdd:
+        raise CharacterisationError(
+            f"held output at {v_release:.6g} V when the input ramp starts, more than "
+            f"{100 * HOLD_DRIFT:g} % of vdd from {hold:.6g} V ({where})")
 
 
 def _pull(spice, corner, out_edge=None, resistance=PULL_OFF):
@@ -450,9 +481,10 @@ def run_session(session):
                 _pull(spice, corner, out_edge, pull)
             low, high = _static_power(spice, corner, 0.0), _static_power(spice, corner, corner.vdd)
             leak = (low, high) if session.edge == "rise" else (high, low)
+            # the enabled output starts at the other rail, held there until the input ramp starts
+            extra = {}
             if kind == "three_state_enable":
-                # the enabled output starts at the other rail
-                _hold(spice, corner, 0.0 if out_edge == "rise" else corner.vdd)
+                extra["hold"] = 0.0 if out_edge == "rise" else corner.vdd
             run = disable_transient if kind == "three_state_disable" else transient
             scales = {}
             least = {}         # slew -> (least load run, its transition)
@@ -461,7 +493,7 @@ def run_session(session):
                 settle = least[slew][1] if slew in least and least[slew][0] < load else None
                 point = run(spice, corner, lv, nets, session.edge, out_edge, slew, load,
                             scale, WINDOW_FACTOR * session.slowest, leak,
-                            energy=(slew, load) not in session.quick, settle=settle)
+                            energy=(slew, load) not in session.quick, settle=settle, **extra)
                 scales[(slew, load)] = step_scale(point.delay, point.transition)
                 if slew not in least or load < least[slew][0]:
                     least[slew] = (load, point.transition)
@@ -471,7 +503,7 @@ def run_session(session):
                 coarse = results[(side, slew, load)]
                 fine = run(spice, corner, lv, nets, session.edge, out_edge, slew, load,
                            step_scale(coarse["delay"], coarse["transition"]),
-                           WINDOW_FACTOR * session.slowest, leak, fine=2)
+                           WINDOW_FACTOR * session.slowest, leak, fine=2, **extra)
                 moved = abs(fine.delay - coarse["delay"]) / abs(coarse["delay"])
                 results["step_check"] = {"slew": slew, "load": load, "delay": coarse["delay"],
                                          "half_step_delay": fine.delay, "moved": moved}
