@@ -32,9 +32,10 @@ cells and runs the project's checks. You can run the steps one at a time:
    * - ``python -m warmvt liberty``
      - the libraries again from the records, without a simulation
    * - ``python -m warmvt checks``
-     - ``arcs``, ``readback``, ``limits``, ``energy``, ``unseen``, ``paths`` and
-       ``mapping`` on build/lib/ci; a failing check that signoff/pending names is
-       reported as a listed miss
+     - ``arcs``, ``readback``, ``limits``, ``energy``, ``capacitance``, ``unseen``,
+       ``paths`` and ``mapping`` on build/lib/ci; a failing check that signoff/pending
+       names is reported as a listed miss, and a failing check's report goes to
+       build/report rather than over the one in reports/
    * - ``python -m warmvt devices``
      - build/lut/DEVICE_TEMP.csv for five devices at eight temperatures, and
        reports/devices.md
@@ -244,6 +245,12 @@ Checks
        simulation
      - 4.5 % of the sum of the rise and fall energy magnitudes at the point, which
        must also be exceeded by a factor of 2, one C vdd^2 and swapped edges
+   * - capacitance
+     - each input pin's rise_capacitance and fall_capacitance at the cell's middle
+       grid point against a deck of its own that drives the pin alone and integrates
+       its charge over each edge apart (reports/capacitance.md)
+     - 0.6 % of the second simulation, under the 1.6 to 3.0 % that swapped rise and
+       fall move nand3_2's B and C pins, and under a factor of 1.3
    * - mapping
      - a small design mapped by Yosys onto each library
      - maps, no warning

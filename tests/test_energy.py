@@ -1,6 +1,7 @@
 """Internal energy check: arithmetic, bound, point choice, faults and mutants"""
 
 import json
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ from warmvt.cells import nominal
 from warmvt.checks import energy
 from warmvt.liberty import read, write
 
+ROOT = Path(__file__).resolve().parents[1]
 RECORDS = Path(__file__).parent / "cases" / "records"
 TT = "tt_025C_1v80"
 FEMTO = 1e-15
@@ -320,3 +322,47 @@ def test_case_one_passes_and_its_old_cv2_fault_is_caught(extracted, tmp_path):
           f"{judged['result']}; old code {old / FEMTO:.4f} fJ, {old_judged['result']}")
     assert judged["result"] == "pass"
     assert old_judged["result"] == "miss"
+
+
+# libraries read before the first run, and a failing report kept out of reports/
+
+def test_every_library_is_read_before_the_first_run(tmp_path, monkeypatch, capsys):
+    good = _library(tmp_path / "good", TT, cells=["buf_1"])
+    garbled = tmp_path / "garbled.lib"
+    text = good.read_text()
+    garbled.write_text(text[:len(text) // 2])
+
+    def no_runs(function, tasks, name):
+        raise AssertionError(f"{name}: {len(tasks)} runs started before every library was read")
+
+    monkeypatch.setattr(energy.runner, "run", no_runs)
+    report = tmp_path / "energy.md"
+    assert energy.main([str(good), str(garbled), "--report", str(report)]) == 1
+    failed = [line for line in capsys.readouterr().err.splitlines() if "FAIL" in line]
+    print(failed)
+    assert len(failed) == 1 and "garbled.lib" in failed[0]
+    assert not report.exists()
+
+
+@pytest.mark.parametrize("share, kept", [(1 + 2 * energy.BOUND_SHARE, True), (1.0, False)])
+def test_a_failing_report_never_replaces_the_committed_one(tmp_path, monkeypatch, share, kept):
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    library = _library(tmp_path, TT, cells=["buf_1"])
+    monkeypatch.chdir(tmp_path)
+    committed = tmp_path / "reports" / "energy.md"
+    committed.parent.mkdir()
+    committed.write_text("Made by `python -m warmvt energy` at commit 53b289847d39.\n\nthe committed figures\n")
+    before = committed.read_text()
+
+    # the second simulation gives the library's own energy, times share
+    monkeypatch.setattr(energy.runner, "run", _fake_runner(lambda task: 0.0))
+    rows = energy.check_library(library)
+    own = {(row["pin"], row["edge"]): row["library_j"] for row in rows}
+    monkeypatch.setattr(energy.runner, "run", _fake_runner(lambda task: share * own[(task[2], task[3])]))
+    status = energy.main([str(library)])
+    failed = tmp_path / "build" / "report" / "energy.md"
+    outcome = "kept" if committed.read_text() == before else "replaced"
+    print(f"share {share:g}: exit {status}, committed report {outcome}")
+    assert status == (1 if kept else 0)
+    assert (committed.read_text() == before) is kept
+    assert failed.exists() is kept

@@ -2,6 +2,7 @@
 
 import json
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,7 @@ import pytest
 from warmvt.checks import mapping
 from warmvt.liberty import read
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "paths_small.lib"
 CHAIN = CASES / "paths_chain.lib"
@@ -213,3 +215,52 @@ def test_main_writes_the_report_for_its_own_libraries(tmp_path, monkeypatch, cap
     report.unlink()
     assert mapping.main([str(library)]) == 1
     assert "wrote" not in capsys.readouterr().out and not report.exists()
+
+
+# libraries read before the first run, and a failing report kept out of reports/
+
+def test_every_library_is_read_before_the_first_run(tmp_path, monkeypatch, capsys):
+    garbled = tmp_path / "garbled.lib"
+    text = CHAIN.read_text()
+    garbled.write_text(text[:len(text) // 2])
+
+    def no_runs(liberty, folder, *args, **keywords):
+        raise AssertionError(f"{liberty}: Yosys started before every library was read")
+
+    monkeypatch.setattr(mapping, "check_library", no_runs)
+    report = tmp_path / "mapping.md"
+    assert mapping.main([str(CHAIN), str(garbled), "--report", str(report)]) == 1
+    failed = [line for line in capsys.readouterr().err.splitlines() if "FAILED" in line]
+    print(failed)
+    assert len(failed) == 1 and "garbled.lib" in failed[0]
+    assert not report.exists()
+
+
+@pytest.mark.parametrize("listed, kept", [(True, False), (False, True)])
+def test_a_failing_report_replaces_the_committed_one_only_as_a_listed_miss(tmp_path, monkeypatch, listed, kept):
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    rows = tmp_path / "signoff" / "pending"
+    if not listed:
+        rows.write_text("".join(line for line in rows.read_text().splitlines(keepends=True)
+                                if not line.startswith(mapping.LISTED)))
+    library = tmp_path / "build" / "lib" / "ci" / "nearvt.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text(CHAIN.read_text())
+    committed = tmp_path / "reports" / "mapping.md"
+    committed.parent.mkdir()
+    committed.write_text("Made by `python -m warmvt mapping` at commit 53b289847d39.\n\nthe committed figures\n")
+    before = committed.read_text()
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(mapping.pending, "libraries", lambda folder: [mapping.LIBRARIES / "nearvt.lib"])
+
+    def warns(liberty, folder, *args, **keywords):
+        raise mapping.MappingError("yosys warned: ABC: Warnings: genlib library reader cannot detect the AND2")
+
+    monkeypatch.setattr(mapping, "check_library", warns)
+    monkeypatch.setattr(mapping, "try_variants", lambda liberty, folder: ["warns"] * len(mapping.VARIANTS))
+    assert mapping.main([]) == 1
+    failed = tmp_path / "build" / "report" / "mapping.md"
+    print(f"{'listed' if listed else 'not listed'}: committed report "
+          f"{'kept' if committed.read_text() == before else 'replaced'}")
+    assert (committed.read_text() == before) is kept
+    assert failed.exists() is kept

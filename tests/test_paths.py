@@ -299,17 +299,17 @@ def test_library_without_a_cell_fails_in_sta(tmp_path):
 
 def test_main_fails_without_libraries(tmp_path):
     report = tmp_path / "paths.md"
-    code = paths.main(["--libraries", str(tmp_path), "--corners", "nearvt", "--report", str(report)])
-    assert code != 0
-    lines = report.read_text().splitlines()
-    assert lines[0].startswith("Made by `python -m warmvt paths --libraries")
-    assert any("no such Liberty file" in line for line in lines)
+    with pytest.raises(paths.PathError, match="nearvt.lib: no such Liberty file") as error:
+        paths.main(["--libraries", str(tmp_path), "--corners", "nearvt", "--report", str(report)])
+    print(error.value)
+    assert not report.exists()
 
 
 def test_main_fails_on_unknown_corner(tmp_path):
-    code = paths.main(["--libraries", str(tmp_path), "--corners", "nosuchcorner",
-                       "--report", str(tmp_path / "paths.md")])
-    assert code != 0
+    with pytest.raises(paths.PathError, match="no corner 'nosuchcorner': .* holds tt_025C_1v80, ") as error:
+        paths.main(["--libraries", str(tmp_path), "--corners", "nosuchcorner",
+                    "--report", str(tmp_path / "paths.md")])
+    print(error.value)
 
 
 # ngspice window
@@ -411,3 +411,65 @@ def test_corner_whose_library_leaves_out_a_chain_cell_is_not_timed(tmp_path, mon
 
     # nothing was timed, so the gate cannot pass
     assert status == 1
+
+
+# libraries read before the first run, and a failing report kept out of reports/
+
+def chain_libraries(folder, corners=("tt_025C_1v80", "nearvt")):
+    """The four-cell test library under each corner's name."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        (folder / f"{corner}.lib").write_text(CHAIN_LIBRARY.read_text().replace("paths_chain", corner))
+    return folder
+
+
+def no_runs(function, tasks, name):
+    raise AssertionError(f"{name}: {len(tasks)} runs started before every library was read")
+
+
+@pytest.mark.parametrize("fault", ["missing", "cut in half"])
+def test_every_library_is_read_before_the_first_run(tmp_path, monkeypatch, fault):
+    folder = chain_libraries(tmp_path / "lib")
+    broken = folder / "nearvt.lib"
+    if fault == "missing":
+        broken.unlink()
+    else:
+        text = broken.read_text()
+        broken.write_text(text[:len(text) // 2])
+    monkeypatch.setattr(paths.runner, "run", no_runs)
+    report = tmp_path / "paths.md"
+    with pytest.raises((paths.PathError, read.LibertyError), match="nearvt.lib") as error:
+        paths.main(["--libraries", str(folder), "--corners", "tt_025C_1v80", "nearvt", "--report", str(report)])
+    print(f"{fault}: {error.value}")
+    assert not report.exists()
+
+
+def fake_corner(error):
+    """runner.run that times every corner with the given error on both edges."""
+    def run(function, tasks, name):
+        print(f"  {name}: {len(tasks)} corners faked at {100 * error:g} %")
+        return [{"corner": task[0], "rows": [paths.Row(task[0], edge, 1.0 + error, 1.0, error)
+                                             for edge in paths.EDGES],
+                 "points": {}, "transition_ns": 0.01, "load_pf": 0.02, "tmax_s": 1e-12, "sta_s": 0.1,
+                 "seconds": 1.0} for task in tasks], []
+    return run
+
+
+@pytest.mark.parametrize("error, kept", [(paths.BOUND + 1e-4, True), (paths.BOUND - 1e-4, False)])
+def test_a_failing_report_never_replaces_the_committed_one(tmp_path, monkeypatch, capsys, error, kept):
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    chain_libraries(tmp_path / "build" / "lib" / "ci", ("tt_025C_1v80",))
+    committed = tmp_path / "reports" / "paths.md"
+    committed.parent.mkdir()
+    committed.write_text("Made by `python -m warmvt paths` at commit c262270c109a.\n\nthe committed figures\n")
+    before = committed.read_text()
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(paths.runner, "run", fake_corner(error))
+    status = paths.main(["--corners", "tt_025C_1v80"])
+    print(capsys.readouterr().out)
+    failed = tmp_path / "build" / "report" / "paths.md"
+    assert status == (1 if kept else 0)
+    assert (committed.read_text() == before) is kept
+    assert failed.exists() is kept
+    if kept:
+        assert "| tt_025C_1v80 | 0.01 | 0.02 | rise |" in failed.read_text()

@@ -1,5 +1,7 @@
 """The pending list"""
 
+import shutil
+
 import pytest
 
 from warmvt import pending
@@ -89,3 +91,99 @@ def test_cells_row_leaves_the_cell_out_of_its_own_folder_only(tmp_path, monkeypa
     print(found)
     assert found == {"cells": ["sky130_fd_sc_hd__clkinv_8"],
                      "ci": ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__clkinv_8"]}
+
+
+# every row's key has signoff's form, and only an exact item leaves a library out
+
+@pytest.mark.parametrize("key", [
+    "warmvt:liberty:nearvt/present", "cells:liberty:hotidle/present", "warmvt:arcs",
+    "*:liberty:ss_n40C_1v28/present", "w*:liberty:nearvt/present", "unbuilt:mc:lvf", "own:mapping:ci-libraries",
+])
+def test_key_of_signoff_form_passes(tmp_path, key):
+    print(f"{key}: accepted")
+    assert pending.rows(write(tmp_path, f"{key}  a reason for it\n")) == [(key, "a reason for it")]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("* reminder: rerun nearvt", "'\\*' is not a key"),
+    ("reminder: rerun nearvt", "'reminder:' is not a key"),
+    ("warmvt  no check named", "'warmvt' is not a key"),
+    ("warmvt:*:nearvt/present  every check", "is not a key"),
+    ("warmvt::nearvt/present  no check", "is not a key"),
+    ("warmtv:liberty:nearvt/present  misspelt name", "names 'warmtv', which is no signoff configuration"),
+])
+def test_key_of_another_form_fails_naming_its_line(tmp_path, line, message):
+    path = write(tmp_path, "# a comment\nwarmvt:liberty:subvt/present  left out\n" + line + "\n")
+    with pytest.raises(pending.PendingError, match=message) as error:
+        pending.rows(path)
+    print(error.value)
+    assert str(error.value).startswith(f"{path}:3: ")
+
+
+def test_list_that_is_not_utf8_fails_naming_its_line(tmp_path):
+    path = tmp_path / "pending"
+    path.write_bytes(b"warmvt:liberty:subvt/present  left out\nown:note:x  r\xe9sum\xe9 of it\n")
+    with pytest.raises(pending.PendingError, match="not UTF-8") as error:
+        pending.rows(path)
+    print(error.value)
+    assert str(error.value).startswith(f"{path}:2: ")
+
+
+def test_only_a_row_naming_the_corner_exactly_leaves_it_out(tmp_path):
+    path = write(tmp_path, "*:liberty:*  every liberty miss is listed\n"
+                           "warmvt:liberty:*/nearvt/present  every cell at nearvt\n"
+                           "*:liberty:ss_n40C_1v28/present  kit median past the limit\n")
+    names = ["tt_025C_1v80", "ss_n40C_1v28", "nearvt"]
+    print(f"left out: {pending.left_out(names, path)}")
+    assert pending.left_out(names, path) == ["ss_n40C_1v28"]
+    assert pending.left_out(names, path, "build/lib/cells") == ["ss_n40C_1v28"]
+
+    # a wildcard row still lists a miss, but drops no cell
+    cell = pending.cell_key("sky130_fd_sc_hd__buf_1", "nearvt")
+    assert pending.covers(cell, path)[0] == "*:liberty:*"
+    assert pending.leaves_out(cell, path) is None
+
+
+def test_a_comment_or_wildcard_row_deletes_no_library(tmp_path, monkeypatch):
+    from pathlib import Path
+
+    from warmvt import __main__ as cli
+    from warmvt.cells import nominal
+
+    source = Path(__file__).parent / "cases" / "liberty" / "nearvt" / "sky130_fd_sc_hd__clkinv_8.json"
+    shutil.copytree(Path(__file__).resolve().parents[1] / "signoff", tmp_path / "signoff")
+    rows = tmp_path / "signoff" / "pending"
+    original = rows.read_text()
+    monkeypatch.chdir(tmp_path)
+    library = tmp_path / "build" / "lib" / "mine" / "nearvt.lib"
+    library.parent.mkdir(parents=True)
+    monkeypatch.setattr(cli, "check_netlists", lambda cells: None)
+    runs = []
+
+    def characterise(cells, corner_names, out, kept=None):
+        runs.append(list(corner_names))
+        for corner in corner_names:
+            (out / corner).mkdir(parents=True, exist_ok=True)
+            shutil.copy(source, out / corner)
+        return {}, []
+
+    monkeypatch.setattr(nominal, "characterise", characterise)
+
+    # a note starting with * is refused before anything is touched
+    library.write_text("/* the previous library */\n")
+    rows.write_text(original + "* reminder: rerun nearvt\n")
+    with pytest.raises(pending.PendingError, match="is not a key") as error:
+        cli.characterise(["clkinv_8"], ["nearvt"], "build/lib/mine")
+    print(error.value)
+    assert library.read_text() == "/* the previous library */\n" and runs == []
+
+    # a wildcard item lists misses and leaves the corner in
+    rows.write_text(original + "*:liberty:*  every liberty miss is listed\n")
+    assert cli.characterise(["clkinv_8"], ["nearvt"], "build/lib/mine") == 0
+    print(f"corners run: {runs}")
+    assert runs == [["nearvt"]] and "sky130_fd_sc_hd__clkinv_8" in library.read_text()
+
+    # a row naming the corner exactly leaves it out and drops its library
+    rows.write_text(original + "*:liberty:nearvt/present  left out for this test\n")
+    assert cli.characterise(["clkinv_8"], ["nearvt"], "build/lib/mine") == 0
+    assert runs == [["nearvt"], []] and not library.exists()

@@ -457,6 +457,7 @@ def test_main_reports_each_library(tmp_path, monkeypatch, capsys):
     edit_cell(bad, cell, lambda block: scale_leakage(block, 1.3))
     monkeypatch.setattr(nominal, "CHAR", tmp_path / "char")
     shutil.copytree(records, nominal.record_folder(good))
+    shutil.copytree(records, nominal.record_folder(bad))
     missing = tmp_path / "lib" / "nokit.lib"
     capsys.readouterr()
     assert readback.main([str(good)]) == 0

@@ -42,3 +42,25 @@ def test_ctrl_c_stops_the_pool_without_running_the_rest(tmp_path, monkeypatch):
     print(f"{finished} of 59 tasks ran after the interrupt")
     assert finished < 59
     assert not multiprocessing.active_children()
+
+
+# worker count
+
+@pytest.mark.parametrize("text, count", [("1", 1), ("2", 2), (" 3 ", 3)])
+def test_worker_count_from_the_environment(monkeypatch, text, count):
+    monkeypatch.setenv("WARMVT_WORKERS", text)
+    print(f"WARMVT_WORKERS={text!r}: {runner.workers()} workers")
+    assert runner.workers() == count
+
+
+def test_worker_count_defaults_to_the_cores(monkeypatch):
+    monkeypatch.setenv("WARMVT_WORKERS", "")
+    assert runner.workers() >= 1
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "two", "1.5"])
+def test_worker_count_that_is_no_whole_number_fails(monkeypatch, text):
+    monkeypatch.setenv("WARMVT_WORKERS", text)
+    with pytest.raises(runner.RunnerError, match="WARMVT_WORKERS=") as error:
+        runner.workers()
+    print(error.value)

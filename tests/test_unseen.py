@@ -1,6 +1,7 @@
 """Unseen-point gate: drawing, judging and picking the worst"""
 
 import json
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ from warmvt.checks import unseen
 from warmvt.liberty import read, write
 from warmvt.spice import deck
 
+ROOT = Path(__file__).resolve().parents[1]
 SLEWS = [1e-10, 2e-10, 5e-10, 1e-9]
 LOADS = [1e-15, 4e-15, 1.6e-14]
 
@@ -105,22 +107,10 @@ def test_three_state_tables_are_compared(tmp_path, monkeypatch, share, passes):
     records.mkdir(parents=True)
     record = json.loads(THREE_STATE.read_text()) | {"slowest_s": 1e-6}
     (records / THREE_STATE.name).write_text(json.dumps(record))
-    library = read.read(library_path)
-    header = unseen.liberty_header.from_group(library.group, library_path.name)
-    timings = {(timing.related_pin, timing.timing_type): timing
-               for timing in library.cells["sky130_fd_sc_hd__ebufn_4"].pins["Z"].timing}
 
     # the disable arc's fall delay is off by the share, everything else is the table's own
-    def delay_of(pin, timing_type, kind, out_edge, point):
-        name = f"cell_{out_edge}" if kind == "cell" else f"{out_edge}_transition"
-        table = timings[(pin, timing_type)].tables.get(name)
-        if table is None or table.index_1 is None:
-            return 1e-9
-        value = table.lookup(point[0] / header.time, point[1] / header.capacitance) * header.time
-        return value * share if (timing_type, kind, out_edge) == ("three_state_disable", "cell", "fall") else value
-
     tasks = []
-    monkeypatch.setattr(unseen.runner, "run", fake_runs(tasks, delay_of))
+    monkeypatch.setattr(unseen.runner, "run", table_runs(library_path, share, tasks))
     notes = []
     rows = unseen.check_library(library_path, notes)
     kinds = sorted({(row["related_pin"], row["timing_type"], row["table"]) for row in rows})
@@ -202,3 +192,79 @@ def test_slowest_run_keeps_its_own_transition(order):
 def test_slowest_run_of_nothing_fails():
     with pytest.raises(unseen.UnseenError, match="no simulated edge"):
         unseen.slowest_run([])
+
+
+# libraries read before the first run, and a failing report kept out of reports/
+
+def three_state_library(tmp_path, corner="nearvt"):
+    """ebufn_4's library at one corner, with its record where the check looks for it."""
+    record = json.loads(THREE_STATE.read_text()) | {"slowest_s": 1e-6}
+    record["corner"]["name"] = corner
+    source = tmp_path / "records" / corner / THREE_STATE.name
+    source.parent.mkdir(parents=True)
+    source.write_text(json.dumps(record))
+    library = write.write(corner, [source], tmp_path / "lib" / "three" / f"{corner}.lib")
+    records = unseen.nominal.record_folder(library)
+    records.mkdir(parents=True)
+    (records / THREE_STATE.name).write_text(json.dumps(record))
+    return library
+
+
+def table_runs(library_path, share, tasks=None):
+    """fake_runs giving each point the library's own value, the disable fall delay times share."""
+    library = read.read(library_path)
+    header = unseen.liberty_header.from_group(library.group, library_path.name)
+    timings = {(timing.related_pin, timing.timing_type): timing
+               for timing in library.cells["sky130_fd_sc_hd__ebufn_4"].pins["Z"].timing}
+
+    def delay_of(pin, timing_type, kind, out_edge, point):
+        name = f"cell_{out_edge}" if kind == "cell" else f"{out_edge}_transition"
+        table = timings[(pin, timing_type)].tables.get(name)
+        if table is None or table.index_1 is None:
+            return 1e-9
+        value = table.lookup(point[0] / header.time, point[1] / header.capacitance) * header.time
+        return value * share if (timing_type, kind, out_edge) == ("three_state_disable", "cell", "fall") else value
+
+    return fake_runs([] if tasks is None else tasks, delay_of)
+
+
+@pytest.mark.parametrize("fault", ["cut in half", "no record"])
+def test_every_library_is_read_before_the_first_run(tmp_path, monkeypatch, fault):
+    monkeypatch.setattr(unseen.nominal, "CHAR", tmp_path / "char")
+    good = three_state_library(tmp_path / "good", "nearvt")
+    broken = three_state_library(tmp_path / "broken", "hotidle")
+    if fault == "cut in half":
+        text = broken.read_text()
+        broken.write_text(text[:len(text) // 2])
+    else:
+        (unseen.nominal.record_folder(broken) / THREE_STATE.name).unlink()
+
+    def no_runs(function, tasks, name):
+        raise AssertionError(f"{name}: {len(tasks)} runs started before every library was read")
+
+    monkeypatch.setattr(unseen.runner, "run", no_runs)
+    report = tmp_path / "unseen.md"
+    with pytest.raises((unseen.UnseenError, read.LibertyError), match="hotidle") as error:
+        unseen.main([str(good), str(broken), "--report", str(report)])
+    print(f"{fault}: {error.value}")
+    assert not report.exists()
+
+
+@pytest.mark.parametrize("share, kept", [(1.0 / 1.051, True), (1.0, False)])
+def test_a_failing_report_never_replaces_the_committed_one(tmp_path, monkeypatch, share, kept):
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(unseen.nominal, "CHAR", tmp_path / "char")
+    library = three_state_library(tmp_path, "nearvt")
+    committed = tmp_path / "reports" / "unseen.md"
+    committed.parent.mkdir()
+    committed.write_text("Made by `python -m warmvt unseen` at commit 53b289847d39.\n\nthe committed figures\n")
+    before = committed.read_text()
+    monkeypatch.setattr(unseen.runner, "run", table_runs(library, share))
+    status = unseen.main([str(library)])
+    failed = tmp_path / "build" / "report" / "unseen.md"
+    outcome = "kept" if committed.read_text() == before else "replaced"
+    print(f"share {share:.4f}: exit {status}, committed report {outcome}")
+    assert status == (1 if kept else 0)
+    assert (committed.read_text() == before) is kept
+    assert failed.exists() is kept

@@ -1,16 +1,20 @@
 """warmvt command line"""
 
-import argparse
 import json
+import os
+import shutil
+import signal
 import sys
+import tempfile
 import time
 from pathlib import Path
 
 from warmvt import corners as corner_table
-from warmvt import kit, lock, pending
+from warmvt import kit, lock, options, pending, runner
 
 CI_CELLS = ["clkinv_8", "buf_1", "nand3_2", "ebufn_4"]
 LIB_CI = Path("build/lib/ci")
+STAGING = ".staging"           # fresh records of a run, beside the records they replace
 
 
 class UsageError(ValueError):
@@ -21,19 +25,19 @@ def _expected():
     """Errors that end in one line; anything else is a fault of warmvt and keeps its traceback."""
     from warmvt import corners, kit, lock, pending
     from warmvt.cells import extract, function, nominal, screen
-    from warmvt.checks import mapping, paths, unseen
+    from warmvt.checks import capacitance, mapping, paths, unseen
     from warmvt.delay import inverter, playback, ramp_ode
     from warmvt.device import fit, gamma, lut, sweep
     from warmvt.liberty import header, read, table, write
     from warmvt.spice import cache, deck, measure, ngspice
-    return (OSError, UsageError, corners.CornerError, kit.KitError, lock.LockError,
-            pending.PendingError, extract.ExtractError, function.FunctionError,
+    return (OSError, UsageError, options.OptionError, runner.RunnerError, corners.CornerError,
+            kit.KitError, lock.LockError, pending.PendingError, extract.ExtractError, function.FunctionError,
             nominal.CharacterisationError, screen.ScreenError, mapping.MappingError,
             paths.PathError, unseen.UnseenError, header.HeaderError, read.LibertyError,
             table.TableError, write.WriteError, cache.CacheError, deck.DeckError,
             measure.MeasureError, ngspice.SpiceError, sweep.DeviceError, lut.LutError,
             ramp_ode.RampError, fit.FitError, gamma.GammaError, inverter.InverterError,
-            playback.PlaybackError)
+            playback.PlaybackError, capacitance.CapacitanceError)
 
 
 def _cells(text):
@@ -59,7 +63,7 @@ def _corners(text):
     chosen = [name.strip() for name in text.split(",") if name.strip()]
     for name in chosen:
         if name not in names:
-            raise UsageError(f"no corner {name!r} in {corner_table.LIMITS}")
+            raise UsageError(f"no corner {name!r}: {corner_table.LIMITS} holds {', '.join(names)}")
     return chosen
 
 
@@ -86,29 +90,54 @@ def check_netlists(cells):
         extract.check_netlist(deck.netlist(cell), cell)
 
 
+def check_writable(folders):
+    """Write a file in every output folder, or in the folder that will hold it, before the first deck."""
+    for folder in folders:
+        folder = Path(folder)
+        existing = folder
+        while not existing.exists() and existing != existing.parent:
+            existing = existing.parent
+        if not existing.is_dir():
+            outcome = "nothing can be written there" if existing == folder else f"{folder} cannot be made"
+            raise UsageError(f"{existing} is not a folder, so {outcome}")
+        try:
+            with tempfile.TemporaryFile(dir=existing):
+                pass
+        except OSError as error:
+            raise UsageError(f"{existing} cannot be written: {error.strerror or error}") from None
+
+
 def characterise(cells, corner_names, out_dir=LIB_CI):
-    """Characterise, then write each corner's library where every one of its cells passed."""
+    """Characterise, then write each corner's library where every one of its cells passed.
+
+    Fresh records are staged, and each replaces the old one only when its corner's
+    library has been replaced, so that a library and its records always agree.
+    """
     from warmvt.cells import nominal
     from warmvt.liberty import write
+    from warmvt.spice import cache
 
     out_dir = Path(out_dir)
     members = library_cells(cells, out_dir)
-    records_root = nominal.CHAR / out_dir.name
+    records_root = nominal.record_root(out_dir)
+    staging = records_root / STAGING
     check_netlists(cells)
-
-    # leave out listed corners, and drop their stale libraries
     skipped = pending.left_out(corner_names, folder=out_dir)
+    corner_names = [name for name in corner_names if name not in skipped]
+    check_writable([out_dir, records_root, staging, runner.RUNS, cache.CACHE]
+                   + [records_root / corner for corner in corner_names])
+
+    # drop the stale libraries of corners that a row names exactly
     for corner in skipped:
-        print(f"warmvt: {corner} is left out: {pending.covers(pending.corner_key(corner, out_dir))[1]}",
+        print(f"warmvt: {corner} is left out: {pending.leaves_out(pending.corner_key(corner, out_dir))[1]}",
               file=sys.stderr)
         (out_dir / f"{corner}.lib").unlink(missing_ok=True)
-    corner_names = [name for name in corner_names if name not in skipped]
 
     # the library's other cells stay as recorded, and their figures bound the new index
     kept = {}
     for corner in corner_names:
         for cell in members:
-            if cell in cells or pending.covers(pending.cell_key(kit.full_name(cell), corner, out_dir)):
+            if cell in cells or pending.leaves_out(pending.cell_key(kit.full_name(cell), corner, out_dir)):
                 continue
             path = records_root / corner / f"{kit.full_name(cell)}.json"
             if not path.is_file():
@@ -116,7 +145,17 @@ def characterise(cells, corner_names, out_dir=LIB_CI):
                                  f"{out_dir / (corner + '.lib')}; characterise it as well")
             kept.setdefault(corner, []).append(write.load_cell(path))
 
-    records, failures = nominal.characterise(cells, corner_names, records_root, kept)
+    shutil.rmtree(staging, ignore_errors=True)
+    try:
+        return _characterise(cells, corner_names, out_dir, members, records_root, staging, kept)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+
+
+def _characterise(cells, corner_names, out_dir, members, records_root, staging, kept):
+    from warmvt.cells import nominal
+
+    records, failures = nominal.characterise(cells, corner_names, staging, kept)
     failures_path = records_root / "failures.json"
     failures_path.parent.mkdir(parents=True, exist_ok=True)
     failures_path.write_text(json.dumps([{"stage": stage, "part": part, "error": message}
@@ -143,31 +182,43 @@ def characterise(cells, corner_names, out_dir=LIB_CI):
             print(f"warmvt: {corner} had a failed run, so {out_dir / (corner + '.lib')} is kept as it was",
                   file=sys.stderr)
             continue
-        status |= write_library(corner, members, records_root, out_dir)
+        status |= write_library(corner, members, records_root, out_dir, fresh=cells, staging=staging)
     return status
 
 
-def write_library(corner, members, records_root, out_dir):
-    """Write one corner's library from its records; a listed cell stays out."""
+def write_library(corner, members, records_root, out_dir, fresh=(), staging=None):
+    """Write one corner's library from its records; a listed cell stays out.
+
+    The records of the fresh cells are read from staging, and are moved over their old
+    records once the library has been replaced.
+    """
     from warmvt.liberty import write
 
     target = Path(out_dir) / f"{corner}.lib"
-    paths = []
+    paths, sources = [], []
     for cell in members:
-        listed = pending.covers(pending.cell_key(kit.full_name(cell), corner, out_dir))
+        listed = pending.leaves_out(pending.cell_key(kit.full_name(cell), corner, out_dir))
         if listed:
             print(f"warmvt: {cell} at {corner} is left out: {listed[1]}", file=sys.stderr)
             continue
-        path = records_root / corner / f"{kit.full_name(cell)}.json"
+        source = records_root / corner / f"{kit.full_name(cell)}.json"
+        path = staging / corner / source.name if staging is not None and cell in fresh else source
         if not path.is_file():
             print(f"warmvt: {path} is missing, so {target} is kept as it was", file=sys.stderr)
             return 1
         paths.append(path)
+        sources.append(source)
     if not paths:
         target.unlink(missing_ok=True)
         print(f"warmvt: every cell of {corner} is left out; its library is not written", file=sys.stderr)
         return 0
-    write.write(corner, paths, target)
+    write.write(corner, paths, target, sources=sources)
+
+    # the records follow their library
+    for path, source in zip(paths, sources):
+        if path != source:
+            source.parent.mkdir(parents=True, exist_ok=True)
+            os.replace(path, source)
     print(f"warmvt: wrote {target} ({len(paths)} cells)", file=sys.stderr)
     return 0
 
@@ -182,7 +233,7 @@ def liberty(cells, corner_names, out_dir):
     for corner in corner_names:
         if corner in pending.left_out([corner], folder=out_dir):
             continue
-        status |= write_library(corner, members, nominal.CHAR / out_dir.name, out_dir)
+        status |= write_library(corner, members, nominal.record_root(out_dir), out_dir)
     return status
 
 
@@ -206,7 +257,7 @@ def build(cells, corner_names, out_dir):
 
 
 # a failing check that the list names is a listed miss and does not stop the run
-CHECKS = (("arcs", None), ("readback", None), ("limits", None), ("energy", None),
+CHECKS = (("arcs", None), ("readback", None), ("limits", None), ("energy", None), ("capacitance", None),
           ("unseen", None), ("paths", None), ("mapping", "own:mapping:ci-libraries"))
 
 
@@ -253,7 +304,7 @@ def show_pending():
 
 
 def parser():
-    parser = argparse.ArgumentParser(prog="warmvt")
+    parser = options.Parser(prog="warmvt")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("extract", help="Magic extraction of the cells")
     commands.add_parser("screen", help="DC level screen of every corner")
@@ -261,8 +312,10 @@ def parser():
                        ("liberty", "write libraries from the records under build/char"),
                        ("build", "extract, screen and characterise the CI sample")):
         command = commands.add_parser(name, help=text)
-        command.add_argument("--cells", default=",".join(CI_CELLS))
-        command.add_argument("--corners", default="")
+        command.add_argument("--cells", default=",".join(CI_CELLS),
+                             help="cells, comma separated (default %(default)s)")
+        command.add_argument("--corners", default="",
+                             help=f"corners, comma separated (default every corner of {corner_table.LIMITS})")
         command.add_argument("--out", default=str(LIB_CI),
                              help="library folder (default %(default)s, which holds the CI sample)")
     for name, text in (("unseen", "unseen-point gate"), ("paths", "timed-path gate"),
@@ -270,7 +323,8 @@ def parser():
                        ("arcs", "written arcs against the cells' functions"),
                        ("readback", "written libraries against their records"),
                        ("limits", "slew index, first load and drive limits"),
-                       ("energy", "internal energy against a run to full settling")):
+                       ("energy", "internal energy against a run to full settling"),
+                       ("capacitance", "input pin capacitance, rise and fall, against a deck of its own")):
         commands.add_parser(name, help=text, add_help=False)
     commands.add_parser("checks", help="every own check and gate on the CI libraries")
     sweeps = commands.add_parser("devices", help="device sweeps, look-up tables and their report")
@@ -287,9 +341,13 @@ def parser():
     return parser
 
 
+# commands that hand their other arguments on to a parser of their own
+PASSED_ON = ("extract", "screen", "unseen", "paths", "mapping", "arcs", "readback", "limits", "energy",
+             "capacitance")
+
 # commands that write under build/ hold its lock
 LOCKED = ("extract", "screen", "characterise", "liberty", "build", "unseen", "paths", "mapping",
-          "energy", "checks", "devices", "fit", "gamma", "inverter", "playback")
+          "energy", "capacitance", "checks", "devices", "fit", "gamma", "inverter", "playback")
 
 
 def names(args):
@@ -300,8 +358,17 @@ def names(args):
     return cells, corner_names
 
 
-def main(argv=None):
+def parse(argv):
+    """The command and the arguments it hands on; any other argument is an error."""
     args, rest = parser().parse_known_args(argv)
+    if rest and args.command not in PASSED_ON:
+        raise options.OptionError(f"{args.command}: unrecognized arguments: {' '.join(rest)} "
+                                  f"(see `python -m warmvt {args.command} --help`)")
+    return args, rest
+
+
+def main(argv=None):
+    args, rest = parse(argv)
     if args.command in ("characterise", "liberty", "build"):
         cells, corner_names = names(args)
     if args.command == "extract":
@@ -316,7 +383,7 @@ def main(argv=None):
         return liberty(cells, corner_names, args.out)
     if args.command == "build":
         return build(cells, corner_names, args.out)
-    if args.command in ("unseen", "paths", "mapping", "arcs", "readback", "limits", "energy"):
+    if args.command in ("unseen", "paths", "mapping", "arcs", "readback", "limits", "energy", "capacitance"):
         import importlib
         return importlib.import_module(f"warmvt.checks.{args.command}").main(rest)
     if args.command == "checks":
@@ -346,14 +413,21 @@ def main(argv=None):
 def entry(argv=None):
     """The command line: one line and a non-zero exit for every expected failure."""
     argv = sys.argv[1:] if argv is None else argv
+    signal.signal(signal.SIGTERM, runner.terminate)
     try:
-        args, _ = parser().parse_known_args(argv)
+        args, _ = parse(argv)
         if args.command in ("characterise", "liberty", "build"):
             names(args)
+        if pending.PENDING.is_file():
+            pending.rows()
         if args.command in LOCKED:
+            runner.workers()
             with lock.held():
                 return main(argv)
         return main(argv)
+    except runner.Terminated:
+        print("warmvt: terminated; finished sessions stay in build/cache", file=sys.stderr)
+        return 128 + signal.SIGTERM
     except KeyboardInterrupt:
         print("warmvt: interrupted; finished sessions stay in build/cache", file=sys.stderr)
         return 130

@@ -4,6 +4,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from warmvt import files
+
 LIMITS = Path("signoff/warmvt.limits.toml")
 
 # the kit ships characterised libraries from -40 C to 100 C
@@ -49,7 +51,7 @@ def load(path=LIMITS):
     if not path.is_file():
         raise CornerError(f"{path}: no such file")
     try:
-        spec = tomllib.loads(path.read_text())
+        spec = tomllib.loads(files.read_text(path, CornerError))
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: {error}") from error
     if spec.get("kit") != "sky130hd":

@@ -1,12 +1,15 @@
 """The pending list"""
 
-import fnmatch
+import re
 from pathlib import Path
 
 from warmvt import corners as corner_table
+from warmvt import files
 
 PENDING = Path("signoff/pending")
 NAME = "warmvt"
+OWN = ("unbuilt", "own")       # the project's own rows, which signoff passes over
+KEY = re.compile(r"(?P<name>[\w.*/-]+):(?P<check>[\w.-]+)(?::(?P<item>\S+))?")
 
 # rows of the accuracy gates may never stand on the list: signoff's reference and
 # arcs checks, and the project's unseen-point and timed-path gates
@@ -23,21 +26,60 @@ def rows(path=PENDING):
     if not path.is_file():
         raise PendingError(f"{path}: no such file")
     result = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(files.read_text(path, PendingError).splitlines(), 1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
         parts = text.split(None, 1)
+        check_key(parts[0], f"{path}:{number}")
         if len(parts) < 2 or not parts[1].strip():
             raise PendingError(f"{path}:{number}: row {parts[0]!r} has no reason")
         result.append((parts[0], parts[1].strip()))
     return result
 
 
+def check_key(key, where):
+    """A key is NAME:CHECK or NAME:CHECK:ITEM, with * only in NAME or ITEM.
+
+    NAME is a signoff configuration, a pattern of them, or one of the project's own
+    prefixes, so that a stray line such as a note starting with * cannot cover every key.
+    """
+    found = KEY.fullmatch(key)
+    if not found:
+        raise PendingError(f"{where}: {key!r} is not a key of the form NAME:CHECK or NAME:CHECK:ITEM "
+                           "(a comment line starts with #)")
+    name = found.group("name")
+    known = sorted(set(CONFIGS.values())) + list(OWN)
+    if "*" not in name and name not in known:
+        raise PendingError(f"{where}: {key!r} names {name!r}, which is no signoff configuration or own "
+                           f"prefix ({', '.join(known)})")
+
+
+def matches(pattern, name):
+    """signoff's match: only * is special, since item names hold brackets."""
+    return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), name) is not None
+
+
 def covers(key, path=PENDING):
     """The row whose key matches, with * allowed in the row, or None."""
     for row, reason in rows(path):
-        if fnmatch.fnmatchcase(key, row):
+        if matches(row, key):
+            return row, reason
+    return None
+
+
+def leaves_out(key, path=PENDING):
+    """The row that leaves a library or a cell out, or None.
+
+    Only a row whose ITEM names the key's item exactly counts, and its NAME may be a
+    pattern. A wildcard item (*:liberty:*) lists signoff misses, and never drops a
+    library or a cell by itself.
+    """
+    for row, reason in rows(path):
+        name, check, item = (row.split(":", 2) + [""])[:3]
+        if "*" in item:
+            continue
+        if matches(f"{name}:{check}:{item}", key):
             return row, reason
     return None
 
@@ -71,8 +113,8 @@ def corner_key(corner, folder=None):
 
 
 def left_out(corner_names, path=PENDING, folder=None):
-    """Corners whose library is listed as left out."""
-    return [name for name in corner_names if covers(corner_key(name, folder), path)]
+    """Corners whose library is listed as left out, each by a row that names it exactly."""
+    return [name for name in corner_names if leaves_out(corner_key(name, folder), path)]
 
 
 def libraries(folder="build/lib/ci", path=PENDING):

@@ -1,5 +1,6 @@
 """Process pool with one run folder a worker"""
 
+import ctypes
 import multiprocessing
 import os
 import signal
@@ -9,21 +10,61 @@ import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
+from warmvt import lock
+
 RUNS = Path("build/runs")
+PR_SET_PDEATHSIG = 1
 
 _folder = None
 
 
+class RunnerError(ValueError):
+    pass
+
+
+class Terminated(KeyboardInterrupt):
+    """SIGTERM, raised in the parent so that it stops as on Ctrl-C."""
+
+
+def terminate(signum, frame):
+    raise Terminated
+
+
 def workers():
-    return max(1, int(os.environ.get("WARMVT_WORKERS") or os.cpu_count() or 1))
+    """Worker count: WARMVT_WORKERS, else one a core."""
+    text = os.environ.get("WARMVT_WORKERS", "").strip()
+    if not text:
+        return os.cpu_count() or 1
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise RunnerError(f"WARMVT_WORKERS={text!r} is not a whole number of workers, 1 or more")
+    return count
 
 
-def _start(root):
+def _die_with(parent):
+    """Have the kernel end this worker when its parent ends, however the parent dies."""
+    try:
+        ctypes.CDLL(None, use_errno=True).prctl(PR_SET_PDEATHSIG, signal.SIGKILL)
+    except (AttributeError, OSError):
+        return
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+def _start(root, parent=None):
     global _folder
 
     # Ctrl-C reaches the whole process group; only the parent acts on it and ends the
-    # workers, which would otherwise print from inside ngspice's callbacks
+    # workers, which would otherwise print from inside ngspice's callbacks. The parent
+    # ends them with SIGTERM, which must not raise its own Terminated here.
     signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+    lock.forget()
+    if parent is not None:
+        _die_with(parent)
     _folder = Path(root) / f"w{os.getpid()}"
     _folder.mkdir(parents=True, exist_ok=True)
 
@@ -53,7 +94,7 @@ def run(function, tasks, name, count=None):
     failures = []
     started = time.time()
     done = 0
-    pool = ProcessPoolExecutor(count, initializer=_start, initargs=(str(root),))
+    pool = ProcessPoolExecutor(count, initializer=_start, initargs=(str(root), os.getpid()))
     try:
         futures = {pool.submit(_call, function, task): index for index, task in enumerate(tasks)}
         for future in as_completed(futures):
@@ -67,7 +108,7 @@ def run(function, tasks, name, count=None):
             print(f"  {name}: {done}/{len(tasks)} done, {len(failures)} failed, "
                   f"{time.time() - started:.0f} s", file=sys.stderr, flush=True)
     except BaseException:
-        # stop at once on Ctrl-C; the sessions that finished are already in the cache
+        # stop at once on Ctrl-C or SIGTERM; the sessions that finished are already in the cache
         pool.shutdown(wait=False, cancel_futures=True)
         for child in multiprocessing.active_children():
             child.terminate()

@@ -1,6 +1,5 @@
 """Cell extraction"""
 
-import argparse
 import math
 import os
 import re
@@ -11,7 +10,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from warmvt import kit
+from warmvt import files, kit, options
 from warmvt.cells import function
 
 SCRIPT = Path(__file__).resolve().parents[2] / "tcl" / "extract.tcl"
@@ -150,7 +149,7 @@ def _same(raw, partial, cell):
 def _lines(path):
     """Logical lines with continuations joined and comments dropped."""
     result = []
-    for raw in Path(path).read_text().splitlines():
+    for raw in files.read_text(path, ExtractError).splitlines():
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
@@ -253,8 +252,8 @@ def _report(netlist, path, seconds):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="warmvt extract",
-                                     description="Extract the cells from the kit's layout with Magic.")
+    parser = options.Parser(prog="warmvt extract",
+                            description="Extract the cells from the kit's layout with Magic.")
     parser.add_argument("cells", nargs="*", default=list(CELLS), help="cells (default all six)")
     parser.add_argument("--kit", default=kit.KIT)
     parser.add_argument("--folder", default=str(FOLDER))

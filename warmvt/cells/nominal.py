@@ -55,7 +55,7 @@ class CharacterisationError(RuntimeError):
 def record_folder(library):
     """Records of one library: build/lib/ci/nearvt.lib is written from build/char/ci/nearvt."""
     library = Path(library)
-    return CHAR / library.parent.name / library.stem
+    return record_root(library.parent) / library.stem
 
 
 @dataclass(frozen=True)
@@ -1191,3 +1191,26 @@ def _around(values, added):
         if index < len(values) - 1:
             intervals.append((value, values[index + 1]))
     return intervals
+
+
+def record_root(folder):
+    """Records of a library folder, one record folder for each library folder.
+
+    A folder directly under build/lib keeps its name (build/lib/ci is written from
+    build/char/ci). Any other is named by its whole path, relative to build/lib inside
+    the project and absolute outside it, percent-encoded into one folder name, so two
+    library folders never share their records (build/other/ci is written from
+    build/char/%2E%2E%2Fother%2Fci). Leading dots are encoded too, so that no record
+    folder is hidden or names build/char itself.
+    """
+    from urllib.parse import quote
+
+    folder = Path(folder).resolve()
+    project = Path.cwd().resolve()
+    if folder.is_relative_to(project):
+        key = os.path.relpath(folder, Path("build/lib").resolve())
+    else:
+        key = str(folder)
+    name = quote(key, safe="")
+    dots = len(name) - len(name.lstrip("."))
+    return CHAR / ("%2E" * dots + name[dots:])

@@ -1,6 +1,5 @@
 """DC level screen"""
 
-import argparse
 import math
 import sys
 import time
@@ -8,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from warmvt import corners as corner_table
-from warmvt import kit, runner
+from warmvt import kit, options, runner
 from warmvt.cells import extract, function
 from warmvt.cells.extract import CELLS
 from warmvt.report import provenance
@@ -228,8 +227,8 @@ def write_report(path, rows, readings):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="warmvt screen",
-                                     description="DC level screen of every corner.")
+    parser = options.Parser(prog="warmvt screen",
+                            description="DC level screen of every corner.")
     parser.add_argument("--kit", default=kit.KIT)
     parser.add_argument("--folder", default=str(deck.EXTRACTED), help="extracted netlists")
     parser.add_argument("--report", default=str(REPORT))

@@ -1,10 +1,9 @@
 """Written arcs against the cells' functions"""
 
-import argparse
 import sys
 from pathlib import Path
 
-from warmvt import kit, pending
+from warmvt import kit, options, pending
 from warmvt.cells import function
 from warmvt.liberty import read
 
@@ -22,7 +21,7 @@ def differences(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="warmvt arcs")
+    parser = options.Parser(prog="warmvt arcs")
     parser.add_argument("libraries", nargs="*")
     args = parser.parse_args(argv)
     paths = [Path(path) for path in args.libraries] or pending.libraries()

@@ -1,6 +1,5 @@
 """Internal energy check"""
 
-import argparse
 import json
 import sys
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from warmvt import corners as corner_table
-from warmvt import kit, pending, runner
+from warmvt import kit, options, pending, runner
 from warmvt.cells import function, nominal
 from warmvt.liberty import header as liberty_header
 from warmvt.liberty import read
@@ -171,19 +170,9 @@ def read_library(path):
     path = Path(path)
     library = read.read(path)
     try:
-        header = liberty_header.from_group(library.group, str(path))
+        header, corner = liberty_header.written(library, path)
     except liberty_header.HeaderError as error:
         raise EnergyError(str(error)) from error
-    corner_name = library.attributes.get("default_operating_conditions", "").strip('"')
-    if not corner_name:
-        raise EnergyError(f"{path}: no default_operating_conditions")
-    try:
-        corner = corner_table.by_name(corner_name)
-    except corner_table.CornerError as error:
-        raise EnergyError(f"{path}: {error}") from error
-    nominal_voltage = read.number(library.attributes.get("nom_voltage"), f"{path} nom_voltage")
-    if abs(nominal_voltage - corner.vdd) > 1e-9:
-        raise EnergyError(f"{path}: nom_voltage {nominal_voltage} is not {corner_name}'s vdd {corner.vdd}")
     entries = []
     for name, cell in library.cells.items():
         for pin in cell.pins.values():
@@ -309,10 +298,13 @@ def make_task(corner, header, entry, i, j):
             liberty_header.threshold_voltages(header, corner.vdd))
 
 
-def check_library(path, only=None):
-    """One row per cell, related pin and output edge of a library; only limits (cell, edge) pairs."""
+def check_library(path, only=None, library=None):
+    """One row per cell, related pin and output edge of a library; only limits (cell, edge) pairs.
+
+    library is what read_library gave for the path, where it was read already.
+    """
     path = Path(path)
-    corner, header, entries = read_library(path)
+    corner, header, entries = library or read_library(path)
     if only is not None:
         entries = [entry for entry in entries if (kit.short_name(entry["cell"]), entry["edge"]) in only]
         if not entries:
@@ -415,7 +407,7 @@ def write_report(rows, failures, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="warmvt energy")
+    parser = options.Parser(prog="warmvt energy")
     parser.add_argument("libraries", nargs="*")
     parser.add_argument("--report", default=str(REPORT))
     args = parser.parse_args(argv)
@@ -427,11 +419,20 @@ def main(argv=None):
     if not paths:
         print("energy: no library to check", file=sys.stderr)
         return 1
-    rows, failures = [], []
+
+    # read every library before the first run
+    libraries = []
     for path in paths:
+        try:
+            libraries.append(read_library(path))
+        except (EnergyError, read.LibertyError, corner_table.CornerError) as error:
+            print(f"energy: FAIL {str(error).splitlines()[0]}; nothing is simulated", file=sys.stderr)
+            return 1
+    rows, failures = [], []
+    for path, library in zip(paths, libraries):
         print(f"energy: {path}", file=sys.stderr, flush=True)
         try:
-            rows += check_library(path)
+            rows += check_library(path, library=library)
         except (EnergyError, read.LibertyError, corner_table.CornerError) as error:
             failures.append(str(error).splitlines()[0])
             print(f"energy: FAIL {failures[-1]}", file=sys.stderr)
@@ -442,8 +443,12 @@ def main(argv=None):
     print("\n".join(table_lines(rows)))
     RESULT.parent.mkdir(parents=True, exist_ok=True)
     RESULT.write_text(json.dumps({"rows": rows, "failures": failures}, indent=1, default=float))
-    write_report(rows, failures, args.report)
-    return 1 if failures or any(row["result"] not in ACCEPTED for row in rows) else 0
+    failed = failures or any(row["result"] not in ACCEPTED for row in rows)
+    target = provenance.destination(args.report, not failed)
+    write_report(rows, failures, target)
+    if Path(target) != Path(args.report):
+        print(f"energy: wrote {target}, since the check failed; {args.report} is kept as it was", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
 """Index range and drive limits"""
 
-import argparse
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from warmvt import pending
+from warmvt import options, pending
 from warmvt.liberty import read
 from warmvt.liberty import table as lookup_table
 
@@ -212,7 +211,7 @@ def problems(library):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="warmvt limits")
+    parser = options.Parser(prog="warmvt limits")
     parser.add_argument("libraries", nargs="*")
     args = parser.parse_args(argv)
     try:

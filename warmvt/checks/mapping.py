@@ -1,6 +1,5 @@
 """Yosys mapping onto written libraries"""
 
-import argparse
 import json
 import os
 import shutil
@@ -9,7 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from warmvt import pending, runner
+from warmvt import options, pending, runner
 from warmvt.liberty import read
 from warmvt.report import provenance
 
@@ -33,6 +32,7 @@ write_json {mapped}
 """
 ABC = "abc -liberty {liberty}"
 REPORT = Path("reports/mapping.md")
+LISTED = "own:mapping:ci-libraries"     # the pending row of the CI libraries' known miss
 
 # other ways Yosys 0.69 offers to map onto a Liberty file, tried on the same design for the report
 VARIANTS = (
@@ -203,8 +203,8 @@ def report(libraries, results, variants):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="warmvt mapping",
-                                     description="Map a small design onto each written library with Yosys.")
+    parser = options.Parser(prog="warmvt mapping",
+                            description="Map a small design onto each written library with Yosys.")
     parser.add_argument("libraries", nargs="*", type=Path,
                         help=f"Liberty files (default {LIBRARIES}/*.lib)")
     parser.add_argument("--report", type=Path, help="write this report, with the other abc variants")
@@ -215,6 +215,14 @@ def main(argv=None):
     if not libraries:
         print(f"mapping: FAILED, no library in {LIBRARIES}", file=sys.stderr)
         return 1
+
+    # read every library before the first Yosys run
+    for liberty in libraries:
+        try:
+            read.read(liberty)
+        except read.LibertyError as error:
+            print(f"mapping: FAILED, {str(error).splitlines()[0]}; nothing is mapped", file=sys.stderr)
+            return 1
 
     # map onto each library in turn
     failed = 0
@@ -237,8 +245,12 @@ def main(argv=None):
             for abc, outcome in zip(VARIANTS, variants[liberty]):
                 print(f"mapping:   {liberty.name} `{variant_name(abc)}`: {outcome}", flush=True)
     if arguments.report is not None:
-        provenance.write(arguments.report, "python -m warmvt mapping", report(libraries, results, variants))
-        print(f"mapping: wrote {arguments.report}")
+        # the CI libraries' listed miss is what the committed report shows
+        passed = not failed or not arguments.libraries and pending.covers(LISTED)
+        target = provenance.destination(arguments.report, passed)
+        provenance.write(target, "python -m warmvt mapping", report(libraries, results, variants))
+        print(f"mapping: wrote {target}" + ("" if target == arguments.report else
+                                            f", since the check failed; {arguments.report} is kept as it was"))
 
     if failed:
         print(f"mapping: FAILED, {failed} of {len(libraries)} libraries")

@@ -1,6 +1,5 @@
 """Timed paths, OpenSTA against ngspice"""
 
-import argparse
 import math
 import os
 import re
@@ -12,7 +11,7 @@ from pathlib import Path
 
 from warmvt import pending
 from warmvt import corners as corner_table
-from warmvt import kit, runner
+from warmvt import kit, options, runner
 from warmvt.cells import function
 from warmvt.cells.nominal import RAMP_PIECES, ramp_points
 from warmvt.liberty import header as liberty_header
@@ -422,20 +421,35 @@ def worst(rows):
 
 # one corner
 
-def check_corner(task):
-    """STA and ngspice arrivals through the chain at one corner."""
-    corner_name, liberty, chain = task
-    started = time.time()
+@dataclass(frozen=True)
+class Plan:
+    """The chain at one corner as its library alone gives it, in library units but for the times."""
+    corner: corner_table.Corner
+    liberty: Path
+    header: object
+    levels: dict
+    stages: list
+    transition: float
+    load: float
+    points: dict
+    estimates: dict
+    ramp: float                # s
+    tmax: float                # s
+    estimate: float            # s
+
+
+def plan(corner_name, liberty, chain):
+    """The chain's boundary, look-ups and time step at one corner, from its library alone."""
     corner = corner_table.by_name(corner_name)
     liberty = Path(liberty)
+    if not liberty.is_file():
+        raise PathError(f"{liberty}: no such Liberty file")
     library = read.read(liberty)
     expected = f"warmvt_{kit.LIBRARY}__{corner.name}"
     if library.name != expected:
         raise PathError(f"{liberty}: library {library.name!r} is not {expected!r}")
     header = liberty_header.read_header(liberty)
     levels = liberty_header.threshold_voltages(header, corner.vdd)
-    folder = runner.folder() / f"paths_{corner.name}"
-    folder.mkdir(parents=True, exist_ok=True)
 
     # pick the boundary and estimate from the tables
     chain_stages = stages(chain)
@@ -454,6 +468,18 @@ def check_corner(task):
     estimate = max(arrival for arrival, _ in estimates.values()) * header.time
     if not estimate > 0:
         raise PathError(f"{liberty}: the tables give a chain delay of {estimate!r} s")
+    return Plan(corner, liberty, header, levels, chain_stages, transition, load, points, estimates, ramp, tmax,
+                estimate)
+
+
+def check_corner(task):
+    """STA and ngspice arrivals through the chain at one corner."""
+    started = time.time()
+    planned = plan(*task)
+    corner, liberty, header, chain_stages = planned.corner, planned.liberty, planned.header, planned.stages
+    transition, load, estimates, tmax = planned.transition, planned.load, planned.estimates, planned.tmax
+    folder = runner.folder() / f"paths_{corner.name}"
+    folder.mkdir(parents=True, exist_ok=True)
 
     # time the chain both ways
     sta_started = time.time()
@@ -465,12 +491,12 @@ def check_corner(task):
         if abs(sta[edge] - tables) > TABLE_AGREEMENT * abs(tables):
             raise PathError(f"{liberty}: OpenSTA's {edge} arrival {sta[edge]:.6g} s is not the tables' "
                             f"{tables:.6g} s, so the stage slews and loads checked here are not OpenSTA's")
-    spice = spice_delays(corner, chain_stages, levels, ramp, load * header.capacitance,
-                         tmax, estimate, folder)
+    spice = spice_delays(corner, chain_stages, planned.levels, planned.ramp, load * header.capacitance,
+                         tmax, planned.estimate, folder)
 
     rows = [Row(corner.name, edge, sta[edge] * 1e9, spice[edge] * 1e9,
                 relative_error(sta[edge], spice[edge])) for edge in EDGES]
-    return {"corner": corner.name, "rows": rows, "points": points,
+    return {"corner": corner.name, "rows": rows, "points": planned.points,
             "transition_ns": transition * header.time / 1e-9,
             "load_pf": load * header.capacitance / 1e-12,
             "tmax_s": tmax, "sta_s": sta_seconds, "seconds": time.time() - started}
@@ -515,8 +541,8 @@ def report(command, chain, results, failures, worst_row):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="warmvt paths",
-                                     description="Time a chain of cells in OpenSTA and ngspice.")
+    parser = options.Parser(prog="warmvt paths",
+                            description="Time a chain of cells in OpenSTA and ngspice.")
     parser.add_argument("--libraries", type=Path, default=LIBRARIES,
                         help="folder of CORNER.lib files (default %(default)s)")
     parser.add_argument("--corners", nargs="+", help="corner names (default every corner)")
@@ -530,31 +556,32 @@ def main(argv=None):
     skipped = pending.left_out(names, folder=arguments.libraries)
     chosen = arguments.corners or [name for name in names if name not in skipped]
     unknown = [name for name in chosen if name not in names]
+    if unknown:
+        raise PathError(f"no corner {unknown[0]!r}: {corner_table.LIMITS} holds {', '.join(names)}")
     chain = tuple(cell.strip() for cell in arguments.chain.split(",") if cell.strip())
-    failures = [(name, "no such corner") for name in unknown]
+    if not chain:
+        raise PathError(f"--chain {arguments.chain!r} names no cell")
+    failures = []
     tasks = []
     untimed = []
     for name in chosen:
-        if name in unknown:
-            continue
 
         # a corner whose library leaves out a cell of the chain, as the list says, cannot be timed
-        listed = [(cell, pending.covers(pending.cell_key(kit.full_name(cell), name, arguments.libraries)))
+        listed = [(cell, pending.leaves_out(pending.cell_key(kit.full_name(cell), name, arguments.libraries)))
                   for cell in dict.fromkeys(chain)]
         listed = [(cell, row) for cell, row in listed if row]
         if listed:
             untimed += [(name, cell, row[0]) for cell, row in listed]
-            print(f"paths: {name} is not timed: {', '.join(cell for cell, _ in listed)} left out of its "
-                  f"library ({', '.join(row[0] for _, row in listed)})", flush=True)
             continue
-        liberty = arguments.libraries / f"{name}.lib"
-        if not liberty.is_file():
-            failures.append((name, f"{liberty}: no such Liberty file"))
-            continue
-        tasks.append((name, str(liberty), chain))
-    if not chain:
-        failures.append(("chain", "no cells given"))
-        tasks = []
+        tasks.append((name, str(arguments.libraries / f"{name}.lib"), chain))
+
+    # read every library before the first run
+    for task in tasks:
+        plan(*task)
+    for name in dict.fromkeys(name for name, _, _ in untimed):
+        rows = [(cell, key) for corner, cell, key in untimed if corner == name]
+        print(f"paths: {name} is not timed: {', '.join(cell for cell, _ in rows)} left out of its "
+              f"library ({', '.join(key for _, key in rows)})", flush=True)
 
     # run the corners
     print(f"paths: {len(tasks)} corners, chain {', '.join(chain)}", flush=True)
@@ -580,11 +607,14 @@ def main(argv=None):
     if untimed:
         text += "\n" + "\n".join(f"The chain is not timed at {name}, because {cell} is left out of that library "
                                    f"and listed in signoff/pending as {key}." for name, cell, key in untimed) + "\n"
-    provenance.write(arguments.report, command, text)
-    print(f"paths: wrote {arguments.report}")
-
     missed = [row for row in rows if not row.passed]
-    if failures or missed or not rows:
+    passed = not (failures or missed or not rows)
+    target = provenance.destination(arguments.report, passed)
+    provenance.write(target, command, text)
+    print(f"paths: wrote {target}" + ("" if target == arguments.report else
+                                      f", since the check failed; {arguments.report} is kept as it was"))
+
+    if not passed:
         print(f"paths: FAILED, {len(missed)} edges past {100 * BOUND:.0f} %, {len(failures)} runs failed")
         return 1
     print("paths: passed")

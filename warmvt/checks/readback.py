@@ -1,11 +1,10 @@
 """Liberty read back against its records"""
 
-import argparse
 from pathlib import Path
 
 import numpy as np
 
-from warmvt import corners, kit, pending
+from warmvt import corners, kit, options, pending
 from warmvt.cells import nominal
 from warmvt.liberty import header as kit_header
 from warmvt.liberty import read, write
@@ -363,12 +362,12 @@ def differences(library, records=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="warmvt readback",
-                                     description="Compare written libraries with their records.")
+    parser = options.Parser(prog="warmvt readback",
+                            description="Compare written libraries with their records.")
     parser.add_argument("libraries", nargs="*", help="Liberty files (default every pending library)")
-    options = parser.parse_args(argv)
+    arguments = parser.parse_args(argv)
     try:
-        paths = [Path(path) for path in options.libraries] or pending.libraries()
+        paths = [Path(path) for path in arguments.libraries] or pending.libraries()
     except (pending.PendingError, corners.CornerError) as error:
         print(f"readback: {error}")
         return 1

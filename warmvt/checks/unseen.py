@@ -1,6 +1,5 @@
 """Unseen-point gate"""
 
-import argparse
 import json
 import sys
 import zlib
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from warmvt import corners as corner_table
-from warmvt import kit, pending, runner
+from warmvt import kit, options, pending, runner
 from warmvt.cells import function, nominal
 from warmvt.liberty import header as liberty_header
 from warmvt.liberty import read
@@ -153,18 +152,26 @@ def _slowest(cell, library):
     return slowest
 
 
-def check_library(path, notes=None):
-    """Every timing table of one library at its drawn points; returns result rows.
-
-    A disable arc's transitions are the writer's scalar 0 and no measurement, so they
-    are not compared; where notes is a list, each is named in it.
-    """
+def survey(path):
+    """A library's corner, header and tables, with each cell's window scale from its record."""
     path = Path(path)
     library = read.read(path)
     header = liberty_header.from_group(library.group, path.name)
     corner_name = library.attributes.get("default_operating_conditions", "").strip('"')
     corner_table.by_name(corner_name)
     found = _library_points(library, header)
+    slowest = {kit.short_name(name): _slowest(kit.short_name(name), path) for name, *_ in found}
+    return corner_name, header, found, slowest
+
+
+def check_library(path, notes=None, surveyed=None):
+    """Every timing table of one library at its drawn points; returns result rows.
+
+    A disable arc's transitions are the writer's scalar 0 and no measurement, so they
+    are not compared; where notes is a list, each is named in it. surveyed is the
+    library's survey where it was read already.
+    """
+    corner_name, header, found, slowest = surveyed or survey(path)
 
     # find the disable pulls of three-state cells
     disabled = sorted({kit.short_name(name) for name, _, timing, _, _ in found
@@ -186,7 +193,7 @@ def check_library(path, notes=None):
         points = draw(slews, loads, label)
         edges = input_edges(cell, timing.related_pin, timing.timing_type)
         for edge in edges:
-            tasks.append((cell, corner_name, timing.related_pin, edge, points, _slowest(cell, path),
+            tasks.append((cell, corner_name, timing.related_pin, edge, points, slowest[cell],
                           timing.timing_type, resistances.get(cell, ()) if timing.timing_type == DISABLE else ()))
         tables.append((name, pin, timing, points, edges))
     results, failures = runner.run(simulate, tasks, f"unseen-{corner_name}")
@@ -248,7 +255,7 @@ def summary(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="warmvt unseen")
+    parser = options.Parser(prog="warmvt unseen")
     parser.add_argument("libraries", nargs="*")
     parser.add_argument("--report", default=str(REPORT))
     args = parser.parse_args(argv)
@@ -256,10 +263,13 @@ def main(argv=None):
     if not paths:
         print("unseen: no library to check", file=sys.stderr)
         return 1
+
+    # read every library and its records before the first run
+    surveys = [survey(path) for path in paths]
     rows, notes = [], []
-    for path in paths:
+    for path, surveyed in zip(paths, surveys):
         print(f"unseen: {path}", file=sys.stderr, flush=True)
-        rows += check_library(path, notes)
+        rows += check_library(path, notes, surveyed)
     for note in notes:
         print(f"unseen: not compared, the writer's constant 0: {note}", file=sys.stderr)
     lines = summary(rows)
@@ -271,8 +281,9 @@ def main(argv=None):
     corner_lines = ["| corner | median error (%) | worst error (%) | histogram |", "|---|---|---|---|"]
     corner_lines += [f"| {corner} | {median:.2f} | {largest:.2f} | {path} |"
                      for corner, (median, largest, path) in spread.items()]
+    target = provenance.destination(args.report, not misses)
     provenance.write(
-        args.report, "python -m warmvt unseen",
+        target, "python -m warmvt unseen",
         "\n# Unseen points\n\n"
         "The libraries under build/lib/ci are read back. Each table is compared with direct "
         f"ngspice at {POINTS} fixed-seed points strictly inside its grid cells, the last interval "
@@ -288,4 +299,6 @@ def main(argv=None):
     for row in misses:
         print(f"unseen: MISS {row['corner']} {row['cell']} {row['table']} {row['error_pct']:.2f} %",
               file=sys.stderr)
+    if Path(target) != Path(args.report):
+        print(f"unseen: wrote {target}, since the check failed; {args.report} is kept as it was", file=sys.stderr)
     return 1 if misses else 0

@@ -171,6 +171,27 @@ def read_header(path=None):
     return from_group(libraries[0], path.name)
 
 
+def written(library, path):
+    """Header of a library written here, and the corner of the lock it was made at.
+
+    The corner is the default operating condition, and nom_voltage must be its vdd.
+    """
+    from warmvt import corners as corner_table
+
+    header = from_group(library.group, str(path))
+    corner_name = library.attributes.get("default_operating_conditions", "").strip('"')
+    if not corner_name:
+        raise HeaderError(f"{path}: no default_operating_conditions")
+    try:
+        corner = corner_table.by_name(corner_name)
+    except corner_table.CornerError as error:
+        raise HeaderError(f"{path}: {error}") from error
+    nominal_voltage = read.number(library.attributes.get("nom_voltage"), f"{path} nom_voltage")
+    if abs(nominal_voltage - corner.vdd) > 1e-9:
+        raise HeaderError(f"{path}: nom_voltage {nominal_voltage} is not {corner_name}'s vdd {corner.vdd}")
+    return header, corner
+
+
 def threshold_voltages(header, vdd):
     """Absolute threshold voltages at a supply, keyed like the attributes without _pct."""
     vdd = float(vdd)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from warmvt import files
 from warmvt.liberty import table as lookup_table
 
 TOKEN = re.compile(r"""
@@ -346,7 +347,7 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: no such file")
-    return read_text(path.read_text(), str(path))
+    return read_text(files.read_text(path, LibertyError), str(path))
 
 
 def written_arcs(lib_path):

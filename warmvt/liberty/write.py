@@ -6,7 +6,7 @@ import os
 import re
 from pathlib import Path
 
-from warmvt import __version__, corners, kit
+from warmvt import __version__, corners, files, kit
 from warmvt.liberty import header as kit_header
 
 TIMING_TABLES = (
@@ -91,7 +91,7 @@ def load_cell(path):
     if not path.is_file():
         raise WriteError(f"{path}: no such file")
     try:
-        data = json.loads(path.read_text())
+        data = json.loads(files.read_text(path, WriteError))
     except json.JSONDecodeError as error:
         raise WriteError(f"{path}: {error}") from error
     if not isinstance(data, dict):
@@ -399,14 +399,23 @@ def library_text(corner_name, cells, header, header_path):
     return "\n".join(lines) + "\n"
 
 
-def write(corner_name, json_paths, out_path, header_path=None):
-    """Write one corner's library holding every given cell."""
+def write(corner_name, json_paths, out_path, header_path=None, sources=None):
+    """Write one corner's library holding every given cell.
+
+    sources, where given, are the record paths that the library names in place of
+    json_paths, for records read from a staging folder before they are moved there.
+    """
     json_paths = [Path(path) for path in json_paths]
     if not json_paths:
         raise WriteError(f"{corner_name}: no characterisation files")
     header_path = Path(header_path) if header_path is not None else kit.liberty(kit_header.REFERENCE_CORNER)
     header = kit_header.read_header(header_path)
     cells = [load_cell(path) for path in json_paths]
+    if sources is not None:
+        if len(sources) != len(cells):
+            raise WriteError(f"{corner_name}: {len(sources)} source names for {len(cells)} records")
+        for data, source in zip(cells, sources):
+            data["_source"] = Path(source)
     text = library_text(corner_name, cells, header, header_path)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

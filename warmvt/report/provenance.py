@@ -4,6 +4,9 @@ import os
 import subprocess
 from pathlib import Path
 
+REPORTS = Path("reports")
+FAILED = Path("build/report")
+
 
 def commit():
     """The commit the tree stands on, and whether it has local changes."""
@@ -36,3 +39,11 @@ def write(path, command, body, prefix=""):
     temporary.write_text(f"{prefix}Made by `{command}` at {commit()}.\n{body}")
     os.replace(temporary, path)
     return True
+
+
+def destination(path, passed):
+    """Where a report goes: a failing one is written under build/report, never over a committed one."""
+    path = Path(path)
+    if passed or not path.resolve().is_relative_to(REPORTS.resolve()):
+        return path
+    return FAILED / path.name

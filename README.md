@@ -33,12 +33,16 @@ The device kit has commands of its own, each writing one report under reports/:
 
 The steps can also be run one at a time with `python3 -m warmvt extract`, `screen`,
 `characterise`, `liberty`, `checks` (which runs `arcs`, `readback`, `limits`, `energy`,
-`unseen`, `paths` and `mapping`) and `pending`. `characterise --cells buf_1` remakes
-buf_1 in the CI libraries and keeps clkinv_8 from its record. Any other set of cells
-goes to a folder of its own, given with `--out build/lib/NAME`. A wrong cell or corner
-name, a broken netlist or a library folder that cannot be written stops the command
-with one line before any simulation starts, and a library is only replaced once every
-cell of its corner has passed.
+`capacitance`, `unseen`, `paths` and `mapping`) and `pending`. `characterise --cells buf_1`
+remakes buf_1 in the CI libraries and keeps clkinv_8 from its record. Any other set of
+cells goes to a folder of its own, given with `--out build/lib/NAME`, whose records are
+kept under build/char/NAME. A library folder elsewhere gets a record folder named by its
+whole path, so two folders never share records. A wrong cell or corner name, an unknown
+option, a broken or non-UTF-8 netlist or pending list, or an output folder that cannot be
+written stops the command with one line before any simulation starts. A library, and the
+records of its cells, are only replaced once every cell of its corner has passed. A check
+that fails writes its report under build/report and leaves the committed one in reports/
+as it was.
 
 ## Settings
 
@@ -50,7 +54,8 @@ cell of its corner has passed.
 | `WARMVT_CACHE` | build/cache | the job cache, which lets an interrupted build resume |
 
 Only one build runs in a tree at a time. A second one is refused while build/warmvt.lock
-is held.
+is held. Ctrl-C and SIGTERM stop the workers at once and end the command with 130 and 143,
+and the sessions that finished stay in build/cache.
 
 ## Run times
 
