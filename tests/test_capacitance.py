@@ -174,7 +174,7 @@ def test_missing_and_garbled_library_fail_before_any_run(tmp_path, monkeypatch, 
         print(failed)
         assert len(failed) == 1 and path.name in failed[0]
     assert committed.read_text() == before
-    assert (tmp_path / "build" / "report" / "capacitance.md").exists()
+    assert not (tmp_path / "build" / "report" / "capacitance.md").exists()
 
 
 @pytest.mark.parametrize("old, new, message", [

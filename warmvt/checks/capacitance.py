@@ -451,7 +451,6 @@ def check_libraries(paths):
         except (CapacitanceError, read.LibertyError, corner_table.CornerError,
                 function.FunctionError, liberty_header.HeaderError) as error:
             failures.append(str(error).splitlines()[0])
-            print(f"capacitance: FAIL {failures[-1]}", file=sys.stderr)
             continue
         for entry in entries:
             cell_rows = []
@@ -574,6 +573,9 @@ def main(argv=None):
         print("capacitance: no library to check", file=sys.stderr)
         return 1
     rows, failures = check_libraries(paths)
+    if failures and not rows:
+        print(f"capacitance: FAIL {failures[0]}; nothing is simulated", file=sys.stderr)
+        return 1
     for row in rows:
         if row["result"] != "pass":
             print(f"capacitance: {row['result'].upper()} {row['corner']} {kit.short_name(row['cell'])} "
