@@ -37,7 +37,7 @@ First review
        exceeds channel leakage, and leakage from VPWR alone is negative at hotidle.
      - The turn-on gate applies to forward bias only, on extracted netlists. Leakage
        sums all four supplies.
-     - Leakage over four supplies is built (warmvt/cells/nominal.py, ``leakage``) and
+     - Leakage over four supplies is built (warmvt/cells/probe.py, ``leakage``) and
        judged by signoff's arcs check. The body-current report and the turn-on gate
        are not built yet (unbuilt:cells:body-current).
    * - R3

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from warmvt import runner
-from warmvt.cells import nominal
+from warmvt.cells import arc
 from warmvt.spice import cache
 
 RC = """* warmvt cache test: an RC stage with a temperature-dependent resistor
@@ -133,14 +133,14 @@ def test_an_interrupted_build_reruns_no_finished_session(extracted, folder):
     """Sessions of clkinv_8 at tt_025C_1v80: two run, then all four; only two load a deck."""
     slowest = 2e-9
     points = [[(50e-12, 5e-15)], [(200e-12, 5e-15)], [(50e-12, 20e-15)], [(200e-12, 20e-15)]]
-    sessions = [nominal.Session("clkinv_8", "tt_025C_1v80", "A", edge, ((),), slowest, point)
+    sessions = [arc.Session("clkinv_8", "tt_025C_1v80", "A", edge, ((),), slowest, point)
                 for point in points[:2] for edge in ("rise",)]
-    sessions += [nominal.Session("clkinv_8", "tt_025C_1v80", "A", "fall", ((),), slowest, point)
+    sessions += [arc.Session("clkinv_8", "tt_025C_1v80", "A", "fall", ((),), slowest, point)
                  for point in points[2:]]
-    first, failed = runner.run(nominal.run_session, sessions[:2], "cache-test", count=1)
+    first, failed = runner.run(arc.run_session, sessions[:2], "cache-test", count=1)
     assert not failed
     loads_first = sum(result.pop("deck_loads") for result in first)
-    every, failed = runner.run(nominal.run_session, sessions, "cache-test", count=1)
+    every, failed = runner.run(arc.run_session, sessions, "cache-test", count=1)
     assert not failed
     loads_every = sum(result.pop("deck_loads") for result in every)
     print(f"first run: 2 sessions, {loads_first} deck loads; rerun of all 4: {loads_every} deck loads")

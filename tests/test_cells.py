@@ -9,7 +9,7 @@ import pytest
 from scipy.integrate import simpson
 
 from warmvt import corners, kit, runner
-from warmvt.cells import extract, function, nominal
+from warmvt.cells import arc, extract, function, nominal, probe
 from warmvt.checks import arcs as arc_check
 from warmvt.liberty import write
 from warmvt.spice import cache, deck, measure
@@ -53,14 +53,14 @@ class Recorded(cache.Job):
 
 
 def recorded_jobs(monkeypatch):
-    """Make nominal build Recorded jobs; returns the list they are appended to."""
+    """Make the arc sessions build Recorded jobs; returns the list they are appended to."""
     jobs = []
 
     def build(text):
-        jobs.append(Recorded(text, code=(Path(nominal.__file__), Path(measure.__file__))))
+        jobs.append(Recorded(text, code=arc.JOB_CODE))
         return jobs[-1]
 
-    monkeypatch.setattr(nominal, "_job", build)
+    monkeypatch.setattr(arc, "_job", build)
     return jobs
 
 
@@ -89,14 +89,14 @@ def synthetic_store(cell, delay_factor=None, transition_factor=None):
     A factor function takes (pin, edge, side, slew index, load index); by default 1.
     """
     store = {}
-    for arc in function.arcs(cell):
+    for cell_arc in function.arcs(cell):
         for edge in ("rise", "fall"):
-            results = store.setdefault((cell, NEARVT, arc.related_pin, edge), {})
-            for side in arc.side_states:
-                out_edge = nominal.output_edge(cell, arc.related_pin, edge, side)
+            results = store.setdefault((cell, NEARVT, cell_arc.related_pin, edge), {})
+            for side in cell_arc.side_states:
+                out_edge = arc.output_edge(cell, cell_arc.related_pin, edge, side)
                 for i, slew in enumerate(SLEWS):
                     for j, load in enumerate(LOADS):
-                        where = (arc.related_pin, edge, side, i, j)
+                        where = (cell_arc.related_pin, edge, side, i, j)
                         delay = (delay_factor(*where) if delay_factor else 1.0) * base_delay(slew, load)
                         transition = ((transition_factor(*where) if transition_factor else 1.0)
                                       * base_transition(slew, load))
@@ -197,7 +197,7 @@ def test_mux2i_select_edges_by_hand():
     expected = {("rise", S_FOR_RISE): "fall", ("rise", S_FOR_FALL): "rise",
                 ("fall", S_FOR_RISE): "rise", ("fall", S_FOR_FALL): "fall"}
     for (edge, side), out_edge in expected.items():
-        found = nominal.output_edge("mux2i_1", "S", edge, side)
+        found = arc.output_edge("mux2i_1", "S", edge, side)
         print(f"S {edge} with {function.state_string(dict(side))}: Y {found}")
         assert found == out_edge
 
@@ -392,7 +392,7 @@ def z_capacitance_ac(corner, frequency):
     text = deck.render("output", cell=kit.full_name("ebufn_4"), corner=corner.name,
                        header=deck.header(runner.folder(), corner), netlist=deck.netlist("ebufn_4"),
                        supplies=deck.supplies(corner),
-                       sides=nominal._side_sources(corner, nominal.off_state("ebufn_4")),
+                       sides=arc.side_sources(corner, probe.off_state("ebufn_4")),
                        vdd=f"{corner.vdd:.9g}", instance=deck.instance("ebufn_4", nets=nets), out_net="z")
     spice = cache.Job(text, code=(Path(__file__),))
     try:
@@ -408,8 +408,8 @@ def z_ramps(cells):
     """0 to 100 % time of the ramp that cell_probe drives Z with, per corner."""
     ramps = {}
     for name in (TT, NEARVT):
-        fo4 = nominal.corner_probe(name)
-        ramps[name] = fo4["fo4_transition_s"] / nominal.levels(corners.by_name(name)).slew_span
+        fo4 = probe.corner_probe(name)
+        ramps[name] = fo4["fo4_transition_s"] / arc.levels(corners.by_name(name)).slew_span
         print(f"{name}: Z ramp {ramps[name]:.4g} s")
     return ramps
 
@@ -444,7 +444,7 @@ def test_z_capacitance_against_ac(z_ramps, z_references, name):
     gate drive, so the node follows and the fall is compared with quasi-static runs.
     """
     corner = corners.by_name(name)
-    found = nominal.output_capacitance("ebufn_4", corner, z_ramps[name], runner.folder())
+    found = probe.output_capacitance("ebufn_4", corner, z_ramps[name], runner.folder())
     references = z_references[name]
     print(z_report(name, found, references))
     for edge in ("rise", "fall"):
@@ -457,8 +457,8 @@ def test_z_capacitance_against_ac(z_ramps, z_references, name):
 @pytest.mark.parametrize("name", [TT, NEARVT])
 def test_z_capacitance_with_the_driver_on_is_rejected(z_ramps, z_references, monkeypatch, name):
     corner = corners.by_name(name)
-    monkeypatch.setattr(nominal, "off_state", lambda cell: (("A", 0), ("TE_B", 0)))
-    found = nominal.output_capacitance("ebufn_4", corner, z_ramps[name], runner.folder())
+    monkeypatch.setattr(probe, "off_state", lambda cell: (("A", 0), ("TE_B", 0)))
+    found = probe.output_capacitance("ebufn_4", corner, z_ramps[name], runner.folder())
     references = z_references[name]
     print("driver on, " + z_report(name, found, references))
     for edge in ("rise", "fall"):
@@ -468,36 +468,36 @@ def test_z_capacitance_with_the_driver_on_is_rejected(z_ramps, z_references, mon
 @pytest.mark.parametrize("name", [TT, NEARVT])
 def test_nand3_pin_capacitance_against_ac(cells, name):
     corner = corners.by_name(name)
-    lv = nominal.levels(corner)
+    lv = arc.levels(corner)
     side = (("B", 1), ("C", 1))
     slew, load, scale = PIN_POINTS[name]
 
     # charge over swing from one transient point per edge
-    spice = nominal._job(nominal._deck("nand3_2", corner, "A", side, runner.folder()))
+    spice = arc._job(arc.deck_text("nand3_2", corner, "A", side, runner.folder()))
     found = {}
     try:
-        nominal._set_sides(spice, corner, side)
+        arc.set_sides(spice, corner, side)
         for edge in ("rise", "fall"):
-            out_edge = nominal.output_edge("nand3_2", "A", edge, side)
-            point = nominal.transient(spice, corner, lv, ("a", "y"), edge, out_edge, slew, load, scale,
-                                      60 * scale, (0.0, 0.0))
+            out_edge = arc.output_edge("nand3_2", "A", edge, side)
+            point = arc.transient(spice, corner, lv, ("a", "y"), edge, out_edge, slew, load, scale,
+                                  60 * scale, (0.0, 0.0))
             found[edge] = abs(point.charge) / corner.vdd
     finally:
         spice.close()
 
     # ac runs at both rails on a fresh load, as the probe takes them
-    spice = nominal._job(nominal._deck("nand3_2", corner, "A", side, runner.folder()))
+    spice = arc._job(arc.deck_text("nand3_2", corner, "A", side, runner.folder()))
     try:
         rails = [ac_capacitance(spice, "vin", level, 1e6) for level in (0.0, corner.vdd)]
     finally:
         spice.close()
-    probe = nominal._drive("nand3_2", corner, "A", side, runner.folder())[0]
+    probed = probe.pin_drive("nand3_2", corner, "A", side, runner.folder())[0]
     reference = float(np.mean(rails))
     print(f"{name}: nand3_2 A charge over swing rise {found['rise'] * 1e15:.3f} fF, fall "
           f"{found['fall'] * 1e15:.3f} fF; ac at 0 and vdd {rails[0] * 1e15:.3f} and "
-          f"{rails[1] * 1e15:.3f} fF, mean {reference * 1e15:.3f} fF (probe {probe * 1e15:.3f} fF); "
+          f"{rails[1] * 1e15:.3f} fF, mean {reference * 1e15:.3f} fF (probe {probed * 1e15:.3f} fF); "
           f"transient over ac {found['rise'] / reference:.3f}")
-    assert probe == pytest.approx(reference, rel=1e-9, abs=0)
+    assert probed == pytest.approx(reference, rel=1e-9, abs=0)
     for edge in ("rise", "fall"):
         assert agrees(found[edge], reference, PIN_TOLERANCE)
         assert not agrees(2 * found[edge], reference, PIN_TOLERANCE)
@@ -513,20 +513,20 @@ DISABLE_TOLERANCE = 0.1
 
 @pytest.fixture(scope="module")
 def tt_probe(cells):
-    fo4 = nominal.corner_probe(TT)
-    return nominal.cell_probe(("ebufn_4", TT, fo4))
+    fo4 = probe.corner_probe(TT)
+    return probe.cell_probe(("ebufn_4", TT, fo4))
 
 
 def on_currents(corner):
     """Driver on-currents at Z = vdd / 2: pull-up with A high, pull-down with A low."""
-    _, current = nominal._drive("ebufn_4", corner, "A", (("TE_B", 0),), runner.folder())
+    _, current = probe.pin_drive("ebufn_4", corner, "A", (("TE_B", 0),), runner.folder())
     return {"up": current["rise"], "down": current["fall"]}
 
 
 def disable_by_hand(corner, resistance, capacitance, start, pull_rail):
     """Time for an RC relaxation from start towards pull_rail to cover DISABLE_SHARE of vdd."""
     gap = abs(pull_rail - start)
-    return resistance * capacitance * math.log(gap / (gap - nominal.DISABLE_SHARE * corner.vdd))
+    return resistance * capacitance * math.log(gap / (gap - arc.DISABLE_SHARE * corner.vdd))
 
 
 def test_disable_delay_by_hand(cells, tt_probe, monkeypatch):
@@ -540,16 +540,16 @@ def test_disable_delay_by_hand(cells, tt_probe, monkeypatch):
     output = float(np.mean(list(tt_probe["output_capacitance_f"].values())))
 
     # pull against the on-current towards the driven level
-    hand = {(("A", 0),): (corner.vdd / (nominal.PULL_SHARE * current["down"]), corner.vdd),
-            (("A", 1),): (corner.vdd / (nominal.PULL_SHARE * current["up"]), 0.0)}
+    hand = {(("A", 0),): (corner.vdd / (probe.PULL_SHARE * current["down"]), corner.vdd),
+            (("A", 1),): (corner.vdd / (probe.PULL_SHARE * current["up"]), 0.0)}
 
     # run both sides on one deck load, as the characteriser does
     jobs = recorded_jobs(monkeypatch)
     slowest = max(resistance for resistance, _ in hand.values()) * (DISABLE_LOAD + output)
-    session = nominal.Session("ebufn_4", TT, "TE_B", "rise", tuple(hand), slowest,
-                              [(DISABLE_SLEW, DISABLE_LOAD)], timing_type="three_state_disable",
-                              pulls=tuple(tt_probe["pulls_ohm"]))
-    results = nominal.run_session(session)
+    session = arc.Session("ebufn_4", TT, "TE_B", "rise", tuple(hand), slowest,
+                          [(DISABLE_SLEW, DISABLE_LOAD)], timing_type="three_state_disable",
+                          pulls=tuple(tt_probe["pulls_ohm"]))
+    results = arc.run_session(session)
     runs = final_runs(jobs[0], "disable")
     assert len(runs) == len(hand)
 
@@ -567,26 +567,26 @@ def test_disable_delay_by_hand(cells, tt_probe, monkeypatch):
 @pytest.mark.parametrize("side, out_edge", [((("A", 0),), "rise"), ((("A", 1),), "fall")])
 def test_disable_pull_to_the_driven_rail_never_gives_a_delay(cells, tt_probe, side, out_edge):
     corner = corners.by_name(TT)
-    lv = nominal.levels(corner)
+    lv = arc.levels(corner)
     pull = tt_probe["pulls_ohm"][0 if out_edge == "rise" else 1]
     wrong = "fall" if out_edge == "rise" else "rise"
     tau = pull * DISABLE_LOAD
-    spice = nominal._job(nominal._deck("ebufn_4", corner, "TE_B", side, runner.folder(), template="tristate"))
+    spice = arc._job(arc.deck_text("ebufn_4", corner, "TE_B", side, runner.folder(), template="tristate"))
     try:
-        nominal._set_sides(spice, corner, side)
-        nominal._hold(spice, corner)
+        arc.set_sides(spice, corner, side)
+        arc._hold(spice, corner)
 
         # pull to the other rail: a delay well inside a window of three tau
-        nominal._pull(spice, corner, out_edge, pull)
-        point = nominal.disable_transient(spice, corner, lv, ("te_b", "z"), "rise", out_edge, DISABLE_SLEW,
-                                          DISABLE_LOAD, tau / 10, 3 * tau, (0.0, 0.0))
+        arc._pull(spice, corner, out_edge, pull)
+        point = arc.disable_transient(spice, corner, lv, ("te_b", "z"), "rise", out_edge, DISABLE_SLEW,
+                                      DISABLE_LOAD, tau / 10, 3 * tau, (0.0, 0.0))
 
         # pull to the driven rail in the same window
-        nominal._pull(spice, corner, wrong, pull)
-        with pytest.raises((nominal.CharacterisationError, measure.MeasureError),
+        arc._pull(spice, corner, wrong, pull)
+        with pytest.raises((arc.CharacterisationError, measure.MeasureError),
                            match=f"no {out_edge} through") as raised:
-            nominal.disable_transient(spice, corner, lv, ("te_b", "z"), "rise", out_edge, DISABLE_SLEW,
-                                      DISABLE_LOAD, tau / 10, 3 * tau, (0.0, 0.0))
+            arc.disable_transient(spice, corner, lv, ("te_b", "z"), "rise", out_edge, DISABLE_SLEW,
+                                  DISABLE_LOAD, tau / 10, 3 * tau, (0.0, 0.0))
     finally:
         spice.close()
     print(f"{function.state_string(dict(side))}: pulled to the other rail, delay {point.delay:.5g} s; "
@@ -599,9 +599,9 @@ def test_enabled_output_starts_at_the_other_rail(cells, monkeypatch):
 
     # run both sides with Z's first sample kept
     sides = ((("A", 0),), (("A", 1),))
-    session = nominal.Session("ebufn_4", TT, "TE_B", "fall", sides, 500e-12, [(50e-12, 50e-15)],
-                              timing_type="three_state_enable")
-    results = nominal.run_session(session)
+    session = arc.Session("ebufn_4", TT, "TE_B", "fall", sides, 500e-12, [(50e-12, 50e-15)],
+                          timing_type="three_state_enable")
+    results = arc.run_session(session)
     runs = final_runs(jobs[0], "timing")
     assert len(runs) == len(sides)
     for side, run in zip(sides, runs):
@@ -629,43 +629,43 @@ def test_hold_drift_just_inside_and_past_the_limit(share, fails, sign):
     print(f"held at {level} V, found {found:.6f} V ({100 * share:.2f} % of vdd): "
           f"{'fails' if fails else 'passes'}")
     if fails:
-        with pytest.raises(nominal.CharacterisationError, match="held output"):
-            nominal.check_hold(found, level, vdd, "test")
+        with pytest.raises(arc.CharacterisationError, match="held output"):
+            arc.check_hold(found, level, vdd, "test")
     else:
-        nominal.check_hold(found, level, vdd, "test")
+        arc.check_hold(found, level, vdd, "test")
 
 
 def enable_point(spice, corner, hold=None):
-    lv = nominal.levels(corner)
+    lv = arc.levels(corner)
     window = 10 * lv.ramp(ENABLE_SLEW)
-    return nominal.transient(spice, corner, lv, ("te_b", "z"), "fall", "rise", ENABLE_SLEW, ENABLE_LOAD,
-                             1e-6, window, (0.0, 0.0), energy=False, hold=hold)
+    return arc.transient(spice, corner, lv, ("te_b", "z"), "fall", "rise", ENABLE_SLEW, ENABLE_LOAD,
+                         1e-6, window, (0.0, 0.0), energy=False, hold=hold)
 
 
 def enable_session(corner, extra=""):
-    text = nominal._deck("ebufn_4", corner, "TE_B", ENABLE_SIDE, runner.folder(), template="tristate")
+    text = arc.deck_text("ebufn_4", corner, "TE_B", ENABLE_SIDE, runner.folder(), template="tristate")
     if extra:
         text = text.replace("\n.end", f"\n{extra}\n.end")
-    spice = nominal._job(text)
-    nominal._set_sides(spice, corner, ENABLE_SIDE)
-    nominal._hold(spice, corner)
-    nominal._pull(spice, corner)
+    spice = arc._job(text)
+    arc.set_sides(spice, corner, ENABLE_SIDE)
+    arc._hold(spice, corner)
+    arc._pull(spice, corner)
     return spice
 
 
 def test_hold_that_ends_before_the_ramp_fails(cells, monkeypatch):
     corner = corners.by_name(HOTIDLE)
-    held = nominal._hold
+    held = arc._hold
 
     # let the hold go 1 fs into the transient, as the enable arc once did
     def early(spice, corner, level=None, until=None, fade=None):
         return held(spice, corner, level, until=None if level is None else 1e-15,
                     fade=None if level is None else 1e-15)
 
-    monkeypatch.setattr(nominal, "_hold", early)
+    monkeypatch.setattr(arc, "_hold", early)
     spice = enable_session(corner)
     try:
-        with pytest.raises(nominal.CharacterisationError, match="held output") as raised:
+        with pytest.raises(arc.CharacterisationError, match="held output") as raised:
             enable_point(spice, corner, hold=0.0)
     finally:
         spice.close()
@@ -674,7 +674,7 @@ def test_hold_that_ends_before_the_ramp_fails(cells, monkeypatch):
 
 def test_enable_delay_against_an_ideal_source_until_the_ramp(cells):
     corner = corners.by_name(HOTIDLE)
-    lv = nominal.levels(corner)
+    lv = arc.levels(corner)
     start = lv.ramp(ENABLE_SLEW) / 10
 
     # the characteriser's hold

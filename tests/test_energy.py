@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from warmvt.cells import nominal
+from warmvt.cells import arc
 from warmvt.checks import energy
 from warmvt.liberty import read, write
 
@@ -315,7 +315,7 @@ def test_case_one_passes_and_its_old_cv2_fault_is_caught(extracted, tmp_path):
     judged = energy.judge(value, other, load, corner.vdd, simulated)
 
     # the old code took the whole C vdd^2, though the run stops at SETTLE of the swing
-    old = value - (1 - nominal.SETTLE) * load * corner.vdd ** 2
+    old = value - (1 - arc.SETTLE) * load * corner.vdd ** 2
     old_judged = energy.judge(old, other, load, corner.vdd, simulated)
     print(f"slew {entry['slews'][i] * 1e9:.4g} ns, load {load * 1e12:.4g} pF: library {value / FEMTO:.4f} fJ, "
           f"second simulation {simulated / FEMTO:.4f} fJ, bound {judged['bound_j'] / FEMTO:.4f} fJ, "

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from warmvt import corners, runner
-from warmvt.cells import nominal
+from warmvt.cells import arc, grid, nominal, probe
 from warmvt.spice import deck, measure
 from warmvt.spice.ngspice import SpiceError, instance
 
@@ -15,19 +15,19 @@ TT = "tt_025C_1v80"
 
 
 def _session_deck(cell, corner):
-    return nominal._job(nominal._deck(cell, corner, "A", (), runner.folder()))
+    return arc._job(arc.deck_text(cell, corner, "A", (), runner.folder()))
 
 
 def _run(spice, corner, lv, slew, load, edge="rise"):
-    out_edge = nominal.output_edge("clkinv_8", "A", edge, ())
+    out_edge = arc.output_edge("clkinv_8", "A", edge, ())
     scale = 100e-12
-    return nominal.transient(spice, corner, lv, ("a", "y"), edge, out_edge, slew, load, scale,
-                             20e-9, (0.0, 0.0))
+    return arc.transient(spice, corner, lv, ("a", "y"), edge, out_edge, slew, load, scale,
+                         20e-9, (0.0, 0.0))
 
 
 def test_grid_move_and_back_gives_identical_delay(extracted):
     corner = corners.by_name(TT)
-    lv = nominal.levels(corner)
+    lv = arc.levels(corner)
     spice = _session_deck("clkinv_8", corner)
     try:
         first = _run(spice, corner, lv, 100e-12, 20e-15)
@@ -44,7 +44,7 @@ def test_grid_move_and_back_gives_identical_delay(extracted):
 def test_pin_capacitance_against_current_charging(extracted):
     """Charge over swing from the ramp run against a constant current charging the pin."""
     corner = corners.by_name(TT)
-    lv = nominal.levels(corner)
+    lv = arc.levels(corner)
     slew, load = 100e-12, 20e-15
     spice = _session_deck("clkinv_8", corner)
     try:
@@ -88,11 +88,11 @@ def test_pin_capacitance_against_current_charging(extracted):
     (-2e-9, 3e-9, 2e-9),       # a negative delay counts by its size
 ])
 def test_step_scale(delay, transition, expected):
-    assert nominal.step_scale(delay, transition) == pytest.approx(expected)
+    assert arc.step_scale(delay, transition) == pytest.approx(expected)
 
 
 def test_ramp_points_are_a_straight_line_in_equal_pieces():
-    text = nominal.ramp_points(1e-12, 10e-12, 0.5, 0.0, 5)
+    text = arc.ramp_points(1e-12, 10e-12, 0.5, 0.0, 5)
     values = [float(word) for word in text.split()]
     times, volts = values[0::2], values[1::2]
     assert times == pytest.approx([0, 1e-12, 3e-12, 5e-12, 7e-12, 9e-12, 11e-12])
@@ -106,19 +106,19 @@ def test_pieced_ramp_against_a_step_of_a_fiftieth_of_the_ramp(extracted):
     some forty thousand steps, and the two must agree on delay and transition.
     """
     corner = corners.by_name(TT)
-    lv = nominal.levels(corner)
+    lv = arc.levels(corner)
     slew, load = 4e-12, 2.9e-12
     spice = _session_deck("clkinv_8", corner)
     try:
-        point = nominal.transient(spice, corner, lv, ("a", "y"), "fall", "rise", slew, load, 50e-12,
-                                  40e-9, (0.0, 0.0))
+        point = arc.transient(spice, corner, lv, ("a", "y"), "fall", "rise", slew, load, 50e-12,
+                              40e-9, (0.0, 0.0))
     finally:
         spice.close()
 
     ramp = lv.ramp(slew)
     start = ramp / 10
     spice = instance()
-    spice.load(nominal._deck("clkinv_8", corner, "A", (), runner.folder()))
+    spice.load(arc.deck_text("clkinv_8", corner, "A", (), runner.folder()))
     try:
         spice.command(f"alter @vin[pwl] = [ 0 {corner.vdd} {start} {corner.vdd} {start + ramp} 0 ]")
         spice.command(f"alter cload = {load}")
@@ -132,17 +132,17 @@ def test_pieced_ramp_against_a_step_of_a_fiftieth_of_the_ramp(extracted):
 
         # run on for the energy, as the characterisation does
         spice.command("delete all")
-        spice.command(f"stop when time > {time_axis[-1] + nominal.ENERGY_TAIL * transition}")
+        spice.command(f"stop when time > {time_axis[-1] + arc.ENERGY_TAIL * transition}")
         spice.command("resume")
         time_axis, vout = spice.vector("time"), spice.vector("y")
         power = sum(-volts * spice.vector(f"v{name}#branch")
-                    for name, volts in nominal._supply_volts(corner).items())
+                    for name, volts in arc.supply_volts(corner).items())
         steps = len(time_axis)
         spice.command("destroy all")
     finally:
         spice.command("remcirc")
     energy = measure.integral(time_axis, power, 0.0, time_axis[-1])
-    energy -= nominal.load_energy(corner.vdd, load, vout[0], vout[-1], "rise")
+    energy -= arc.load_energy(corner.vdd, load, vout[0], vout[-1], "rise")
     print(f"pieced ramp: delay {point.delay:.6e} s, transition {point.transition:.6e} s, energy "
           f"{point.energy:.6e} J; tmax of a fiftieth of the ramp ({steps} points): {delay:.6e} s, "
           f"{transition:.6e} s, {energy:.6e} J")
@@ -167,17 +167,17 @@ def test_tstop_is_never_a_whole_number_of_steps():
 
 def test_interpolation_error_at_the_refinement_limit():
     # 1 % of a 1 ns delay is 10 ps, above the 0.5 ps floor
-    assert nominal.interpolation_error(1e-9, 1.0099e-9) <= nominal.REFINE_LIMIT
-    assert nominal.interpolation_error(1e-9, 1.0101e-9) > nominal.REFINE_LIMIT
+    assert grid.interpolation_error(1e-9, 1.0099e-9) <= grid.REFINE_LIMIT
+    assert grid.interpolation_error(1e-9, 1.0101e-9) > grid.REFINE_LIMIT
     # under 50 ps the floor of 0.5 ps takes over
-    assert nominal.interpolation_error(10e-12, 10.49e-12) <= nominal.REFINE_LIMIT
-    assert nominal.interpolation_error(10e-12, 10.51e-12) > nominal.REFINE_LIMIT
+    assert grid.interpolation_error(10e-12, 10.49e-12) <= grid.REFINE_LIMIT
+    assert grid.interpolation_error(10e-12, 10.51e-12) > grid.REFINE_LIMIT
 
 
 def test_check_points_lie_strictly_inside_intervals():
     slews = [1.0, 2.0, 4.0, 8.0]
     loads = [1.0, 10.0, 100.0]
-    points = nominal.check_points(slews, loads)
+    points = grid.check_points(slews, loads)
     assert len(points) == 3 * 3 + 2 * 3
     for slew, load in points:
         off_slew = slew not in slews
@@ -188,7 +188,7 @@ def test_check_points_lie_strictly_inside_intervals():
 
 
 def _fake_session(sides=((),)):
-    return nominal.Session("clkinv_8", TT, "A", "rise", sides, 1e-9)
+    return arc.Session("clkinv_8", TT, "A", "rise", sides, 1e-9)
 
 
 def test_refine_adds_the_failing_interval_only():
@@ -205,7 +205,7 @@ def test_refine_adds_the_failing_interval_only():
         results[(side, bent, load)] = {"delay": 1.05 * (bent + 1e3 * load), "transition": bent}
         results[(side, straight, load)] = {"delay": straight + 1e3 * load, "transition": straight}
     checks = [(bent, load) for load in loads] + [(straight, load) for load in loads]
-    add_slews, add_loads = nominal.refine(slews, loads, [(_fake_session(), results)], checks)
+    add_slews, add_loads = grid.refine(slews, loads, [(_fake_session(), results)], checks)
     assert add_slews == [bent]
     assert add_loads == []
 
@@ -225,8 +225,8 @@ def test_refine_judges_the_slower_side_state(order):
     # only the slower state bends at the midpoint
     results[(sides[1], mid, loads[0])]["delay"] *= 1.5
     ordered = tuple(sides[index] for index in order)
-    add_slews, _ = nominal.refine(slews, loads, [(_fake_session(ordered), results)],
-                                  [(mid, loads[0])])
+    add_slews, _ = grid.refine(slews, loads, [(_fake_session(ordered), results)],
+                               [(mid, loads[0])])
     assert add_slews == [mid]
 
 
@@ -234,16 +234,16 @@ def test_refine_judges_the_slower_side_state(order):
 
 def test_load_energy_by_hand():
     # 10 fF charged from 0.01 V to 0.49 V at vdd 0.5 V takes 0.5 * 10f * 0.48 = 2.4 fJ from VPWR
-    assert nominal.load_energy(0.5, 10e-15, 0.01, 0.49, "rise") == pytest.approx(2.4e-15, rel=1e-12, abs=0)
-    assert nominal.load_energy(0.5, 10e-15, 0.49, 0.01, "fall") == 0.0
-    with pytest.raises(nominal.CharacterisationError):
-        nominal.load_energy(0.5, 10e-15, 0.0, 0.5, "up")
+    assert arc.load_energy(0.5, 10e-15, 0.01, 0.49, "rise") == pytest.approx(2.4e-15, rel=1e-12, abs=0)
+    assert arc.load_energy(0.5, 10e-15, 0.49, 0.01, "fall") == 0.0
+    with pytest.raises(arc.CharacterisationError):
+        arc.load_energy(0.5, 10e-15, 0.0, 0.5, "up")
 
 
 def test_load_energy_is_the_charge_gained_not_the_whole_swing():
     # the run stops at 98 % of the swing, so the whole C vdd^2 would be 2 % too much
     vdd, load = 1.8, 2e-12
-    taken = nominal.load_energy(vdd, load, 0.0, nominal.SETTLE * vdd, "rise")
+    taken = arc.load_energy(vdd, load, 0.0, arc.SETTLE * vdd, "rise")
     assert load * vdd ** 2 - taken == pytest.approx(0.02 * load * vdd ** 2, rel=1e-9, abs=0)
 
 
@@ -278,23 +278,23 @@ def test_max_capacitance_never_reached_is_the_last_load():
 
 
 def test_max_capacitance_past_the_limit_at_the_first_load_fails():
-    with pytest.raises(nominal.CharacterisationError, match="first load"):
+    with pytest.raises(arc.CharacterisationError, match="first load"):
         nominal.max_capacitance(LOADS, [[[4.1, 5.0, 6.0, 7.0]]], 4.0)
 
 
 def test_first_slew_just_past_half_the_smallest_transition():
-    assert nominal.first_slew_ok(4.999e-12, 10e-12)
-    assert nominal.first_slew_ok(5.0e-12, 10e-12)
-    assert not nominal.first_slew_ok(5.001e-12, 10e-12)
+    assert probe.first_slew_ok(4.999e-12, 10e-12)
+    assert probe.first_slew_ok(5.0e-12, 10e-12)
+    assert not probe.first_slew_ok(5.001e-12, 10e-12)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_first_load_under_the_smallest_pin_of_any_cell(order):
     probes = [{"probe_capacitance_f": {"A": 15.9e-15}}, {"probe_capacitance_f": {"A": 1.71e-15}}]
-    chosen = nominal.first_load([probes[index] for index in order])
+    chosen = probe.first_load([probes[index] for index in order])
     assert chosen == pytest.approx(0.5 * 1.71e-15)
-    with pytest.raises(nominal.CharacterisationError):
-        nominal.first_load([{"probe_capacitance_f": {}}])
+    with pytest.raises(arc.CharacterisationError):
+        probe.first_load([{"probe_capacitance_f": {}}])
 
 
 def test_a_cell_that_settles_before_its_input_crosses_still_measures(extracted):
@@ -302,12 +302,12 @@ def test_a_cell_that_settles_before_its_input_crosses_still_measures(extracted):
     that its output reaches 98 % of the swing while the input is still above 50 %.
     The run must go on to the end of the input ramp and give the negative delay."""
     hot = dataclasses.replace(corners.by_name("coldstart"), temp=233.15)
-    lv = nominal.levels(hot)
+    lv = arc.levels(hot)
     slew, load = 40.7e-9, 3.41e-15
-    spice = nominal._job(nominal._deck("clkinv_8", hot, "A", (), runner.folder()))
+    spice = arc._job(arc.deck_text("clkinv_8", hot, "A", (), runner.folder()))
     try:
-        point = nominal.transient(spice, hot, lv, ("a", "y"), "fall", "rise", slew, load, 1e-9,
-                                  1e-6, (0.0, 0.0))
+        point = arc.transient(spice, hot, lv, ("a", "y"), "fall", "rise", slew, load, 1e-9,
+                              1e-6, (0.0, 0.0))
     finally:
         spice.close()
     print(f"delay {point.delay:.4e} s, transition {point.transition:.4e} s, ramp {lv.ramp(slew):.4e} s")
@@ -320,22 +320,22 @@ def test_energy_tail_reaches_a_long_run(extracted):
     charging when the output reaches 98 %. The energy at the tail must match a run five times
     as long within 0.1 %, while the energy at the timing stop misses it by more than 1 %."""
     corner = corners.by_name(TT)
-    lv = nominal.levels(corner)
+    lv = arc.levels(corner)
     slew, load = 5e-12, 1e-15
-    spice = nominal._job(nominal._deck("buf_1", corner, "A", (), runner.folder()))
+    spice = arc._job(arc.deck_text("buf_1", corner, "A", (), runner.folder()))
     try:
-        point = nominal.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, load, 10e-12,
-                                  5e-9, (0.0, 0.0))
-        tail, output_tail = nominal.ENERGY_TAIL, nominal.OUTPUT_TAIL
-        nominal.ENERGY_TAIL = 5 * tail
+        point = arc.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, load, 10e-12,
+                              5e-9, (0.0, 0.0))
+        tail, output_tail = arc.ENERGY_TAIL, arc.OUTPUT_TAIL
+        arc.ENERGY_TAIL = 5 * tail
         try:
-            long = nominal.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, load,
-                                     10e-12, 5e-9, (0.0, 0.0))
-            nominal.ENERGY_TAIL = nominal.OUTPUT_TAIL = 0
-            short = nominal.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, load,
-                                      10e-12, 5e-9, (0.0, 0.0))
+            long = arc.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, load,
+                                 10e-12, 5e-9, (0.0, 0.0))
+            arc.ENERGY_TAIL = arc.OUTPUT_TAIL = 0
+            short = arc.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, load,
+                                  10e-12, 5e-9, (0.0, 0.0))
         finally:
-            nominal.ENERGY_TAIL, nominal.OUTPUT_TAIL = tail, output_tail
+            arc.ENERGY_TAIL, arc.OUTPUT_TAIL = tail, output_tail
     finally:
         spice.close()
     print(f"energy at the timing stop {short.energy:.5e} J, at the tail {point.energy:.5e} J, "
@@ -349,17 +349,17 @@ def test_energy_tail_cut_to_the_least_load_settles():
     1 fF point's output must give the energy of a run on to six of its own transitions
     within 0.1 %, with leakage taken out as the characteriser takes it."""
     corner = corners.by_name(TT)
-    lv = nominal.levels(corner)
+    lv = arc.levels(corner)
     slew = 5e-12
-    spice = nominal._job(nominal._deck("buf_1", corner, "A", (), runner.folder()))
+    spice = arc._job(arc.deck_text("buf_1", corner, "A", (), runner.folder()))
     try:
-        leak = (nominal._static_power(spice, corner, corner.vdd), nominal._static_power(spice, corner, 0.0))
-        small = nominal.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, 1e-15, 10e-12,
-                                  50e-9, leak)
-        full = nominal.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, 200e-15, 10e-12,
-                                 50e-9, leak)
-        cut = nominal.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, 200e-15, 10e-12,
-                                50e-9, leak, settle=small.transition)
+        leak = (arc._static_power(spice, corner, corner.vdd), arc._static_power(spice, corner, 0.0))
+        small = arc.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, 1e-15, 10e-12,
+                              50e-9, leak)
+        full = arc.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, 200e-15, 10e-12,
+                             50e-9, leak)
+        cut = arc.transient(spice, corner, lv, ("a", "x"), "fall", "fall", slew, 200e-15, 10e-12,
+                            50e-9, leak, settle=small.transition)
     finally:
         spice.close()
     print(f"transitions {small.transition:.4e} s at 1 fF, {full.transition:.4e} s at 200 fF; leakage "
@@ -375,9 +375,9 @@ def test_energy_tail_cut_to_the_least_load_settles():
 def test_round_starts_the_longest_session_first(monkeypatch, order):
     points = [(1e-10 * (index + 1), 1e-15) for index in range(4)]
     three_sides = ((("B", 0),), (("B", 1),), (("C", 1),))
-    made = [nominal.Session("clkinv_8", TT, "A", "rise", ((),), 1e-9, points[:1]),
-            nominal.Session("clkinv_8", TT, "A", "fall", three_sides, 1e-9, points[:2], quick=frozenset(points[:2])),
-            nominal.Session("clkinv_8", TT, "A", "rise", ((),), 1e-9, points, quick=frozenset(points[2:]))]
+    made = [arc.Session("clkinv_8", TT, "A", "rise", ((),), 1e-9, points[:1]),
+            arc.Session("clkinv_8", TT, "A", "fall", three_sides, 1e-9, points[:2], quick=frozenset(points[:2])),
+            arc.Session("clkinv_8", TT, "A", "rise", ((),), 1e-9, points, quick=frozenset(points[2:]))]
     costs = [nominal.session_cost(session) for session in made]
     print(f"costs {costs}")
     assert costs == [3, 12, 10]

@@ -24,7 +24,7 @@ class UsageError(ValueError):
 def _expected():
     """Errors that end in one line; anything else is a fault of warmvt and keeps its traceback."""
     from warmvt import corners, kit, lock, pending
-    from warmvt.cells import extract, function, nominal, screen
+    from warmvt.cells import arc, extract, function, screen
     from warmvt.checks import capacitance, mapping, paths, unseen
     from warmvt.delay import inverter, playback, ramp_ode
     from warmvt.device import fit, gamma, lut, sweep
@@ -32,7 +32,7 @@ def _expected():
     from warmvt.spice import cache, deck, measure, ngspice
     return (OSError, UsageError, options.OptionError, runner.RunnerError, corners.CornerError,
             kit.KitError, lock.LockError, pending.PendingError, extract.ExtractError, function.FunctionError,
-            nominal.CharacterisationError, screen.ScreenError, mapping.MappingError,
+            arc.CharacterisationError, screen.ScreenError, mapping.MappingError,
             paths.PathError, unseen.UnseenError, header.HeaderError, read.LibertyError,
             table.TableError, write.WriteError, cache.CacheError, deck.DeckError,
             measure.MeasureError, ngspice.SpiceError, sweep.DeviceError, lut.LutError,

@@ -8,7 +8,8 @@ import numpy as np
 
 from warmvt import corners as corner_table
 from warmvt import kit, options, pending, runner
-from warmvt.cells import function, nominal
+from warmvt.cells import function
+from warmvt.cells.arc import deck_text, output_edge, set_sides
 from warmvt.liberty import header as liberty_header
 from warmvt.liberty import read
 from warmvt.report import provenance
@@ -140,12 +141,12 @@ def simulate(task):
     nets = (pin.lower(), function.spec(cell)["output"].lower())
     spice = instance()
     runs = []
-    spice.load(nominal._deck(cell, corner, pin, arc.side_states[0], runner.folder()))
+    spice.load(deck_text(cell, corner, pin, arc.side_states[0], runner.folder()))
     try:
         for side in arc.side_states:
-            nominal._set_sides(spice, corner, side)
+            set_sides(spice, corner, side)
             for in_edge in EDGES:
-                if nominal.output_edge(cell, pin, in_edge, side) != out_edge:
+                if output_edge(cell, pin, in_edge, side) != out_edge:
                     continue
                 runs.append(edge(spice, corner, thresholds, nets, in_edge, out_edge, ramp, load,
                                  delay, transition) | {"side": list(side), "in_edge": in_edge})

@@ -13,7 +13,7 @@ from warmvt import pending
 from warmvt import corners as corner_table
 from warmvt import kit, options, runner
 from warmvt.cells import function
-from warmvt.cells.nominal import RAMP_PIECES, ramp_points
+from warmvt.cells.arc import RAMP_PIECES, ramp_points
 from warmvt.liberty import header as liberty_header
 from warmvt.liberty import read
 from warmvt.report import provenance

@@ -10,6 +10,8 @@ import numpy as np
 from warmvt import corners as corner_table
 from warmvt import kit, options, pending, runner
 from warmvt.cells import function, nominal
+from warmvt.cells.arc import DISABLE_SHARE, Session, run_session
+from warmvt.cells.probe import PULL_SHARE, pin_drive
 from warmvt.liberty import header as liberty_header
 from warmvt.liberty import read
 from warmvt.report import histograms, provenance
@@ -89,9 +91,9 @@ def simulate(task):
     cell, corner_name, pin, edge, points, slowest, timing_type, pulls = task
     arc = next(arc for arc in function.arcs(cell) if arc.related_pin == pin
                and arc.timing_type == timing_type)
-    session = nominal.Session(cell, corner_name, pin, edge, arc.side_states, slowest, list(points),
-                              timing_type=timing_type, pulls=tuple(pulls))
-    results = nominal.run_session(session)
+    session = Session(cell, corner_name, pin, edge, arc.side_states, slowest, list(points),
+                      timing_type=timing_type, pulls=tuple(pulls))
+    results = run_session(session)
     out = {}
     for slew, load in points:
         edges = {}
@@ -130,9 +132,9 @@ def pulls(cell, corner_name):
     arcs = [arc for arc in function.arcs(cell) if arc.timing_type == "combinational"]
     if not arcs:
         raise UnseenError(f"{cell}: no combinational arc to set the disable pull")
-    _, drives = nominal._drive(cell, corner, arcs[-1].related_pin, arcs[-1].side_states[0], runner.folder())
-    return (corner.vdd / (nominal.PULL_SHARE * drives["fall"]),
-            corner.vdd / (nominal.PULL_SHARE * drives["rise"]))
+    _, drives = pin_drive(cell, corner, arcs[-1].related_pin, arcs[-1].side_states[0], runner.folder())
+    return (corner.vdd / (PULL_SHARE * drives["fall"]),
+            corner.vdd / (PULL_SHARE * drives["rise"]))
 
 
 def _pulls_task(task):
@@ -291,7 +293,7 @@ def main(argv=None):
         "is larger. The histograms are written under build/report and are not committed.\n\n"
         "The three-state arcs of ebufn_4 are run as the characteriser runs them, the enable arc from "
         "an output held at the other rail and the disable arc against the same pull. A disable arc's "
-        f"delay runs until the output has moved {100 * nominal.DISABLE_SHARE:g} % of vdd, and its "
+        f"delay runs until the output has moved {100 * DISABLE_SHARE:g} % of vdd, and its "
         "transitions are the writer's scalar 0, which is no measurement and is not compared "
         f"({len(notes)} tables).\n\n"
         + "\n".join(corner_lines) + "\n\n"
