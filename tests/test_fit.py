@@ -334,7 +334,7 @@ def test_sample_classical_fit(alpha_free, median_limit, worst_limit):
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(fit.FitError, match="python -m warmvt devices") as error:
-        fit.main(lut_folder=tmp_path, folder=tmp_path / "fit", report=tmp_path / "fits.md")
+        fit.make(lut_folder=tmp_path, folder=tmp_path / "fit")
     print(error.value)
     assert str(tmp_path / lut.file_name("nfet_01v8", -40)) in str(error.value)
 

@@ -274,6 +274,20 @@ def devices(args):
     return 0
 
 
+def fit():
+    """Alpha-power fits of the look-up tables, then their histograms and the report."""
+    from warmvt.device import fit as fitting
+    from warmvt.report import fits as report
+    started = time.time()
+    fits, residuals = fitting.make()
+    pictures = report.draw(residuals, fitting.FOLDER)
+    written = report.write(fits, residuals)
+    print(f"warmvt fit: {len(fits)} fits in {fitting.FOLDER / fitting.FITS.name}, {len(pictures)} histograms in "
+          f"{fitting.FOLDER}, report {'written' if written else 'unchanged'}, {time.time() - started:.1f} s",
+          file=sys.stderr)
+    return 0
+
+
 def run_checks():
     failed = []
     for name, row in CHECKS:
@@ -390,9 +404,11 @@ def main(argv=None):
         return run_checks()
     if args.command == "devices":
         return devices(args)
-    if args.command in ("fit", "gamma"):
-        import importlib
-        return importlib.import_module(f"warmvt.device.{args.command}").main()
+    if args.command == "fit":
+        return fit()
+    if args.command == "gamma":
+        from warmvt.device import gamma
+        return gamma.main()
     if args.command in ("inverter", "playback"):
         import importlib
         return importlib.import_module(f"warmvt.delay.{args.command}").main()

@@ -4,7 +4,6 @@ import json
 import math
 import os
 import sys
-import time
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
@@ -371,10 +370,8 @@ def _fit_task(task):
     return fit_table(table, corner_list)
 
 
-def main(lut_folder=sweep.OUT, folder=FOLDER, report=None):
-    """Fit every table, save the fits, draw the histograms and write the report."""
-    from warmvt.report import fits as fit_report
-    started = time.time()
+def make(lut_folder=sweep.OUT, folder=FOLDER):
+    """Fit every table and save the fits; returns the fits and their held-back residuals."""
     tables = read_tables(lut_folder)
     corner_list = corners.load()
 
@@ -392,17 +389,12 @@ def main(lut_folder=sweep.OUT, folder=FOLDER, report=None):
     fits = [fit for result in results for fit in result]
     save(fits, Path(folder) / FITS.name)
 
-    # score the held-back points and write the report
+    # score the held-back points
     residuals = held_residuals(fits, tables)
-    pictures = fit_report.draw(residuals, folder)
-    written = fit_report.write(fits, residuals, report or fit_report.REPORT)
     for device in sweep.DEVICES:
         for alpha_free in (True, False):
             median, worst = statistics(np.concatenate(
                 [values for key, values in sorted(residuals.items()) if key[0] == device and key[3] == alpha_free]))
             print(f"warmvt fit: {device}, {'alpha free' if alpha_free else 'alpha = 1'}: held-back "
                   f"residual median {100 * median:.1f} %, worst {100 * worst:.1f} %", file=sys.stderr)
-    print(f"warmvt fit: {len(fits)} fits in {Path(folder) / FITS.name}, {len(pictures)} histograms in "
-          f"{folder}, report {'written' if written else 'unchanged'}, {time.time() - started:.1f} s",
-          file=sys.stderr)
-    return 0
+    return fits, residuals
