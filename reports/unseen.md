@@ -1,4 +1,4 @@
-Made by `python -m warmvt unseen` at commit 53b289847d39.
+Made by `python -m warmvt unseen` at commit a80246a3af2f.
 
 # Unseen points
 
@@ -54,10 +54,10 @@ The three-state arcs of ebufn_4 are run as the characteriser runs them, the enab
 | nearvt | ebufn_4 | cell_fall | 0.14 | 3343.12 ns | 3347.84 ns | 626.1 ns, 3.487 fF | pass |
 | nearvt | ebufn_4 | rise_transition | 0.40 | 2227.79 ns | 2218.95 ns | 3.122e+04 ns, 10.06 fF | pass |
 | nearvt | ebufn_4 | fall_transition | 0.42 | 1739.65 ns | 1732.4 ns | 683.7 ns, 70.38 fF | pass |
-| nearvt | ebufn_4 TE_B enable | cell_rise | 0.17 | 23173.3 ns | 23212.3 ns | 3.142e+04 ns, 17.93 fF | pass |
-| nearvt | ebufn_4 TE_B enable | cell_fall | 0.12 | 23968.7 ns | 23997.4 ns | 3.142e+04 ns, 17.93 fF | pass |
-| nearvt | ebufn_4 TE_B enable | rise_transition | 0.12 | 5108.81 ns | 5114.7 ns | 3.142e+04 ns, 17.93 fF | pass |
-| nearvt | ebufn_4 TE_B enable | fall_transition | 0.18 | 915.718 ns | 914.087 ns | 3.142e+04 ns, 17.93 fF | pass |
+| nearvt | ebufn_4 TE_B enable | cell_rise | 0.17 | 23173.4 ns | 23212.4 ns | 3.142e+04 ns, 17.93 fF | pass |
+| nearvt | ebufn_4 TE_B enable | cell_fall | 0.12 | 23968.8 ns | 23997.5 ns | 3.142e+04 ns, 17.93 fF | pass |
+| nearvt | ebufn_4 TE_B enable | rise_transition | 0.12 | 5108.76 ns | 5114.65 ns | 3.142e+04 ns, 17.93 fF | pass |
+| nearvt | ebufn_4 TE_B enable | fall_transition | 0.18 | 915.669 ns | 914.042 ns | 3.142e+04 ns, 17.93 fF | pass |
 | nearvt | ebufn_4 TE_B disable | cell_rise | 0.54 | 5297.37 ns | 5326.16 ns | 7932 ns, 38.09 fF | pass |
 | nearvt | ebufn_4 TE_B disable | cell_fall | 3.75 | -710.887 ns | -738.61 ns | 3.545e+04 ns, 62.63 fF | pass |
 | subvt | clkinv_8 | cell_rise | 0.54 | 485143 ns | 487771 ns | 1.053e+06 ns, 14.57 fF | pass |
@@ -76,10 +76,10 @@ The three-state arcs of ebufn_4 are run as the characteriser runs them, the enab
 | subvt | ebufn_4 | cell_fall | 0.16 | 979161 ns | 980726 ns | 1.444e+06 ns, 2.46 fF | pass |
 | subvt | ebufn_4 | rise_transition | 0.04 | 92649.7 ns | 92614.3 ns | 1.444e+06 ns, 2.46 fF | pass |
 | subvt | ebufn_4 | fall_transition | 0.11 | 93615.9 ns | 93516.4 ns | 2.158e+05 ns, 98.2 fF | pass |
-| subvt | ebufn_4 TE_B enable | cell_rise | 0.69 | 736776 ns | 741921 ns | 1.394e+06 ns, 4.872 fF | pass |
-| subvt | ebufn_4 TE_B enable | cell_fall | 0.29 | 914422 ns | 917082 ns | 1.394e+06 ns, 4.872 fF | pass |
-| subvt | ebufn_4 TE_B enable | rise_transition | 0.81 | 224388 ns | 226227 ns | 1.394e+06 ns, 4.872 fF | pass |
-| subvt | ebufn_4 TE_B enable | fall_transition | 0.31 | 65175.7 ns | 64971.2 ns | 1.512e+06 ns, 0.5786 fF | pass |
+| subvt | ebufn_4 TE_B enable | cell_rise | 0.69 | 736979 ns | 742117 ns | 1.394e+06 ns, 4.872 fF | pass |
+| subvt | ebufn_4 TE_B enable | cell_fall | 0.29 | 914825 ns | 917459 ns | 1.394e+06 ns, 4.872 fF | pass |
+| subvt | ebufn_4 TE_B enable | rise_transition | 0.82 | 224162 ns | 226006 ns | 1.394e+06 ns, 4.872 fF | pass |
+| subvt | ebufn_4 TE_B enable | fall_transition | 0.27 | 63766 ns | 63594 ns | 1.512e+06 ns, 0.5786 fF | pass |
 | subvt | ebufn_4 TE_B disable | cell_rise | 0.34 | 165453 ns | 166014 ns | 1.949e+05 ns, 54.23 fF | pass |
 | subvt | ebufn_4 TE_B disable | cell_fall | 0.48 | 470917 ns | 468671 ns | 1.474e+06 ns, 106.7 fF | pass |
 | coldstart | clkinv_8 | cell_rise | 0.20 | 470447 ns | 471372 ns | 6.088e+05 ns, 77.09 fF | pass |
@@ -98,10 +98,10 @@ The three-state arcs of ebufn_4 are run as the characteriser runs them, the enab
 | coldstart | ebufn_4 | cell_fall | 0.18 | 77150.8 ns | 77290.3 ns | 1623 ns, 174.7 fF | pass |
 | coldstart | ebufn_4 | rise_transition | 0.47 | 30337.2 ns | 30194.3 ns | 6.434e+05 ns, 2.909 fF | pass |
 | coldstart | ebufn_4 | fall_transition | 1.54 | 17145 ns | 16885.5 ns | 6.434e+05 ns, 2.909 fF | pass |
-| coldstart | ebufn_4 TE_B enable | cell_rise | 0.17 | 258026 ns | 258466 ns | 3.183e+05 ns, 2.985 fF | pass |
+| coldstart | ebufn_4 TE_B enable | cell_rise | 0.17 | 258029 ns | 258469 ns | 3.183e+05 ns, 2.985 fF | pass |
 | coldstart | ebufn_4 TE_B enable | cell_fall | 0.14 | 72548.9 ns | 72648.2 ns | 1.748e+04 ns, 168.6 fF | pass |
-| coldstart | ebufn_4 TE_B enable | rise_transition | 0.77 | 32751.1 ns | 32500.4 ns | 3.183e+05 ns, 2.985 fF | pass |
-| coldstart | ebufn_4 TE_B enable | fall_transition | 0.37 | 5979.02 ns | 6000.95 ns | 3.183e+05 ns, 2.985 fF | pass |
+| coldstart | ebufn_4 TE_B enable | rise_transition | 0.77 | 32749.3 ns | 32498.6 ns | 3.183e+05 ns, 2.985 fF | pass |
+| coldstart | ebufn_4 TE_B enable | fall_transition | 0.37 | 5978.57 ns | 6000.5 ns | 3.183e+05 ns, 2.985 fF | pass |
 | coldstart | ebufn_4 TE_B disable | cell_rise | 0.60 | 107401 ns | 108048 ns | 6.088e+05 ns, 0.7626 fF | pass |
 | coldstart | ebufn_4 TE_B disable | cell_fall | 1.97 | 21831.1 ns | 22270.1 ns | 1.44e+05 ns, 7.021 fF | pass |
 | hotidle | clkinv_8 | cell_rise | 1.50 | 1480.94 ns | 1503.43 ns | 1.745e+04 ns, 24.3 fF | pass |
