@@ -27,7 +27,7 @@ def _expected():
     from warmvt.cells import arc, extract, function, screen
     from warmvt.checks import capacitance, mapping, paths, unseen
     from warmvt.delay import inverter, playback, ramp_ode
-    from warmvt.device import fit, gamma, lut, sweep
+    from warmvt.device import fit, gamma, lut, mismatch, sweep
     from warmvt.liberty import header, read, table, write
     from warmvt.spice import cache, deck, measure, ngspice
     return (OSError, UsageError, options.OptionError, runner.RunnerError, corners.CornerError,
@@ -37,7 +37,7 @@ def _expected():
             table.TableError, write.WriteError, cache.CacheError, deck.DeckError,
             measure.MeasureError, ngspice.SpiceError, sweep.DeviceError, lut.LutError,
             ramp_ode.RampError, fit.FitError, gamma.GammaError, inverter.InverterError,
-            playback.PlaybackError, capacitance.CapacitanceError)
+            playback.PlaybackError, capacitance.CapacitanceError, mismatch.MismatchError)
 
 
 def _cells(text):
@@ -349,6 +349,8 @@ def parser():
     commands.add_parser("gamma", help="fitted gamma against two constant-current threshold runs")
     commands.add_parser("inverter", help="the fitted closed forms against the test inverter in ngspice")
     commands.add_parser("playback", help="the fitted law and the look-up table played back in the test inverter")
+    commands.add_parser("sigmas", help="vth sigma of every device of the six cells at each corner, "
+                        "from seeded instances")
     commands.add_parser("paper", help="the closed forms at the paper's parameter set (reports/paper.md)")
     listing = commands.add_parser("pending", help="print the pending list; fail on a gate row")
     listing.add_argument("--covers", help="only tell whether a row lists this key")
@@ -361,7 +363,7 @@ PASSED_ON = ("extract", "screen", "unseen", "paths", "mapping", "arcs", "readbac
 
 # commands that write under build/ hold its lock
 LOCKED = ("extract", "screen", "characterise", "liberty", "build", "unseen", "paths", "mapping",
-          "energy", "capacitance", "checks", "devices", "fit", "gamma", "inverter", "playback")
+          "energy", "capacitance", "checks", "devices", "fit", "gamma", "inverter", "playback", "sigmas")
 
 
 def names(args):
@@ -412,6 +414,9 @@ def main(argv=None):
     if args.command in ("inverter", "playback"):
         import importlib
         return importlib.import_module(f"warmvt.delay.{args.command}").main()
+    if args.command == "sigmas":
+        from warmvt.device import mismatch
+        return mismatch.main()
     if args.command == "paper":
         from warmvt.delay import paper
         paper.write()
