@@ -29,8 +29,10 @@ First review
        before each load.
      - Nominal half: tests/test_nominal.py, ``test_grid_move_and_back_gives_identical_delay``
        (a move to another slew and load and back gives the same delay to the last
-       bit), and every session of ``python -m warmvt characterise``. The Monte Carlo
-       half is not built yet (unbuilt:mc:samples).
+       bit), and every session of ``python -m warmvt characterise``. Device seeds:
+       tests/test_mismatch.py, ``test_reload_with_the_same_seed_gives_identical_vth``
+       (a reload with the same seed gives the same vth in every instance, another seed
+       a different one). The cells' Monte Carlo is not built yet (unbuilt:mc:samples).
    * - R2
      - critical
      - The body-current rule refused both biased corners, because junction current

@@ -330,6 +330,16 @@ thresholds, and their slope must have the sign of the classical alpha-free gamma
 25 C and lie within 30 % of it. The command fails otherwise, and the planted fault
 tests/faults/gamma_sign.patch must make it fail.
 
+``python -m warmvt sigmas`` measures the threshold spread that mismatch gives each
+device size of the six cells (nfet_01v8 at W 0.42, 0.52 and 0.65 um, pfet_01v8_hvt at
+0.79, 0.94 and 1 um, all at L 0.15 um). One deck a size and process holds 100
+instances and is loaded once after ``setseed``, so that each instance draws its own
+mismatch, and the op-point vth of each is read at vds 0.05 V and vbs 0 at every
+corner's temperature. The table goes to build/mismatch/sigmas.json with its seeds.
+The kit multiplies its mismatch term by geometric factors inside delvto, so the sigma
+is always measured this way and never read from a parameter (nfet_01v8 at 0.65 um
+gives about 31 mV measured against 10.8 mV read from the parameter).
+
 Test inverter and playback
 --------------------------
 
