@@ -1,10 +1,11 @@
 Design review
 =============
 
-Three reviews of the plan are kept here. The first worked its cases in ngspice, Magic
+Four reviews of the plan are kept here. The first worked its cases in ngspice, Magic
 and the PDK before the build started. The second read the plan and the specification
 and simulated nothing. The third read both again after the first build and checked its
-cases with short Magic and ngspice runs and numpy draws. Each finding is kept below with
+cases with short Magic and ngspice runs and numpy draws. The fourth came before Monte
+Carlo was built. Each finding is kept below with
 the fix that the project made and the test or run that covers it. A row whose part is
 not built yet says so, and that part stands in signoff/pending until it is.
 
@@ -32,7 +33,11 @@ First review
        bit), and every session of ``python -m warmvt characterise``. Device seeds:
        tests/test_mismatch.py, ``test_reload_with_the_same_seed_gives_identical_vth``
        (a reload with the same seed gives the same vth in every instance, another seed
-       a different one). The cells' Monte Carlo is not built yet (unbuilt:mc:samples).
+       a different one). Cell samples: tests/test_montecarlo.py,
+       ``test_samples_repeat_with_their_seed_and_differ_with_another`` (each load in a
+       cache of its own) and ``test_the_first_point_repeated_must_give_the_same_delay``.
+       Every sample of ``python -m warmvt montecarlo`` runs its first point again at
+       its end and fails unless the delay is the same to the last bit.
    * - R2
      - critical
      - The body-current rule refused both biased corners, because junction current
@@ -169,7 +174,9 @@ Second review
      - The Monte Carlo window is sized from the measured log-sigma (nominal delay
        times exp(5 log-sigma)), still limited by count, and no statistic is computed
        from a set with a missing sample.
-     - Not built yet (unbuilt:mc:window-tail).
+     - tests/test_montecarlo.py, ``test_a_missing_sample_fails_the_point_and_a_late_one_does_not``
+       and ``test_a_try_that_fails_before_the_last_is_no_failure``. A point that loses a
+       sample stands in signoff/pending with the spread of the samples that ran.
 
 Third review
 ------------
@@ -200,7 +207,10 @@ Third review
        sample in seven is negative at the last-slew, first-load ocv point.
      - Statistics on ln(delay + T/2), the time from the start of the input ramp to the
        output's 50 % point, mapped back by subtracting T/2.
-     - Not built yet (unbuilt:mc:early-late-sigma).
+     - tests/test_distribution.py, ``test_delays_that_cross_zero_give_finite_statistics``
+       (a third of the synthetic delays negative, quantiles and moments mapped back
+       within 2 %), and every point of CI's Monte Carlo of nand3_2 at coldstart. The
+       early and late sigma tables are not written yet (unbuilt:mc:early-late-sigma).
    * - R14
      - major
      - An independent 1000-sample run cannot both pass correct builds and catch a
@@ -228,4 +238,73 @@ Third review
        the first 20 fails in 72 % of runs.
      - Each ocv point's log-sigma is estimated from the hand check's delvto runs before
        sampling, and every sample's last try is sized from it.
-     - Not built yet (unbuilt:mc:window-tail).
+     - tests/test_montecarlo.py, ``test_window_covers_the_estimated_spread_and_no_more``
+       (a sample at 0.99 of the covered spread passes on the last try, one at 1.01
+       fails), and ``python -m warmvt montecarlo`` in every CI run (nand3_2 at
+       coldstart, 50 samples, reports/montecarlo.md).
+
+Fourth review
+-------------
+
+OpenSTA 3.1.0's statistical modes were measured on a hand-written library before Monte
+Carlo was built, and one reviewer then read the specification and the whole plan and
+checked its cases with 100-instance device runs, a 40-copy nand3_2 Monte Carlo at
+coldstart, 12 delvto sensitivity runs and numpy draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R17
+     - critical
+     - Early and late sigma were to be set from the mean, and both sigma and moment
+       tables written in one library. OpenSTA's normal mode adds q sigma to the
+       nominal and ignores ocv_mean_shift, and it uses ocv_std_dev for both edges
+       where that table exists.
+     - Two libraries a use case: early and late ocv_sigma measured from the nominal
+       for normal mode, and mean shift, standard deviation and skewness for
+       skew_normal mode.
+     - Not built yet (unbuilt:mc:lvf), the LVF libraries issue.
+   * - R18
+     - critical
+     - Device sigmas were a bare parameter reading. nfet_01v8 at 0.65 um gives 10.7 mV
+       that way but 30 mV from seeded instances, because the kit multiplies its
+       mismatch inside delvto, and the hand check would fail a correct build.
+     - Each device's sigma is measured from seeded instances of its model and size,
+       and a delvto move is added to the instance's own delvto.
+     - tests/test_mismatch.py, ``test_sigma_against_constant_current_thresholds``
+       (30.65 mV against 31.01 mV from constant-current thresholds of the same
+       instances, where a factor of 3 fails) and
+       ``test_delvto_move_adds_to_the_instances_own``, and ``python -m warmvt sigmas``
+       in every CI run.
+   * - R19
+     - major
+     - Windows were sized on the 50 % crossing while a run must reach its stop level,
+       so at nand3_2's falling A input at coldstart two runs in three would lose a
+       point.
+     - Runs stop at the 80 % crossing, and the last try covers the nominal time to it
+       times exp(5 s). warmvt takes s from the delvto moves of that time itself,
+       because at a slow ramp half the ramp dilutes the spread of delay + T/2.
+     - tests/test_montecarlo.py, ``test_window_is_sized_on_the_stop_not_the_50_percent_point``,
+       and CI's Monte Carlo of nand3_2 at coldstart.
+   * - R20
+     - critical
+     - The statistical-path check was only reported, though OpenSTA's early arrivals
+       at coldstart's spread are optimistic for hold, and in CI four of five chain
+       stages had no ocv tables, which OpenSTA times with zero sigma and no warning.
+     - skew_normal's late arrival is a timed-path gate at 10 %, each optimistic early
+       miss is listed, CI times three nand3_2 stages at coldstart, and the check fails
+       when a stage lacks ocv tables.
+     - Not built yet (unbuilt:report:path-sigma), the statistical paths issue.
+   * - R21
+     - major
+     - The read-back was to pick a point where late over early sigma exceeds 2, which
+       no point at tt_025C_1v80 reaches.
+     - The point with the largest ratio. Below 1.05 the check says so, and a test
+       plants swapped tables there.
+     - Not built yet (unbuilt:mc:lvf-readback), the LVF libraries issue.

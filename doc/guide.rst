@@ -402,17 +402,41 @@ Vth. Where alpha is 1 and a point is slow and saturated it equals the closed for
 reports/paper.md gives both at the paper's parameter set, the misprints of its
 Table 1 and its stated differences between the forms beside the computed ones.
 
-Monte Carlo, when it is built
------------------------------
+Monte Carlo
+-----------
 
-These rules bind the Monte Carlo part, which is not built yet. Delays near threshold
-are close to lognormal, and a delay can go negative at a slow slew into a small load,
-so the statistics work on ln(delay + T/2), the time from the start of the input ramp
-to the output's 50 % point, and are mapped back by subtracting T/2. ocv_sigma is
-written as separate early and late tables, each set so that the mean minus or plus
-three sigma meets the matching 3-sigma quantile of the fitted distribution. Each kind
-of ocv table is read back from the written library at one point where late over
-early sigma exceeds 2, and compared within 1 % with the library's own seeds rerun in
-a fresh session. Each point's log-sigma is estimated before any sample runs, and
-every sample's window is sized from it, still limited by count. No statistic is
-computed from a set with a missing sample.
+``python -m warmvt montecarlo`` samples mismatch on a cell's extracted netlist at the
+ocv points of its library, the first, middle and last slew and load of the NLDM index.
+By default it runs nand3_2 at coldstart with 50 samples from seed 1, as CI does, and
+takes the cell's nominal record and the table of ``python -m warmvt sigmas``. It
+writes CELL.mc.json beside the cell's record under build/char and reports/montecarlo.md.
+
+Sample k of a run with base seed S sends ``setseed S+k`` and loads a deck with the
+kit's mismatch switched on. That one load runs every arc at every ocv point, moving
+slew, load, side state and the ramped pin with ``alter`` and never with ``reset``,
+because ``reset`` draws new mismatch. At each point the sample runs the side state
+whose delay the NLDM table holds there. Each sample runs its first point again at its
+end, and fails unless the delay is the same to the last bit. A run stops once the
+output passes its last slew threshold, since Monte Carlo measures no energy.
+
+Before any sample runs, each point is run without mismatch on the same deck and must
+give the table's delay and transition within 0.5 %. Each device's delvto is then moved
+by its own measured vth sigma, added to the delvto the kit already gives the instance,
+and by half of that. The root sum of squares of the changes in ln(delay + T/2),
+widened by how far the half moves stray from a straight line, is the point's expected
+log-sigma s. The same sum taken on the time to the output's last slew threshold sizes
+the windows, because at a slow ramp half the ramp dilutes the spread of delay + T/2
+while the output's own edge keeps its spread. Each sample gets three tries, the last
+covering the nominal time to that threshold times exp(5 s).
+
+Delays near threshold are close to lognormal, and a delay can go negative at a slow
+slew into a small load, so the statistics work on ln(delay + T/2), the time from the
+start of the input ramp to the output's 50 % point, and are mapped back by subtracting
+T/2. Transitions are fitted on their own logarithm. Each point keeps the nominal (the
+NLDM table's value), the sample mean, the fitted log-sigma, the 0.135 % and 99.865 %
+quantiles and the fitted mean, standard deviation and skewness, with every sample and
+the device moves, so that the LVF tables and their checks need no new sample. A point
+with a sample that fails its last try gets no statistic, leaves the library with its
+arc, and stands in signoff/pending as
+own:montecarlo:CELL/CORNER/PIN/TIMING_TYPE/EDGE/I-J with the spread of the samples
+that ran. The LVF tables themselves are not written yet (unbuilt:mc:lvf).

@@ -128,6 +128,10 @@ def test_default_records_are_the_record_folder(tmp_path, monkeypatch):
     shutil.copytree(records, folder)
     print(f"records in {folder.relative_to(tmp_path)}")
     assert readback.differences(library) == []
+
+    # a Monte Carlo record beside a cell's record is no nominal record
+    (folder / f"{kit.full_name(TARGETS['leakage'][1])}.mc.json").write_text('{"format": "warmvt monte carlo 1"}')
+    assert readback.differences(library) == []
     (folder / f"{kit.full_name(TARGETS['leakage'][1])}.json").unlink()
     assert any("no record" in message for message in readback.differences(library))
 

@@ -24,7 +24,7 @@ class UsageError(ValueError):
 def _expected():
     """Errors that end in one line; anything else is a fault of warmvt and keeps its traceback."""
     from warmvt import corners, kit, lock, pending
-    from warmvt.cells import arc, extract, function, screen
+    from warmvt.cells import arc, distribution, extract, function, montecarlo, screen
     from warmvt.checks import capacitance, mapping, paths, unseen
     from warmvt.delay import inverter, playback, ramp_ode
     from warmvt.device import fit, gamma, lut, mismatch, sweep
@@ -37,7 +37,8 @@ def _expected():
             table.TableError, write.WriteError, cache.CacheError, deck.DeckError,
             measure.MeasureError, ngspice.SpiceError, sweep.DeviceError, lut.LutError,
             ramp_ode.RampError, fit.FitError, gamma.GammaError, inverter.InverterError,
-            playback.PlaybackError, capacitance.CapacitanceError, mismatch.MismatchError)
+            playback.PlaybackError, capacitance.CapacitanceError, mismatch.MismatchError,
+            montecarlo.MonteCarloError, distribution.DistributionError)
 
 
 def _cells(text):
@@ -223,6 +224,44 @@ def write_library(corner, members, records_root, out_dir, fresh=(), staging=None
     return 0
 
 
+def montecarlo(cells, corner_names, args):
+    """Sample each cell at each corner from its nominal record; a failed point needs its pending row."""
+    from warmvt.cells import montecarlo as sampling
+    from warmvt.cells import nominal
+    from warmvt.device import mismatch
+    from warmvt.report import montecarlo as montecarlo_report
+
+    if args.samples < 3:
+        raise UsageError(f"--samples {args.samples}: at least 3 samples are needed for a spread")
+    mismatch.check_seed(args.seed)
+    mismatch.check_seed(args.seed + args.samples - 1)
+    mismatch.load()
+    root = nominal.record_root(args.out)
+    paths = {}
+    for corner in corner_names:
+        for cell in cells:
+            path = root / corner / f"{kit.full_name(cell)}.json"
+            if not path.is_file():
+                raise UsageError(f"{path} is missing; characterise {cell} at {corner} first")
+            paths[(cell, corner)] = path
+    check_writable(sorted({path.parent for path in paths.values()}))
+    status = 0
+    records = []
+    for (cell, corner), path in paths.items():
+        data = sampling.run(cell, corner, path, args.samples, args.seed)
+        target = sampling.write(sampling.record_path(path), data)
+        records.append(data)
+        print(f"warmvt: wrote {target}", file=sys.stderr)
+        for key in data["failed"]:
+            row = pending.covers(key)
+            print(f"warmvt: Monte Carlo failed at {key}" + (f", listed: {row[1]}" if row else
+                                                             ", with no row in signoff/pending"), file=sys.stderr)
+            status |= 0 if row else 1
+    report = montecarlo_report.write(records, mismatch.load(), status == 0)
+    print(f"warmvt: wrote {report}", file=sys.stderr)
+    return status
+
+
 def liberty(cells, corner_names, out_dir):
     """Write libraries from the records of an earlier characterisation."""
     from warmvt.cells import nominal
@@ -341,6 +380,14 @@ def parser():
                        ("capacitance", "input pin capacitance, rise and fall, against a deck of its own")):
         commands.add_parser(name, help=text, add_help=False)
     commands.add_parser("checks", help="every own check and gate on the CI libraries")
+    sampling = commands.add_parser("montecarlo", help="Monte Carlo with mismatch at the ocv points of a library")
+    sampling.add_argument("--cells", default="nand3_2", help="cells, comma separated (default %(default)s)")
+    sampling.add_argument("--corners", default="coldstart", help="corners, comma separated (default %(default)s)")
+    sampling.add_argument("--samples", type=int, default=50, help="samples a cell and corner (default %(default)s)")
+    sampling.add_argument("--seed", type=int, default=1, help="base seed; sample k sends setseed SEED+k "
+                          "(default %(default)s)")
+    sampling.add_argument("--out", default=str(LIB_CI),
+                          help="library folder whose records are sampled (default %(default)s)")
     sweeps = commands.add_parser("devices", help="device sweeps, look-up tables and their report")
     sweeps.add_argument("--devices", default="nfet_01v8,nfet_01v8_lvt,pfet_01v8,pfet_01v8_lvt,pfet_01v8_hvt")
     sweeps.add_argument("--kit", default=kit.KIT)
@@ -363,7 +410,8 @@ PASSED_ON = ("extract", "screen", "unseen", "paths", "mapping", "arcs", "readbac
 
 # commands that write under build/ hold its lock
 LOCKED = ("extract", "screen", "characterise", "liberty", "build", "unseen", "paths", "mapping",
-          "energy", "capacitance", "checks", "devices", "fit", "gamma", "inverter", "playback", "sigmas")
+          "energy", "capacitance", "checks", "devices", "fit", "gamma", "inverter", "playback", "sigmas",
+          "montecarlo")
 
 
 def names(args):
@@ -385,7 +433,7 @@ def parse(argv):
 
 def main(argv=None):
     args, rest = parse(argv)
-    if args.command in ("characterise", "liberty", "build"):
+    if args.command in ("characterise", "liberty", "build", "montecarlo"):
         cells, corner_names = names(args)
     if args.command == "extract":
         from warmvt.cells import extract
@@ -414,6 +462,8 @@ def main(argv=None):
     if args.command in ("inverter", "playback"):
         import importlib
         return importlib.import_module(f"warmvt.delay.{args.command}").main()
+    if args.command == "montecarlo":
+        return montecarlo(cells, corner_names, args)
     if args.command == "sigmas":
         from warmvt.device import mismatch
         return mismatch.main()
@@ -437,7 +487,7 @@ def entry(argv=None):
     signal.signal(signal.SIGTERM, runner.terminate)
     try:
         args, _ = parse(argv)
-        if args.command in ("characterise", "liberty", "build"):
+        if args.command in ("characterise", "liberty", "build", "montecarlo"):
             names(args)
         if pending.PENDING.is_file():
             pending.rows()

@@ -79,6 +79,7 @@ class Point:
     charge: float
     tmax: float
     steps: int
+    passed: float = None       # time the output passed its last slew threshold
 
 
 @dataclass
@@ -183,12 +184,12 @@ def ramp_points(start, ramp, v0, v1, pieces):
     return " ".join(f"{time:.12g} {volts:.9g}" for time, volts in points)
 
 
-def _set_point(spice, corner, lv, edge, slew, load):
+def _set_point(spice, corner, lv, edge, slew, load, source="vin"):
     """Put the input ramp and the load of one point on the deck; returns the ramp's start and length."""
     ramp = lv.ramp(slew)
     start = ramp / 10
     v0, v1 = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
-    spice.command(f"alter @vin[pwl] = [ {ramp_points(start, ramp, v0, v1, RAMP_PIECES)} ]")
+    spice.command(f"alter @{source}[pwl] = [ {ramp_points(start, ramp, v0, v1, RAMP_PIECES)} ]")
     spice.command(f"alter cload = {load:.9g}")
     return start, ramp
 
@@ -220,7 +221,7 @@ def _stopped_run(spice, out_net, out_edge, stop_level, ramp_end, window, tmax, f
 
 
 def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window, leak, fine=1,
-              energy=True, settle=None, hold=None):
+              energy=True, settle=None, hold=None, source="vin", stop=SETTLE):
     """One grid point: delay, transition, internal energy and input charge.
 
     Without energy the run ends at the timing stop, and the point has no energy or charge.
@@ -231,12 +232,13 @@ def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window
     charge through the inner stage from VPWR.
     hold, where given, is the level a three-state output is held at until the input ramp
     starts; a run whose output has drifted more than HOLD_DRIFT of vdd from it by then fails.
+    source is the ramped input's source, and stop the share of the swing at which the run ends.
     """
     in_net, out_net = nets
-    start, ramp = _set_point(spice, corner, lv, edge, slew, load)
+    start, ramp = _set_point(spice, corner, lv, edge, slew, load, source)
     if hold is not None:
         _hold(spice, corner, hold, until=start, fade=HOLD_FADE * ramp)
-    stop_level = (SETTLE if out_edge == "rise" else 1 - SETTLE) * corner.vdd
+    stop_level = (stop if out_edge == "rise" else 1 - stop) * corner.vdd
     in_level = lv.input_rise if edge == "rise" else lv.input_fall
     out_level = lv.output_rise if out_edge == "rise" else lv.output_fall
     if out_edge == "rise":
@@ -262,7 +264,7 @@ def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window
             f"(slew {slew:.4g} s, load {load:.4g} F)")
     if not energy:
         spice.command("destroy all")
-        return Point(delay, trans, None, None, tmax, steps)
+        return Point(delay, trans, None, None, tmax, steps, figures["passed"])
 
     # run on past the timing stop until inner nodes have settled too
     # The output reaches 98 % while a first stage is still charging, which would
@@ -349,7 +351,8 @@ def disable_figures(spice, nets, edge, out_edge, in_level, shares):
 def timing_figures(spice, nets, edges, levels, release=None):
     """Delay, transition and the end of a transient stopped on its output.
 
-    With a release time, the output's level at that moment as well.
+    passed is when the output first passes the last of its slew thresholds. With a
+    release time, the output's level at that moment as well.
     """
     in_net, out_net = nets
     edge, out_edge = edges
@@ -357,6 +360,7 @@ def timing_figures(spice, nets, edges, levels, release=None):
     time_axis, vin, vout = spice.vector("time"), spice.vector(in_net), spice.vector(out_net)
     figures = {"delay": measure.delay(time_axis, vin, vout, edge, out_edge, in_level, out_level),
                "transition": measure.transition(time_axis, vout, out_edge, lower, upper),
+               "passed": measure.crossing(time_axis, vout, upper if out_edge == "rise" else lower, out_edge),
                "end": time_axis[-1], "v_end": vout[-1]}
     if release is not None:
         figures["v_release"] = float(np.interp(release, time_axis, vout))

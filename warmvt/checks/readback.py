@@ -45,7 +45,8 @@ def load_records(folder):
     folder = Path(folder)
     if not folder.is_dir():
         raise ReadbackError(f"{folder}: no such folder of records")
-    paths = sorted(folder.glob("*.json"))
+    # a Monte Carlo record stands beside its cell's nominal record
+    paths = sorted(path for path in folder.glob("*.json") if not path.name.endswith(".mc.json"))
     if not paths:
         raise ReadbackError(f"{folder}: no records")
     records = {}

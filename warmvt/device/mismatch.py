@@ -87,8 +87,13 @@ def _statements(path):
 
 def netlist_devices(path, cell):
     """The distinct model, W and L of a cell netlist's transistors."""
+    return {device for _, device in netlist_instances(path, cell)}
+
+
+def netlist_instances(path, cell):
+    """Name and device of each transistor of a cell netlist, in netlist order."""
     extract.check_netlist(path, cell)
-    found = set()
+    found = []
     for line in _statements(path):
         words = line.split()
         if words[0][0].upper() != "X":
@@ -105,7 +110,7 @@ def netlist_devices(path, cell):
             raise MismatchError(f"{path}: {words[0]} has no readable w and l: {line}") from None
         if not all(math.isfinite(value) and value > 0 for value in size):
             raise MismatchError(f"{path}: {words[0]} has a size that is not positive: {line}")
-        found.add(Device(nets[-1].removeprefix("sky130_fd_pr__"), *size))
+        found.append((words[0].lower(), Device(nets[-1].removeprefix("sky130_fd_pr__"), *size)))
     return found
 
 

@@ -1,0 +1,95 @@
+"""Monte Carlo report"""
+
+import math
+from pathlib import Path
+
+from warmvt import kit
+from warmvt.report import provenance
+
+REPORT = Path("reports/montecarlo.md")
+COMMAND = "python -m warmvt montecarlo"
+
+
+def sigma_lines(rows):
+    """Measured vth sigma of each device size, a column a corner."""
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    devices = list(dict.fromkeys((row["model"], row["w"], row["l"]) for row in rows))
+    found = {(row["model"], row["w"], row["l"], row["corner"]): row for row in rows}
+    lines = ["| device | W (um) | L (um) | " + " | ".join(f"{name} (mV)" for name in corners) + " | seed |",
+             "|---|---|---|" + "---|" * len(corners) + "---|"]
+    for model, w, l in devices:
+        cells = [f"{1000 * found[(model, w, l, name)]['sigma']:.2f}" for name in corners]
+        seed = found[(model, w, l, corners[0])]["seed"]
+        lines.append(f"| {model} | {w:g} | {l:g} | " + " | ".join(cells) + f" | {seed} |")
+    return lines
+
+
+def crosses_zero(point):
+    delays = [value for value in point["samples"]["delay_s"] if value is not None]
+    return bool(delays) and min(delays) < 0 < max(delays)
+
+
+def point_lines(points):
+    lines = ["| pin | output | side | slew (ns) | load (fF) | nominal delay (ns) | s | s of the stop | "
+             "Monte Carlo log-sigma | mean over nominal | most tries | result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for point in points:
+        statistics = point.get("delay")
+        sigma = f"{statistics['log_sigma']:.4f}" if statistics else "-"
+        ratio = f"{statistics['sample_mean'] / statistics['nominal']:.4f}" if statistics else "-"
+        nominal = f"{statistics['nominal'] * 1e9:.5g}" if statistics else "-"
+        result = "ok" if statistics else f"failed (seeds {', '.join(map(str, point['failed']['seeds']))})"
+        lines.append(f"| {point['pin']} | {point['out_edge']} | {point['side'] or '-'} | "
+                     f"{point['slew'] * 1e9:.5g} | {point['load'] * 1e15:.4g} | {nominal} | "
+                     f"{point['estimate']:.4f} | {point['stop_estimate']:.4f} | {sigma} | {ratio} | "
+                     f"{max(point['tries'])} | {result} |")
+    return lines
+
+
+def summary_lines(record):
+    points = record["points"]
+    fitted = [point for point in points if "delay" in point]
+    sigmas = [point["delay"]["log_sigma"] for point in fitted]
+    ratios = [point["delay"]["sample_mean"] / point["delay"]["nominal"] for point in fitted]
+    worst = max(ratios, key=lambda ratio: abs(ratio - 1), default=math.nan)
+    crossing = sum(crosses_zero(point) for point in points)
+    return [f"- samples: {record['samples']}, seeds {record['seeds'][0]} to {record['seeds'][1]}",
+            f"- ocv points: {len(points)}, of which {len(points) - len(fitted)} failed",
+            f"- log-sigma of delay + T/2: {min(sigmas, default=math.nan):.4f} to {max(sigmas, default=math.nan):.4f}",
+            f"- mean over nominal, farthest from 1: {worst:.4f}",
+            f"- points whose delays cross zero: {crossing} of {len(points)} ({100 * crossing / len(points):.0f} %)"]
+
+
+def write(records, sigma_rows, passed, path=REPORT):
+    """The report of the Monte Carlo records; a failing run's goes under build/."""
+    text = [
+        "",
+        "# Monte Carlo with mismatch",
+        "",
+        "Each sample is one load of the cell's extracted netlist with the kit's mismatch switched on, "
+        "after `setseed` with the run's base seed plus the sample's number. On that load it runs every "
+        "arc at each ocv point, the first, middle and last slew and load of the library's index, in the "
+        "side state whose delay the NLDM table holds there. Slew, load, side state and the ramped pin move "
+        "with `alter`, and the first point is run again at the end of each sample, where it must give the "
+        "same delay to the last bit. A run stops once the output passes its last slew threshold.",
+        "",
+        "Before any sample runs, each point's nominal run must give the table's delay and transition within "
+        "0.5 %. Each device's delvto is then moved by its own vth sigma, and by half of it. The root sum of "
+        "squares of the changes in ln(delay + T/2), widened by how far the half moves stray from a straight "
+        "line, is s. The same from the time to the output's last slew threshold sizes the windows: the last "
+        "of three tries covers that nominal time times exp(5 s). A point with a sample that fails its last "
+        "try gets no statistic and stands in signoff/pending.",
+        "",
+        "## Device sigmas",
+        "",
+        "The vth sigma of each device size of the six cells, measured on 100 seeded instances in one load a "
+        "size and process (`python -m warmvt sigmas`, vds 0.05 V, vbs 0):",
+        "",
+        *sigma_lines(sigma_rows),
+    ]
+    for record in records:
+        text += ["", f"## {kit.short_name(record['cell'])} at {record['corner']}", "",
+                 *summary_lines(record), "", *point_lines(record["points"])]
+    target = provenance.destination(path, passed)
+    provenance.write(target, COMMAND, "\n".join(text))
+    return target

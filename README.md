@@ -31,6 +31,7 @@ The device kit has commands of its own, each writing one report under reports/:
 | `python3 -m warmvt playback` | plays the fitted law and the look-up table back in the test inverter |
 | `python3 -m warmvt paper` | recomputes the closed forms of the DTMOS paper at its own parameter set |
 | `python3 -m warmvt sigmas` | measures the vth sigma of every device size in the six cells at each corner from 100 seeded instances, into build/mismatch/sigmas.json |
+| `python3 -m warmvt montecarlo` | samples mismatch at the ocv points of a library's records, by default nand3_2 at coldstart with 50 samples as in CI, into CELL.mc.json beside the record and reports/montecarlo.md |
 
 The steps can also be run one at a time with `python3 -m warmvt extract`, `screen`,
 `characterise`, `liberty`, `checks` (which runs `arcs`, `readback`, `limits`, `energy`,
