@@ -249,7 +249,8 @@ def montecarlo(cells, corner_names, args):
     records = []
     for (cell, corner), path in paths.items():
         data = sampling.run(cell, corner, path, args.samples, args.seed)
-        target = sampling.write(sampling.record_path(path), data)
+        target = sampling.record_path(path)
+        nominal.write_record(target, data)
         records.append(data)
         print(f"warmvt: wrote {target}", file=sys.stderr)
         for key in data["failed"]:

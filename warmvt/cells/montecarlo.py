@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import sys
 import time
 from dataclasses import asdict, dataclass
@@ -386,12 +385,3 @@ def record_path(nominal_path):
     """The Monte Carlo record beside a cell's nominal record."""
     nominal_path = Path(nominal_path)
     return nominal_path.with_name(nominal_path.stem + ".mc.json")
-
-
-def write(path, data):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".part")
-    temporary.write_text(json.dumps(data, indent=1))
-    os.replace(temporary, path)
-    return path
