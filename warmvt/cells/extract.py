@@ -92,7 +92,7 @@ def check_log(log, cell, returncode, path):
 def normalise(path, cell, version):
     """Netlist text in one fixed order, whatever order Magic wrote it in."""
     check_netlist(path, cell)
-    lines = _lines(path)
+    lines = logical_lines(path)
     head = " ".join(lines[0].split())
     transistors = []
     capacitors = []
@@ -146,7 +146,7 @@ def _same(raw, partial, cell):
         raise ExtractError(f"{raw}: sorting changed the netlist ({before} against {after})")
 
 
-def _lines(path):
+def logical_lines(path):
     """Logical lines with continuations joined and comments dropped."""
     result = []
     for raw in files.read_text(path, ExtractError).splitlines():
@@ -177,7 +177,7 @@ def check_netlist(path, cell):
     name = kit.full_name(cell)
 
     # Find exactly one subcircuit for the cell
-    lines = _lines(path)
+    lines = logical_lines(path)
     heads = [line for line in lines if line.lower().startswith(".subckt")]
     if len(heads) != 1:
         raise ExtractError(f"{path}: {len(heads)} .subckt lines, expected one")

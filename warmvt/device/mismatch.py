@@ -72,19 +72,6 @@ def inner(name, model):
 
 
 # read netlists
-def _statements(path):
-    statements = []
-    for line in files.read_text(path, MismatchError).splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:].strip()
-        else:
-            statements.append(line)
-    return statements
-
-
 def netlist_devices(path, cell):
     """The distinct model, W and L of a cell netlist's transistors."""
     return {device for _, device in netlist_instances(path, cell)}
@@ -94,7 +81,7 @@ def netlist_instances(path, cell):
     """Name and device of each transistor of a cell netlist, in netlist order."""
     extract.check_netlist(path, cell)
     found = []
-    for line in _statements(path):
+    for line in extract.logical_lines(path):
         words = line.split()
         if words[0][0].upper() != "X":
             continue
