@@ -28,7 +28,7 @@ def _expected():
     from warmvt.checks import capacitance, mapping, paths, unseen
     from warmvt.delay import inverter, playback, ramp_ode
     from warmvt.device import fit, gamma, lut, mismatch, sweep
-    from warmvt.liberty import header, read, table, write
+    from warmvt.liberty import header, ocv, read, table, write
     from warmvt.spice import cache, deck, measure, ngspice
     return (OSError, UsageError, options.OptionError, runner.RunnerError, corners.CornerError,
             kit.KitError, lock.LockError, pending.PendingError, extract.ExtractError, function.FunctionError,
@@ -38,7 +38,7 @@ def _expected():
             measure.MeasureError, ngspice.SpiceError, sweep.DeviceError, lut.LutError,
             ramp_ode.RampError, fit.FitError, gamma.GammaError, inverter.InverterError,
             playback.PlaybackError, capacitance.CapacitanceError, mismatch.MismatchError,
-            montecarlo.MonteCarloError, distribution.DistributionError)
+            montecarlo.MonteCarloError, distribution.DistributionError, ocv.OcvError)
 
 
 def _cells(text):
@@ -188,15 +188,18 @@ def _characterise(cells, corner_names, out_dir, members, records_root, staging, 
 
 
 def write_library(corner, members, records_root, out_dir, fresh=(), staging=None):
-    """Write one corner's library from its records; a listed cell stays out.
+    """Write one corner's libraries from its records; a listed cell stays out.
 
     The records of the fresh cells are read from staging, and are moved over their old
-    records once the library has been replaced.
+    records once the libraries have been replaced. A cell's Monte Carlo record, beside
+    its nominal record, adds its ocv tables; one sampled from the record that a fresh
+    characterisation replaces is removed, and the cell is written without.
     """
-    from warmvt.liberty import write
+    from warmvt.cells import montecarlo as sampling
+    from warmvt.liberty import ocv, write
 
     target = Path(out_dir) / f"{corner}.lib"
-    paths, sources = [], []
+    paths, sources, sampled, stale = [], [], {}, []
     for cell in members:
         listed = pending.leaves_out(pending.cell_key(kit.full_name(cell), corner, out_dir))
         if listed:
@@ -209,18 +212,37 @@ def write_library(corner, members, records_root, out_dir, fresh=(), staging=None
             return 1
         paths.append(path)
         sources.append(source)
+
+        # keep the samples only while they match the nominal record
+        samples = sampling.record_path(source)
+        if samples.is_file():
+            try:
+                ocv.load(samples, write.load_cell(path))
+            except ocv.StaleError as error:
+                if cell not in fresh:
+                    raise
+                print(f"warmvt: {samples} was sampled from the record that {path.name} replaces, so it is "
+                      f"removed and {cell} is written without ocv tables ({str(error).split(': ')[-1]})",
+                      file=sys.stderr)
+                stale.append(samples)
+                continue
+            sampled[path] = samples
     if not paths:
         target.unlink(missing_ok=True)
+        write.moments_library(target).unlink(missing_ok=True)
         print(f"warmvt: every cell of {corner} is left out; its library is not written", file=sys.stderr)
         return 0
-    write.write(corner, paths, target, sources=sources)
+    write.write(corner, paths, target, sources=sources, montecarlo=sampled)
 
     # the records follow their library
+    for samples in stale:
+        samples.unlink()
     for path, source in zip(paths, sources):
         if path != source:
             source.parent.mkdir(parents=True, exist_ok=True)
             os.replace(path, source)
-    print(f"warmvt: wrote {target} ({len(paths)} cells)", file=sys.stderr)
+    written = f" and {write.moments_library(target)}" if sampled else ""
+    print(f"warmvt: wrote {target}{written} ({len(paths)} cells, {len(sampled)} with Monte Carlo)", file=sys.stderr)
     return 0
 
 
@@ -229,6 +251,7 @@ def montecarlo(cells, corner_names, args):
     from warmvt.cells import montecarlo as sampling
     from warmvt.cells import nominal
     from warmvt.device import mismatch
+    from warmvt.liberty import read
     from warmvt.report import montecarlo as montecarlo_report
 
     if args.samples < 3:
@@ -244,7 +267,16 @@ def montecarlo(cells, corner_names, args):
             if not path.is_file():
                 raise UsageError(f"{path} is missing; characterise {cell} at {corner} first")
             paths[(cell, corner)] = path
-    check_writable(sorted({path.parent for path in paths.values()}))
+    libraries = {}
+    for corner in corner_names:
+        target = Path(args.out) / f"{corner}.lib"
+        if not target.is_file():
+            raise UsageError(f"{target} is missing, so no library would take the samples of {corner}")
+        libraries[corner] = [kit.short_name(name) for name in read.read(target).cells]
+        outside = [cell for cell in cells if cell not in libraries[corner]]
+        if outside:
+            raise UsageError(f"{target} does not hold {', '.join(outside)}, so its samples would go in no library")
+    check_writable(sorted({path.parent for path in paths.values()} | {Path(args.out)}))
     status = 0
     records = []
     for (cell, corner), path in paths.items():
@@ -260,6 +292,10 @@ def montecarlo(cells, corner_names, args):
             status |= 0 if row else 1
     report = montecarlo_report.write(records, mismatch.load(), status == 0)
     print(f"warmvt: wrote {report}", file=sys.stderr)
+
+    # the corners' libraries take the new samples and keep their cells
+    for corner, members in libraries.items():
+        status |= write_library(corner, members, root, args.out)
     return status
 
 

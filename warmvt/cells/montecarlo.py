@@ -311,7 +311,17 @@ def point_entry(target, ramp, runs):
         entry["failed"] = {"seeds": [seed for seed, _ in missing], "log_sigma": spread(delays, ramp / 2),
                            "error": (missing[0][1]["errors"] or ["no run"])[-1]}
         return entry
-    return entry | statistics(target, ramp, delays, transitions)
+    found = statistics(target, ramp, delays, transitions)
+
+    # early and late sigma are measured from the nominal, which must lie between the quantiles
+    outside = [figure for figure in ("delay", "transition")
+               if not found[figure]["early"] <= found[figure]["nominal"] <= found[figure]["late"]]
+    if outside:
+        figure = found[outside[0]]
+        entry["failed"] = {"seeds": [], "log_sigma": found["delay"]["log_sigma"],
+                           "error": f"nominal {outside[0]} {figure['nominal']:.6g} s lies outside its fitted "
+                                    f"quantiles {figure['early']:.6g} and {figure['late']:.6g} s"}
+    return entry | found
 
 
 def statistics(target, ramp, delays, transitions):

@@ -18,6 +18,9 @@ TOKEN = re.compile(r"""
 """, re.S | re.X)
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+OCV_KINDS = tuple(f"ocv_{measure}_{table}" for measure in ("sigma", "mean_shift", "std_dev", "skewness")
+                  for table in TIMING_TABLES)
+SIGMA_TYPES = ("early", "late", "early_and_late")
 POWER_TABLES = ("rise_power", "fall_power")
 
 
@@ -62,6 +65,7 @@ class Timing:
     when: str
     tables: dict
     line: int
+    ocv: dict = field(default_factory=dict)     # (kind, sigma_type) -> Table; sigma_type None for moments
 
 
 @dataclass
@@ -286,6 +290,26 @@ def read_tables(group, names, templates, where):
     return tables
 
 
+def read_ocv(group, templates, where):
+    """The ocv tables of a timing group by kind and sigma_type."""
+    tables = {}
+    for child in group.groups:
+        if child.kind not in OCV_KINDS:
+            continue
+        sigma_type = child.attributes.get("sigma_type")
+        if child.kind.startswith("ocv_sigma_"):
+            sigma_type = sigma_type or "early_and_late"
+            if sigma_type not in SIGMA_TYPES:
+                raise LibertyError(f"{where}: {child.kind} has sigma_type {sigma_type!r}")
+        elif sigma_type is not None:
+            raise LibertyError(f"{where}: {child.kind} has a sigma_type, which only ocv_sigma tables take")
+        key = (child.kind, sigma_type)
+        if key in tables:
+            raise LibertyError(f"{where}: {child.kind}{' ' + sigma_type if sigma_type else ''} given twice")
+        tables[key] = read_table(child, templates, where)
+    return tables
+
+
 def read_cell(group, templates):
     where = f"cell {group.name}"
     pins = {}
@@ -301,7 +325,8 @@ def read_cell(group, templates):
                 timing_type=child.attributes.get("timing_type"),
                 when=child.attributes.get("when"),
                 tables=read_tables(child, TIMING_TABLES, templates, f"{pin_where} timing line {child.line}"),
-                line=child.line))
+                line=child.line,
+                ocv=read_ocv(child, templates, f"{pin_where} timing line {child.line}")))
         power = []
         for child in pin_group.children("internal_power"):
             power.append(InternalPower(

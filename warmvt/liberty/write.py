@@ -8,6 +8,7 @@ from pathlib import Path
 
 from warmvt import __version__, corners, files, kit
 from warmvt.liberty import header as kit_header
+from warmvt.liberty import ocv
 
 TIMING_TABLES = (
     ("cell_rise", "cell_rise_s"),
@@ -235,7 +236,19 @@ def table_lines(kind, template, rows, slews, loads, scale, units, indent):
     return body
 
 
-def cell_lines(data, header):
+def ocv_lines(table, header, indent):
+    pad = " " * indent
+    template = template_name("delay", len(table.slews), len(table.loads))
+    lines = [f'{pad}{table.kind} ("{template}") {{']
+    if table.sigma_type:
+        lines.append(f"{pad}  sigma_type : {table.sigma_type};")
+    axes = (header.time, header.capacitance)
+    rows = table_lines(table.kind, template, table.values, table.slews, table.loads,
+                       1.0 if table.unitless else header.time, axes, indent)
+    return lines + rows[1:]
+
+
+def cell_lines(data, header, form=None, sampled=None):
     name = kit.full_name(data["cell"])
     function = data["function"]
     output = function["output"]
@@ -299,8 +312,11 @@ def cell_lines(data, header):
     lines += [f"      max_transition : {number(data['max_transition_s'] / header.time)};",
               f"      max_capacitance : {number(data['max_capacitance_f'] / header.capacitance)};"]
 
-    # write timing groups
+    # write timing groups, leaving out an arc whose Monte Carlo failed
     for arc in data["arcs"]:
+        arc_key = (arc["related_pin"], arc["timing_type"])
+        if sampled is not None and arc_key in sampled.failed:
+            continue
         lines += ["      timing () {",
                   f'        related_pin : "{arc["related_pin"]}";',
                   f"        timing_sense : {arc['timing_sense']};",
@@ -311,6 +327,9 @@ def cell_lines(data, header):
             if arc.get(key) is not None:
                 lines += table_lines(kind, template_name("delay", *shape), arc[key], slews, loads,
                                      header.time, axes, 8)
+        if sampled is not None and form is not None and not arc.get("when"):
+            for table in ocv.tables(sampled, data, *arc_key, form):
+                lines += ocv_lines(table, header, 8)
 
         # a disabled output goes to Z and has no transition, but OpenSTA wants one beside each delay
         if arc["timing_type"] == "three_state_disable":
@@ -338,7 +357,44 @@ def cell_lines(data, header):
     return lines
 
 
-def library_text(corner_name, cells, header, header_path):
+def lvf_comments(form, cells, sampled):
+    """What the library's ocv tables are made for, and which cells and arcs lack them."""
+    names = [kit.full_name(data["cell"]) for data in cells]
+    having = [name for name in names if name in sampled]
+    if not having:
+        return [comment("No cell of this library has Monte Carlo, so it holds no ocv tables, and OpenSTA's "
+                        "statistical modes time every arc with zero sigma")]
+    if form == ocv.SIGMA:
+        lines = [comment("Made for OpenSTA's sta_pocv_mode normal with sta_pocv_quantile 3: early and late "
+                         "ocv_sigma are a third of the distance from the nominal to the fitted 0.135 % and "
+                         "99.865 % quantiles. For sta_pocv_mode skew_normal load the .moments.lib of the same "
+                         "corner")]
+    else:
+        lines = [comment("Made for OpenSTA's sta_pocv_mode skew_normal with sta_pocv_quantile 3: "
+                         "ocv_mean_shift, ocv_std_dev and ocv_skewness are the moments of the lognormal fitted "
+                         "to the samples, the mean shift taken from the nominal. For sta_pocv_mode normal load "
+                         "the .lib of the same corner")]
+    for name in having:
+        found = sampled[name]
+        lines.append(comment(f"{name}: Monte Carlo of {found.samples} samples, seeds {found.seeds[0]} to "
+                             f"{found.seeds[1]}, from {shown_path(found.source)}"))
+        for pin, timing_type in sorted(found.failed):
+            lines.append(comment(f"{name}: the {timing_type} arc from {pin} is left out, since its Monte Carlo "
+                                 f"failed at {', '.join(found.failed[(pin, timing_type)])}"))
+    missing = [name for name in names if name not in sampled]
+    if missing:
+        lines.append(comment(f"No Monte Carlo, so no ocv tables and zero sigma in OpenSTA: {', '.join(missing)}"))
+    disables = [name for data, name in zip(cells, names) if name in sampled
+                and any(arc["timing_type"] == "three_state_disable" for arc in data["arcs"])]
+    if disables:
+        lines.append(comment(f"three_state_disable arcs are not sampled and carry no ocv tables: "
+                             f"{', '.join(disables)}"))
+    return lines
+
+
+def library_text(corner_name, cells, header, header_path, form=ocv.SIGMA, sampled=None):
+    """One corner's library in one form; sampled maps full cell names to their Monte Carlo."""
+    sampled = sampled or {}
     corner = cells[0]["corner"]
     for data in cells:
         if data["corner"].get("name") != corner_name:
@@ -362,6 +418,7 @@ def library_text(corner_name, cells, header, header_path):
                              f"temperature range of {number(low)} C to {number(high)} C"))
     if corner.get("unlike_kit"):
         lines.append(comment(f"Unlike the kit's libraries: {corner['unlike_kit']}"))
+    lines += lvf_comments(form, cells, sampled)
 
     # write library attributes
     lines += [f'library ("warmvt_{kit.LIBRARY}__{corner_name}") {{',
@@ -383,9 +440,13 @@ def library_text(corner_name, cells, header, header_path):
 
     # write one template per grid shape
     shapes = sorted({(len(data["index"]["slew_s"]), len(data["index"]["load_f"])) for data in cells})
-    for kind, group, variable_1 in (("delay", "lu_table_template", "input_net_transition"),
-                                    ("energy", "power_lut_template", "input_transition_time")):
-        for rows, columns in shapes:
+    ocv_shapes = sorted({(len(ocv.ocv_indices(len(data["index"]["slew_s"]))),
+                          len(ocv.ocv_indices(len(data["index"]["load_f"]))))
+                         for data in cells if kit.full_name(data["cell"]) in sampled})
+    for kind, group, variable_1, kind_shapes in (
+            ("delay", "lu_table_template", "input_net_transition", sorted(set(shapes) | set(ocv_shapes))),
+            ("energy", "power_lut_template", "input_transition_time", shapes)):
+        for rows, columns in kind_shapes:
             lines += [f'  {group} ("{template_name(kind, rows, columns)}") {{',
                       f"    variable_1 : {variable_1};",
                       "    variable_2 : total_output_net_capacitance;",
@@ -394,16 +455,19 @@ def library_text(corner_name, cells, header, header_path):
                       "  }"]
 
     for data in cells:
-        lines += cell_lines(data, header)
+        lines += cell_lines(data, header, form, sampled.get(kit.full_name(data["cell"])))
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
-def write(corner_name, json_paths, out_path, header_path=None, sources=None):
-    """Write one corner's library holding every given cell.
+def write(corner_name, json_paths, out_path, header_path=None, sources=None, montecarlo=None):
+    """Write one corner's library holding every given cell, and its moments library where sampled.
 
     sources, where given, are the record paths that the library names in place of
     json_paths, for records read from a staging folder before they are moved there.
+    montecarlo maps a json path to its cell's Monte Carlo record. With any, out_path
+    gets early and late ocv_sigma and the .moments.lib beside it the moments, both
+    from the same samples; without, a moments library left from an earlier run goes.
     """
     json_paths = [Path(path) for path in json_paths]
     if not json_paths:
@@ -411,18 +475,46 @@ def write(corner_name, json_paths, out_path, header_path=None, sources=None):
     header_path = Path(header_path) if header_path is not None else kit.liberty(kit_header.REFERENCE_CORNER)
     header = kit_header.read_header(header_path)
     cells = [load_cell(path) for path in json_paths]
+
+    # read each cell's samples against its own nominal record
+    sampled = {}
+    for path, data in zip(json_paths, cells):
+        found = (montecarlo or {}).get(path)
+        if found is not None:
+            try:
+                sampled[kit.full_name(data["cell"])] = ocv.load(found, data)
+            except ocv.OcvError as error:
+                raise WriteError(str(error)) from None
     if sources is not None:
         if len(sources) != len(cells):
             raise WriteError(f"{corner_name}: {len(sources)} source names for {len(cells)} records")
         for data, source in zip(cells, sources):
             data["_source"] = Path(source)
-    text = library_text(corner_name, cells, header, header_path)
+
+    # make every text before any file is touched
     out_path = Path(out_path)
+    moments_path = moments_library(out_path)
+    texts = [(out_path, library_text(corner_name, cells, header, header_path, ocv.SIGMA, sampled))]
+    if sampled:
+        texts.append((moments_path, library_text(corner_name, cells, header, header_path, ocv.MOMENTS, sampled)))
     out_path.parent.mkdir(parents=True, exist_ok=True)
 
-    # rename over the old library only once the whole text is on disk
-    temporary = out_path.with_name(out_path.name + ".part")
-    temporary.write_text(text)
-    os.replace(temporary, out_path)
+    # rename over the old libraries only once every text is on disk
+    temporaries = []
+    for path, text in texts:
+        temporary = path.with_name(path.name + ".part")
+        temporary.write_text(text)
+        temporaries.append((temporary, path))
+    for temporary, path in temporaries:
+        os.replace(temporary, path)
+    if not sampled:
+        moments_path.unlink(missing_ok=True)
     return out_path
 
+
+def moments_library(path):
+    """The moments library beside a corner's library."""
+    path = Path(path)
+    if not path.name.endswith(".lib") or path.name.endswith(ocv.SUFFIXES[ocv.MOMENTS]):
+        raise WriteError(f"{path}: a corner's library must end in .lib, and not in {ocv.SUFFIXES[ocv.MOMENTS]}")
+    return path.with_name(path.name[:-len(".lib")] + ocv.SUFFIXES[ocv.MOMENTS])
