@@ -1,14 +1,18 @@
 PYTHON ?= python3
 
-.PHONY: run test build cells checks signoff signoff-cells pending
+.PHONY: run test build montecarlo cells checks signoff signoff-cells pending
 
-run: build cells checks
+run: build montecarlo cells checks
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 build:
 	$(PYTHON) -m warmvt build
+
+montecarlo:
+	$(PYTHON) -m warmvt sigmas
+	$(PYTHON) -m warmvt montecarlo
 
 cells:
 	$(PYTHON) -m warmvt characterise --cells a22oi_1,mux2i_1 --out build/lib/cells
@@ -18,8 +22,13 @@ checks:
 
 signoff:
 	signoff run signoff/warmvt.toml
+	signoff run signoff/moments.toml
 
-signoff-cells:
+signoff-montecarlo:
+	$(PYTHON) -m warmvt sigmas
+	$(PYTHON) -m warmvt montecarlo
+
+cells:
 	signoff run signoff/cells.toml
 
 pending:

@@ -439,4 +439,66 @@ the device moves, so that the LVF tables and their checks need no new sample. A 
 with a sample that fails its last try gets no statistic, leaves the library with its
 arc, and stands in signoff/pending as
 own:montecarlo:CELL/CORNER/PIN/TIMING_TYPE/EDGE/I-J with the spread of the samples
-that ran. The LVF tables themselves are not written yet (unbuilt:mc:lvf).
+that ran.
+
+LVF libraries
+-------------
+
+Once a cell has Monte Carlo at a corner, each write of that corner's library adds its
+ocv tables, and ``python -m warmvt montecarlo`` rewrites the corner's libraries itself
+when its samples are in. The two OpenSTA modes read disjoint tables, so each corner
+with Monte Carlo gets two libraries from the same samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - for
+     - ocv tables
+   * - CORNER.lib
+     - ``sta_pocv_mode normal``
+     - ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and
+       ocv_sigma_fall_transition, each with sigma_type early and late
+   * - CORNER.moments.lib
+     - ``sta_pocv_mode skew_normal``
+     - ocv_mean_shift, ocv_std_dev and ocv_skewness of the same four
+
+Both hold the same NLDM tables. Late sigma is (Q(99.865 %) - nominal) / 3 and early
+sigma (nominal - Q(0.135 %)) / 3, with Q the quantile of the fitted lognormal, because
+normal mode adds q sigma to the nominal and reads no mean shift. A single stage's ±3
+sigma in OpenSTA then lands on its own quantiles. The moments are those of the fitted
+lognormal, not of the sample, and the skewness is written as it is. Both libraries are
+made for q = 3, OpenSTA's default, and their comments give the mode, the sample count
+and seeds, and the cells that have no Monte Carlo. Every ocv table is 3 by 3 on the
+ocv points, with its own index_1 and index_2 and an lu_table_template.
+
+For normal mode you load the first::
+
+   read_liberty build/lib/ci/coldstart.lib
+   set sta_pocv_mode normal
+
+and for skew_normal mode the second::
+
+   read_liberty build/lib/ci/coldstart.moments.lib
+   set sta_pocv_mode skew_normal
+
+Read the arrivals from the text of ``report_checks -fields {slew variation input_pin}``,
+because ``report_checks -format json`` and ``report_worst_slack`` print nominal or
+inconsistent figures in both modes. A cell without Monte Carlo, and every
+three_state_disable arc, has no ocv tables, and OpenSTA times it with zero sigma and no
+warning. In CI only nand3_2 at coldstart has Monte Carlo.
+
+A max path is safe in both modes, but a min path is not. Five equal stages with a
+log-sigma of 0.5 and a median of 1, drawn 4 million times with numpy (seed 1), put
+the chain's 0.135 % point at 2.76 and its 99.865 % point at 11.30. Normal mode with
+these sigmas gives 12.79 late (13 % pessimistic) and 3.26 early, 18 % later than the
+true point and so optimistic for hold. skew_normal mode gives 11.13 late (1.5 % early)
+and 0.21 early, because it subtracts the max path's skew term on a min path. These are
+forecasts from the distribution alone. The statistical-path check has not yet timed a
+chain of the written libraries (unbuilt:report:path-sigma), so do not rely on either
+mode for hold until it has.
+
+An arc whose Monte Carlo failed leaves both libraries, with its internal power kept,
+and the comment names its row in signoff/pending. A nominal record characterised
+again after its Monte Carlo no longer matches the samples, so its Monte Carlo record
+is removed and the cell is written without ocv tables until you run montecarlo again.

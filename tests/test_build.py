@@ -379,3 +379,42 @@ def test_another_folder_named_ci_leaves_the_ci_records_alone(inside, monkeypatch
     library = Path(out) / "nearvt.lib"
     assert readback.differences(library) == []
     assert cli.liberty(["clkinv_8"], ["nearvt"], out) == 0
+
+
+def test_samples_follow_their_nominal_record(inside, monkeypatch):
+    import synthetic
+    records = inside / "build" / "char" / "mine" / "nearvt"
+    records.mkdir(parents=True)
+    record = records / "sky130_fd_sc_hd__nand3_2.json"
+
+    # Monte Carlo samples no when group, so the cell has none
+    def plain(data):
+        data["arcs"] = [arc for arc in data["arcs"] if not arc.get("when")]
+
+    data = json.loads((RECORDS / record.name).read_text())
+    plain(data)
+    record.write_text(json.dumps(data))
+    samples = records / "sky130_fd_sc_hd__nand3_2.mc.json"
+    samples.write_text(json.dumps(synthetic.montecarlo(data)))
+    library = inside / "build" / "lib" / "mine" / "nearvt.lib"
+    moments = library.with_name("nearvt.moments.lib")
+    runs = []
+
+    # the same figures keep the samples, and both libraries are written
+    monkeypatch.setattr(nominal, "characterise", fake_characterise(runs, plain))
+    assert cli.characterise(["nand3_2"], ["nearvt"], "build/lib/mine") == 0
+    print(f"same figures: samples {'kept' if samples.exists() else 'removed'}, moments library "
+          f"{'written' if moments.exists() else 'missing'}")
+    assert samples.exists() and "ocv_sigma_cell_rise" in library.read_text()
+    assert "ocv_std_dev_cell_rise" in moments.read_text()
+
+    # new figures drop the samples and the moments library
+    def slower(data):
+        plain(data)
+        data["arcs"][0]["cell_rise_s"][0][0] *= 1.01
+
+    monkeypatch.setattr(nominal, "characterise", fake_characterise(runs, slower))
+    assert cli.characterise(["nand3_2"], ["nearvt"], "build/lib/mine") == 0
+    print(f"new figures: samples {'kept' if samples.exists() else 'removed'}, moments library "
+          f"{'kept' if moments.exists() else 'removed'}")
+    assert not samples.exists() and not moments.exists() and "ocv_" not in library.read_text()

@@ -11,6 +11,8 @@ import pytest
 from scipy import stats
 
 import synthetic
+from warmvt.cells import montecarlo
+from warmvt.checks import readback
 from warmvt.liberty import header, ocv, read, write
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -26,7 +28,10 @@ def _records(folder, failed=()):
         copied = folder / path.name
         shutil.copy(path, copied)
         paths.append(copied)
+    # Monte Carlo samples no when group, so the sampled cell has none
     record = json.loads((folder / f"{NAND3}.json").read_text())
+    record["arcs"] = [arc for arc in record["arcs"] if not arc.get("when")]
+    (folder / f"{NAND3}.json").write_text(json.dumps(record))
     sampled = folder / f"{NAND3}.mc.json"
     sampled.write_text(json.dumps(synthetic.montecarlo(record, failed=failed)))
     return paths, {folder / f"{NAND3}.json": sampled}, record
@@ -231,3 +236,55 @@ def test_a_missing_or_unreadable_record_fails(tmp_path):
     with pytest.raises(write.WriteError, match="no such file"):
         write.write("nearvt", paths, tmp_path / "nearvt.lib", montecarlo=sampled)
     assert not (tmp_path / "nearvt.lib").exists()
+
+
+# read back against the records
+
+def test_both_libraries_read_back_as_their_records(tmp_path):
+    paths, sampled, _ = _records(tmp_path, failed=(("C", "fall", 0, 0),))
+    target = write.write("nearvt", paths, tmp_path / "nearvt.lib", montecarlo=sampled)
+    for path in (target, write.moments_library(target)):
+        messages = readback.differences(path, tmp_path)
+        print(f"{path.name}: {len(messages)} differences")
+        assert messages == []
+
+
+def test_read_back_finds_swapped_sigma_and_a_moments_library_without_samples(tmp_path):
+    paths, sampled, _ = _records(tmp_path)
+    target = write.write("nearvt", paths, tmp_path / "nearvt.lib", montecarlo=sampled)
+    text = target.read_text()
+    swapped = text.replace("sigma_type : late", "sigma_type : swap").replace(
+        "sigma_type : early", "sigma_type : late").replace("sigma_type : swap", "sigma_type : early")
+    target.write_text(swapped)
+    messages = readback.differences(target, tmp_path)
+    print(f"swapped: {len(messages)} differences, first {messages[0]}")
+    assert any("ocv_sigma_cell_rise late values" in message for message in messages)
+
+    next(iter(sampled.values())).unlink()
+    messages = readback.differences(write.moments_library(target), tmp_path)
+    print(f"moments without samples: {messages[:2]}")
+    assert any("no cell" in message and "Monte Carlo record" in message for message in messages)
+
+
+def test_a_nominal_outside_its_quantiles_fails_the_point():
+    case = montecarlo.Case("A", "combinational", "rise", (), "fall", 0, 0, 1e-9, 1e-15)
+    target = montecarlo.Target(case, 1e-9, 2e-9, 3e-9, 1e-9, 0.1, 0.12, (("x0", 0.05, 0.025, 0.06, 0.03),))
+    runs = [(seed, {"delay": 1e-9 * (1.001 + 0.0001 * seed), "transition": 2e-9 * (1 + 0.01 * (seed - 3)),
+                    "tries": 1, "errors": []}) for seed in range(1, 6)]
+    entry = montecarlo.point_entry(target, 1e-9, runs)
+    print(f"delays just above the nominal: {entry['failed']['error']}")
+    assert "nominal delay" in entry["failed"]["error"] and "outside" in entry["failed"]["error"]
+
+    runs = [(seed, {**run, "delay": 1e-9 * (1 + 0.01 * (seed - 3))}) for seed, run in runs]
+    entry = montecarlo.point_entry(target, 1e-9, runs)
+    print(f"delays around the nominal: early {entry['delay']['early']:.4g}, late {entry['delay']['late']:.4g}")
+    assert "failed" not in entry
+
+
+def test_a_sampled_cell_with_a_when_group_is_refused(tmp_path):
+    paths, sampled, _ = _records(tmp_path)
+    shutil.copy(CASES / "nearvt" / f"{NAND3}.json", tmp_path / f"{NAND3}.json")
+    with pytest.raises(write.WriteError, match="when groups from A") as error:
+        write.write("nearvt", paths, tmp_path / "nearvt.lib", montecarlo=sampled)
+    print(f"refused: {error.value}")
+    assert not list(tmp_path.glob("*.lib"))

@@ -129,9 +129,12 @@ def test_default_records_are_the_record_folder(tmp_path, monkeypatch):
     print(f"records in {folder.relative_to(tmp_path)}")
     assert readback.differences(library) == []
 
-    # a Monte Carlo record beside a cell's record is no nominal record
+    # a Monte Carlo record beside a cell's record is read as its samples, not as a nominal record
     (folder / f"{kit.full_name(TARGETS['leakage'][1])}.mc.json").write_text('{"format": "warmvt monte carlo 1"}')
-    assert readback.differences(library) == []
+    messages = readback.differences(library)
+    print(f"with a garbled Monte Carlo record: {messages}")
+    assert len(messages) == 1 and ".mc.json" in messages[0] and "is not" in messages[0]
+    (folder / f"{kit.full_name(TARGETS['leakage'][1])}.mc.json").unlink()
     (folder / f"{kit.full_name(TARGETS['leakage'][1])}.json").unlink()
     assert any("no record" in message for message in readback.differences(library))
 

@@ -286,9 +286,10 @@ def write_record(path, record):
 
 
 def record_folder(library):
-    """Records of one library: build/lib/ci/nearvt.lib is written from build/char/ci/nearvt."""
+    """Records of one library: build/lib/ci/nearvt.lib and nearvt.moments.lib are written from build/char/ci/nearvt."""
     library = Path(library)
-    return record_root(library.parent) / library.stem
+    corner = library.name[:-len(".moments.lib")] if library.name.endswith(".moments.lib") else library.stem
+    return record_root(library.parent) / corner
 
 
 def record_root(folder):

@@ -7,7 +7,7 @@ import numpy as np
 from warmvt import corners, kit, options, pending
 from warmvt.cells import nominal
 from warmvt.liberty import header as kit_header
-from warmvt.liberty import read, write
+from warmvt.liberty import ocv, read, write
 
 NUMERIC_PIN_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance")
 TEXT_PIN_ATTRIBUTES = ("direction", "function", "three_state")
@@ -38,6 +38,26 @@ def load_library(path):
     except (OSError, UnicodeDecodeError) as error:
         raise ReadbackError(f"{path}: {error}") from None
     return library, units
+
+
+def load_samples(records):
+    """The Monte Carlo record beside each nominal record that has one, by full cell name."""
+    found = {}
+    for name, data in records.items():
+        path = Path(data["_source"]).with_name(f"{name}.mc.json")
+        if path.is_file():
+            try:
+                found[name] = ocv.load(path, data)
+            except ocv.OcvError as error:
+                raise ReadbackError(named(path, error)) from None
+            except (OSError, UnicodeDecodeError) as error:
+                raise ReadbackError(f"{path}: {error}") from None
+    return found
+
+
+def library_form(path):
+    """The form a library file is written in, by its name."""
+    return ocv.MOMENTS if Path(path).name.endswith(ocv.SUFFIXES[ocv.MOMENTS]) else ocv.SIGMA
 
 
 def load_records(folder):
@@ -105,7 +125,38 @@ def expected_library(corner):
     return {"": items, f"operating_conditions {corner['name']}": conditions}
 
 
-def expected_cell(data, units, notes=None):
+def printed_ocv(table, units):
+    scale = 1.0 if table.unitless else units.time
+    return printed_table(table.kind, table.slews, table.loads, table.values, scale, units)
+
+
+def expected_ocv(data, sampled, pin, timing_type, form, units):
+    """The ocv tables of one timing group, from the fitted figures of its Monte Carlo record."""
+    slews, loads = data["index"]["slew_s"], data["index"]["load_f"]
+    rows, columns = ocv.ocv_indices(len(slews)), ocv.ocv_indices(len(loads))
+    tables = {}
+    for nldm, figure, edge in ocv.NLDM_KINDS:
+        points = sampled.points.get((pin, timing_type, edge))
+        if points is None:
+            continue
+        grid = [[points[(i, j)][figure] for j in columns] for i in rows]
+        if form == ocv.SIGMA:
+            values = {f"ocv_sigma_{nldm} late": [[(point["late"] - point["nominal"]) / 3 for point in row]
+                                                 for row in grid],
+                      f"ocv_sigma_{nldm} early": [[(point["nominal"] - point["early"]) / 3 for point in row]
+                                                  for row in grid]}
+        else:
+            values = {f"ocv_mean_shift_{nldm}": [[point["mean"] - point["nominal"] for point in row] for row in grid],
+                      f"ocv_std_dev_{nldm}": [[point["std"] for point in row] for row in grid],
+                      f"ocv_skewness_{nldm}": [[point["skewness"] for point in row] for row in grid]}
+        for label, grid_values in values.items():
+            scale = 1.0 if label.startswith("ocv_skewness") else units.time
+            tables[label] = printed_table(label.split()[0], [slews[i] for i in rows], [loads[j] for j in columns],
+                                          grid_values, scale, units)
+    return tables
+
+
+def expected_cell(data, units, notes=None, sampled=None, form=ocv.SIGMA):
     """Groups of one cell as {label: {item: value}}, and labels given twice.
 
     A disable arc has no transition of its own, so the writer prints a scalar
@@ -151,13 +202,21 @@ def expected_cell(data, units, notes=None):
     items["max_capacitance"] = printed(data["max_capacitance_f"] / units.capacitance)
     groups[f"pin {output}"] = items
 
-    # add timing and internal power
+    # add timing and internal power; the timing of an arc whose Monte Carlo failed is left out
     for arc in data["arcs"]:
         when = when_label(arc.get("when"))
+        power = {kind: printed_table(kind, slews, loads, arc[key], units.energy, units)
+                 for kind, key in write.POWER_TABLES if arc.get(key) is not None}
+        if power:
+            add(groups, f"pin {arc['pin']}: internal_power {arc['related_pin']}{when}", power, duplicates)
+        if sampled is not None and (arc["related_pin"], arc["timing_type"]) in sampled.failed:
+            continue
         timing = {"timing_sense": arc["timing_sense"]}
         for kind, key in write.TIMING_TABLES:
             if arc.get(key) is not None:
                 timing[kind] = printed_table(kind, slews, loads, arc[key], units.time, units)
+        if sampled is not None and not arc.get("when"):
+            timing.update(expected_ocv(data, sampled, arc["related_pin"], arc["timing_type"], form, units))
         if arc["timing_type"] == "three_state_disable":
             for edge in ("rise", "fall"):
                 if arc.get(f"cell_{edge}_s") is not None:
@@ -166,10 +225,6 @@ def expected_cell(data, units, notes=None):
                         notes.append(f"{kit.full_name(data['cell'])} pin {arc['pin']} timing "
                                      f"{arc['related_pin']} three_state_disable {edge}_transition")
         add(groups, f"pin {arc['pin']}: timing {arc['related_pin']} {arc['timing_type']}{when}", timing, duplicates)
-        power = {kind: printed_table(kind, slews, loads, arc[key], units.energy, units)
-                 for kind, key in write.POWER_TABLES if arc.get(key) is not None}
-        if power:
-            add(groups, f"pin {arc['pin']}: internal_power {arc['related_pin']}{when}", power, duplicates)
     return groups, duplicates
 
 
@@ -223,6 +278,8 @@ def found_cell(cell):
         groups[f"pin {pin.name}"] = items
         for timing in pin.timing:
             items = dict(timing.tables)
+            items.update({f"{kind} {sigma_type}" if sigma_type else kind: table
+                          for (kind, sigma_type), table in timing.ocv.items()})
             if timing.timing_sense is not None:
                 items["timing_sense"] = timing.timing_sense
             add(groups, f"pin {pin.name}: timing {timing.related_pin} {timing.timing_type}{when_label(timing.when)}",
@@ -317,12 +374,17 @@ def check(library, records=None, notes=None):
         parsed, units = load_library(library)
     except ReadbackError as error:
         messages.append(str(error))
+    sampled = {}
     try:
         cells = load_records(folder)
+        sampled = load_samples(cells)
     except ReadbackError as error:
         messages.append(str(error))
     if parsed is None or cells is None:
         return None, messages
+    form = library_form(library)
+    if form == ocv.MOMENTS and not sampled:
+        messages.append(f"{library}: a moments library, but no cell in {folder} has a Monte Carlo record")
 
     # compare the library with the corner
     first = next(iter(cells.values()))
@@ -345,7 +407,7 @@ def check(library, records=None, notes=None):
                 messages.append(f"{prefix}: recorded in {cells[name]['_source']}, not in the library")
             continue
         found, found_twice = found_cell(parsed.cells[name])
-        expected, expected_twice = expected_cell(cells[name], units, notes)
+        expected, expected_twice = expected_cell(cells[name], units, notes, sampled.get(name), form)
         messages += [f"{prefix}: {label}: given twice in the library" for label in found_twice]
         messages += [f"{prefix}: {label}: given twice in the record" for label in expected_twice]
         messages += group_differences(prefix, found, expected)
@@ -362,13 +424,26 @@ def differences(library, records=None):
     return check(library, records)[1]
 
 
+def with_moments(libraries):
+    """Each library, then its moments library where one is written or its records hold Monte Carlo."""
+    result = []
+    for library in libraries:
+        result.append(library)
+        moments = write.moments_library(library)
+        sampled = list(nominal.record_folder(library).glob("*.mc.json"))
+        if moments.exists() or sampled:
+            result.append(moments)
+    return result
+
+
 def main(argv=None):
     parser = options.Parser(prog="warmvt readback",
                             description="Compare written libraries with their records.")
-    parser.add_argument("libraries", nargs="*", help="Liberty files (default every pending library)")
+    parser.add_argument("libraries", nargs="*", help="Liberty files (default every pending library, and the "
+                                                      "moments library of each corner with Monte Carlo)")
     arguments = parser.parse_args(argv)
     try:
-        paths = [Path(path) for path in arguments.libraries] or pending.libraries()
+        paths = [Path(path) for path in arguments.libraries] or with_moments(pending.libraries())
     except (pending.PendingError, corners.CornerError) as error:
         print(f"readback: {error}")
         return 1

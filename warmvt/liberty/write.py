@@ -481,6 +481,11 @@ def write(corner_name, json_paths, out_path, header_path=None, sources=None, mon
     for path, data in zip(json_paths, cells):
         found = (montecarlo or {}).get(path)
         if found is not None:
+            # OpenSTA times a when group of a tied side state with zero sigma and no warning
+            conditional = sorted({arc["related_pin"] for arc in data["arcs"] if arc.get("when")})
+            if conditional:
+                raise WriteError(f"{path.name}: the when groups from {', '.join(conditional)} would carry no "
+                                 "ocv tables, and OpenSTA takes such a group with zero sigma")
             try:
                 sampled[kit.full_name(data["cell"])] = ocv.load(found, data)
             except ocv.OcvError as error:
