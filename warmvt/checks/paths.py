@@ -291,13 +291,22 @@ def parse_sta(text):
     return arrivals
 
 
-def sta_arrivals(liberty, chain_stages, transition_ns, load_pf, folder):
-    """OpenSTA's arrival in seconds per output edge at the chain's output."""
+def last_line(text):
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return lines[-1] if lines else "nothing"
+
+
+def run_sta(script, liberty, chain_stages, transition_ns, load_pf, folder, settings=None, log="sta.log"):
+    """What an OpenSTA script printed on the chain's netlist, with its settings in the environment.
+
+    A failed run or any text on stderr raises, with the last line printed and the
+    log's path.
+    """
     liberty = Path(liberty)
     if not liberty.is_file():
         raise PathError(f"{liberty}: no such Liberty file")
-    if not SCRIPT.is_file():
-        raise PathError(f"{SCRIPT}: no such script")
+    if not Path(script).is_file():
+        raise PathError(f"{script}: no such script")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "chain.v"
@@ -309,19 +318,26 @@ def sta_arrivals(liberty, chain_stages, transition_ns, load_pf, folder):
                        WARMVT_TOP=TOP, WARMVT_INPUT="in", WARMVT_OUTPUT="out",
                        WARMVT_TRANSITION=repr(float(transition_ns)),
                        WARMVT_LOAD=repr(float(load_pf)),
-                       WARMVT_TIES=" ".join(f"{pin} {level}" for pin, level in ties(chain_stages)))
+                       WARMVT_TIES=" ".join(f"{pin} {level}" for pin, level in ties(chain_stages)),
+                       **(settings or {}))
     try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)],
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
                               cwd=folder, env=environment, capture_output=True, text=True,
                               stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise PathError("sta is not on PATH") from None
-    (folder / "sta.log").write_text(done.stdout + done.stderr)
+    (folder / log).write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise PathError(f"sta exited with {done.returncode}: {(done.stdout + done.stderr).strip()[-400:]}")
+        raise PathError(f"sta exited with {done.returncode}: {last_line(done.stdout + done.stderr)} "
+                        f"(log {folder / log})")
     if done.stderr.strip():
-        raise PathError(f"sta wrote to stderr: {done.stderr.strip()[-400:]}")
-    return parse_sta(done.stdout)
+        raise PathError(f"sta wrote to stderr: {last_line(done.stderr)} (log {folder / log})")
+    return done.stdout
+
+
+def sta_arrivals(liberty, chain_stages, transition_ns, load_pf, folder):
+    """OpenSTA's arrival in seconds per output edge at the chain's output."""
+    return parse_sta(run_sta(SCRIPT, liberty, chain_stages, transition_ns, load_pf, folder))
 
 
 # ngspice
