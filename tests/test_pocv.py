@@ -314,10 +314,30 @@ def test_sta_missing_from_path_fails(inverter, tmp_path, monkeypatch):
 
 
 def test_a_stage_timed_without_its_ocv_tables_fails(tmp_path):
-    # nand3_2's A arc is also written under `when "B&C"` without ocv tables, and with B and C
-    # tied high OpenSTA times the stage through that group
-    libraries = _library(tmp_path, "nand3_2")
-    for mode, says in (("normal", "sigma"), ("skew_normal", "std_dev")):
+    # The writer refuses a sampled cell with a when group. Planted here: nand3_2's A group
+    # again under `when "B&C"` without ocv tables, which OpenSTA takes with B and C tied high.
+    source = CASES / "sky130_fd_sc_hd__nand3_2.json"
+    record = json.loads(source.read_text())
+    record["arcs"] = [arc for arc in record["arcs"] if not arc.get("when")]
+    copied = tmp_path / source.name
+    copied.write_text(json.dumps(record))
+    montecarlo = tmp_path / f"{source.stem}.mc.json"
+    montecarlo.write_text(json.dumps(synthetic.montecarlo(record)))
+    target = write.write("nearvt", [copied], tmp_path / "nearvt.lib", montecarlo={copied: montecarlo})
+    for mode, path, says in (("normal", target, "sigma"), ("skew_normal", write.moments_library(target), "std_dev")):
+        text = path.read_text()
+        start = text.index('        related_pin : "A";') - len("      timing () {\n")
+        end = text.index("\n      }\n", start) + len("\n      }\n")
+        plain, inside = [], False
+        for line in text[start:end].splitlines(keepends=True):
+            inside = inside or line.strip().startswith("ocv_")
+            if not inside:
+                plain.append(line)
+            elif line.strip() == "}":
+                inside = False
+        copy = "".join(plain).replace("timing_type : combinational;", 'timing_type : combinational;\n        when : "B&C";')
+        planted = tmp_path / f"planted_{mode}.lib"
+        planted.write_text(text[:end] + copy + text[end:])
         with pytest.raises(pocv.PocvError, match=f"stage 1 \\(nand3_2\\) has {says} 0 s on the max rise") as error:
-            pocv.sta_timing(libraries[mode], paths.stages(["nand3_2"]), mode, 150.0, 0.03, tmp_path)
+            pocv.sta_timing(planted, paths.stages(["nand3_2"]), mode, 150.0, 0.03, tmp_path)
         print(f"{mode}: {error.value}")

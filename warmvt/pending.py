@@ -49,7 +49,7 @@ def check_key(key, where):
         raise PendingError(f"{where}: {key!r} is not a key of the form NAME:CHECK or NAME:CHECK:ITEM "
                            "(a comment line starts with #)")
     name = found.group("name")
-    known = sorted(set(CONFIGS.values())) + list(OWN)
+    known = sorted(set(CONFIGS.values()) | {MOMENTS}) + list(OWN)
     if "*" not in name and name not in known:
         raise PendingError(f"{where}: {key!r} names {name!r}, which is no signoff configuration or own "
                            f"prefix ({', '.join(known)})")
@@ -94,8 +94,10 @@ def gate_rows(path=PENDING):
     return result
 
 
-# signoff configurations by the folder of the libraries they judge
+# signoff configurations by the folder of the libraries they judge, and that of the
+# CI folder's moments libraries
 CONFIGS = {"ci": NAME, "cells": "cells"}
+MOMENTS = "moments"
 
 
 def _config(folder):
