@@ -10,7 +10,7 @@ signoff/warmvt.limits.toml, a locked copy of the specification.
 
 | command | what it does |
 |---|---|
-| `make run` | extracts the six cells, screens every corner, characterises the CI sample (clkinv_8, buf_1, nand3_2 and ebufn_4) into build/lib/ci and a22oi_1 and mux2i_1 into build/lib/cells, one library a corner, and runs the project's own checks on the CI sample |
+| `make run` | extracts the six cells, screens every corner, characterises the CI sample (clkinv_8, buf_1, nand3_2 and ebufn_4) into build/lib/ci, one library a corner, samples nand3_2 at coldstart with mismatch, characterises a22oi_1 and mux2i_1 into build/lib/cells, and runs the project's own checks on the CI sample |
 | `make test` | runs the tests (`python3 -m pytest -q tests`) |
 
 Both need Python 3.11 and the kit in `$PDK_ROOT`. Install the project in a virtual
@@ -31,7 +31,7 @@ The device kit has commands of its own, each writing one report under reports/:
 | `python3 -m warmvt playback` | plays the fitted law and the look-up table back in the test inverter |
 | `python3 -m warmvt paper` | recomputes the closed forms of the DTMOS paper at its own parameter set |
 | `python3 -m warmvt sigmas` | measures the vth sigma of every device size in the six cells at each corner from 100 seeded instances, into build/mismatch/sigmas.json |
-| `python3 -m warmvt montecarlo` | samples mismatch at the ocv points of a library's records, by default nand3_2 at coldstart with 50 samples as in CI, into CELL.mc.json beside the record and reports/montecarlo.md |
+| `python3 -m warmvt montecarlo` | samples mismatch at the ocv points of a library's records, by default nand3_2 at coldstart with 50 samples as in CI, into CELL.mc.json beside the record and reports/montecarlo.md, then rewrites the corner's CORNER.lib with early and late ocv_sigma and writes CORNER.moments.lib beside it |
 
 The steps can also be run one at a time with `python3 -m warmvt extract`, `screen`,
 `characterise`, `liberty`, `checks` (which runs `arcs`, `readback`, `limits`, `energy`,
@@ -89,7 +89,7 @@ build/cache.
 |---|---|---|
 | ngspice | 45, as libngspice | every simulation |
 | Magic | 8.3 | extraction of the kit's layouts (tcl/extract.tcl) |
-| OpenSTA | 3.1 | timed paths (tcl/path.tcl) |
+| OpenSTA | 3.1 | timed paths (tcl/path.tcl), statistical paths in normal and skew_normal mode (tcl/pocv.tcl) |
 | Yosys | 0.69 | mapping a design onto each library |
 | `signoff` | 1.6 | the project's sign-off |
 
@@ -104,9 +104,11 @@ Run `signoff run signoff/warmvt.toml` from the project's root after `make run`. 
 run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending with its reason. It exits with status 0, as does
 `python3 -m warmvt checks` when its only failures are misses that signoff/pending
-lists, so read the verdict and the list rather than the exit status. .ci/run installs
-what the project uses, runs `make test`, builds the CI sample afresh, runs the gates and
-`signoff run signoff/warmvt.toml`, and prints signoff/pending last. a22oi_1 and mux2i_1
+lists, so read the verdict and the list rather than the exit status. The moments
+libraries, which OpenSTA's skew_normal mode reads, are signed off apart with `signoff run
+signoff/moments.toml`; `make signoff` runs both. .ci/run installs what the project uses,
+runs `make test`, builds the CI sample afresh, samples nand3_2 at coldstart, runs the
+gates and both sign-off configurations, and prints signoff/pending last. a22oi_1 and mux2i_1
 are signed off with `make signoff-cells` (`signoff run signoff/cells.toml`) after `make
 run`; CI does not run that configuration.
 
