@@ -426,8 +426,10 @@ and by half of that. The root sum of squares of the changes in ln(delay + T/2),
 widened by how far the half moves stray from a straight line, is the point's expected
 log-sigma s. The same sum taken on the time to the output's last slew threshold sizes
 the windows, because at a slow ramp half the ramp dilutes the spread of delay + T/2
-while the output's own edge keeps its spread. Each sample gets three tries, the last
-covering the nominal time to that threshold times exp(5 s).
+while the output's own edge keeps its spread. Each sample gets three tries, the third
+covering the nominal time to that threshold times exp(5 s). Because a sample far out can
+move further than the one-sigma moves predict, two more tries follow, each running twice
+as long past the ramp's end as the try before it.
 
 Delays near threshold are close to lognormal, and a delay can go negative at a slow
 slew into a small load, so the statistics work on ln(delay + T/2), the time from the

@@ -73,16 +73,19 @@ def attempt_on(edge, corner, lv):
     return attempt
 
 
-def sample(corner, lv, t50_share, t80_share):
-    """A sample's edge with its 50 % and 80 % times at shares of the last window's end."""
+def sample(corner, lv, t50_share, t80_share, last=None):
+    """A sample's edge with its 50 % and 80 % times at shares of a try's end after the ramp's start.
+
+    last defaults to the end of the last spread try.
+    """
     ramp = lv.ramp(SLEW)
     start = ramp / 10
-    last = NOMINAL_STOP * math.exp(montecarlo.TAIL * ESTIMATE)
+    last = last or NOMINAL_STOP * math.exp(montecarlo.TAIL * ESTIMATE)
     return Edge(corner.vdd, start, ramp, start + t50_share * last, start + t80_share * last)
 
 
-@pytest.mark.parametrize("share, found", [(0.99, True), (1.01, False)])
-def test_window_covers_the_estimated_spread_and_no_more(share, found):
+@pytest.mark.parametrize("share, tries", [(0.99, montecarlo.WINDOW_TRIES), (1.01, montecarlo.WINDOW_TRIES + 1)])
+def test_window_covers_the_estimated_spread_and_no_more(share, tries):
     corner = corners.by_name(NEARVT)
     lv = arc.levels(corner)
     ramp = lv.ramp(SLEW)
@@ -94,27 +97,54 @@ def test_window_covers_the_estimated_spread_and_no_more(share, found):
     point, errors = montecarlo.run_tries(attempt_on(edge, corner, lv), spans)
     print(f"80 % point at {share} of the covered spread: {len(errors)} tries failed, "
           f"{'found' if point else 'no figure'}; last: {errors[-1] if errors else '-'}")
+    assert point is not None
+    assert len(errors) == tries - 1
+
+
+@pytest.mark.parametrize("share, found", [(0.99, True), (1.01, False)])
+def test_a_sample_past_the_last_extra_try_fails(share, found):
+    corner = corners.by_name(NEARVT)
+    lv = arc.levels(corner)
+    ramp = lv.ramp(SLEW)
+    spans = montecarlo.windows(NOMINAL_STOP, ESTIMATE, ramp)
+    edge = sample(corner, lv, 0.5 * share, share, last=ramp + spans[-1])
+    point, errors = montecarlo.run_tries(attempt_on(edge, corner, lv), spans)
+    print(f"80 % point at {share} of the last try's end: {len(errors)} tries failed, "
+          f"{'found' if point else 'no figure'}; last: {errors[-1] if errors else '-'}")
     assert (point is not None) is found
-    assert len(errors) == (montecarlo.WINDOW_TRIES - 1 if found else montecarlo.WINDOW_TRIES)
+    assert len(errors) == len(spans) - found
 
 
 def test_window_is_sized_on_the_stop_not_the_50_percent_point():
     corner = corners.by_name(NEARVT)
     lv = arc.levels(corner)
-    edge = sample(corner, lv, 0.9, 1.05)
-    spans = montecarlo.windows(NOMINAL_STOP, ESTIMATE, lv.ramp(SLEW))
+    ramp = lv.ramp(SLEW)
+    spans = montecarlo.windows(NOMINAL_STOP, ESTIMATE, ramp)
+    edge = sample(corner, lv, 0.9, 1.05, last=ramp + spans[-1])
     point, errors = montecarlo.run_tries(attempt_on(edge, corner, lv), spans)
     print(f"50 % inside the last window, 80 % past it: {errors[-1]}")
-    assert point is None and len(errors) == montecarlo.WINDOW_TRIES
+    assert point is None and len(errors) == montecarlo.WINDOW_TRIES + montecarlo.EXTRA_TRIES
 
 
-def test_windows_grow_to_the_tail():
-    spans = montecarlo.windows(2e-6, 0.3, 1e-6, tries=3)
+def test_windows_grow_to_the_tail_then_double():
+    spans = montecarlo.windows(2e-6, 0.3, 1e-6, tries=3, extra=2)
     ends = [span + 1e-6 for span in spans]
     print(f"ends of the tries: {ends}")
-    assert ends == pytest.approx([2e-6 * math.exp(5 * 0.3 * count / 3) for count in (1, 2, 3)], rel=1e-12)
-    with pytest.raises(montecarlo.MonteCarloError):
-        montecarlo.windows(0.0, 0.3, 1e-6)
+    spread = [2e-6 * math.exp(5 * 0.3 * count / 3) for count in (1, 2, 3)]
+    last = spread[-1] - 1e-6
+    assert ends == pytest.approx(spread + [1e-6 + 2 * last, 1e-6 + 4 * last], rel=1e-12)
+
+    # stop at the ramp's end: the first two spread tries sit on the floor of ramp / 100
+    spans = montecarlo.windows(1e-6, 0.002, 1e-6)
+    print(f"spans on the floor: {spans}")
+    assert len(spans) == montecarlo.WINDOW_TRIES + montecarlo.EXTRA_TRIES == 5
+    third = 1e-6 * (math.exp(0.01) - 1)
+    assert spans == pytest.approx([1e-8, 1e-8, third, 2 * third, 4 * third], rel=1e-12)
+    assert montecarlo.windows(1e-6, 0.0, 1e-6) == pytest.approx([1e-8, 1e-8, 1e-8, 2e-8, 4e-8], rel=1e-12)
+
+    for bad in ((0.0, 0.3, 1e-6), (2e-6, -0.1, 1e-6), (2e-6, 0.3, 0.0), (2e-6, 0.3, 1e-6, 3, -1)):
+        with pytest.raises(montecarlo.MonteCarloError):
+            montecarlo.windows(*bad)
 
 
 def test_a_try_that_fails_before_the_last_is_no_failure():
@@ -129,6 +159,25 @@ def test_a_try_that_fails_before_the_last_is_no_failure():
     found, errors = montecarlo.run_tries(attempt, [1.0, 2.0, 3.0])
     print(f"found {found!r} after {errors}")
     assert found == "figures" and len(errors) == 2
+
+
+@pytest.mark.parametrize("needed, tries", [(1.29, 1), (1.31, 4), (1.61, 5), (2.19, 5), (2.21, None)])
+def test_run_tries_past_the_spread_tries(needed, tries):
+    spans = montecarlo.windows(1.3, 0.0, 1.0)
+    print(f"spans {spans}, a run needs {needed}")
+    assert spans == pytest.approx([0.3, 0.3, 0.3, 0.6, 1.2])
+
+    def attempt(span):
+        if 1.0 + span < needed:
+            raise arc.CharacterisationError(f"output stayed short of 0.4 V in a window of {1.0 + span:.4g} s")
+        return "figures"
+
+    found, errors = montecarlo.run_tries(attempt, spans)
+    print(f"found {found!r} after {len(errors)} failed tries")
+    if tries is None:
+        assert found is None and len(errors) == len(spans)
+    else:
+        assert found == "figures" and len(errors) == tries - 1
 
 
 def _target(case=None):
@@ -148,10 +197,11 @@ def test_a_missing_sample_fails_the_point_and_a_late_one_does_not():
     print(f"tries {entry['tries']}: log-sigma {entry['delay']['log_sigma']:.4f}")
     assert "failed" not in entry and entry["delay"]["count"] == 5
 
-    runs[3] = (4, _run(None, tries=montecarlo.WINDOW_TRIES))
+    runs[3] = (4, _run(None, tries=montecarlo.WINDOW_TRIES + montecarlo.EXTRA_TRIES))
     entry = montecarlo.point_entry(target, 1.0e-9, runs)
     print(f"with sample 4 missing: {entry['failed']}")
     assert entry["failed"]["seeds"] == [4]
+    assert len(entry["windows_s"]) == montecarlo.WINDOW_TRIES + montecarlo.EXTRA_TRIES
     assert "delay" not in entry and "transition" not in entry
     assert montecarlo.failure_key(entry, "sky130_fd_sc_hd__clkinv_8", TT) == \
         "own:montecarlo:sky130_fd_sc_hd__clkinv_8/tt_025C_1v80/A/combinational/fall/0-0"

@@ -19,7 +19,8 @@ FORMAT = "warmvt monte carlo 1"
 SAMPLES = 50
 BASE_SEED = 1
 WINDOW_TRIES = 3
-TAIL = 5.0                     # the last try covers the nominal stop time times exp(TAIL s)
+TAIL = 5.0                     # the last spread try covers the nominal stop time times exp(TAIL s)
+EXTRA_TRIES = 2                # tries after the spread tries, each twice as long past the ramp as the last
 NOMINAL_AGREEMENT = 0.005      # a nominal run at an ocv point against its NLDM table
 CODE = (Path(__file__), *arc.JOB_CODE)
 
@@ -109,16 +110,22 @@ def table_figures(record, case):
             float(entry[f"{case.out_edge}_transition_s"][case.i][case.j]))
 
 
-def windows(stop, estimate, ramp, tries=WINDOW_TRIES):
-    """Time after the ramp's end that each try runs, the last covering stop times exp(TAIL s).
+def windows(stop, estimate, ramp, tries=WINDOW_TRIES, extra=EXTRA_TRIES):
+    """Time after the ramp's end that each try runs.
 
-    stop is the nominal time from the ramp's start to the run's stop level. A window
-    never ends before the ramp does, since the run cannot stop before then.
+    The spread tries end at stop times exp(TAIL s count / tries), so the last of them
+    covers exp(TAIL s). Each extra try then runs twice as long past the ramp's end as
+    the try before it, because far out a sample's edge can move more than the one-sigma
+    moves predict. stop is the nominal time from the ramp's start to the run's stop
+    level. A window never ends before the ramp does, since the run cannot stop before then.
     """
-    if not (stop > 0 and estimate >= 0 and ramp > 0 and tries >= 1):
+    if not (stop > 0 and estimate >= 0 and ramp > 0 and tries >= 1 and extra >= 0):
         raise MonteCarloError(f"no window from a stop of {stop!r} s, spread {estimate!r} and ramp {ramp!r} s")
-    return [max(stop * math.exp(TAIL * estimate * count / tries) - ramp, 0.01 * ramp)
-            for count in range(1, tries + 1)]
+    spans = [max(stop * math.exp(TAIL * estimate * count / tries) - ramp, 0.01 * ramp)
+             for count in range(1, tries + 1)]
+    for _ in range(extra):
+        spans.append(2 * spans[-1])
+    return spans
 
 
 def run_tries(attempt, spans):

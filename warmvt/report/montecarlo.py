@@ -4,6 +4,7 @@ import math
 from pathlib import Path
 
 from warmvt import kit
+from warmvt.cells.montecarlo import WINDOW_TRIES
 from warmvt.report import provenance
 
 REPORT = Path("reports/montecarlo.md")
@@ -53,10 +54,13 @@ def summary_lines(record):
     ratios = [point["delay"]["sample_mean"] / point["delay"]["nominal"] for point in fitted]
     worst = max(ratios, key=lambda ratio: abs(ratio - 1), default=math.nan)
     crossing = sum(crosses_zero(point) for point in points)
+    extra = sum(tries > WINDOW_TRIES for point in points for tries in point["tries"])
     return [f"- samples: {record['samples']}, seeds {record['seeds'][0]} to {record['seeds'][1]}",
             f"- ocv points: {len(points)}, of which {len(points) - len(fitted)} failed",
             f"- log-sigma of delay + T/2: {min(sigmas, default=math.nan):.4f} to {max(sigmas, default=math.nan):.4f}",
             f"- mean over nominal, farthest from 1: {worst:.4f}",
+            f"- sample runs that needed a try past the first {WINDOW_TRIES}: {extra} of "
+            f"{sum(len(point['tries']) for point in points)}",
             f"- points whose delays cross zero: {crossing} of {len(points)} ({100 * crossing / len(points):.0f} %)"]
 
 
@@ -77,8 +81,9 @@ def write(records, sigma_rows, passed, path=REPORT):
         "0.5 %. Each device's delvto is then moved by its own vth sigma, and by half of it. The root sum of "
         "squares of the changes in ln(delay + T/2), widened by how far the half moves stray from a straight "
         "line, is s. The same from the time to the output's last slew threshold sizes the windows: the last "
-        "of three tries covers that nominal time times exp(5 s). A point with a sample that fails its last "
-        "try gets no statistic and stands in signoff/pending.",
+        "of three tries covers that nominal time times exp(5 s). Two more tries follow, each running twice "
+        "as long past the ramp's end as the try before it. A point with a sample that fails its last try "
+        "gets no statistic and stands in signoff/pending.",
         "",
         "## Device sigmas",
         "",
