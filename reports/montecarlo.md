@@ -1,10 +1,10 @@
-Made by `python -m warmvt montecarlo` at commit c40485215720.
+Made by `python -m warmvt montecarlo` at commit 82e9d90229a3.
 
 # Monte Carlo with mismatch
 
 Each sample is one load of the cell's extracted netlist with the kit's mismatch switched on, after `setseed` with the run's base seed plus the sample's number. On that load it runs every arc at each ocv point, the first, middle and last slew and load of the library's index, in the side state whose delay the NLDM table holds there. Slew, load, side state and the ramped pin move with `alter`, and the first point is run again at the end of each sample, where it must give the same delay to the last bit. A run stops once the output passes its last slew threshold.
 
-Before any sample runs, each point's nominal run must give the table's delay and transition within 0.5 %. Each device's delvto is then moved by its own vth sigma, and by half of it. The root sum of squares of the changes in ln(delay + T/2), widened by how far the half moves stray from a straight line, is s. The same from the time to the output's last slew threshold sizes the windows: the last of three tries covers that nominal time times exp(5 s). A point with a sample that fails its last try gets no statistic and stands in signoff/pending.
+Before any sample runs, each point's nominal run must give the table's delay and transition within 0.5 %. Each device's delvto is then moved by its own vth sigma, and by half of it. The root sum of squares of the changes in ln(delay + T/2), widened by how far the half moves stray from a straight line, is s. The same from the time to the output's last slew threshold sizes the windows: the last of three tries covers that nominal time times exp(5 s). Two more tries follow, each running twice as long past the ramp's end as the try before it. A point with a sample that fails its last try gets no statistic and stands in signoff/pending.
 
 ## Device sigmas
 
@@ -22,9 +22,10 @@ The vth sigma of each device size of the six cells, measured on 100 seeded insta
 ## nand3_2 at coldstart
 
 - samples: 50, seeds 1 to 50
-- ocv points: 54, of which 1 failed
+- ocv points: 54, of which 0 failed
 - log-sigma of delay + T/2: 0.0198 to 0.4620
 - mean over nominal, farthest from 1: 1.1518
+- sample runs that needed a try past the first 3: 1 of 2700
 - points whose delays cross zero: 0 of 54 (0 %)
 
 | pin | output | side | slew (ns) | load (fF) | nominal delay (ns) | s | s of the stop | Monte Carlo log-sigma | mean over nominal | most tries | result |
@@ -45,7 +46,7 @@ The vth sigma of each device size of the six cells, measured on 100 seeded insta
 | A | rise | B&C | 16471 | 20.01 | 59546 | 0.2048 | 0.2525 | 0.2274 | 1.0164 | 3 | ok |
 | A | rise | B&C | 16471 | 301.8 | 5.9145e+05 | 0.3204 | 0.3298 | 0.3246 | 1.0206 | 2 | ok |
 | A | rise | B&C | 6.7077e+05 | 0.3018 | 4.504e+05 | 0.0227 | 0.0218 | 0.0216 | 0.9921 | 1 | ok |
-| A | rise | B&C | 6.7077e+05 | 20.01 | - | 0.0204 | 0.0242 | - | - | 3 | failed (seeds 18) |
+| A | rise | B&C | 6.7077e+05 | 20.01 | 5.4351e+05 | 0.0204 | 0.0242 | 0.0219 | 0.9957 | 4 | ok |
 | A | rise | B&C | 6.7077e+05 | 301.8 | 1.0771e+06 | 0.1075 | 0.1596 | 0.1326 | 1.0106 | 3 | ok |
 | B | fall | A&C | 53.551 | 0.3018 | 558.35 | 0.3499 | 0.3563 | 0.4032 | 1.1309 | 2 | ok |
 | B | fall | A&C | 53.551 | 20.01 | 1870.4 | 0.3789 | 0.3786 | 0.4438 | 1.1458 | 2 | ok |
