@@ -145,12 +145,14 @@ Second review
      - One symmetric ocv_sigma cannot describe a lognormal delay. With a log-sigma of 1
        and a median of 1, mean plus three sigma is 8.1 where the true 3-sigma delay is
        20.1, and the early value goes negative.
-     - Early and late ocv_sigma are written as separate tables, set so that mean minus
-       or plus three sigma meets the matching 3-sigma quantile of the distribution
-       fitted to ln(delay), and both are checked against a larger Monte Carlo run at
-       one point.
-     - Not built yet (unbuilt:mc:early-late-sigma). The figures of the case were
-       recomputed from the lognormal formulas and hold.
+     - Early and late ocv_sigma are written as separate tables, set so that the
+       nominal minus or plus three sigma meets the 0.135 % or 99.865 % quantile of the
+       lognormal fitted to ln(delay + T/2), mapped back by subtracting T/2.
+     - tests/test_ocv.py, ``test_early_and_late_sigma_reach_the_quantiles_from_the_nominal``
+       (against scipy's quantiles, where sigma from the mean or swapped early and late
+       miss by over 1 %), and tests/test_pocv.py,
+       ``test_normal_mode_adds_early_and_late_sigma_to_the_nominal`` (OpenSTA's max and
+       min arrivals on a written library land on the quantiles within 1e-4).
    * - S2
      - major
      - The plan allowed a gate to be widened up to twice the specification's bound.
@@ -209,8 +211,7 @@ Third review
        output's 50 % point, mapped back by subtracting T/2.
      - tests/test_distribution.py, ``test_delays_that_cross_zero_give_finite_statistics``
        (a third of the synthetic delays negative, quantiles and moments mapped back
-       within 2 %), and every point of CI's Monte Carlo of nand3_2 at coldstart. The
-       early and late sigma tables are not written yet (unbuilt:mc:early-late-sigma).
+       within 2 %), and every point of CI's Monte Carlo of nand3_2 at coldstart.
    * - R14
      - major
      - An independent 1000-sample run cannot both pass correct builds and catch a
@@ -269,7 +270,12 @@ coldstart, 12 delvto sensitivity runs and numpy draws.
      - Two libraries a use case: early and late ocv_sigma measured from the nominal
        for normal mode, and mean shift, standard deviation and skewness for
        skew_normal mode.
-     - Not built yet (unbuilt:mc:lvf), the LVF libraries issue.
+     - tests/test_ocv.py, ``test_each_library_holds_only_its_own_form`` and
+       ``test_moments_are_those_of_the_shifted_lognormal``; tests/test_pocv.py,
+       ``test_skew_normal_mode_takes_the_cornish_fisher_point_of_the_moments`` and
+       ``test_each_mode_refuses_the_other_library``; CI's coldstart.lib and
+       coldstart.moments.lib, signed off with signoff/warmvt.toml and
+       signoff/moments.toml.
    * - R18
      - critical
      - Device sigmas were a bare parameter reading. nfet_01v8 at 0.65 um gives 10.7 mV
@@ -289,7 +295,10 @@ coldstart, 12 delvto sensitivity runs and numpy draws.
        point.
      - Runs stop at the 80 % crossing, and the last try covers the nominal time to it
        times exp(5 s). warmvt takes s from the delvto moves of that time itself,
-       because at a slow ramp half the ramp dilutes the spread of delay + T/2.
+       because at a slow ramp half the ramp dilutes the spread of delay + T/2. Two
+       further tries, each twice as long past the ramp's end, catch a sample that
+       moves further than the one-sigma moves predict (sample 18 of nand3_2's rising Y
+       at its slowest slew and largest load at coldstart passes on the fourth).
      - tests/test_montecarlo.py, ``test_window_is_sized_on_the_stop_not_the_50_percent_point``,
        and CI's Monte Carlo of nand3_2 at coldstart.
    * - R20
