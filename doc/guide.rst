@@ -33,7 +33,7 @@ cells and runs the project's checks. You can run the steps one at a time:
      - the libraries again from the records, without a simulation
    * - ``python -m warmvt checks``
      - ``arcs``, ``readback``, ``limits``, ``energy``, ``capacitance``, ``unseen``,
-       ``paths`` and ``mapping`` on build/lib/ci; a failing check that signoff/pending
+       ``paths``, ``lvf`` and ``mapping`` on build/lib/ci; a failing check that signoff/pending
        names is reported as a listed miss, and a failing check's report goes to
        build/report rather than over the one in reports/
    * - ``python -m warmvt devices``
@@ -251,6 +251,13 @@ Checks
        its charge over each edge apart (reports/capacitance.md)
      - 0.6 % of the second simulation, under the 1.6 to 3.0 % that swapped rise and
        fall move nand3_2's B and C pins, and under a factor of 1.3
+   * - lvf
+     - at each corner with Monte Carlo, the ocv point with the largest late over early
+       delay sigma: early and late ocv_sigma, ocv_mean_shift, ocv_std_dev and
+       ocv_skewness of delay and transition on both output edges, 20 values, against
+       the record's own seeds rerun there in fresh sessions and fitted by code apart
+       from the builder's (reports/lvf.md)
+     - 1 % of the rerun's value
    * - mapping
      - a small design mapped by Yosys onto each library
      - maps, no warning
@@ -440,3 +447,14 @@ with a sample that fails its last try gets no statistic, leaves the library with
 arc, and stands in signoff/pending as
 own:montecarlo:CELL/CORNER/PIN/TIMING_TYPE/EDGE/I-J with the spread of the samples
 that ran. The LVF tables themselves are not written yet (unbuilt:mc:lvf).
+
+To check the written ocv tables, run ``python -m warmvt lvf`` after ``montecarlo``. At
+every corner whose records hold a Monte Carlo record, it takes the ocv point with the
+largest late over early delay sigma, reads the 20 ocv values of that arc's two output
+edges from CORNER.lib and CORNER.moments.lib, and runs the record's own seeds again
+there, each in a fresh ngspice session. A lognormal fitted to the rerun by code apart
+from the builder's must give every value within 1 %. The draws are the same as the
+record's, so a swap of early and late tables, a mean shift written as a standard
+deviation or a factor of 2 shows as a miss. Where the largest ratio is below 1.05, the
+report says so and states how far a swap would move a sigma. An arc whose Monte Carlo
+failed is in neither library and is never chosen. The result is in reports/lvf.md.

@@ -25,7 +25,7 @@ def _expected():
     """Errors that end in one line; anything else is a fault of warmvt and keeps its traceback."""
     from warmvt import corners, kit, lock, pending
     from warmvt.cells import arc, distribution, extract, function, montecarlo, screen
-    from warmvt.checks import capacitance, mapping, paths, unseen
+    from warmvt.checks import capacitance, lvf, mapping, paths, unseen
     from warmvt.delay import inverter, playback, ramp_ode
     from warmvt.device import fit, gamma, lut, mismatch, sweep
     from warmvt.liberty import header, ocv, read, table, write
@@ -38,7 +38,7 @@ def _expected():
             measure.MeasureError, ngspice.SpiceError, sweep.DeviceError, lut.LutError,
             ramp_ode.RampError, fit.FitError, gamma.GammaError, inverter.InverterError,
             playback.PlaybackError, capacitance.CapacitanceError, mismatch.MismatchError,
-            montecarlo.MonteCarloError, distribution.DistributionError, ocv.OcvError)
+            montecarlo.MonteCarloError, distribution.DistributionError, ocv.OcvError, lvf.LvfError)
 
 
 def _cells(text):
@@ -334,7 +334,7 @@ def build(cells, corner_names, out_dir):
 
 # a failing check that the list names is a listed miss and does not stop the run
 CHECKS = (("arcs", None), ("readback", None), ("limits", None), ("energy", None), ("capacitance", None),
-          ("unseen", None), ("paths", None), ("mapping", "own:mapping:ci-libraries"))
+          ("unseen", None), ("paths", None), ("lvf", None), ("mapping", "own:mapping:ci-libraries"))
 
 
 def devices(args):
@@ -414,7 +414,8 @@ def parser():
                        ("readback", "written libraries against their records"),
                        ("limits", "slew index, first load and drive limits"),
                        ("energy", "internal energy against a run to full settling"),
-                       ("capacitance", "input pin capacitance, rise and fall, against a deck of its own")):
+                       ("capacitance", "input pin capacitance, rise and fall, against a deck of its own"),
+                       ("lvf", "ocv tables against a rerun of their own seeds at one point a corner")):
         commands.add_parser(name, help=text, add_help=False)
     commands.add_parser("checks", help="every own check and gate on the CI libraries")
     sampling = commands.add_parser("montecarlo", help="Monte Carlo with mismatch at the ocv points of a library")
@@ -443,11 +444,11 @@ def parser():
 
 # commands that hand their other arguments on to a parser of their own
 PASSED_ON = ("extract", "screen", "unseen", "paths", "mapping", "arcs", "readback", "limits", "energy",
-             "capacitance")
+             "capacitance", "lvf")
 
 # commands that write under build/ hold its lock
 LOCKED = ("extract", "screen", "characterise", "liberty", "build", "unseen", "paths", "mapping",
-          "energy", "capacitance", "checks", "devices", "fit", "gamma", "inverter", "playback", "sigmas",
+          "energy", "capacitance", "lvf", "checks", "devices", "fit", "gamma", "inverter", "playback", "sigmas",
           "montecarlo")
 
 
@@ -484,7 +485,7 @@ def main(argv=None):
         return liberty(cells, corner_names, args.out)
     if args.command == "build":
         return build(cells, corner_names, args.out)
-    if args.command in ("unseen", "paths", "mapping", "arcs", "readback", "limits", "energy", "capacitance"):
+    if args.command in ("unseen", "paths", "mapping", "arcs", "readback", "limits", "energy", "capacitance", "lvf"):
         import importlib
         return importlib.import_module(f"warmvt.checks.{args.command}").main(rest)
     if args.command == "checks":
