@@ -168,7 +168,11 @@ Second review
      - At one point per kind of ocv table and edge, the written value is read back
        and compared with a second simulation, tightly enough to catch a factor of 2
        or swapped edges.
-     - Not built yet (unbuilt:mc:lvf-readback).
+     - ``python -m warmvt lvf`` in every CI run (reports/lvf.md: nand3_2 at coldstart,
+       20 values within 0.0004 % of the rerun), and tests/test_lvf.py,
+       ``test_swapped_early_and_late_fail_at_tt``,
+       ``test_mean_shift_written_with_the_std_dev_values_fails`` and
+       ``test_a_missing_value_table_or_library_fails_before_any_run``.
    * - S4
      - major
      - A window of ten times the slowest screened delay cuts off the slow tail of the
@@ -222,7 +226,11 @@ Third review
        statistics written apart from the builder's, and must agree within 1 %. The
        point is one where late over early sigma exceeds 2. ocv_skewness holds the
        fitted distribution's skewness.
-     - Not built yet (unbuilt:mc:lvf-readback).
+     - ``python -m warmvt lvf`` in every CI run, at the point of coldstart whose late
+       over early delay sigma is the largest (4.28), and tests/test_lvf.py,
+       ``test_fit_and_figures_match_the_closed_form`` (the check's own fit against a
+       hand calculation). tests/test_ocv.py, ``test_moments_are_those_of_the_shifted_lognormal``,
+       covers the skewness.
    * - R15
      - major
      - Sorting Magic's lines did not make the netlist repeatable. Three extractions of
@@ -316,4 +324,10 @@ coldstart, 12 delvto sensitivity runs and numpy draws.
        no point at tt_025C_1v80 reaches.
      - The point with the largest ratio. Below 1.05 the check says so, and a test
        plants swapped tables there.
-     - Not built yet (unbuilt:mc:lvf-readback), the LVF libraries issue.
+     - tests/test_lvf.py, ``test_the_report_states_a_small_ratio_and_what_a_swap_moves``
+       and ``test_a_swap_where_the_ratio_is_below_1_05_is_still_caught`` (a 5-sample
+       Monte Carlo of nand3_2 at tt_025C_1v80, checked at its point of ratio 0.9705,
+       where the swap moves the sigmas by 2.9 to 7.1 %). The same run's largest ratio
+       is 1.34, not below 1.05, so no corner of that kind could be made, and
+       ``test_the_largest_ratio_at_tt_is_below_1_05`` stays in as a listed miss
+       (own:lvf:small-ratio).

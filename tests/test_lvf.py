@@ -223,7 +223,7 @@ def test_the_unaltered_library_passes(tree, monkeypatch, capsys):
     assert f"| {TT} | {TT}.lib | nand3_2 | - |" in report
 
 
-def test_swapped_early_and_late_fail_where_the_ratio_is_small(tree, monkeypatch, capsys):
+def test_swapped_early_and_late_fail_at_tt(tree, monkeypatch, capsys):
     folder = _planted(tree, "swapped", sigma=_swap_early_and_late)
     status, output = _run(tree, monkeypatch, capsys, folder)
     misses = [line for line in output.splitlines() if line.startswith(f"lvf: {TT} ") and line.endswith(" FAIL")]

@@ -1,4 +1,4 @@
-Made by `python -m warmvt lvf` at commit 4ef6041c814c.
+Made by `python -m warmvt lvf` at commit e81c1a88acd8.
 
 # LVF read-back
 
@@ -19,29 +19,28 @@ Monte Carlo is in the records of coldstart, and not in those of tt_025C_1v80, ss
 
 ## coldstart
 
-The point is nand3_2, the combinational arc from B, at slew 53.5513 ns and load 301.8048 fF (point 0-12 of the index). Its late over early delay sigma is 4.2775 on the fall edge, the largest of the corner. The record holds 50 samples, seeds 1 to 50.
-The combinational arc of nand3_2 from A is in neither library, since its Monte Carlo failed, so none of its points is chosen.
-The rerun's samples differ from the record's by at most 8.58e-05 %.
+The point is nand3_2, the combinational arc from A, at slew 53.5513 ns and load 301.8048 fF (point 0-12 of the index). Its late over early delay sigma is 4.2784 on the fall edge, the largest of the corner. The record holds 50 samples, seeds 1 to 50.
+The rerun's samples differ from the record's by at most 0 %.
 
 | kind | edge | figure | library | rerun | error (%) | result |
 |---|---|---|---|---|---|---|
-| delay | rise | late sigma (ns) | 291688.9 | 291688.9 | -1.36e-05 | pass |
-| delay | rise | early sigma (ns) | 120725.3 | 120725.3 | 8.63e-06 | pass |
-| delay | rise | mean shift (ns) | 13457.54 | 13457.58 | -0.000318 | pass |
-| delay | rise | std dev (ns) | 192325.1 | 192325.1 | 1.47e-05 | pass |
-| delay | rise | skewness | 0.9998531 | 0.9998531 | -1.44e-06 | pass |
-| delay | fall | late sigma (ns) | 21797.84 | 21797.84 | -3.86e-06 | pass |
-| delay | fall | early sigma (ns) | 5095.926 | 5095.927 | -2.16e-05 | pass |
-| delay | fall | mean shift (ns) | 3277.472 | 3277.468 | 0.00012 | pass |
-| delay | fall | std dev (ns) | 11680.78 | 11680.78 | 6.14e-06 | pass |
-| delay | fall | skewness | 1.579264 | 1.579264 | 2.29e-05 | pass |
-| transition | rise | late sigma (ns) | 459193.2 | 459193.1 | 2.95e-05 | pass |
-| transition | rise | early sigma (ns) | 189165 | 189165 | 7.84e-06 | pass |
-| transition | rise | mean shift (ns) | 20987.81 | 20987.75 | 0.00029 | pass |
-| transition | rise | std dev (ns) | 302111.6 | 302111.5 | 2.35e-05 | pass |
-| transition | rise | skewness | 1.006728 | 1.006728 | 1.35e-05 | pass |
-| transition | fall | late sigma (ns) | 27355.64 | 27355.64 | -1.35e-05 | pass |
-| transition | fall | early sigma (ns) | 6411.009 | 6411.009 | 7.62e-06 | pass |
-| transition | fall | mean shift (ns) | 4201.013 | 4201.016 | -6.17e-05 | pass |
-| transition | fall | std dev (ns) | 14687.43 | 14687.43 | 3.29e-06 | pass |
-| transition | fall | skewness | 1.567313 | 1.567313 | 2.87e-05 | pass |
+| delay | rise | late sigma (ns) | 317390.5 | 317390.5 | -3.89e-06 | pass |
+| delay | rise | early sigma (ns) | 125951.5 | 125951.5 | -2.45e-05 | pass |
+| delay | rise | mean shift (ns) | 8858.616 | 8858.585 | 0.000351 | pass |
+| delay | rise | std dev (ns) | 204650.1 | 204650.1 | -5.79e-07 | pass |
+| delay | rise | skewness | 1.085755 | 1.085755 | 1.63e-05 | pass |
+| delay | fall | late sigma (ns) | 21659.89 | 21659.89 | 2.2e-05 | pass |
+| delay | fall | early sigma (ns) | 5062.579 | 5062.579 | 4.67e-06 | pass |
+| delay | fall | mean shift (ns) | 3259.911 | 3259.91 | 2.15e-05 | pass |
+| delay | fall | std dev (ns) | 11606.49 | 11606.49 | -2.09e-07 | pass |
+| delay | fall | skewness | 1.579184 | 1.579184 | -9.99e-06 | pass |
+| transition | rise | late sigma (ns) | 501335.2 | 501335.2 | 9.36e-06 | pass |
+| transition | rise | early sigma (ns) | 197996.4 | 197996.4 | -1.41e-06 | pass |
+| transition | rise | mean shift (ns) | 13850.02 | 13850 | 0.000125 | pass |
+| transition | rise | std dev (ns) | 322540.4 | 322540.4 | -1.39e-05 | pass |
+| transition | rise | skewness | 1.092872 | 1.092872 | 3.85e-05 | pass |
+| transition | fall | late sigma (ns) | 27355.62 | 27355.62 | -9.9e-07 | pass |
+| transition | fall | early sigma (ns) | 6411.012 | 6411.011 | 1.92e-05 | pass |
+| transition | fall | mean shift (ns) | 4200.997 | 4201.002 | -0.000116 | pass |
+| transition | fall | std dev (ns) | 14687.42 | 14687.42 | -1.12e-05 | pass |
+| transition | fall | skewness | 1.567312 | 1.567312 | 1.22e-05 | pass |
