@@ -342,3 +342,10 @@ def test_a_failed_rerun_sample_fails_the_check(tree, monkeypatch, capsys):
     assert status == 1 and "1 of 5 rerun samples failed, first seed 3" in output
     assert "Not checked: 1 of 5 rerun samples failed" in _report(tree, status)
 
+
+
+def test_a_missing_library_folder_fails_in_one_line(tmp_path, capsys):
+    status = lvf.main(["--folder", str(tmp_path / "nothere")])
+    captured = capsys.readouterr()
+    print(captured.err.strip())
+    assert status == 1 and "no such library folder" in captured.err and len(captured.err.strip().splitlines()) == 1

@@ -558,6 +558,8 @@ def main(argv=None):
     # read every input before the first run
     loaded = {}
     try:
+        if not folder.is_dir():
+            raise LvfError(f"{folder}: no such library folder")
         listing = coverage(folder, loaded)
         sampled = [row for row in listing if row["records"]]
         if not sampled:
