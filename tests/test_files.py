@@ -47,3 +47,17 @@ def test_each_reader_fails_with_its_own_error(tmp_path, reader, source, error):
         reader(path)
     print(f"{type(raised.value).__name__}: {raised.value}")
     assert str(raised.value).startswith(f"{path}:2: ")
+
+
+def test_json_that_is_missing_garbled_or_not_utf8_fails_naming_the_file(tmp_path):
+    path = tmp_path / "record.json"
+    path.write_text('{"cell": "nand3_2"}')
+    assert files.read_json(path) == {"cell": "nand3_2"}
+    for content, says in ((None, "no such file"), (b"{ not json", "Expecting"), (b'{"a": "\xff"}', "not UTF-8")):
+        path.unlink(missing_ok=True)
+        if content is not None:
+            path.write_bytes(content)
+        with pytest.raises(ValueError, match=says) as error:
+            files.read_json(path)
+        print(f"{says}: {error.value}")
+        assert str(path) in str(error.value)

@@ -1,6 +1,5 @@
 """LVF tables from Monte Carlo records"""
 
-import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -88,12 +87,7 @@ def load(path, record):
     so a record sampled from an older characterisation raises OcvError.
     """
     path = Path(path)
-    if not path.is_file():
-        raise OcvError(f"{path}: no such file")
-    try:
-        data = json.loads(files.read_text(path, OcvError))
-    except json.JSONDecodeError as error:
-        raise OcvError(f"{path}: {error}") from None
+    data = files.read_json(path, OcvError)
     if not isinstance(data, dict) or data.get("format") != FORMAT:
         raise OcvError(f"{path}: not a Monte Carlo record of format {FORMAT!r}")
     where = path.name

@@ -1,6 +1,5 @@
 """Liberty writer"""
 
-import json
 import math
 import os
 import re
@@ -89,12 +88,7 @@ def check_expression(expression, inputs, where):
 
 def load_cell(path):
     path = Path(path)
-    if not path.is_file():
-        raise WriteError(f"{path}: no such file")
-    try:
-        data = json.loads(files.read_text(path, WriteError))
-    except json.JSONDecodeError as error:
-        raise WriteError(f"{path}: {error}") from error
+    data = files.read_json(path, WriteError)
     if not isinstance(data, dict):
         raise WriteError(f"{path}: not a JSON object")
     where = path.name
