@@ -24,11 +24,7 @@ signoff:
 	signoff run signoff/warmvt.toml
 	signoff run signoff/moments.toml
 
-signoff-montecarlo:
-	$(PYTHON) -m warmvt sigmas
-	$(PYTHON) -m warmvt montecarlo
-
-cells:
+signoff-cells:
 	signoff run signoff/cells.toml
 
 pending:
