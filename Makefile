@@ -13,6 +13,8 @@ build:
 montecarlo:
 	$(PYTHON) -m warmvt sigmas
 	$(PYTHON) -m warmvt montecarlo
+	$(PYTHON) -m warmvt seedrerun
+	$(PYTHON) -m warmvt handcheck
 
 cells:
 	$(PYTHON) -m warmvt characterise --cells a22oi_1,mux2i_1 --out build/lib/cells

@@ -450,6 +450,23 @@ arc, and stands in signoff/pending as
 own:montecarlo:CELL/CORNER/PIN/TIMING_TYPE/EDGE/I-J with the spread of the samples
 that ran.
 
+Two checks judge the sampling without its code path. ``python -m warmvt handcheck``
+takes one point a corner, the rising A input of nand3_2 at the middle slew and load of
+the index. It moves each device's delvto by its own vth sigma and by half of it, and
+runs 50 samples of that point alone. The root sum of squares of the one-sigma changes
+in ln(delay + T/2) is the estimate, and the Monte Carlo sigma over the estimate must
+lie in a band. The band is the 99 % spread of a sample sigma at the sample count (from
+the chi-square distribution, 0.746 to 1.264 at 50 samples), widened both ways by the
+linearisation error, how far twice the half moves' sum strays from the full moves'
+sum. A band that would hold a factor of 2 either way fails the check, as does a sigma
+of zero. ``python -m warmvt seedrerun`` runs every Monte Carlo record again with its
+base seed plus 10^6 and the first run's windows. Its statistic is the geometric mean
+over the ocv points of the rerun's sigma of ln(delay + T/2) over the first run's, and
+it passes when the two-sided 99 % bootstrap interval (2000 resamples with seed 1, each
+drawing whole samples of both runs) holds 1. Both write their results beside the
+records and add them to reports/montecarlo.md. A new ``montecarlo`` run removes the
+seed rerun's results, since they judged the samples it replaced.
+
 LVF libraries
 -------------
 

@@ -22,7 +22,8 @@ def test_every_patch_is_listed_and_every_entry_has_its_patch():
     print(f"patches: {sorted(names)}")
     assert names == set(listed())
     assert {"tests/faults/bias_pin_swap.patch", "tests/faults/nominal_thresholds.patch",
-            "tests/faults/kelvin.patch", "tests/faults/gamma_sign.patch"} <= names
+            "tests/faults/kelvin.patch", "tests/faults/gamma_sign.patch",
+            "tests/faults/mismatch_dropped.patch"} <= names
 
 
 def test_gamma_fault_runs_the_hand_check_on_remade_fits():
@@ -30,6 +31,12 @@ def test_gamma_fault_runs_the_hand_check_on_remade_fits():
     assert entry["build"] == "python3 -m warmvt fit"
     assert entry["command"] == "python3 -m warmvt gamma"
     assert "fails" not in entry
+
+
+def test_mismatch_fault_runs_the_hand_check_at_one_corner():
+    entry = listed()["tests/faults/mismatch_dropped.patch"]
+    assert entry["command"] == "python3 -m warmvt handcheck --corners coldstart"
+    assert entry["says"] == "hand check failed" and "fails" not in entry and "build" not in entry
 
 
 @pytest.mark.parametrize("path", FAULTS, ids=lambda path: path.stem)

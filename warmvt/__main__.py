@@ -251,6 +251,7 @@ def montecarlo(cells, corner_names, args):
     from warmvt.cells import montecarlo as sampling
     from warmvt.cells import nominal
     from warmvt.device import mismatch
+    from warmvt.checks import seedrerun
     from warmvt.liberty import read
     from warmvt.report import montecarlo as montecarlo_report
 
@@ -278,19 +279,23 @@ def montecarlo(cells, corner_names, args):
             raise UsageError(f"{target} does not hold {', '.join(outside)}, so its samples would go in no library")
     check_writable(sorted({path.parent for path in paths.values()} | {Path(args.out)}))
     status = 0
-    records = []
     for (cell, corner), path in paths.items():
         data = sampling.run(cell, corner, path, args.samples, args.seed)
         target = sampling.record_path(path)
         nominal.write_record(target, data)
-        records.append(data)
         print(f"warmvt: wrote {target}", file=sys.stderr)
         for key in data["failed"]:
             row = pending.covers(key)
             print(f"warmvt: Monte Carlo failed at {key}" + (f", listed: {row[1]}" if row else
                                                              ", with no row in signoff/pending"), file=sys.stderr)
             status |= 0 if row else 1
-    report = montecarlo_report.write(records, mismatch.load(), status == 0)
+
+    # a seed rerun of the samples just replaced no longer holds
+    rerun = seedrerun.results_path(args.out)
+    if rerun.is_file():
+        rerun.unlink()
+        print(f"warmvt: removed {rerun}, since the samples it reran are replaced", file=sys.stderr)
+    report = montecarlo_report.write_folder(args.out, status == 0, montecarlo_report.COMMAND)
     print(f"warmvt: wrote {report}", file=sys.stderr)
 
     # the corners' libraries take the new samples and keep their cells
@@ -415,7 +420,9 @@ def parser():
                        ("limits", "slew index, first load and drive limits"),
                        ("energy", "internal energy against a run to full settling"),
                        ("capacitance", "input pin capacitance, rise and fall, against a deck of its own"),
-                       ("lvf", "ocv tables against a rerun of their own seeds at one point a corner")):
+                       ("lvf", "ocv tables against a rerun of their own seeds at one point a corner"),
+                       ("handcheck", "Monte Carlo sigma against device sensitivities at one point a corner"),
+                       ("seedrerun", "every Monte Carlo record run again with its seed plus 10^6")):
         commands.add_parser(name, help=text, add_help=False)
     commands.add_parser("checks", help="every own check and gate on the CI libraries")
     sampling = commands.add_parser("montecarlo", help="Monte Carlo with mismatch at the ocv points of a library")
@@ -444,12 +451,12 @@ def parser():
 
 # commands that hand their other arguments on to a parser of their own
 PASSED_ON = ("extract", "screen", "unseen", "paths", "mapping", "arcs", "readback", "limits", "energy",
-             "capacitance", "lvf")
+             "capacitance", "lvf", "handcheck", "seedrerun")
 
 # commands that write under build/ hold its lock
 LOCKED = ("extract", "screen", "characterise", "liberty", "build", "unseen", "paths", "mapping",
           "energy", "capacitance", "lvf", "checks", "devices", "fit", "gamma", "inverter", "playback", "sigmas",
-          "montecarlo")
+          "montecarlo", "handcheck", "seedrerun")
 
 
 def names(args):
@@ -485,7 +492,8 @@ def main(argv=None):
         return liberty(cells, corner_names, args.out)
     if args.command == "build":
         return build(cells, corner_names, args.out)
-    if args.command in ("unseen", "paths", "mapping", "arcs", "readback", "limits", "energy", "capacitance", "lvf"):
+    if args.command in ("unseen", "paths", "mapping", "arcs", "readback", "limits", "energy", "capacitance", "lvf",
+                        "handcheck", "seedrerun"):
         import importlib
         return importlib.import_module(f"warmvt.checks.{args.command}").main(rest)
     if args.command == "checks":

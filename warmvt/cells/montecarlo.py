@@ -345,8 +345,31 @@ def spread(values, shift):
 
 # the whole run
 
-def run(cell, corner_name, record_path, samples=SAMPLES, base_seed=BASE_SEED, sigma_path=mismatch.OUT):
-    """Nominal runs, sensitivities and samples of one cell at one corner; returns the Monte Carlo record."""
+def recorded_targets(sampled, record):
+    """The targets of an earlier run, rebuilt from its Monte Carlo record, so a rerun needs no nominal runs."""
+    found = {(case.pin, case.timing_type, case.edge, case.out_edge, case.i, case.j,
+              function.state_string(dict(case.side))): case for case in cases(record)}
+    targets = []
+    for entry in sampled["points"]:
+        key = tuple(entry.get(name) for name in ("pin", "timing_type", "edge", "out_edge", "i", "j", "side"))
+        case = found.get(key)
+        if case is None:
+            raise MonteCarloError(f"{sampled.get('cell')}: recorded point {key} is no case of the nominal record")
+        table_delay, table_transition = table_figures(record, case)
+        moves = tuple((move["instance"], move["full"], move["half"], move["stop_full"], move["stop_half"])
+                      for move in entry["moves"])
+        targets.append(Target(case, table_delay, table_transition, entry["stop_s"],
+                              arc.step_scale(table_delay, table_transition), entry["estimate"],
+                              entry["stop_estimate"], moves))
+    return targets
+
+
+def run(cell, corner_name, record_path, samples=SAMPLES, base_seed=BASE_SEED, sigma_path=mismatch.OUT,
+        targets=None):
+    """Nominal runs, sensitivities and samples of one cell at one corner; returns the Monte Carlo record.
+
+    targets, where given, are those of an earlier run, whose windows the samples then use.
+    """
     started = time.time()
     record = json.loads(Path(record_path).read_text())
     corner = corner_table.by_name(corner_name)
@@ -362,11 +385,12 @@ def run(cell, corner_name, record_path, samples=SAMPLES, base_seed=BASE_SEED, si
           file=sys.stderr, flush=True)
 
     # nominal runs and device moves
-    tasks = [(cell, corner_name, record, members, sigmas) for members in by_edge.values()]
-    results, failed = runner.run(nominal_session, tasks, "sensitivity")
-    if failed:
-        raise MonteCarloError(f"{cell} at {corner_name}: {failed[0][1].splitlines()[0]}")
-    targets = [target for found_targets in results for target in found_targets]
+    if targets is None:
+        tasks = [(cell, corner_name, record, members, sigmas) for members in by_edge.values()]
+        results, failed = runner.run(nominal_session, tasks, "sensitivity")
+        if failed:
+            raise MonteCarloError(f"{cell} at {corner_name}: {failed[0][1].splitlines()[0]}")
+        targets = [target for found_targets in results for target in found_targets]
 
     # samples
     tasks = [(cell, corner_name, base_seed + index, targets) for index in range(samples)]

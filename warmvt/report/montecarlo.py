@@ -1,5 +1,6 @@
 """Monte Carlo report"""
 
+import json
 import math
 from pathlib import Path
 
@@ -64,7 +65,63 @@ def summary_lines(record):
             f"- points whose delays cross zero: {crossing} of {len(points)} ({100 * crossing / len(points):.0f} %)"]
 
 
-def write(records, sigma_rows, passed, path=REPORT):
+def handcheck_lines(results):
+    lines = ["| corner | point | slew (ns) | load (fF) | samples | Monte Carlo sigma | estimate | "
+             "linearisation error | band | ratio | result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        if "error" in result:
+            lines.append(f"| {result['corner']} | - | - | - | - | - | - | - | - | - | failed: {result['error']} |")
+            continue
+        found = result["band"]
+        lines.append(f"| {result['corner']} | {result['pin']} {result['edge']}, {result['i']}-{result['j']} | "
+                     f"{result['slew'] * 1e9:.5g} | {result['load'] * 1e15:.4g} | {result['samples']} | "
+                     f"{result['sigma']:.4f} | {result['estimate']:.4f} | {100 * found['linearity']:.1f} % | "
+                     f"{found['low']:.3f} to {found['high']:.3f} | {result['ratio']:.3f} | "
+                     f"{'pass' if result['passed'] else 'FAIL'} |")
+    return lines
+
+
+def rerun_lines(results):
+    lines = ["| corner | cell | seeds | rerun seeds | points | geometric mean of the sigma ratio | "
+             "99 % interval | result |",
+             "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        if "error" in result:
+            lines.append(f"| {result['corner']} | {kit.short_name(result['cell'])} | - | - | - | - | - | "
+                         f"failed: {result['error']} |")
+            continue
+        low, high = result["interval"]
+        lines.append(f"| {result['corner']} | {kit.short_name(result['cell'])} | "
+                     f"{result['seeds'][0]} to {result['seeds'][1]} | "
+                     f"{result['rerun_seeds'][0]} to {result['rerun_seeds'][1]} | {len(result['points'])} | "
+                     f"{result['ratio']:.4f} | {low:.4f} to {high:.4f} | "
+                     f"{'pass' if result['passed'] else 'FAIL'} |")
+    return lines
+
+
+def read_folder(folder):
+    """The Monte Carlo records of a library folder, and its hand-check and seed-rerun results."""
+    from warmvt.cells import nominal
+    from warmvt.checks import handcheck, seedrerun
+
+    root = nominal.record_root(folder)
+    records = [json.loads(path.read_text()) for path in sorted(root.glob("*/*.mc.json"))]
+    found = {}
+    for name, path in (("handcheck", handcheck.results_path(folder)), ("seedrerun", seedrerun.results_path(folder))):
+        found[name] = json.loads(path.read_text())["results"] if path.is_file() else None
+    return records, found["handcheck"], found["seedrerun"]
+
+
+def write_folder(folder, passed, command, path=REPORT):
+    """The report of everything the folder's Monte Carlo holds; a failing run's goes under build/."""
+    from warmvt.device import mismatch
+
+    records, handcheck, rerun = read_folder(folder)
+    return write(records, mismatch.load(), passed, path, handcheck, rerun, command)
+
+
+def write(records, sigma_rows, passed, path=REPORT, handcheck=None, rerun=None, command=COMMAND):
     """The report of the Monte Carlo records; a failing run's goes under build/."""
     text = [
         "",
@@ -95,6 +152,30 @@ def write(records, sigma_rows, passed, path=REPORT):
     for record in records:
         text += ["", f"## {kit.short_name(record['cell'])} at {record['corner']}", "",
                  *summary_lines(record), "", *point_lines(record["points"])]
+    text += ["", "## Sigma hand check", "",
+             "At one point a corner, the rising A input of nand3_2 at the middle slew and load of the index, each "
+             "device's delvto is moved by its own vth sigma and by half of it. The root sum of squares of the "
+             "changes in ln(delay + T/2) is the estimate, and 50 samples of that point alone give the Monte Carlo "
+             "sigma (`python -m warmvt handcheck`). The band is the 99 % spread of a sample sigma at that count, "
+             "from the chi-square distribution, widened both ways by the linearisation error, how far twice the "
+             "half moves' sum strays from the full moves' sum. A band that would hold a factor of 2 either way "
+             "fails the check.", ""]
+    text += handcheck_lines(handcheck) if handcheck else ["Not run on this folder."]
+    text += ["", "## Seed rerun", "",
+             "The Monte Carlo of each cell and corner runs again with its base seed plus 10^6 "
+             "(`python -m warmvt seedrerun`). The statistic is the geometric mean over the ocv points of the "
+             "rerun's sigma of ln(delay + T/2) over the first run's. Its two-sided 99 % interval comes from 2000 "
+             "bootstrap resamples with seed 1, each drawing whole samples of both runs, since a sample carries "
+             "all its points. The check passes when the interval holds 1. The ratios of single points are listed "
+             "and not judged.", ""]
+    text += rerun_lines(rerun) if rerun else ["Not run on this folder."]
+    for result in rerun or []:
+        if "error" not in result:
+            text += ["", f"Sigma ratio of each point of {kit.short_name(result['cell'])} at {result['corner']}:", "",
+                     "| pin | output | point | first run | rerun | ratio |", "|---|---|---|---|---|---|"]
+            text += [f"| {point['pin']} | {point['out_edge']} | {point['i']}-{point['j']} | {point['sigma']:.4f} | "
+                     f"{point['rerun_sigma']:.4f} | {point['rerun_sigma'] / point['sigma']:.4f} |"
+                     for point in result["points"]]
     target = provenance.destination(path, passed)
-    provenance.write(target, COMMAND, "\n".join(text))
+    provenance.write(target, command, "\n".join(text))
     return target

@@ -32,6 +32,8 @@ The device kit has commands of its own, each writing one report under reports/:
 | `python3 -m warmvt paper` | recomputes the closed forms of the DTMOS paper at its own parameter set |
 | `python3 -m warmvt sigmas` | measures the vth sigma of every device size in the six cells at each corner from 100 seeded instances, into build/mismatch/sigmas.json |
 | `python3 -m warmvt montecarlo` | samples mismatch at the ocv points of a library's records, by default nand3_2 at coldstart with 50 samples as in CI, into CELL.mc.json beside the record and reports/montecarlo.md, then rewrites the corner's CORNER.lib with early and late ocv_sigma and writes CORNER.moments.lib beside it |
+| `python3 -m warmvt seedrerun` | runs each Monte Carlo record of build/lib/ci again with its base seed plus 10^6 and judges the ratio of the two runs' sigma within a 99 % bootstrap interval |
+| `python3 -m warmvt handcheck` | compares the Monte Carlo sigma of nand3_2's rising A input at the middle ocv point with the root sum of squares of its device sensitivities, at every corner of build/lib/ci, 50 samples each |
 
 The steps can also be run one at a time with `python3 -m warmvt extract`, `screen`,
 `characterise`, `liberty`, `checks` (which runs `arcs`, `readback`, `limits`, `energy`,
@@ -107,8 +109,9 @@ failing item stands in signoff/pending with its reason. It exits with status 0, 
 lists, so read the verdict and the list rather than the exit status. The moments
 libraries, which OpenSTA's skew_normal mode reads, are signed off apart with `signoff run
 signoff/moments.toml`; `make signoff` runs both. .ci/run installs what the project uses,
-runs `make test`, builds the CI sample afresh, samples nand3_2 at coldstart, runs the
-gates and both sign-off configurations, and prints signoff/pending last. a22oi_1 and mux2i_1
+runs `make test`, builds the CI sample afresh, samples nand3_2 at coldstart and judges
+the sampling with `seedrerun` and `handcheck`, runs the gates and both sign-off
+configurations, and prints signoff/pending last. a22oi_1 and mux2i_1
 are signed off with `make signoff-cells` (`signoff run signoff/cells.toml`) after `make
 run`; CI does not run that configuration.
 
