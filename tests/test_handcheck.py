@@ -66,9 +66,15 @@ def test_moves_that_give_no_estimate_fail(moves, says):
 def test_estimate_and_linearisation_error_by_hand():
     moves = [{"full": 0.3, "half": 0.16}, {"full": 0.4, "half": 0.19}]
     linear, linearity = handcheck.estimate(moves)
-    # sqrt(0.09 + 0.16) = 0.5, twice sqrt(0.0256 + 0.0361) = 0.49679
+    # sqrt(0.09 + 0.16) = 0.5; straight-line parts 4 x 0.16 - 0.3 = 0.34 and 4 x 0.19 - 0.4 = 0.36,
+    # sqrt(0.1156 + 0.1296) = 0.495177
     print(f"estimate {linear:.5f}, linearisation error {linearity:.5f}")
-    assert linear == pytest.approx(0.5) and linearity == pytest.approx(abs(0.5 - 2 * math.sqrt(0.0617)) / 0.5)
+    assert linear == pytest.approx(0.5) and linearity == pytest.approx((0.5 - 0.495177) / 0.5, rel=1e-4)
+
+    # a quadratic response: f(x) = x - x^2 at sigma 0.2 gives 0.16 and 0.09, a straight-line part of 0.2
+    linear, linearity = handcheck.estimate([{"full": 0.16, "half": 0.09}])
+    print(f"quadratic: estimate {linear:.5f}, linearisation error {linearity:.5f}")
+    assert linear == pytest.approx(0.16) and linearity == pytest.approx(0.04 / 0.16)
 
 
 @pytest.mark.parametrize("delays, says", [([1e-9, None, 2e-9], "no delay"), ([1e-9, -3e-9, 2e-9], "before"),
@@ -112,3 +118,34 @@ def test_sensitivity_against_a_central_difference(tmp_path_factory, monkeypatch)
     central = (logs[0] - logs[1]) / 2
     print(f"{name} ({device.model}, sigma {1000 * sigma:.2f} mV): one-sided {full:.5f}, central {central:.5f}")
     assert full == pytest.approx(central, rel=0.2)
+
+
+class _Spice:
+    """Records commands; its first measure finds a run ended at its first point."""
+
+    def __init__(self, empty_runs):
+        self.commands = []
+        self.empty_runs = empty_runs
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def measure(self, label, params, compute):
+        if self.empty_runs:
+            self.empty_runs -= 1
+            raise arc.EmptyRunError("the transient ended at its first point, 0 s")
+        return {"delay": 1e-9, "transition": 1e-9}
+
+
+@pytest.mark.parametrize("empty_runs, passes", [(0, True), (1, True), (2, False)])
+def test_a_transient_ended_at_its_first_point_is_sent_once_more(empty_runs, passes):
+    spice = _Spice(empty_runs)
+    run = lambda: arc._stopped_run(spice, "y", "fall", 0.07, 1e-6, 2e-6, 1e-12, 1, "timing", {}, None, "the delay")
+    if passes:
+        figures = run()[0]
+        print(f"{empty_runs} empty runs: {[command for command in spice.commands if command.startswith('tran')]}")
+        assert figures["delay"] == 1e-9
+        assert sum(command.startswith("tran") for command in spice.commands) == 1 + empty_runs
+    else:
+        with pytest.raises(arc.EmptyRunError):
+            run()

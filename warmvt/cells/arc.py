@@ -34,6 +34,10 @@ class CharacterisationError(RuntimeError):
     pass
 
 
+class EmptyRunError(CharacterisationError):
+    """A transient that ngspice ended at its first point."""
+
+
 @dataclass(frozen=True)
 class Levels:
     """Absolute thresholds at one corner."""
@@ -209,7 +213,14 @@ def _stopped_run(spice, out_net, out_edge, stop_level, ramp_end, window, tmax, f
         spice.command(f"stop when v({out_net}) {'>' if out_edge == 'rise' else '<'} {stop_level:.9g} "
                       f"when time > {ramp_end:.12g}")
         spice.command(f"tran {tmax:.6g} {tstop:.9g} 0 {tmax:.6g}")
-        figures = spice.measure(label, params, compute)
+        try:
+            figures = spice.measure(label, params, compute)
+        except EmptyRunError:
+            # A transient whose stop fires at its last step leaves ngspice to end the next
+            # one at its first point, so that one is sent again.
+            spice.command("destroy all")
+            spice.command(f"tran {tmax:.6g} {tstop:.9g} 0 {tmax:.6g}")
+            figures = spice.measure(label, params, compute)
         needed = step_scale(figures["delay"], figures["transition"]) / STEPS_PER_SCALE / fine
         if tmax <= needed:
             return figures, tmax, tstop, steps
@@ -358,6 +369,8 @@ def timing_figures(spice, nets, edges, levels, release=None):
     edge, out_edge = edges
     in_level, out_level, lower, upper = levels
     time_axis, vin, vout = spice.vector("time"), spice.vector(in_net), spice.vector(out_net)
+    if len(time_axis) < 2:
+        raise EmptyRunError(f"the transient ended at its first point, {time_axis[0]:.6g} s")
     figures = {"delay": measure.delay(time_axis, vin, vout, edge, out_edge, in_level, out_level),
                "transition": measure.transition(time_axis, vout, out_edge, lower, upper),
                "passed": measure.crossing(time_axis, vout, upper if out_edge == "rise" else lower, out_edge),

@@ -39,7 +39,13 @@ class Band:
 
 
 def estimate(moves):
-    """Root sum of squares of the one-sigma moves, and how far twice the half moves' stray from it."""
+    """Root sum of squares of the one-sigma moves, and its linearisation error.
+
+    A move of f(x) = a x + b x^2 by sigma gives a sigma + b sigma^2, and by half of it
+    a sigma / 2 + b sigma^2 / 4, so 4 half - full is the straight-line part a sigma. The
+    linearisation error is how far the root sum of squares of those parts lies from the
+    estimate, as a share of it, which is twice the stray of 2 half from full.
+    """
     full = [move["full"] for move in moves]
     half = [move["half"] for move in moves]
     if not full or len(full) != len(half):
@@ -47,10 +53,10 @@ def estimate(moves):
     if not all(math.isfinite(value) for value in full + half):
         raise HandCheckError("a device move gave no delay")
     linear = math.sqrt(math.fsum(value ** 2 for value in full))
-    doubled = 2 * math.sqrt(math.fsum(value ** 2 for value in half))
+    slopes = math.sqrt(math.fsum((4 * small - large) ** 2 for large, small in zip(full, half)))
     if not linear > 0:
         raise HandCheckError("the device moves do not move the delay, so there is no estimate to compare")
-    return linear, abs(linear - doubled) / linear
+    return linear, abs(slopes - linear) / linear
 
 
 def band(count, linearity, confidence=CONFIDENCE):

@@ -1,4 +1,4 @@
-Made by `python -m warmvt montecarlo` at commit 82e9d90229a3.
+Made by `python -m warmvt seedrerun` at commit 4add58be72e1.
 
 # Monte Carlo with mismatch
 
@@ -84,3 +84,76 @@ The vth sigma of each device size of the six cells, measured on 100 seeded insta
 | C | rise | A&B | 6.7077e+05 | 0.3018 | 4.7704e+05 | 0.0220 | 0.0213 | 0.0226 | 0.9914 | 1 | ok |
 | C | rise | A&B | 6.7077e+05 | 20.01 | 5.5044e+05 | 0.0202 | 0.0259 | 0.0218 | 0.9937 | 2 | ok |
 | C | rise | A&B | 6.7077e+05 | 301.8 | 1.0841e+06 | 0.1084 | 0.1604 | 0.1184 | 0.9998 | 2 | ok |
+
+## Sigma hand check
+
+At one point a corner, the rising A input of nand3_2 at the middle slew and load of the index, each device's delvto is moved by its own vth sigma and by half of it. The root sum of squares of the changes in ln(delay + T/2) is the estimate, and 50 samples of that point alone give the Monte Carlo sigma (`python -m warmvt handcheck`). The band is the 99 % spread of a sample sigma at that count, from the chi-square distribution, widened both ways by the linearisation error, how far twice the half moves' sum strays from the full moves' sum. A band that would hold a factor of 2 either way fails the check.
+
+Not run on this folder.
+
+## Seed rerun
+
+The Monte Carlo of each cell and corner runs again with its base seed plus 10^6 (`python -m warmvt seedrerun`). The statistic is the geometric mean over the ocv points of the rerun's sigma of ln(delay + T/2) over the first run's. Its two-sided 99 % interval comes from 2000 bootstrap resamples with seed 1, each drawing whole samples of both runs, since a sample carries all its points. The check passes when the interval holds 1. The ratios of single points are listed and not judged.
+
+| corner | cell | seeds | rerun seeds | points | geometric mean of the sigma ratio | 99 % interval | result |
+|---|---|---|---|---|---|---|---|
+| coldstart | nand3_2 | 1 to 50 | 1000001 to 1000050 | 54 | 0.9526 | 0.7846 to 1.1385 | pass |
+
+Sigma ratio of each point of nand3_2 at coldstart:
+
+| pin | output | point | first run | rerun | ratio |
+|---|---|---|---|---|---|
+| A | fall | 0-0 | 0.3841 | 0.3828 | 0.9966 |
+| A | fall | 0-6 | 0.4421 | 0.4528 | 1.0242 |
+| A | fall | 0-12 | 0.4619 | 0.4784 | 1.0357 |
+| A | fall | 11-0 | 0.0565 | 0.0558 | 0.9871 |
+| A | fall | 11-6 | 0.0530 | 0.0517 | 0.9747 |
+| A | fall | 11-12 | 0.2129 | 0.1993 | 0.9358 |
+| A | fall | 22-0 | 0.0760 | 0.0756 | 0.9951 |
+| A | fall | 22-6 | 0.0662 | 0.0656 | 0.9911 |
+| A | fall | 22-12 | 0.0548 | 0.0540 | 0.9855 |
+| A | rise | 0-0 | 0.3350 | 0.3122 | 0.9319 |
+| A | rise | 0-6 | 0.3372 | 0.3142 | 0.9318 |
+| A | rise | 0-12 | 0.3380 | 0.3153 | 0.9328 |
+| A | rise | 11-0 | 0.1066 | 0.0857 | 0.8036 |
+| A | rise | 11-6 | 0.2274 | 0.1984 | 0.8728 |
+| A | rise | 11-12 | 0.3246 | 0.3004 | 0.9254 |
+| A | rise | 22-0 | 0.0216 | 0.0206 | 0.9574 |
+| A | rise | 22-6 | 0.0219 | 0.0190 | 0.8686 |
+| A | rise | 22-12 | 0.1326 | 0.1085 | 0.8184 |
+| B | fall | 0-0 | 0.4032 | 0.4089 | 1.0141 |
+| B | fall | 0-6 | 0.4438 | 0.4568 | 1.0291 |
+| B | fall | 0-12 | 0.4620 | 0.4786 | 1.0361 |
+| B | fall | 11-0 | 0.0524 | 0.0550 | 1.0498 |
+| B | fall | 11-6 | 0.0508 | 0.0532 | 1.0482 |
+| B | fall | 11-12 | 0.2116 | 0.2035 | 0.9616 |
+| B | fall | 22-0 | 0.0716 | 0.0741 | 1.0347 |
+| B | fall | 22-6 | 0.0632 | 0.0653 | 1.0333 |
+| B | fall | 22-12 | 0.0519 | 0.0544 | 1.0488 |
+| B | rise | 0-0 | 0.3168 | 0.2822 | 0.8906 |
+| B | rise | 0-6 | 0.3146 | 0.2830 | 0.8995 |
+| B | rise | 0-12 | 0.3142 | 0.2836 | 0.9026 |
+| B | rise | 11-0 | 0.1120 | 0.0902 | 0.8055 |
+| B | rise | 11-6 | 0.2102 | 0.1807 | 0.8599 |
+| B | rise | 11-12 | 0.3007 | 0.2699 | 0.8978 |
+| B | rise | 22-0 | 0.0199 | 0.0180 | 0.9058 |
+| B | rise | 22-6 | 0.0198 | 0.0170 | 0.8592 |
+| B | rise | 22-12 | 0.1160 | 0.0953 | 0.8221 |
+| C | fall | 0-0 | 0.4043 | 0.4041 | 0.9995 |
+| C | fall | 0-6 | 0.4433 | 0.4542 | 1.0246 |
+| C | fall | 0-12 | 0.4618 | 0.4783 | 1.0357 |
+| C | fall | 11-0 | 0.0513 | 0.0519 | 1.0126 |
+| C | fall | 11-6 | 0.0524 | 0.0513 | 0.9793 |
+| C | fall | 11-12 | 0.2141 | 0.2019 | 0.9431 |
+| C | fall | 22-0 | 0.0695 | 0.0703 | 1.0126 |
+| C | fall | 22-6 | 0.0622 | 0.0626 | 1.0068 |
+| C | fall | 22-12 | 0.0518 | 0.0522 | 1.0081 |
+| C | rise | 0-0 | 0.3640 | 0.3301 | 0.9069 |
+| C | rise | 0-6 | 0.3543 | 0.3244 | 0.9156 |
+| C | rise | 0-12 | 0.3513 | 0.3228 | 0.9189 |
+| C | rise | 11-0 | 0.1256 | 0.1273 | 1.0133 |
+| C | rise | 11-6 | 0.2274 | 0.2212 | 0.9730 |
+| C | rise | 11-12 | 0.3336 | 0.3093 | 0.9272 |
+| C | rise | 22-0 | 0.0226 | 0.0200 | 0.8828 |
+| C | rise | 22-6 | 0.0218 | 0.0203 | 0.9288 |
+| C | rise | 22-12 | 0.1184 | 0.1204 | 1.0170 |
