@@ -94,8 +94,16 @@ First review
    * - R8
      - major
      - The linear sigma checks cannot hold for near-lognormal delays.
-     - Both sigma checks work on ln(delay), with bands from the sampling spread.
-     - Not built yet (unbuilt:mc:seed-rerun, unbuilt:mc:hand-check).
+     - Both sigma checks work on ln(delay + T/2), with bands from the sampling spread,
+       and the seed rerun is one pooled statistic a corner, bootstrapped over whole
+       samples.
+     - ``python -m warmvt handcheck`` at all five corners and ``python -m warmvt
+       seedrerun`` at coldstart in every CI run (reports/montecarlo.md), and
+       tests/test_handcheck.py (``test_a_sigma_just_inside_and_just_outside_the_band``,
+       ``test_a_band_that_holds_a_factor_of_2_fails``,
+       ``test_sensitivity_against_a_central_difference``) and tests/test_seedrerun.py
+       (``test_one_just_inside_and_just_outside_the_interval``,
+       ``test_resampling_draws_whole_samples``).
    * - R9
      - major
      - A failed run dropped its arc silently, and signoff only notes a missing arc in
@@ -115,8 +123,8 @@ First review
      - Each fault rebuilds one cell at one corner.
      - bias_pin_swap, nominal_thresholds and kelvin in signoff/warmvt.toml each remake
        one cell at one corner with ``python -m warmvt characterise``, which keeps the
-       library's other cells from their records. mismatch_dropped is not built yet
-       (unbuilt:fault:mismatch_dropped).
+       library's other cells from their records. mismatch_dropped runs the hand check
+       at tt_025C_1v80 alone, 50 samples at its one point, with no rebuild.
    * - R11
      - major
      - The plan's delay scale was wrong by up to six decades.

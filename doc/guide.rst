@@ -457,9 +457,13 @@ runs 50 samples of that point alone. The root sum of squares of the one-sigma ch
 in ln(delay + T/2) is the estimate, and the Monte Carlo sigma over the estimate must
 lie in a band. The band is the 99 % spread of a sample sigma at the sample count (from
 the chi-square distribution, 0.746 to 1.264 at 50 samples), widened both ways by the
-linearisation error, how far twice the half moves' sum strays from the full moves'
-sum. A band that would hold a factor of 2 either way fails the check, as does a sigma
-of zero. ``python -m warmvt seedrerun`` runs every Monte Carlo record again with its
+linearisation error. A move by sigma gives a sigma + b sigma^2 of a response a x + b x^2,
+and a move by half of it a sigma / 2 + b sigma^2 / 4, so 4 half - full is the
+straight-line part, and the linearisation error is how far the root sum of squares of
+those parts lies from the estimate. A band that would hold a factor of 2 either way
+fails the check, as does a sigma of zero. The mismatch_dropped fault of
+signoff/warmvt.toml runs the samples without mismatch, and the hand check at
+tt_025C_1v80 then fails. ``python -m warmvt seedrerun`` runs every Monte Carlo record again with its
 base seed plus 10^6 and the first run's windows. Its statistic is the geometric mean
 over the ocv points of the rerun's sigma of ln(delay + T/2) over the first run's, and
 it passes when the two-sided 99 % bootstrap interval (2000 resamples with seed 1, each

@@ -35,7 +35,7 @@ def test_gamma_fault_runs_the_hand_check_on_remade_fits():
 
 def test_mismatch_fault_runs_the_hand_check_at_one_corner():
     entry = listed()["tests/faults/mismatch_dropped.patch"]
-    assert entry["command"] == "python3 -m warmvt handcheck --corners coldstart"
+    assert entry["command"] == "python3 -m warmvt handcheck --corners tt_025C_1v80"
     assert entry["says"] == "hand check failed" and "fails" not in entry and "build" not in entry
 
 

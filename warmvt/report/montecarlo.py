@@ -157,9 +157,9 @@ def write(records, sigma_rows, passed, path=REPORT, handcheck=None, rerun=None, 
              "device's delvto is moved by its own vth sigma and by half of it. The root sum of squares of the "
              "changes in ln(delay + T/2) is the estimate, and 50 samples of that point alone give the Monte Carlo "
              "sigma (`python -m warmvt handcheck`). The band is the 99 % spread of a sample sigma at that count, "
-             "from the chi-square distribution, widened both ways by the linearisation error, how far twice the "
-             "half moves' sum strays from the full moves' sum. A band that would hold a factor of 2 either way "
-             "fails the check.", ""]
+             "from the chi-square distribution, widened both ways by the linearisation error, how far the root sum "
+             "of squares of the straight-line parts of the moves, 4 half - full each, lies from the estimate. "
+             "A band that would hold a factor of 2 either way fails the check.", ""]
     text += handcheck_lines(handcheck) if handcheck else ["Not run on this folder."]
     text += ["", "## Seed rerun", "",
              "The Monte Carlo of each cell and corner runs again with its base seed plus 10^6 "

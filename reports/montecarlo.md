@@ -1,4 +1,4 @@
-Made by `python -m warmvt seedrerun` at commit 4add58be72e1.
+Made by `python -m warmvt handcheck` at commit 3451fd6aec62 with local changes.
 
 # Monte Carlo with mismatch
 
@@ -89,7 +89,9 @@ The vth sigma of each device size of the six cells, measured on 100 seeded insta
 
 At one point a corner, the rising A input of nand3_2 at the middle slew and load of the index, each device's delvto is moved by its own vth sigma and by half of it. The root sum of squares of the changes in ln(delay + T/2) is the estimate, and 50 samples of that point alone give the Monte Carlo sigma (`python -m warmvt handcheck`). The band is the 99 % spread of a sample sigma at that count, from the chi-square distribution, widened both ways by the linearisation error, how far twice the half moves' sum strays from the full moves' sum. A band that would hold a factor of 2 either way fails the check.
 
-Not run on this folder.
+| corner | point | slew (ns) | load (fF) | samples | Monte Carlo sigma | estimate | linearisation error | band | ratio | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | A rise, 9-9 | 0.44017 | 17.06 | 50 | 0.0171 | 0.0154 | 2.9 % | 0.724 to 1.301 | 1.110 | pass |
 
 ## Seed rerun
 
