@@ -149,3 +149,23 @@ def test_a_transient_ended_at_its_first_point_is_sent_once_more(empty_runs, pass
     else:
         with pytest.raises(arc.EmptyRunError):
             run()
+
+
+@pytest.mark.parametrize("words, says", [(["--corners", "nokit"], "no library of that corner"),
+                                         (["--samples", "2"], "at least 3 samples"),
+                                         (["--samples", "8"], "does not exclude a factor of 2"),
+                                         (["--corners", "subvt"], "is missing; characterise nand3_2")])
+def test_bad_input_fails_before_any_run(tmp_path, monkeypatch, capsys, words, says):
+    shutil.copytree(Path(__file__).resolve().parents[1] / "signoff", tmp_path / "signoff")
+    libraries = tmp_path / "build" / "lib" / "ci"
+    libraries.mkdir(parents=True)
+    for corner in corner_table.load():
+        (libraries / f"{corner.name}.lib").write_text("/* a library */\n")
+    shutil.copytree(Path(__file__).resolve().parents[1] / "tests" / "cases" / "records" / TT,
+                    tmp_path / "build" / "char" / "ci" / TT)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(mismatch, "load", lambda path=None: [])
+    status = handcheck.main(words)
+    captured = capsys.readouterr()
+    print(captured.err.strip(), "|", captured.out.strip())
+    assert status == 1 and says in captured.err and "nothing was simulated" in captured.out

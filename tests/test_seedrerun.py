@@ -117,3 +117,11 @@ def test_compare_leaves_out_a_failed_point_and_a_missing_sample_fails():
     second["points"][0]["samples"]["delay_s"][3] = None
     with pytest.raises(seedrerun.SeedRerunError, match="no delay"):
         seedrerun.compare(first, second)
+
+
+def test_a_folder_without_monte_carlo_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    status = seedrerun.main(["--out", "build/lib/ci"])
+    captured = capsys.readouterr()
+    print(captured.err.strip(), "|", captured.out.strip())
+    assert status == 1 and "no Monte Carlo record" in captured.err and "nothing was simulated" in captured.out
