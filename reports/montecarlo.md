@@ -1,4 +1,4 @@
-Made by `python -m warmvt handcheck` at commit 3451fd6aec62 with local changes.
+Made by `python -m warmvt handcheck` at commit 6fec3eb18e82.
 
 # Monte Carlo with mismatch
 
@@ -87,11 +87,15 @@ The vth sigma of each device size of the six cells, measured on 100 seeded insta
 
 ## Sigma hand check
 
-At one point a corner, the rising A input of nand3_2 at the middle slew and load of the index, each device's delvto is moved by its own vth sigma and by half of it. The root sum of squares of the changes in ln(delay + T/2) is the estimate, and 50 samples of that point alone give the Monte Carlo sigma (`python -m warmvt handcheck`). The band is the 99 % spread of a sample sigma at that count, from the chi-square distribution, widened both ways by the linearisation error, how far twice the half moves' sum strays from the full moves' sum. A band that would hold a factor of 2 either way fails the check.
+At one point a corner, the rising A input of nand3_2 at the middle slew and load of the index, each device's delvto is moved by its own vth sigma and by half of it. The root sum of squares of the changes in ln(delay + T/2) is the estimate, and 50 samples of that point alone give the Monte Carlo sigma (`python -m warmvt handcheck`). The band is the 99 % spread of a sample sigma at that count, from the chi-square distribution, widened both ways by the linearisation error, how far the root sum of squares of the straight-line parts of the moves, 4 half - full each, lies from the estimate. A band that would hold a factor of 2 either way fails the check.
 
 | corner | point | slew (ns) | load (fF) | samples | Monte Carlo sigma | estimate | linearisation error | band | ratio | result |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | A rise, 9-9 | 0.44017 | 17.06 | 50 | 0.0171 | 0.0154 | 2.9 % | 0.724 to 1.301 | 1.110 | pass |
+| nearvt | A rise, 10-8 | 4189 | 45.09 | 50 | 0.1094 | 0.0886 | 10.9 % | 0.672 to 1.401 | 1.235 | pass |
+| subvt | A rise, 11-10 | 1.4946e+05 | 39.5 | 50 | 0.1207 | 0.0948 | 13.6 % | 0.656 to 1.435 | 1.274 | pass |
+| coldstart | A rise, 11-6 | 16471 | 20.01 | 50 | 0.0530 | 0.0348 | 28.7 % | 0.579 to 1.626 | 1.524 | pass |
+| hotidle | A rise, 11-7 | 1322.7 | 29.11 | 50 | 0.1844 | 0.1579 | 9.0 % | 0.684 to 1.377 | 1.168 | pass |
 
 ## Seed rerun
 
