@@ -1,27 +1,11 @@
 # Statistical arrival through a chain of cells
 
-# read settings from the environment
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "pocv.tcl: $name is not set"
-    }
-    return $::env($name)
-}
-
-set liberty [setting WARMVT_LIBERTY]
-set netlist [setting WARMVT_NETLIST]
-set top [setting WARMVT_TOP]
-set input [setting WARMVT_INPUT]
-set output [setting WARMVT_OUTPUT]
-set transition [setting WARMVT_TRANSITION]
-set load [setting WARMVT_LOAD]
+# read the settings
+set script pocv.tcl
+source [file join [file dirname [info script]] chain.tcl]
+chain_settings
 set mode [setting WARMVT_POCV_MODE]
 set quantile [setting WARMVT_POCV_QUANTILE]
-# WARMVT_TIES holds pairs of instance pin and level, and is empty for a chain without side pins.
-if {![info exists ::env(WARMVT_TIES)]} {
-    error "pocv.tcl: WARMVT_TIES is not set"
-}
-set ties $::env(WARMVT_TIES)
 
 # pick the statistical mode
 # OpenSTA reports a stage's spread as sigma in normal mode and std_dev in skew_normal mode.
@@ -37,27 +21,8 @@ set sta_pocv_mode $mode
 set sta_pocv_quantile $quantile
 puts [format "warmvt pocv %s %s" [sta::pocv_mode] [sta::pocv_quantile]]
 
-# read and link
-read_liberty $liberty
-set_cmd_units -time ns -capacitance pF
-read_verilog $netlist
-link_design $top
-
-# check the side pins
-if {[llength $ties] % 2 != 0} {
-    error "pocv.tcl: WARMVT_TIES holds an odd number of words"
-}
-foreach {pin level} $ties {
-    set found [sta::pin_sim_logic_value [get_pins $pin]]
-    if {$found ne $level} {
-        error "pocv.tcl: $pin is $found, not tied to $level"
-    }
-}
-
-# drive the input and load the output
-set_input_delay 0 [get_ports $input]
-set_input_transition $transition [get_ports $input]
-set_load $load [get_ports $output]
+# read, link and drive the chain
+load_chain
 
 # capture a command's report
 # sta::with_output_to_variable swallows an error in its body, so the redirect is ended here

@@ -154,15 +154,6 @@ def results_path(folder):
     return nominal.record_root(folder) / RESULTS
 
 
-def write_results(path, results):
-    """Every corner's result in one file, renamed over the old one once whole."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".part")
-    temporary.write_text(json.dumps({"format": "warmvt hand check 1", "results": results}, indent=1))
-    temporary.replace(path)
-
-
 def main(argv=None):
     from warmvt import pending
     from warmvt.cells import extract
@@ -221,7 +212,7 @@ def main(argv=None):
               f"{'pass' if result['passed'] else 'FAIL'}")
 
     # results and report
-    write_results(results_path(args.out), results)
+    nominal.write_record(results_path(args.out), {"format": "warmvt hand check 1", "results": results})
     failed = [result["corner"] for result in results if not result.get("passed")]
     target = report.write_folder(args.out, not failed, "python -m warmvt handcheck")
     print(f"handcheck: wrote {results_path(args.out)} and {target}", file=sys.stderr)

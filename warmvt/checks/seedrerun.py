@@ -100,14 +100,6 @@ def results_path(folder):
     return nominal.record_root(folder) / RESULTS
 
 
-def write_json(path, data):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".part")
-    temporary.write_text(json.dumps(data, indent=1))
-    temporary.replace(path)
-
-
 def main(argv=None):
     from warmvt.report import montecarlo as report
 
@@ -146,7 +138,7 @@ def main(argv=None):
         try:
             second = montecarlo.run(cell, corner, record, first["samples"], first["base_seed"] + OFFSET,
                                     targets=targets)
-            write_json(rerun_path(path), second)
+            nominal.write_record(rerun_path(path), second)
             result = compare(first, second)
         except (SeedRerunError, montecarlo.MonteCarloError) as failure:
             result = {"corner": corner, "cell": first["cell"], "error": str(failure).splitlines()[0]}
@@ -159,7 +151,7 @@ def main(argv=None):
               f"{high:.4f} over {len(result['points'])} points: {'pass' if result['passed'] else 'FAIL'}")
 
     # results and report
-    write_json(results_path(args.out), {"format": "warmvt seed rerun 1", "results": results})
+    nominal.write_record(results_path(args.out), {"format": "warmvt seed rerun 1", "results": results})
     failed = [f"{result['corner']} {kit.short_name(result['cell'])}" for result in results
               if not result.get("passed")]
     target = report.write_folder(args.out, not failed, "python -m warmvt seedrerun")
