@@ -63,21 +63,21 @@ and the sessions that finished stay in build/cache.
 
 ## Run times
 
-Measured with `.ci/run` on a clean clone of commit ad2d24f on this machine's 8 cores,
-with an empty build folder and cache. A stray test run shared the cores for the first
-minutes of `make test`:
+Measured with `.ci/run` on a clean clone of commit d2e1586 on this machine's 8 cores,
+with an empty build folder and cache, while nothing else ran:
 
 | step | wall time |
 |---|---|
 | `make test` | 5.3 min |
-| device kit (`devices`, `fit`, `gamma`, `inverter`, `playback`, `paper`) | 1.1 min |
-| build of the CI sample (four cells at five corners) | 17.5 min |
-| Monte Carlo (`sigmas`, then nand3_2 at coldstart with 50 samples) | 1.9 min |
-| own checks | 5.2 min |
-| `signoff run signoff/warmvt.toml`, faults included | 6.6 min |
-| whole run | 37.8 min |
+| device kit (`devices`, `fit`, `gamma`, `inverter`, `playback`, `paper`) | 0.9 min |
+| build of the CI sample (four cells at five corners) | 13.9 min |
+| Monte Carlo (`sigmas`, nand3_2 at coldstart with 50 samples, `seedrerun`, `handcheck` at five corners) | 2.6 min |
+| own checks, `lvf` included | 4.4 min |
+| `signoff run signoff/warmvt.toml`, faults included | 7.0 min |
+| `signoff run signoff/moments.toml` | 0.1 min |
+| whole run | 34.4 min |
 
-CI's budget is 40 minutes on 8 cores, within the specification's 60. Held to 2 cores
+CI's budget is 45 minutes on 8 cores, within the specification's 60. Held to 2 cores
 (taskset -c 0,1 and WARMVT_WORKERS=2), a clean clone of commit 3d26860 took 68.5 min
 while other runs used the other cores, of which the build took 46.0 min. The
 characterisation of `make cells` (a22oi_1 and mux2i_1) took 24 min on 6 cores, 135

@@ -1,4 +1,4 @@
-Made by `python -m warmvt handcheck` at commit 6fec3eb18e82.
+Made by `python -m warmvt handcheck` at commit d2e158650bdb.
 
 # Monte Carlo with mismatch
 
@@ -63,7 +63,7 @@ The vth sigma of each device size of the six cells, measured on 100 seeded insta
 | B | rise | A&C | 16471 | 0.3018 | 25177 | 0.1036 | 0.1432 | 0.1120 | 1.0143 | 3 | ok |
 | B | rise | A&C | 16471 | 20.01 | 62997 | 0.2117 | 0.2564 | 0.2102 | 1.0198 | 2 | ok |
 | B | rise | A&C | 16471 | 301.8 | 5.9557e+05 | 0.3207 | 0.3300 | 0.3007 | 1.0232 | 2 | ok |
-| B | rise | A&C | 6.7077e+05 | 0.3018 | 4.6797e+05 | 0.0222 | 0.0215 | 0.0199 | 0.9950 | 2 | ok |
+| B | rise | A&C | 6.7077e+05 | 0.3018 | 4.6797e+05 | 0.0222 | 0.0215 | 0.0199 | 0.9950 | 1 | ok |
 | B | rise | A&C | 6.7077e+05 | 20.01 | 5.478e+05 | 0.0203 | 0.0252 | 0.0198 | 0.9972 | 3 | ok |
 | B | rise | A&C | 6.7077e+05 | 301.8 | 1.0812e+06 | 0.1080 | 0.1601 | 0.1160 | 1.0121 | 3 | ok |
 | C | fall | A&B | 53.551 | 0.3018 | 576.12 | 0.3507 | 0.3558 | 0.4043 | 1.1232 | 2 | ok |
