@@ -15,6 +15,7 @@ from warmvt import lock
 from warmvt.cells import nominal
 from warmvt.checks import readback
 from warmvt.liberty import write
+from warmvt.spice import deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -138,6 +139,9 @@ def test_an_unwritable_library_folder_ends_in_one_line(tree):
 def command(tree, monkeypatch, capsys):
     """warmvt's command line run in this process in the tree; returns its one line of failure."""
     monkeypatch.chdir(tree)
+
+    # the tree's own netlists, whatever folder an earlier test's fixture left in place
+    monkeypatch.setattr(deck, "EXTRACTED", Path("build/extracted"))
     monkeypatch.setenv("WARMVT_WORKERS", "2")
     handler = signal.getsignal(signal.SIGTERM)
 

@@ -25,7 +25,7 @@ def _expected():
     """Errors that end in one line; anything else is a fault of warmvt and keeps its traceback."""
     from warmvt import corners, kit, lock, pending
     from warmvt.cells import arc, distribution, extract, function, montecarlo, screen
-    from warmvt.checks import capacitance, lvf, mapping, paths, unseen
+    from warmvt.checks import capacitance, handcheck, lvf, mapping, paths, seedrerun, unseen
     from warmvt.delay import inverter, playback, ramp_ode
     from warmvt.device import fit, gamma, lut, mismatch, sweep
     from warmvt.liberty import header, ocv, read, table, write
@@ -38,7 +38,8 @@ def _expected():
             measure.MeasureError, ngspice.SpiceError, sweep.DeviceError, lut.LutError,
             ramp_ode.RampError, fit.FitError, gamma.GammaError, inverter.InverterError,
             playback.PlaybackError, capacitance.CapacitanceError, mismatch.MismatchError,
-            montecarlo.MonteCarloError, distribution.DistributionError, ocv.OcvError, lvf.LvfError)
+            montecarlo.MonteCarloError, distribution.DistributionError, ocv.OcvError, lvf.LvfError,
+            handcheck.HandCheckError, seedrerun.SeedRerunError)
 
 
 def _cells(text):

@@ -13,9 +13,9 @@ from warmvt import corners as corner_table
 from warmvt import kit, runner
 from warmvt.cells import arc, distribution, function
 from warmvt.device import mismatch
+from warmvt.liberty.ocv import FORMAT, ocv_indices
 from warmvt.spice import cache, deck, measure
 
-FORMAT = "warmvt monte carlo 1"
 SAMPLES = 50
 BASE_SEED = 1
 WINDOW_TRIES = 3
@@ -57,13 +57,6 @@ class Target:
 
 
 # plan
-
-def ocv_indices(count):
-    """First, middle and last point of an index."""
-    if count < 1:
-        raise MonteCarloError("an empty index has no ocv point")
-    return sorted({0, count // 2, count - 1})
-
 
 def stop_share(lv):
     """The upper slew threshold as a share of the swing, where a sample's run ends."""
