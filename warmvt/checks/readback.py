@@ -125,11 +125,6 @@ def expected_library(corner):
     return {"": items, f"operating_conditions {corner['name']}": conditions}
 
 
-def printed_ocv(table, units):
-    scale = 1.0 if table.unitless else units.time
-    return printed_table(table.kind, table.slews, table.loads, table.values, scale, units)
-
-
 def expected_ocv(data, sampled, pin, timing_type, form, units):
     """The ocv tables of one timing group, from the fitted figures of its Monte Carlo record."""
     slews, loads = data["index"]["slew_s"], data["index"]["load_f"]
