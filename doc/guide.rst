@@ -71,11 +71,24 @@ Corners and bias
 
 Each corner drives VPB = vdd - fbbp and VNB = fbbn, so a positive value is forward
 bias. The library is made at the corner's vdd, the lowest supply of the use case.
+
+============  =======  ========  ==============  =========================
+corner        vdd (V)  temp (C)  fbbp, fbbn (V)  models' temperature range
+============  =======  ========  ==============  =========================
+tt_025C_1v80  1.80     25        0, 0            inside
+ss_n40C_1v28  1.28     -40       0, 0            inside (library left out)
+nearvt        0.50     25        0, 0            inside
+subvt         0.35     25        0, 0            inside
+coldstart     0.55     -40       0.10, 0.10      inside
+hotidle       0.40     125       -0.30, -0.30    extrapolation
+============  =======  ========  ==============  =========================
+
 Thresholds are the header's percentages applied to that vdd: 50 % for delays, and
 20 % to 80 % for transitions with a derate of 1.0, so a straight input ramp lasts the
 transition divided by 0.6. Temperature stays in degrees Celsius throughout. The
 hotidle corner at 125 C lies beyond the -40 to 100 C span of the kit's libraries,
-and its library says so in a comment.
+which warmvt takes as the models' range. Its library says so in its header comment,
+and reports/unseen.md and reports/paths.md mark its rows as extrapolation.
 
 Index and limits
 ----------------

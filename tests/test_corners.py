@@ -36,3 +36,15 @@ def test_missing_or_garbled_limits_fail(tmp_path):
     missing.write_text(corners.LIMITS.read_text().replace("fbbn = 0.1, ", ""))
     with pytest.raises(corners.CornerError):
         corners.load(missing)
+
+
+def test_a_corner_above_100_c_is_marked_as_extrapolation_and_one_at_100_c_is_not(tmp_path):
+    path = tmp_path / "limits.toml"
+    for temp, marked in ((100, False), (100.5, True), (125, True), (-40, False), (-40.5, True)):
+        path.write_text(corners.LIMITS.read_text().replace("temp = 125", f"temp = {temp}"))
+        hot = corners.by_name("hotidle", path)
+        print(f"{temp} C: {corners.label('hotidle', path)}")
+        assert hot.extrapolated == marked
+        assert corners.label("hotidle", path) == ("hotidle (extrapolation)" if marked else "hotidle")
+    assert corners.label("hotidle") == "hotidle (extrapolation)"
+    assert corners.label("coldstart") == "coldstart"

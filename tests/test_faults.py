@@ -23,7 +23,7 @@ def test_every_patch_is_listed_and_every_entry_has_its_patch():
     assert names == set(listed())
     assert {"tests/faults/bias_pin_swap.patch", "tests/faults/nominal_thresholds.patch",
             "tests/faults/kelvin.patch", "tests/faults/gamma_sign.patch",
-            "tests/faults/mismatch_dropped.patch"} <= names
+            "tests/faults/mismatch_dropped.patch", "tests/faults/zero_bias_at_bias.patch"} <= names
 
 
 def test_gamma_fault_runs_the_hand_check_on_remade_fits():

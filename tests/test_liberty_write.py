@@ -215,6 +215,25 @@ def test_extrapolated_corner_comment(tmp_path):
     assert "voltage_map (VNB, -0.3);" in text
 
 
+@pytest.mark.parametrize("temp, marked", [(100.0, False), (100.01, True), (125.0, True)])
+def test_a_library_above_100_c_carries_the_mark_and_one_at_100_c_does_not(tmp_path, temp, marked):
+    hot = corners.by_name("hotidle")
+    data = json.loads(NEARVT[0].read_text())
+    data["corner"] = {"name": hot.name, "process": hot.process, "vdd": hot.vdd, "temp": temp,
+                      "fbbp": hot.fbbp, "fbbn": hot.fbbn, "vpb": hot.vpb, "vnb": hot.vnb,
+                      "vdd_nominal": hot.vdd_nominal, "extrapolated": marked, "unlike_kit": hot.unlike_kit}
+    source = tmp_path / "cell.json"
+    source.write_text(json.dumps(data))
+    text = write.write("hotidle", [source], tmp_path / "hotidle.lib").read_text()
+    assert ("/* Extrapolated:" in text) == marked
+
+    # a record whose mark disagrees with its temperature is refused
+    data["corner"]["extrapolated"] = not marked
+    source.write_text(json.dumps(data))
+    with pytest.raises(write.WriteError, match="extrapolated"):
+        write.write("hotidle", [source], tmp_path / "other.lib")
+
+
 # other tools read the library
 
 def test_opensta_reads_without_warning(written):

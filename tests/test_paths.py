@@ -473,3 +473,11 @@ def test_a_failing_report_never_replaces_the_committed_one(tmp_path, monkeypatch
     assert failed.exists() is kept
     if kept:
         assert "| tt_025C_1v80 | 0.01 | 0.02 | rise |" in failed.read_text()
+
+
+def test_rows_of_a_corner_beyond_the_models_range_are_marked():
+    results = [{"transition_ns": 1.0, "load_pf": 0.01,
+                "rows": [paths.Row(corner, "rise", 1e-6, 1.02e-6, 0.02) for corner in ("coldstart", "hotidle")]}]
+    lines = paths.table(results).splitlines()
+    print("\n".join(lines))
+    assert lines[2].startswith("| coldstart | 1 |") and lines[3].startswith("| hotidle (extrapolation) | 1 |")

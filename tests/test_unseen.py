@@ -268,3 +268,13 @@ def test_a_failing_report_never_replaces_the_committed_one(tmp_path, monkeypatch
     assert status == (1 if kept else 0)
     assert (committed.read_text() == before) is kept
     assert failed.exists() is kept
+
+
+def test_rows_of_a_corner_beyond_the_models_range_are_marked():
+    rows = [{"corner": corner, "cell": "sky130_fd_sc_hd__buf_1", "related_pin": "A", "timing_type": "combinational",
+             "table": "cell_rise", "table_s": 1e-6, "spice_s": 1e-6, "slew_s": 1e-6, "load_f": 1e-15,
+             "error_pct": 0.1, "miss_s": 1e-9, "bound_s": 5e-8, "pass": True} for corner in ("coldstart", "hotidle")]
+    lines = unseen.summary(rows)
+    print("\n".join(lines))
+    assert lines[2].startswith("| coldstart | buf_1 |")
+    assert lines[3].startswith("| hotidle (extrapolation) | buf_1 |")

@@ -24,8 +24,8 @@ class UsageError(ValueError):
 def _expected():
     """Errors that end in one line; anything else is a fault of warmvt and keeps its traceback."""
     from warmvt import corners, kit, lock, pending
-    from warmvt.cells import arc, distribution, extract, function, montecarlo, screen
-    from warmvt.checks import capacitance, handcheck, lvf, mapping, paths, seedrerun, unseen
+    from warmvt.cells import arc, body, distribution, extract, function, montecarlo, screen
+    from warmvt.checks import bodycurrent, capacitance, handcheck, lvf, mapping, paths, seedrerun, unseen
     from warmvt.delay import inverter, playback, ramp_ode
     from warmvt.device import fit, gamma, lut, mismatch, sweep
     from warmvt.liberty import header, ocv, read, table, write
@@ -39,7 +39,7 @@ def _expected():
             ramp_ode.RampError, fit.FitError, gamma.GammaError, inverter.InverterError,
             playback.PlaybackError, capacitance.CapacitanceError, mismatch.MismatchError,
             montecarlo.MonteCarloError, distribution.DistributionError, ocv.OcvError, lvf.LvfError,
-            handcheck.HandCheckError, seedrerun.SeedRerunError)
+            handcheck.HandCheckError, seedrerun.SeedRerunError, body.BodyError, bodycurrent.BodyCurrentError)
 
 
 def _cells(text):
@@ -340,7 +340,8 @@ def build(cells, corner_names, out_dir):
 
 # a failing check that the list names is a listed miss and does not stop the run
 CHECKS = (("arcs", None), ("readback", None), ("limits", None), ("energy", None), ("capacitance", None),
-          ("unseen", None), ("paths", None), ("lvf", None), ("mapping", "own:mapping:ci-libraries"))
+          ("unseen", None), ("paths", None), ("lvf", None), ("bodycurrent", None),
+          ("mapping", "own:mapping:ci-libraries"))
 
 
 def devices(args):
@@ -423,7 +424,8 @@ def parser():
                        ("capacitance", "input pin capacitance, rise and fall, against a deck of its own"),
                        ("lvf", "ocv tables against a rerun of their own seeds at one point a corner"),
                        ("handcheck", "Monte Carlo sigma against device sensitivities at one point a corner"),
-                       ("seedrerun", "every Monte Carlo record run again with its seed plus 10^6")):
+                       ("seedrerun", "every Monte Carlo record run again with its seed plus 10^6"),
+                       ("bodycurrent", "body currents of the written libraries, and the forward-bias gate")):
         commands.add_parser(name, help=text, add_help=False)
     commands.add_parser("checks", help="every own check and gate on the CI libraries")
     sampling = commands.add_parser("montecarlo", help="Monte Carlo with mismatch at the ocv points of a library")
@@ -452,12 +454,12 @@ def parser():
 
 # commands that hand their other arguments on to a parser of their own
 PASSED_ON = ("extract", "screen", "unseen", "paths", "mapping", "arcs", "readback", "limits", "energy",
-             "capacitance", "lvf", "handcheck", "seedrerun")
+             "capacitance", "lvf", "handcheck", "seedrerun", "bodycurrent")
 
 # commands that write under build/ hold its lock
 LOCKED = ("extract", "screen", "characterise", "liberty", "build", "unseen", "paths", "mapping",
           "energy", "capacitance", "lvf", "checks", "devices", "fit", "gamma", "inverter", "playback", "sigmas",
-          "montecarlo", "handcheck", "seedrerun")
+          "montecarlo", "handcheck", "seedrerun", "bodycurrent")
 
 
 def names(args):
@@ -494,7 +496,7 @@ def main(argv=None):
     if args.command == "build":
         return build(cells, corner_names, args.out)
     if args.command in ("unseen", "paths", "mapping", "arcs", "readback", "limits", "energy", "capacitance", "lvf",
-                        "handcheck", "seedrerun"):
+                        "handcheck", "seedrerun", "bodycurrent"):
         import importlib
         return importlib.import_module(f"warmvt.checks.{args.command}").main(rest)
     if args.command == "checks":

@@ -76,6 +76,11 @@ def load(path=LIMITS):
     return corners
 
 
+def label(name, path=LIMITS):
+    """A corner's name as reports show it, marked where it lies beyond the models' temperature range."""
+    return f"{name} (extrapolation)" if by_name(name, path).extrapolated else name
+
+
 def by_name(name, path=LIMITS):
     for corner in load(path):
         if corner.name == name:

@@ -1,7 +1,7 @@
 """Arc simulation"""
 
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -84,6 +84,7 @@ class Point:
     tmax: float
     steps: int
     passed: float = None       # time the output passed its last slew threshold
+    body: dict = None          # body currents and supply current of the run, where asked for
 
 
 @dataclass
@@ -100,6 +101,7 @@ class Session:
     timing_type: str = "combinational"
     pulls: tuple = ()          # (pull-up, pull-down) resistance of a disable session
     quick: frozenset = frozenset()   # points run without energy, such as between-point checks
+    body: str = ""             # "bias" or "zero": body currents at the corner's bias or at none
 
 
 def three_state_edge(cell, timing_type, side):
@@ -232,7 +234,7 @@ def _stopped_run(spice, out_net, out_edge, stop_level, ramp_end, window, tmax, f
 
 
 def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window, leak, fine=1,
-              energy=True, settle=None, hold=None, source="vin", stop=SETTLE):
+              energy=True, settle=None, hold=None, source="vin", stop=SETTLE, body=False):
     """One grid point: delay, transition, internal energy and input charge.
 
     Without energy the run ends at the timing stop, and the point has no energy or charge.
@@ -244,6 +246,7 @@ def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window
     hold, where given, is the level a three-state output is held at until the input ramp
     starts; a run whose output has drifted more than HOLD_DRIFT of vdd from it by then fails.
     source is the ramped input's source, and stop the share of the swing at which the run ends.
+    With body, the point also carries its body currents and supply current (body_figures).
     """
     in_net, out_net = nets
     start, ramp = _set_point(spice, corner, lv, edge, slew, load, source)
@@ -282,18 +285,18 @@ def transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window
     # leave several per cent of the edge's energy uncounted.
     tail = end + max(ENERGY_TAIL * min(trans, settle or trans), OUTPUT_TAIL * trans)
     energy, tail_figures = _energy_tail(spice, corner, nets, tail, tstop, start + ramp / 2 + delay, leak,
-                                        (slew, load))
+                                        (slew, load), (start, end) if body else None)
 
     # less what the load took from VPWR
     energy -= load_energy(corner.vdd, load, tail_figures["v_start"], tail_figures["v_end"], out_edge)
-    return Point(delay, trans, energy, tail_figures["charge"], tmax, steps)
+    return Point(delay, trans, energy, tail_figures["charge"], tmax, steps, body=tail_figures.get("body"))
 
 
-def _energy_tail(spice, corner, nets, tail, tstop, t_edge, leak, point):
+def _energy_tail(spice, corner, nets, tail, tstop, t_edge, leak, point, body=None):
     """Resume a stopped transient to tail; returns its supply energy less leakage, and its figures.
 
     The leakage of the state before the edge counts up to t_edge, that of the state after
-    it from there on.
+    it from there on. body, where given, is the switching window of body_figures.
     """
     in_net, out_net = nets
     if tail > tstop:
@@ -305,6 +308,9 @@ def _energy_tail(spice, corner, nets, tail, tstop, t_edge, leak, point):
     volts = supply_volts(corner)
     figures = spice.measure("energy", {"nets": [in_net, out_net], "volts": volts, "tail": tail},
                             lambda: energy_figures(spice, in_net, out_net, volts, tail))
+    if body is not None:
+        figures = dict(figures, body=spice.measure("body", {"window": list(body)},
+                                                   lambda: body_figures(spice, *body)))
     spice.command("destroy all")
     end = figures["end"]
     energy = figures["supply_energy"]
@@ -313,7 +319,7 @@ def _energy_tail(spice, corner, nets, tail, tstop, t_edge, leak, point):
 
 
 def disable_transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale, window, leak,
-                      fine=1, energy=True, settle=None):
+                      fine=1, energy=True, settle=None, body=False):
     """One point of a disable arc: the output, pulled towards the other rail, leaves its level.
 
     The delay runs from the input threshold to the output having moved DISABLE_SHARE of
@@ -342,8 +348,8 @@ def disable_transient(spice, corner, lv, nets, edge, out_edge, slew, load, scale
     # run on until the cell's inner nodes have settled; the pull, not VPWR, moves the load
     tail = max(end, start + ramp) + ENERGY_TAIL * min(trans, settle or trans)
     energy, tail_figures = _energy_tail(spice, corner, nets, tail, tstop, start + ramp / 2 + delay, leak,
-                                        (slew, load))
-    return Point(delay, trans, energy, tail_figures["charge"], tmax, steps)
+                                        (slew, load), (start, end) if body else None)
+    return Point(delay, trans, energy, tail_figures["charge"], tmax, steps, body=tail_figures.get("body"))
 
 
 def disable_figures(spice, nets, edge, out_edge, in_level, shares):
@@ -392,6 +398,26 @@ def energy_figures(spice, in_net, out_net, volts, tail):
             "end": end, "v_start": vout[0], "v_end": vout[-1]}
 
 
+def body_figures(spice, start, stop):
+    """Body currents at their peaks over the whole run, the bias the run had, and the supply current.
+
+    The supply current is the charge of the busier of VPWR and VGND from the ramp's start
+    to the timing stop, over that time. Currents keep ngspice's sign, positive into the source.
+    """
+    time_axis = spice.vector("time")
+    figures = {}
+    for name in ("vpb", "vnb"):
+        current = spice.vector(f"v{name}#branch")
+        at = int(np.argmax(np.abs(current)))
+        figures[f"{name}_peak_a"] = float(current[at])
+        figures[f"{name}_peak_s"] = float(time_axis[at])
+        figures[f"{name}_v"] = float(spice.vector(name)[0])
+    charges = [abs(measure.integral(time_axis, spice.vector(f"v{name}#branch"), start, stop))
+               for name in ("vpwr", "vgnd")]
+    figures["supply_a"] = max(charges) / (stop - start)
+    return figures
+
+
 def load_energy(vdd, load, v_start, v_end, out_edge):
     """Energy the load took from VPWR: vdd times the charge it gained on a rising output.
 
@@ -403,6 +429,11 @@ def load_energy(vdd, load, v_start, v_end, out_edge):
     if out_edge == "fall":
         return 0.0
     raise CharacterisationError(f"output edge {out_edge!r} is neither rise nor fall")
+
+
+def zero_bias(corner):
+    """The same supply and temperature with both wells at their rails."""
+    return replace(corner, fbbp=0.0, fbbn=0.0)
 
 
 def supply_volts(corner):
@@ -456,9 +487,19 @@ def _pull(spice, corner, out_edge=None, resistance=PULL_OFF):
 
 # sessions
 
+def _figures(point):
+    """A point as a dict, with body figures only where they were measured."""
+    figures = asdict(point)
+    if figures["body"] is None:
+        del figures["body"]
+    return figures
+
+
 def run_session(session):
     """Every point of a session on one deck load; returns {(side, slew, load): point}."""
     corner = corner_table.by_name(session.corner)
+    if session.body == "zero":
+        corner = zero_bias(corner)
     lv = levels(corner)
     cell = session.cell
     kind = session.timing_type
@@ -490,11 +531,12 @@ def run_session(session):
                 settle = least[slew][1] if slew in least and least[slew][0] < load else None
                 point = run(spice, corner, lv, nets, session.edge, out_edge, slew, load,
                             scale, WINDOW_FACTOR * session.slowest, leak,
-                            energy=(slew, load) not in session.quick, settle=settle, **extra)
+                            energy=(slew, load) not in session.quick, settle=settle,
+                            body=bool(session.body), **extra)
                 scales[(slew, load)] = step_scale(point.delay, point.transition)
                 if slew not in least or load < least[slew][0]:
                     least[slew] = (load, point.transition)
-                results[(side, slew, load)] = asdict(point) | {"out_edge": out_edge}
+                results[(side, slew, load)] = _figures(point) | {"out_edge": out_edge}
             if session.step_check and side == session.sides[0]:
                 slew, load = session.step_check
                 coarse = results[(side, slew, load)]

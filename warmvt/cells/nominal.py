@@ -10,7 +10,7 @@ import numpy as np
 
 from warmvt import corners as corner_table
 from warmvt import kit, runner
-from warmvt.cells import function
+from warmvt.cells import body, function
 from warmvt.cells.arc import CharacterisationError, Session, run_session
 from warmvt.cells.grid import REFINE_ROUNDS, check_points, intervals_around, library_index, refine
 from warmvt.cells.probe import cell_probe, corner_probe
@@ -22,7 +22,7 @@ DECK_LOADS = []                # (round, sessions, deck loads) of the last chara
 
 # sessions
 
-def sessions(cell, corner_name, probe, points, quick=frozenset()):
+def sessions(cell, corner_name, probe, points, quick=frozenset(), body=""):
     """Sessions of every arc and input edge; the points in quick run without energy."""
     quick = frozenset(quick)
     result = []
@@ -31,11 +31,11 @@ def sessions(cell, corner_name, probe, points, quick=frozenset()):
             result.append(Session(cell, corner_name, arc.related_pin, function.input_edge(arc),
                                   arc.side_states, probe["slowest_s"], list(points),
                                   timing_type=arc.timing_type, pulls=tuple(probe.get("pulls_ohm", ())),
-                                  quick=quick))
+                                  quick=quick, body=body))
             continue
         for edge in ("rise", "fall"):
             result.append(Session(cell, corner_name, arc.related_pin, edge, arc.side_states,
-                                  probe["slowest_s"], list(points), quick=quick))
+                                  probe["slowest_s"], list(points), quick=quick, body=body))
     return result
 
 
@@ -259,6 +259,11 @@ def characterise(cells, corner_names, out=CHAR / "ci", kept=None):
         if not work:
             break
 
+    # body currents, and the forward-bias gate
+    bodies, failed = body_currents({key: grids[key] for key in grids if key not in broken}, probes)
+    failures += failed
+    broken |= {key for key in grids if key not in bodies}
+
     # records
     records = {}
     for key, (slews, loads) in grids.items():
@@ -266,12 +271,60 @@ def characterise(cells, corner_names, out=CHAR / "ci", kept=None):
             continue
         cell, corner_name = key
         record = assemble(cell, corner_name, probes[key], slews, loads, store, fo4[corner_name])
+        record["body_current"] = bodies[key]
         path = Path(out) / corner_name / f"{kit.full_name(cell)}.json"
         write_record(path, record)
         records[key] = path
     print(f"characterise: {len(records)} records, {len(failures)} failures, "
           f"{time.time() - started:.0f} s", file=sys.stderr)
     return records, failures
+
+
+# body currents
+
+def body_currents(grids, probes):
+    """Body currents of each cell at the middle of its final grid, judged at forward bias.
+
+    Returns ({(cell, corner): body_current part of the record}, failures). A biased corner
+    is run again at zero bias, and a cell that the gate refuses fails at its corner.
+    """
+    work = []
+    for (cell, corner_name), (slews, loads) in grids.items():
+        point = body.middle_point(slews, loads)
+        kinds = ("bias", "zero") if body.biased(corner_table.by_name(corner_name)) else ("bias",)
+        for kind in kinds:
+            work += [((cell, corner_name), kind, session)
+                     for session in sessions(cell, corner_name, probes[(cell, corner_name)], [point], body=kind)]
+    results, failed = runner.run(run_session, [session for _, _, session in work], "body")
+    failures = [("body", f"{session.cell}/{session.corner}", message) for session, message in failed]
+    broken = {(session.cell, session.corner) for session, _ in failed}
+
+    zero_keys = sorted({key for key, kind, _ in work if kind == "zero"})
+    zero_states, failed = runner.run(body.static_task, zero_keys, "body-static")
+    failures += [("body", f"{key[0]}/{key[1]}", message) for key, message in failed]
+    broken |= {key for key, _ in failed}
+    zero_states = dict(zip(zero_keys, zero_states))
+
+    bodies = {}
+    for key in grids:
+        if key in broken:
+            continue
+        cell, corner_name = key
+        corner = corner_table.by_name(corner_name)
+        runs = {kind: [(session, result) for (owner, kind_now, session), result in zip(work, results)
+                       if owner == key and kind_now == kind] for kind in ("bias", "zero")}
+        try:
+            figures = body.assemble(corner, probes[key]["leakage"], runs["bias"],
+                                    zero_states.get(key), runs["zero"] if key in zero_states else None)
+            refusals = body.judge(kit.full_name(cell), corner, figures)
+        except body.BodyError as error:
+            failures.append(("body", f"{cell}/{corner_name}", str(error)))
+            continue
+        if refusals:
+            failures += [("forward bias", f"{cell}/{corner_name}", message) for message in refusals]
+            continue
+        bodies[key] = figures
+    return bodies, failures
 
 
 # records

@@ -280,12 +280,15 @@ def leakage(cell, corner, folder):
             level = corner.vdd if levels_now[driven] else 0.0
             spice.command(f"alter @vin[pwl] = [ 0 {level:.9g} 1 {level:.9g} ]")
             spice.command("op")
-            currents = spice.measure("supply currents", {}, lambda: {
-                name: float(spice.vector(f"v{name}#branch")[0]) for name in ("vpwr", "vgnd", "vpb", "vnb")})
+            figures = spice.measure("supply currents and bias", {}, lambda: {
+                **{name: float(spice.vector(f"v{name}#branch")[0]) for name in ("vpwr", "vgnd", "vpb", "vnb")},
+                **{f"{name}_v": float(spice.vector(name)[0]) for name in ("vpb", "vnb")}})
             spice.command("destroy all")
+            currents = {name: figures[name] for name in ("vpwr", "vgnd", "vpb", "vnb")}
             power = sum(-volts * currents[name] for name, volts in supply_volts(corner).items())
             states.append({"when": function.state_string(levels_now), "power_w": power,
-                           "currents_a": {name.upper(): value for name, value in currents.items()}})
+                           "currents_a": {name.upper(): value for name, value in currents.items()},
+                           "bias_v": {"VPB": figures["vpb_v"], "VNB": figures["vnb_v"]}})
     finally:
         spice.close()
     return states

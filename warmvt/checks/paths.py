@@ -525,7 +525,8 @@ def table(results):
              "|---|---|---|---|---|---|---|---|"]
     for result in results:
         for row in result["rows"]:
-            lines.append(f"| {row.corner} | {result['transition_ns']:.4g} | {result['load_pf']:.4g} | "
+            lines.append(f"| {corner_table.label(row.corner)} | {result['transition_ns']:.4g} | "
+                         f"{result['load_pf']:.4g} | "
                          f"{row.edge} | {row.sta:.5g} | {row.spice:.5g} | {100 * row.error:.2f} | "
                          f"{'pass' if row.passed else 'FAIL'} |")
     return "\n".join(lines)
@@ -544,10 +545,13 @@ def report(command, chain, results, failures, worst_row):
              "drives the next cell's input pin, so the check fails when any stage's input slew or "
              "load lies outside its tables. Where a library gives a three-state output a capacitance, "
              "OpenSTA adds it to the load that output drives, and the table look-ups here do the same. "
-             "These libraries give ebufn_4's Z none, because its tables hold that charge already.", "",
+             "These libraries give ebufn_4's Z none, because its tables hold that charge already. A "
+             "corner beyond the models' temperature range of "
+             f"{corner_table.MODEL_TEMP_RANGE[0]:g} C to {corner_table.MODEL_TEMP_RANGE[1]:g} C is marked "
+             "as extrapolation.", "",
              table(results), ""]
     if worst_row is not None:
-        lines += [f"The worst error is {100 * worst_row.error:.2f} % ({worst_row.corner}, "
+        lines += [f"The worst error is {100 * worst_row.error:.2f} % ({corner_table.label(worst_row.corner)}, "
                   f"output {worst_row.edge}).", ""]
     if failures:
         lines += ["## Failures", ""]
@@ -621,7 +625,8 @@ def main(argv=None):
         print(f"paths: worst error {100 * worst_row.error:.2f} % at {worst_row.corner} {worst_row.edge}")
     text = report(command, chain, results, failures, worst_row)
     if untimed:
-        text += "\n" + "\n".join(f"The chain is not timed at {name}, because {cell} is left out of that library "
+        text += "\n" + "\n".join(f"The chain is not timed at {corner_table.label(name)}, because {cell} is left "
+                                   "out of that library "
                                    f"and listed in signoff/pending as {key}." for name, cell, key in untimed) + "\n"
     missed = [row for row in rows if not row.passed]
     passed = not (failures or missed or not rows)

@@ -249,7 +249,7 @@ def summary(rows):
     for (corner, label, table), group in groups.items():
         row = worst(group)
         lines.append(
-            f"| {corner} | {label} | {table} | {row['error_pct']:.2f} | "
+            f"| {corner_table.label(corner)} | {label} | {table} | {row['error_pct']:.2f} | "
             f"{row['table_s'] * 1e9:.6g} ns | {row['spice_s'] * 1e9:.6g} ns | "
             f"{row['slew_s'] * 1e9:.4g} ns, {row['load_f'] * 1e15:.4g} fF | "
             f"{'pass' if all(item['pass'] for item in group) else 'FAIL'} |")
@@ -281,7 +281,7 @@ def main(argv=None):
     RESULT.write_text(json.dumps(rows, indent=1))
     spread = histograms.draw(rows, PICTURES)
     corner_lines = ["| corner | median error (%) | worst error (%) | histogram |", "|---|---|---|---|"]
-    corner_lines += [f"| {corner} | {median:.2f} | {largest:.2f} | {path} |"
+    corner_lines += [f"| {corner_table.label(corner)} | {median:.2f} | {largest:.2f} | {path} |"
                      for corner, (median, largest, path) in spread.items()]
     target = provenance.destination(args.report, not misses)
     provenance.write(
@@ -290,7 +290,9 @@ def main(argv=None):
         "The libraries under build/lib/ci are read back. Each table is compared with direct "
         f"ngspice at {POINTS} fixed-seed points strictly inside its grid cells, the last interval "
         f"of each axis included. The bound is {LIMIT_PCT:g} % or {LIMIT_S * 1e12:g} ps, whichever "
-        "is larger. The histograms are written under build/report and are not committed.\n\n"
+        "is larger. The histograms are written under build/report and are not committed. A corner "
+        f"beyond the models' temperature range of {corner_table.MODEL_TEMP_RANGE[0]:g} C to "
+        f"{corner_table.MODEL_TEMP_RANGE[1]:g} C is marked as extrapolation.\n\n"
         "The three-state arcs of ebufn_4 are run as the characteriser runs them, the enable arc from "
         "an output held at the other rail and the disable arc against the same pull. A disable arc's "
         f"delay runs until the output has moved {100 * DISABLE_SHARE:g} % of vdd, and its "
