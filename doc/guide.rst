@@ -44,6 +44,9 @@ cells and runs the project's checks. You can run the steps one at a time:
        reports/fits.md
    * - ``python -m warmvt gamma``
      - reports/gamma.md; fails when a fitted gamma misses its hand check
+   * - ``python -m warmvt bodyhand``
+     - reports/body_hand_check.md; fails when a body current of clkinv_8 at coldstart
+       misses the hand sum of its junction currents by more than 0.01 %
    * - ``python -m warmvt inverter``
      - reports/inverter.md, the fitted closed forms against the test inverter
    * - ``python -m warmvt playback``

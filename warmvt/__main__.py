@@ -25,7 +25,7 @@ def _expected():
     """Errors that end in one line; anything else is a fault of warmvt and keeps its traceback."""
     from warmvt import corners, kit, lock, pending
     from warmvt.cells import arc, distribution, extract, function, montecarlo, screen
-    from warmvt.checks import capacitance, handcheck, lvf, mapping, paths, seedrerun, unseen
+    from warmvt.checks import bodyhand, capacitance, handcheck, lvf, mapping, paths, seedrerun, unseen
     from warmvt.delay import inverter, playback, ramp_ode
     from warmvt.device import fit, gamma, lut, mismatch, sweep
     from warmvt.liberty import header, ocv, read, table, write
@@ -39,7 +39,7 @@ def _expected():
             ramp_ode.RampError, fit.FitError, gamma.GammaError, inverter.InverterError,
             playback.PlaybackError, capacitance.CapacitanceError, mismatch.MismatchError,
             montecarlo.MonteCarloError, distribution.DistributionError, ocv.OcvError, lvf.LvfError,
-            handcheck.HandCheckError, seedrerun.SeedRerunError)
+            handcheck.HandCheckError, seedrerun.SeedRerunError, bodyhand.BodyHandError)
 
 
 def _cells(text):
@@ -440,6 +440,8 @@ def parser():
     sweeps.add_argument("--out", default="build/lut", help="table folder (default %(default)s)")
     commands.add_parser("fit", help="alpha-power fits of the look-up tables, with their hold-out residuals")
     commands.add_parser("gamma", help="fitted gamma against two constant-current threshold runs")
+    commands.add_parser("bodyhand", help="body currents of clkinv_8 at coldstart against a hand sum of its "
+                        "junction currents")
     commands.add_parser("inverter", help="the fitted closed forms against the test inverter in ngspice")
     commands.add_parser("playback", help="the fitted law and the look-up table played back in the test inverter")
     commands.add_parser("sigmas", help="vth sigma of every device of the six cells at each corner, "
@@ -457,7 +459,7 @@ PASSED_ON = ("extract", "screen", "unseen", "paths", "mapping", "arcs", "readbac
 # commands that write under build/ hold its lock
 LOCKED = ("extract", "screen", "characterise", "liberty", "build", "unseen", "paths", "mapping",
           "energy", "capacitance", "lvf", "checks", "devices", "fit", "gamma", "inverter", "playback", "sigmas",
-          "montecarlo", "handcheck", "seedrerun")
+          "montecarlo", "handcheck", "seedrerun", "bodyhand")
 
 
 def names(args):
@@ -506,6 +508,9 @@ def main(argv=None):
     if args.command == "gamma":
         from warmvt.device import gamma
         return gamma.main()
+    if args.command == "bodyhand":
+        from warmvt.checks import bodyhand
+        return bodyhand.main()
     if args.command in ("inverter", "playback"):
         import importlib
         return importlib.import_module(f"warmvt.delay.{args.command}").main()

@@ -27,6 +27,7 @@ The device kit has commands of its own, each writing one report under reports/:
 | `python3 -m warmvt devices` | sweeps the five FET models of the kit in ngspice and writes their look-up tables to build/lut |
 | `python3 -m warmvt fit` | fits the alpha-power law per device, temperature and supply region, with residuals on held-back points |
 | `python3 -m warmvt gamma` | checks each fitted gamma against two constant-current threshold runs |
+| `python3 -m warmvt bodyhand` | compares the body currents of clkinv_8 at coldstart with A low against a hand sum of its drain and source junction currents, diode and gmin apart |
 | `python3 -m warmvt inverter` | compares the fitted closed forms with the test inverter in ngspice |
 | `python3 -m warmvt playback` | plays the fitted law and the look-up table back in the test inverter |
 | `python3 -m warmvt paper` | recomputes the closed forms of the DTMOS paper at its own parameter set |
