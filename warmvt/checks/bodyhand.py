@@ -402,7 +402,7 @@ def simulate(cell, corner, levels, nets, folder):
 
     The deck is leakage's own. Node 0 is moved to each body pin in turn by shifting every
     source, which leaves each voltage difference as the deck sets it. With node 0 at VGND
-    the pin's current, a few fA summed through body resistors of tens of ohms, carries
+    the pin's current, a few fA summed through the devices' body resistors, carries
     roundoff of the order of eps times the pin's voltage times their conductance, which
     is several percent here; with the pin at 0 V that roundoff is gone.
     """
@@ -533,8 +533,8 @@ def report_lines(result):
         "",
         "The deck is the one that leakage runs, with node 0 moved to the pin whose current is taken, which "
         "leaves every voltage difference as it was. With node 0 at VGND, as leakage runs it, the few fA of a "
-        "body pin flow through body resistors of 50 ohm and are read with a roundoff of the order of the pin's "
-        "voltage times the double precision epsilon times their conductance. That figure is shown and not "
+        "body pin flow through the devices' body resistors and are read with a roundoff of the order of the "
+        "pin's voltage times the double precision epsilon times their conductance. That figure is shown and not "
         f"judged. The simulated current must lie within {100 * TOLERANCE:g} % of the hand sum.",
         "",
         "| pin | simulated (A) | hand sum (A) | diode part (A) | gmin part (A) | ratio | as leakage records it (A) "
