@@ -78,7 +78,9 @@ def report_text(found, verdicts):
             "figures are the peaks of one transient per arc and input edge, at the grid point nearest the "
             "middle of the index, run to the energy tail. A corner with bias is run again at the same supply "
             "and temperature with VPB at vdd and VNB at 0 V. Currents keep ngspice's sign, positive into the "
-            "bias source. Each row gives the cell with the largest magnitude at its corner and, beside it, that "
+            "bias source. A static current of a few fA is read with a roundoff of up to about 10 % (the "
+            "body-current hand check, reports/body_hand_check.md), which the factor of ten leaves room for. "
+            "Each row gives the cell with the largest magnitude at its corner and, beside it, that "
             "cell's largest figure at zero bias, which the gate compares it with.",
             "",
             "At forward bias a cell is refused when a pin's static current reaches "
