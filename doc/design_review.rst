@@ -42,11 +42,23 @@ First review
      - critical
      - The body-current rule refused both biased corners, because junction current
        exceeds channel leakage, and leakage from VPWR alone is negative at hotidle.
-     - The turn-on gate applies to forward bias only, on extracted netlists. Leakage
-       sums all four supplies.
-     - Leakage over four supplies is built (warmvt/cells/probe.py, ``leakage``) and
-       judged by signoff's arcs check. The body-current report and the turn-on gate
-       are not built yet (unbuilt:cells:body-current).
+     - The turn-on gate applies to forward bias only, on extracted netlists, against a
+       zero-bias run of the same cell made by the gate itself. Leakage sums all four
+       supplies. The 1 % limit takes the static current, because the peaks during a
+       transition are displacement current, as large at zero bias.
+     - Leakage over four supplies (warmvt/cells/probe.py, ``leakage``) is judged by
+       signoff's arcs check. Body currents are in every record
+       (warmvt/cells/body.py), and ``python -m warmvt bodycurrent`` in every CI run
+       judges them and writes reports/body_current.md. tests/test_body.py holds each
+       limit just below and just past
+       (``test_static_current_just_below_and_just_past_ten_times_zero_bias``,
+       ``test_switching_peak_just_below_and_just_past_ten_times_zero_bias``,
+       ``test_static_current_just_below_and_just_past_one_percent_of_the_supply``),
+       ``test_reverse_bias_far_past_every_limit_is_reported_and_not_refused`` and
+       ``test_the_reference_taken_at_the_bias_fails_the_zero_bias_run``, which applies
+       tests/faults/zero_bias_at_bias.patch to a copy, as signoff's faults check also
+       does. ``python -m warmvt bodyhand`` compares clkinv_8 at coldstart with a hand
+       sum of its junction currents (reports/body_hand_check.md, tests/test_bodyhand.py).
    * - R3
      - critical
      - At 0.45 V, -40 C and 0.25 V forward bias, outputs sat 20 to 48 % from the rail.
@@ -325,7 +337,12 @@ coldstart, 12 delvto sensitivity runs and numpy draws.
      - skew_normal's late arrival is a timed-path gate at 10 %, each optimistic early
        miss is listed, CI times three nand3_2 stages at coldstart, and the check fails
        when a stage lacks ocv tables.
-     - Not built yet (unbuilt:report:path-sigma), the statistical paths issue.
+     - Not built (unbuilt:report:path-sigma). The three-stage check, run on the
+       unmerged statistical-paths branch (``python -m warmvt statpaths`` at 659a8e6,
+       200 samples), misses the skew_normal gate on the falling output by 22.6 %,
+       because OpenSTA adds the stages' variances as independent while a late stage
+       slows the next one through its slew. The guide's LVF section gives every
+       arrival of that run.
    * - R21
      - major
      - The read-back was to pick a point where late over early sigma exceeds 2, which

@@ -33,7 +33,7 @@ cells and runs the project's checks. You can run the steps one at a time:
      - the libraries again from the records, without a simulation
    * - ``python -m warmvt checks``
      - ``arcs``, ``readback``, ``limits``, ``energy``, ``capacitance``, ``unseen``,
-       ``paths``, ``lvf`` and ``mapping`` on build/lib/ci; a failing check that signoff/pending
+       ``paths``, ``lvf``, ``bodycurrent``, ``bodyhand`` and ``mapping`` on build/lib/ci; a failing check that signoff/pending
        names is reported as a listed miss, and a failing check's report goes to
        build/report rather than over the one in reports/
    * - ``python -m warmvt devices``
@@ -92,6 +92,39 @@ transition divided by 0.6. Temperature stays in degrees Celsius throughout. The
 hotidle corner at 125 C lies beyond the -40 to 100 C span of the kit's libraries,
 which warmvt takes as the models' range. Its library says so in its header comment,
 and reports/unseen.md and reports/paths.md mark its rows as extrapolation.
+
+Body current and forward bias
+-----------------------------
+
+The automotive use case drives VPB and VNB with forward bias at coldstart, and the
+bias must stay below junction turn-on. Every characterisation therefore records the
+currents of VPB and VNB in the cell's record, under ``body_current``:
+
+- in every input state, from the op points that also give the leakage,
+- at the peak of each arc's transition, one transient per arc, input edge and side
+  state at the grid point nearest the middle of the index, run on to its energy tail,
+  together with the arc's average supply current (the charge of the busier of VPWR
+  and VGND from the ramp's start to the timing stop, over that time).
+
+A corner with bias is run a second time at the same supply and temperature with VPB
+at vdd and VNB at 0 V. Every run checks the voltages its body nodes actually had, so a
+reference that ran at the corner's bias stops the build. At a corner with forward
+bias, a cell is refused, and its corner's library is not written, when a body pin's
+static current reaches ten times its largest value at zero bias, when an arc's peak
+reaches ten times the same arc's peak at zero bias, or when the static current
+reaches 1 % of an arc's average supply current while switching. The peaks during a
+transition are displacement current through the gate and junction capacitances.
+They are a large share of the arc's average supply current at zero bias as well
+(reports/body_current.md gives the largest share per corner), so they are held to
+their zero-bias value and the 1 % limit applies to the static current. Reverse bias (hotidle) is reported and never refused.
+
+``python -m warmvt bodycurrent`` reads the records of build/lib/ci, judges every
+forward-biased corner again and writes reports/body_current.md with the largest
+static and switching current of each pin per corner beside its value at zero bias.
+``python -m warmvt bodyhand`` compares the body currents of clkinv_8 at coldstart with
+A low against a hand sum of the junction currents of the extracted netlist's drains
+and sources, with the kit's diode parameters. At -40 C nearly all of that current is
+the simulator's gmin (1e-15 S) across each junction, which the hand sum includes.
 
 Index and limits
 ----------------
@@ -534,15 +567,39 @@ inconsistent figures in both modes. A cell without Monte Carlo, and every
 three_state_disable arc, has no ocv tables, and OpenSTA times it with zero sigma and no
 warning. In CI only nand3_2 at coldstart has Monte Carlo.
 
-A max path is safe in both modes, but a min path is not. Five equal stages with a
-log-sigma of 0.5 and a median of 1, drawn 4 million times with numpy (seed 1), put
-the chain's 0.135 % point at 2.76 and its 99.865 % point at 11.30. Normal mode with
-these sigmas gives 12.79 late (13 % pessimistic) and 3.26 early, 18 % later than the
-true point and so optimistic for hold. skew_normal mode gives 11.13 late (1.5 % early)
-and 0.21 early, because it subtracts the max path's skew term on a min path. These are
-forecasts from the distribution alone. The statistical-path check has not yet timed a
-chain of the written libraries (unbuilt:report:path-sigma), so do not rely on either
-mode for hold until it has.
+For independent stages a max path is safe in both modes, but a min path is not. Five
+equal stages with a log-sigma of 0.5 and a median of 1, drawn 4 million times with
+numpy (seed 1), put the chain's 0.135 % point at 2.76 and its 99.865 % point at 11.30.
+Normal mode with these sigmas gives 12.79 late (13 % pessimistic) and 3.26 early, 18 %
+later than the true point and so optimistic for hold. skew_normal mode gives 11.13 late
+(1.5 % early) and 0.21 early, because it subtracts the max path's skew term on a min
+path.
+
+Stages of a real chain are not independent. OpenSTA looks each stage's sigma up at its
+mean input slew and adds the stages' variances as if they were unrelated, while a
+stage that switches late also hands the next one a slow edge, which delays it too.
+Three extracted nand3_2 stages at coldstart, with the chain sampled 200 times in
+ngspice (``python -m warmvt statpaths`` on the statistical-paths branch at commit
+659a8e6, which is not merged), gave these arrivals against the chain's own 99.865 %
+and 0.135 % points:
+
+=========== ============ ===== ============== ============== =======
+mode        output edge  path  OpenSTA (us)   chain (us)     error
+=========== ============ ===== ============== ============== =======
+normal      rise         max   161.0          161.4          -0.2 %
+normal      fall         max   60.8           76.5           -20.5 %
+normal      rise         min   45.2           40.7           +11.1 %
+normal      fall         min   21.2           14.5           +46.0 %
+skew_normal rise         max   155.2          161.4          -3.8 %
+skew_normal fall         max   59.2           76.5           -22.6 %
+skew_normal rise         min   5.7            40.7           -86.1 %
+skew_normal fall         min   7.7            14.5           -46.7 %
+=========== ============ ===== ============== ============== =======
+
+On the falling output the chain's sigma is 9.79 us against OpenSTA's 6.12 us. So neither mode is safe yet at coldstart. skew_normal mode on CORNER.moments.lib comes
+closest for setup, and its late arrival can still be 23 % short where a slow pull-up
+feeds a pull-down. Normal mode's early arrival is optimistic for hold. Add your own
+margin until the statistical-path check passes (unbuilt:report:path-sigma).
 
 An arc whose Monte Carlo failed leaves both libraries, with its internal power kept,
 and the comment names its row in signoff/pending. A nominal record characterised

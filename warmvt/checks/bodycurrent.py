@@ -78,8 +78,9 @@ def report_text(found, verdicts):
             "figures are the peaks of one transient per arc and input edge, at the grid point nearest the "
             "middle of the index, run to the energy tail. A corner with bias is run again at the same supply "
             "and temperature with VPB at vdd and VNB at 0 V. Currents keep ngspice's sign, positive into the "
-            "bias source. A static current of a few fA is read with a roundoff of up to about 10 % (the "
-            "body-current hand check, reports/body_hand_check.md), which the factor of ten leaves room for. "
+            "bias source. A static current of a few fA carries the simulator's roundoff, 0.3 % for VPB of "
+            "clkinv_8 with A low at coldstart against the exact figure of the body-current hand check "
+            "(reports/body_hand_check.md). "
             "Each row gives the cell with the largest magnitude at its corner and, beside it, that "
             "cell's largest figure at zero bias, which the gate compares it with.",
             "",
@@ -96,10 +97,22 @@ def report_text(found, verdicts):
             "|---|---|---|---|---|---|---|---|"]
     for corner, cells in found.items():
         text += corner_rows(corner, cells)
-    text += ["", "| corner | bias | least margin to a limit | verdict |", "|---|---|---|---|"]
+    text += ["", "The largest switching peak over its own arc's average supply current, and the least factor "
+             "by which a forward-biased corner stays under a limit of the gate:", "",
+             "| corner | bias | peak over supply | at zero bias | least margin to a limit | verdict |",
+             "|---|---|---|---|---|---|"]
     for corner, (margin, verdict) in verdicts.items():
-        text.append(f"| {corner.name} | {_bias(corner)} | {margin} | {verdict} |")
+        cells = found[corner]
+        zero = f"{100 * peak_share(cells, 'zero_a'):.0f} %" if body.biased(corner) else "no bias"
+        text.append(f"| {corner.name} | {_bias(corner)} | {100 * peak_share(cells, 'bias_a'):.0f} % | {zero} | "
+                    f"{margin} | {verdict} |")
     return "\n".join(text)
+
+
+def peak_share(cells, part):
+    """The largest switching peak of either pin over its own arc's average supply current."""
+    return max(abs(row[part][pin]) / row[part]["supply_a"] for _, figures in cells
+               for row in figures["switching"] for pin in body.PINS)
 
 
 def margin(cells):

@@ -38,7 +38,9 @@ The device kit has commands of its own, each writing one report under reports/:
 
 The steps can also be run one at a time with `python3 -m warmvt extract`, `screen`,
 `characterise`, `liberty`, `checks` (which runs `arcs`, `readback`, `limits`, `energy`,
-`capacitance`, `unseen`, `paths`, `lvf` and `mapping`) and `pending`. `characterise --cells buf_1`
+`capacitance`, `unseen`, `paths`, `lvf`, `bodycurrent`, `bodyhand` and `mapping`) and `pending`.
+`bodycurrent` writes reports/body_current.md from the records and refuses a
+forward-biased corner whose body current nears junction turn-on. `characterise --cells buf_1`
 remakes buf_1 in the CI libraries and keeps clkinv_8 from its record. Any other set of
 cells goes to a folder of its own, given with `--out build/lib/NAME`, whose records are
 kept under build/char/NAME. A library folder elsewhere gets a record folder named by its
