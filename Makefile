@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: run test build montecarlo cells checks signoff signoff-cells pending
+.PHONY: run test build montecarlo cells checks signoff signoff-cells kit pending
 
 run: build montecarlo cells checks
 
@@ -28,6 +28,14 @@ signoff:
 
 signoff-cells:
 	signoff run signoff/cells.toml
+
+# the CI sample at ss_n40C_1v28 for signoff's reference csv, then the histograms of both
+# kit corners; run after make run and make signoff. signoff exits with 1 while that
+# corner's median misses, and warmvt kit fails when the run left no csv or no median.
+kit:
+	$(PYTHON) -m warmvt characterise --corners ss_n40C_1v28 --out build/lib/kit
+	-signoff run signoff/kit.toml --only reference
+	$(PYTHON) -m warmvt kit
 
 pending:
 	$(PYTHON) -m warmvt pending

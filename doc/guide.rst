@@ -50,6 +50,10 @@ cells and runs the project's checks. You can run the steps one at a time:
      - reports/playback.md, the fitted law and the look-up table in place of the nfet
    * - ``python -m warmvt paper``
      - reports/paper.md, the closed forms at the paper's parameter set
+   * - ``python -m warmvt kit``
+     - reports/kit.md and one histogram a cell under build/report/kit, from signoff's
+       reference csv at tt_025C_1v80 (build/signoff/warmvt) and ss_n40C_1v28
+       (build/signoff/kit, from ``make kit``)
    * - ``python -m warmvt pending``
      - prints signoff/pending and fails if a row of an accuracy gate stands on it
 
@@ -265,6 +269,15 @@ Checks
 The first three are accuracy gates. They are never widened and never stand in
 signoff/pending. A cell, arc or corner that misses one is left out of the library and
 listed in signoff/pending with its measured error.
+
+The kit median is one figure a corner. ``make kit`` gives its spread, from the csv
+that signoff's reference check writes beside its report. reports/kit.md holds the
+median, the 90th percentile and the worst error of each cell and table, and
+build/report/kit holds one histogram a cell. ss_n40C_1v28 is left out of every
+library in build/lib/ci and build/lib/cells, so ``make kit`` characterises the CI
+sample at that corner into build/lib/kit and runs the reference check alone on it
+with signoff/kit.toml. That run ends in SIGNOFF FAIL while the corner's median misses
+10 %, and ``python -m warmvt kit`` then reads the csv that it wrote.
 
 Device kit
 ----------

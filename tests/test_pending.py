@@ -187,3 +187,15 @@ def test_a_comment_or_wildcard_row_deletes_no_library(tmp_path, monkeypatch):
     rows.write_text(original + "*:liberty:nearvt/present  left out for this test\n")
     assert cli.characterise(["clkinv_8"], ["nearvt"], "build/lib/mine") == 0
     assert runs == [["nearvt"], []] and not library.exists()
+
+
+def test_the_kit_folder_holds_the_corner_that_the_libraries_leave_out():
+    from pathlib import Path
+
+    rows = Path(__file__).resolve().parents[1] / "signoff" / "pending"
+    names = ["tt_025C_1v80", "ss_n40C_1v28"]
+    found = {folder: pending.left_out(names, rows, f"build/lib/{folder}") for folder in ("ci", "cells", "kit")}
+    print(f"left out: {found}")
+    assert found == {"ci": ["ss_n40C_1v28"], "cells": ["ss_n40C_1v28"], "kit": []}
+    assert pending.covers("moments:liberty:ss_n40C_1v28/present", rows)
+    assert pending.corner_key("ss_n40C_1v28", "build/lib/kit") == "kit:liberty:ss_n40C_1v28/present"

@@ -29,6 +29,7 @@ def _expected():
     from warmvt.delay import inverter, playback, ramp_ode
     from warmvt.device import fit, gamma, lut, mismatch, sweep
     from warmvt.liberty import header, ocv, read, table, write
+    from warmvt.report import kit as kit_report
     from warmvt.spice import cache, deck, measure, ngspice
     return (OSError, UsageError, options.OptionError, runner.RunnerError, corners.CornerError,
             kit.KitError, lock.LockError, pending.PendingError, extract.ExtractError, function.FunctionError,
@@ -39,7 +40,7 @@ def _expected():
             ramp_ode.RampError, fit.FitError, gamma.GammaError, inverter.InverterError,
             playback.PlaybackError, capacitance.CapacitanceError, mismatch.MismatchError,
             montecarlo.MonteCarloError, distribution.DistributionError, ocv.OcvError, lvf.LvfError,
-            handcheck.HandCheckError, seedrerun.SeedRerunError)
+            handcheck.HandCheckError, seedrerun.SeedRerunError, kit_report.KitReportError)
 
 
 def _cells(text):
@@ -423,7 +424,8 @@ def parser():
                        ("capacitance", "input pin capacitance, rise and fall, against a deck of its own"),
                        ("lvf", "ocv tables against a rerun of their own seeds at one point a corner"),
                        ("handcheck", "Monte Carlo sigma against device sensitivities at one point a corner"),
-                       ("seedrerun", "every Monte Carlo record run again with its seed plus 10^6")):
+                       ("seedrerun", "every Monte Carlo record run again with its seed plus 10^6"),
+                       ("kit", "histograms of the errors against the kit's tables, from signoff's reference csv")):
         commands.add_parser(name, help=text, add_help=False)
     commands.add_parser("checks", help="every own check and gate on the CI libraries")
     sampling = commands.add_parser("montecarlo", help="Monte Carlo with mismatch at the ocv points of a library")
@@ -452,12 +454,12 @@ def parser():
 
 # commands that hand their other arguments on to a parser of their own
 PASSED_ON = ("extract", "screen", "unseen", "paths", "mapping", "arcs", "readback", "limits", "energy",
-             "capacitance", "lvf", "handcheck", "seedrerun")
+             "capacitance", "lvf", "handcheck", "seedrerun", "kit")
 
 # commands that write under build/ hold its lock
 LOCKED = ("extract", "screen", "characterise", "liberty", "build", "unseen", "paths", "mapping",
           "energy", "capacitance", "lvf", "checks", "devices", "fit", "gamma", "inverter", "playback", "sigmas",
-          "montecarlo", "handcheck", "seedrerun")
+          "montecarlo", "handcheck", "seedrerun", "kit")
 
 
 def names(args):
@@ -499,6 +501,9 @@ def main(argv=None):
         return importlib.import_module(f"warmvt.checks.{args.command}").main(rest)
     if args.command == "checks":
         return run_checks()
+    if args.command == "kit":
+        from warmvt.report import kit as kit_report
+        return kit_report.main(rest)
     if args.command == "devices":
         return devices(args)
     if args.command == "fit":

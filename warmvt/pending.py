@@ -95,8 +95,9 @@ def gate_rows(path=PENDING):
 
 
 # signoff configurations by the folder of the libraries they judge, and that of the
-# CI folder's moments libraries
-CONFIGS = {"ci": NAME, "cells": "cells"}
+# CI folder's moments libraries. build/lib/kit holds the CI sample at the corners that
+# the other folders leave out, for signoff's reference check alone (signoff/kit.toml).
+CONFIGS = {"ci": NAME, "cells": "cells", "kit": "kit"}
 MOMENTS = "moments"
 
 

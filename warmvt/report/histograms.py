@@ -28,10 +28,12 @@ def signed_errors(rows):
     return result
 
 
-def histogram(values, path, xlabel, ylabel, title, bins):
-    """Draw one histogram to a PNG file and return its path."""
+def histogram(values, path, xlabel, ylabel, title, bins, labels=None):
+    """Draw one histogram to a PNG file and return its path; with labels, values holds one series a label."""
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.hist(values, bins=bins)
+    axes.hist(values, bins=bins, label=labels, histtype="step" if labels else "bar")
+    if labels:
+        axes.legend()
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.set_title(title)

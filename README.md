@@ -12,6 +12,7 @@ signoff/warmvt.limits.toml, a locked copy of the specification.
 |---|---|
 | `make run` | extracts the six cells, screens every corner, characterises the CI sample (clkinv_8, buf_1, nand3_2 and ebufn_4) into build/lib/ci, one library a corner, samples nand3_2 at coldstart with mismatch, characterises a22oi_1 and mux2i_1 into build/lib/cells, and runs the project's own checks on the CI sample |
 | `make test` | runs the tests (`python3 -m pytest -q tests`) |
+| `make kit` | characterises the CI sample at ss_n40C_1v28 into build/lib/kit, runs signoff's reference check on it (`signoff run signoff/kit.toml --only reference`) and, with `python3 -m warmvt kit`, draws a histogram of each cell's errors against the kit's tables at tt_025C_1v80 and ss_n40C_1v28 under build/report/kit and writes reports/kit.md |
 
 Both need Python 3.11 and the kit in `$PDK_ROOT`. Install the project in a virtual
 environment of its own, so that its packages do not mix with the system's:
@@ -118,7 +119,10 @@ run`; CI does not run that configuration.
 Five libraries are written, not six. The ss_n40C_1v28 corner is left out, because its
 kit median misses the specification's 10 % (13.9 % on the extracted netlists, with the
 kit's own models giving clkinv_8 14 to 22 % faster than the kit's tables). It stands in
-signoff/pending with its measured error, and no release is cut while it does.
+signoff/pending with its measured error, and no release is cut while it does. Its error
+against the kit is still measured by `make kit`, which writes the corner's library to
+build/lib/kit, a folder that only signoff/kit.toml reads. reports/kit.md gives the
+figures of both kit corners.
 
 ## Documents
 
