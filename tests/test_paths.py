@@ -407,7 +407,7 @@ def test_corner_whose_library_leaves_out_a_chain_cell_is_not_timed(tmp_path, mon
     out = capsys.readouterr().out
     print(out)
     assert "hotidle is not timed: ebufn_4 left out" in out
-    assert "not timed at hotidle, because ebufn_4 is left out" in report.read_text()
+    assert "not timed at hotidle (extrapolation), because ebufn_4 is left out" in report.read_text()
 
     # nothing was timed, so the gate cannot pass
     assert status == 1
