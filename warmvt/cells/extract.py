@@ -169,6 +169,18 @@ def _farads(text):
     return float(found.group(1)) * SCALE[found.group(2)]
 
 
+def subcircuit_calls(path, cell):
+    """Each transistor of a checked netlist: its name, nets, lower-case parameters and line."""
+    check_netlist(path, cell)
+    for line in logical_lines(path):
+        words = line.split()
+        if words[0][0].upper() != "X":
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        yield words[0], nets, params, line
+
+
 def check_netlist(path, cell):
     """Check an extracted netlist against the kit and return its summary."""
     path = Path(path)

@@ -116,26 +116,20 @@ def option(text, name, what):
 # netlist
 def transistors(path, cell):
     """The transistors of an extracted netlist with their nets and geometry."""
-    extract.check_netlist(path, cell)
     found = []
-    for line in extract.logical_lines(path):
-        words = line.split()
-        if words[0][0].upper() != "X":
-            continue
-        nets = [word for word in words[1:] if "=" not in word]
-        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-        missing = [name for name in GEOMETRY if name not in params]
+    for name, nets, params, line in extract.subcircuit_calls(path, cell):
+        missing = [key for key in GEOMETRY if key not in params]
         if missing:
-            raise BodyHandError(f"{path}: {words[0]} gives no {' or '.join(missing)}, so its junctions "
+            raise BodyHandError(f"{path}: {name} gives no {' or '.join(missing)}, so its junctions "
                                 f"cannot be summed: {line}")
         extra = sorted(set(params) - set(GEOMETRY))
         if extra:
-            raise BodyHandError(f"{path}: {words[0]} carries {', '.join(extra)}, which the hand sum does not "
+            raise BodyHandError(f"{path}: {name} carries {', '.join(extra)}, which the hand sum does not "
                                 f"follow: {line}")
-        geometry = {name: number(params[name], f"{path}: {words[0]} {name}") for name in GEOMETRY}
+        geometry = {key: number(params[key], f"{path}: {name} {key}") for key in GEOMETRY}
         if not (geometry["w"] > 0 and geometry["l"] > 0) or min(geometry.values()) < 0:
-            raise BodyHandError(f"{path}: {words[0]} has a negative size or no width or length: {line}")
-        found.append(Transistor(words[0], nets[-1], tuple(nets[:-1]), geometry))
+            raise BodyHandError(f"{path}: {name} has a negative size or no width or length: {line}")
+        found.append(Transistor(name, nets[-1], tuple(nets[:-1]), geometry))
     return found
 
 

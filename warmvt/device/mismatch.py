@@ -79,25 +79,19 @@ def netlist_devices(path, cell):
 
 def netlist_instances(path, cell):
     """Name and device of each transistor of a cell netlist, in netlist order."""
-    extract.check_netlist(path, cell)
     found = []
-    for line in extract.logical_lines(path):
-        words = line.split()
-        if words[0][0].upper() != "X":
-            continue
-        nets = [word for word in words[1:] if "=" not in word]
-        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    for name, nets, params, line in extract.subcircuit_calls(path, cell):
         extra = sorted(set(params) - GEOMETRY - {"w", "l"})
         if extra:
-            raise MismatchError(f"{path}: {words[0]} carries {', '.join(extra)}, which this table "
+            raise MismatchError(f"{path}: {name} carries {', '.join(extra)}, which this table "
                                 f"does not model: {line}")
         try:
             size = float(params["w"]), float(params["l"])
         except (KeyError, ValueError):
-            raise MismatchError(f"{path}: {words[0]} has no readable w and l: {line}") from None
+            raise MismatchError(f"{path}: {name} has no readable w and l: {line}") from None
         if not all(math.isfinite(value) and value > 0 for value in size):
-            raise MismatchError(f"{path}: {words[0]} has a size that is not positive: {line}")
-        found.append((words[0].lower(), Device(nets[-1].removeprefix("sky130_fd_pr__"), *size)))
+            raise MismatchError(f"{path}: {name} has a size that is not positive: {line}")
+        found.append((name.lower(), Device(nets[-1].removeprefix("sky130_fd_pr__"), *size)))
     return found
 
 
