@@ -225,3 +225,49 @@ def test_the_reference_taken_at_the_bias_fails_the_zero_bias_run(tmp_path, extra
             assert done.returncode != 0 and "ran at VPB 0.45 V and VNB 0.1 V, not VPB 0.55 V and VNB 0 V" in done.stderr
         else:
             assert done.returncode == 0
+
+
+# the switching figures against a second simulation and a hand calculation
+
+def test_switching_peaks_and_supply_current_against_a_deck_of_their_own(tmp_path, extracted):
+    """clkinv_8 at coldstart: peaks against ngspice's own .meas, and the supply charge against C vdd."""
+    from warmvt.cells import arc, nominal
+    from warmvt.spice import deck
+    from warmvt.spice.ngspice import instance
+
+    slew, load = 1e-6, 5e-14
+    found = {}
+    for session in nominal.sessions("clkinv_8", "coldstart", {"slowest_s": 2.5e-3}, [(slew, load)], body="bias"):
+        point = arc.run_session(session)[((), slew, load)]
+        found[session.edge] = point["body"] | {"out_edge": point["out_edge"]}
+    print(found)
+
+    # a second run of the falling input, measured by ngspice itself
+    lv = arc.levels(COLD)
+    ramp = lv.ramp(slew)
+    start = ramp / 10
+    text = arc.deck_text("clkinv_8", COLD, "A", (), tmp_path).replace(
+        "vin a 0 pwl(0 0 1n 0 2n 0.55) ac 1", f"vin a 0 pwl(0 0.55 {start:.9g} 0.55 {start + ramp:.9g} 0) ac 1")
+    text = text.replace("cload y 0 1f", f"cload y 0 {load:.9g}")
+    assert f"pwl(0 0.55 {start:.9g}" in text and f"cload y 0 {load:.9g}" in text
+    stop = start + found["fall"]["window_s"]
+    spice = instance()
+    spice.load(text)
+    spice.command(f"tran {ramp / 2000:.6g} {stop:.9g} 0 {ramp / 2000:.6g}")
+    time_axis = spice.vector("time")
+    for pin in ("vpb", "vnb"):
+        current = spice.vector(f"v{pin}#branch")
+        peak = current[abs(current).argmax()]
+        print(f"{pin}: session {found['fall'][f'{pin}_peak_a']:.4g} A, own deck {peak:.4g} A")
+        assert found["fall"][f"{pin}_peak_a"] == pytest.approx(peak, rel=0.05)
+    assert abs(found["fall"]["vpb_peak_a"]) > 1.5 * abs(found["fall"]["vnb_peak_a"])
+    spice.command("remcirc")
+
+    # a rising output takes at least the load's charge from VPWR, and not much more
+    rising = found["fall"]
+    assert rising["out_edge"] == "rise"
+    charge = rising["supply_a"] * rising["window_s"]
+    ratio = charge / (load * arc.SETTLE * COLD.vdd)
+    print(f"supply charge {charge:.4g} C against the load's {load * arc.SETTLE * COLD.vdd:.4g} C: {ratio:.3f}")
+    assert 1.0 < ratio < 1.5
+    assert time_axis[-1] >= stop * (1 - 1e-9)

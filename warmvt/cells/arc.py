@@ -415,6 +415,7 @@ def body_figures(spice, start, stop):
     charges = [abs(measure.integral(time_axis, spice.vector(f"v{name}#branch"), start, stop))
                for name in ("vpwr", "vgnd")]
     figures["supply_a"] = max(charges) / (stop - start)
+    figures["window_s"] = stop - start
     return figures
 
 
