@@ -271,3 +271,11 @@ def test_switching_peaks_and_supply_current_against_a_deck_of_their_own(tmp_path
     print(f"supply charge {charge:.4g} C against the load's {load * arc.SETTLE * COLD.vdd:.4g} C: {ratio:.3f}")
     assert 1.0 < ratio < 1.5
     assert time_axis[-1] >= stop * (1 - 1e-9)
+
+
+def test_peak_share_leaves_out_disable_arcs():
+    data = figures(peak=(4e-10, 2e-10), supply=1e-9)
+    disable = dict(data["switching"][0], timing_type="three_state_disable",
+                   bias_a={"VPB": 1e-9, "VNB": 1e-9, "supply_a": 1e-12})
+    data["switching"].append(disable)
+    assert bodycurrent.peak_share([("sky130_fd_sc_hd__ebufn_4", data)], "bias_a") == pytest.approx(0.4)

@@ -97,8 +97,9 @@ def report_text(found, verdicts):
             "|---|---|---|---|---|---|---|---|"]
     for corner, cells in found.items():
         text += corner_rows(corner, cells)
-    text += ["", "The largest switching peak over its own arc's average supply current, and the least factor "
-             "by which a forward-biased corner stays under a limit of the gate:", "",
+    text += ["", "The largest switching peak over its own arc's average supply current (disable arcs, whose "
+             "output the pull moves, left out), and the least factor by which a forward-biased corner stays "
+             "under a limit of the gate:", "",
              "| corner | bias | peak over supply | at zero bias | least margin to a limit | verdict |",
              "|---|---|---|---|---|---|"]
     for corner, (margin, verdict) in verdicts.items():
@@ -110,9 +111,13 @@ def report_text(found, verdicts):
 
 
 def peak_share(cells, part):
-    """The largest switching peak of either pin over its own arc's average supply current."""
+    """The largest switching peak of either pin over its own arc's average supply current.
+
+    A disable arc is left out, since its pull and not the cell moves the output.
+    """
     return max(abs(row[part][pin]) / row[part]["supply_a"] for _, figures in cells
-               for row in figures["switching"] for pin in body.PINS)
+               for row in figures["switching"] if row["timing_type"] != "three_state_disable"
+               for pin in body.PINS)
 
 
 def margin(cells):
