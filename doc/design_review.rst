@@ -127,15 +127,18 @@ First review
        failures in build/char/ci/failures.json), ``python -m warmvt arcs`` in CI, and
        tests/test_liberty_read.py (a missing or extra arc fails). tests/test_cells.py,
        ``test_arcs_by_hand`` for all six cells, with ``test_arc_check_fails_a_removed_arc``
-       and ``test_arc_check_fails_swapped_enable_and_disable`` on ebufn_4. kelvin.patch
-       fails signoff's leakage item of clkinv_8 at coldstart in the faults check.
+       and ``test_arc_check_fails_swapped_enable_and_disable`` on ebufn_4. With kelvin.patch
+       the forward bias of coldstart turns the junctions on at 233.15 C, and the build
+       refuses the corner in signoff's faults check.
    * - R10
      - major
      - Fault rebuilds re-ran whole corners with Monte Carlo.
      - Each fault rebuilds one cell at one corner.
-     - bias_pin_swap, nominal_thresholds and kelvin in signoff/warmvt.toml each remake
-       one cell at one corner with ``python -m warmvt characterise``, which keeps the
-       library's other cells from their records. mismatch_dropped runs the hand check
+     - bias_pin_swap, nominal_thresholds, kelvin and zero_bias_at_bias in
+       signoff/warmvt.toml each remake one cell at one corner with ``python -m warmvt
+       characterise``, which keeps the library's other cells from their records.
+       nominal_thresholds must fail an arcs item, and the build itself refuses the
+       other three, each with its own message. mismatch_dropped runs the hand check
        at tt_025C_1v80 alone, 50 samples at its one point, with no rebuild.
    * - R11
      - major

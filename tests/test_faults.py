@@ -60,3 +60,13 @@ def test_each_fault_remakes_one_cell_at_one_corner(patch):
     assert len(cells) == 1 and len(corner_list) == 1
     fails = listed()[patch]["fails"]
     assert fails.startswith("arcs:") and f"__{cells[0]}/{corner_list[0]}/" in fails
+
+
+@pytest.mark.parametrize("patch", ["tests/faults/bias_pin_swap.patch", "tests/faults/kelvin.patch",
+                                   "tests/faults/zero_bias_at_bias.patch"])
+def test_each_fault_the_build_refuses_remakes_one_cell_at_one_corner(patch):
+    entry = listed()[patch]
+    assert "fails" not in entry and "build" not in entry and entry["says"]
+    words = shlex.split(entry["command"])
+    assert words[:4] == ["python3", "-m", "warmvt", "characterise"]
+    assert words[words.index("--cells") + 1] == "clkinv_8" and words[words.index("--corners") + 1] == "coldstart"
