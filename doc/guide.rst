@@ -111,7 +111,9 @@ currents of VPB and VNB in the cell's record, under ``body_current``:
   and VGND from the ramp's start to the timing stop, over that time).
 
 A corner with bias is run a second time at the same supply and temperature with VPB
-at vdd and VNB at 0 V. Every run checks the voltages its body nodes actually had, so a
+at vdd and VNB at 0 V. Its op points at zero bias are run right after the probes, and a
+cell whose static current already reaches the limit below is refused before any grid
+is run. Every run checks the voltages its body nodes actually had, so a
 reference that ran at the corner's bias stops the build. At a corner with forward
 bias, a cell is refused, and its corner's library is not written, when a body pin's
 static current reaches ten times its largest value at zero bias, when an arc's peak

@@ -120,6 +120,11 @@ def assemble(corner, leak, switching, zero_states=None, zero_switching=None):
 
 # the forward-bias gate
 
+def _leak(body, part, volts):
+    """The static rows of a record's body currents as op points of leakage."""
+    return [{"when": row["when"], "currents_a": row[part], "bias_v": volts} for row in body["static"]]
+
+
 def _largest(rows, part, pin):
     """The row whose current of pin has the largest magnitude, and that magnitude."""
     best = max(rows, key=lambda row: abs(row[part][pin]))
@@ -149,6 +154,22 @@ def arc_name(row):
     return f"{row['related_pin']} {row['input_edge']}{kind}{side}"
 
 
+def judge_static(cell, corner, leak, zero_leak):
+    """Refusals by the static limit against zero bias alone, which needs no transient."""
+    if not corner.forward_bias:
+        return []
+    static = states(leak, corner, False, corner.name)
+    zero = states(zero_leak, corner, True, f"{corner.name}, zero-bias reference")
+    refusals = []
+    for pin in PINS:
+        largest = max(abs(currents[pin]) for currents in static.values())
+        zero_largest = max(abs(currents[pin]) for currents in zero.values())
+        if largest >= TURN_ON_RATIO * zero_largest:
+            refusals.append(f"{cell} at {corner.name}: static {pin} current {largest:.4g} A reaches "
+                            f"{TURN_ON_RATIO:g} times its {zero_largest:.4g} A at zero bias")
+    return refusals
+
+
 def judge(cell, corner, body):
     """Refusals of a forward-biased corner; a corner without forward bias is never refused.
 
@@ -163,13 +184,10 @@ def judge(cell, corner, body):
         return []
     if body.get("zero_bias_v") is None:
         raise BodyError(f"{cell} at {corner.name}: no zero-bias reference for a forward-biased corner")
-    refusals = []
+    refusals = judge_static(cell, corner, _leak(body, "bias_a", rails(corner)),
+                            _leak(body, "zero_a", rails(corner, zero=True)))
     for pin in PINS:
         _, static = _largest(body["static"], "bias_a", pin)
-        _, zero_static = _largest(body["static"], "zero_a", pin)
-        if static >= TURN_ON_RATIO * zero_static:
-            refusals.append(f"{cell} at {corner.name}: static {pin} current {static:.4g} A reaches "
-                            f"{TURN_ON_RATIO:g} times its {zero_static:.4g} A at zero bias")
         for row in body["switching"]:
             peak, zero_peak = abs(row["bias_a"][pin]), abs(row["zero_a"][pin])
             if peak >= TURN_ON_RATIO * zero_peak:

@@ -239,6 +239,12 @@ def characterise(cells, corner_names, out=CHAR / "ci", kept=None):
     grids, failed = library_index(probes, fo4, kept)
     failures += failed
 
+    # static body currents at zero bias, judged at forward bias before any grid is run
+    zero_states, failed = zero_bias_states(grids, probes)
+    failures += failed
+    grids = {key: grid for key, grid in grids.items() if key in zero_states or not body.biased(
+        corner_table.by_name(key[1]))}
+
     # base grid with its between-point checks, then refinement rounds
     checks = {key: check_points(*grid) for key, grid in grids.items()}
     work = {key: [(slew, load) for slew in grid[0] for load in grid[1]] + checks[key]
@@ -260,7 +266,7 @@ def characterise(cells, corner_names, out=CHAR / "ci", kept=None):
             break
 
     # body currents, and the forward-bias gate
-    bodies, failed = body_currents({key: grids[key] for key in grids if key not in broken}, probes)
+    bodies, failed = body_currents({key: grids[key] for key in grids if key not in broken}, probes, zero_states)
     failures += failed
     broken |= {key for key in grids if key not in bodies}
 
@@ -282,11 +288,35 @@ def characterise(cells, corner_names, out=CHAR / "ci", kept=None):
 
 # body currents
 
-def body_currents(grids, probes):
+def zero_bias_states(grids, probes):
+    """Op points at zero bias of each cell at a biased corner; those the static limit refuses fail."""
+    keys = [key for key in grids if body.biased(corner_table.by_name(key[1]))]
+    found, failed = runner.run(body.static_task, keys, "body-static")
+    failures = [("body", f"{key[0]}/{key[1]}", message) for key, message in failed]
+    states = {}
+    for key, zero in zip(keys, found):
+        if zero is None:
+            continue
+        cell, corner_name = key
+        try:
+            refusals = body.judge_static(kit.full_name(cell), corner_table.by_name(corner_name),
+                                         probes[key]["leakage"], zero)
+        except body.BodyError as error:
+            failures.append(("body", f"{cell}/{corner_name}", str(error)))
+            continue
+        if refusals:
+            failures += [("forward bias", f"{cell}/{corner_name}", message) for message in refusals]
+            continue
+        states[key] = zero
+    return states, failures
+
+
+def body_currents(grids, probes, zero_states):
     """Body currents of each cell at the middle of its final grid, judged at forward bias.
 
     Returns ({(cell, corner): body_current part of the record}, failures). A biased corner
-    is run again at zero bias, and a cell that the gate refuses fails at its corner.
+    is run again at zero bias, its op points given in zero_states, and a cell that the
+    gate refuses fails at its corner.
     """
     work = []
     for (cell, corner_name), (slews, loads) in grids.items():
@@ -298,12 +328,6 @@ def body_currents(grids, probes):
     results, failed = runner.run(run_session, [session for _, _, session in work], "body")
     failures = [("body", f"{session.cell}/{session.corner}", message) for session, message in failed]
     broken = {(session.cell, session.corner) for session, _ in failed}
-
-    zero_keys = sorted({key for key, kind, _ in work if kind == "zero"})
-    zero_states, failed = runner.run(body.static_task, zero_keys, "body-static")
-    failures += [("body", f"{key[0]}/{key[1]}", message) for key, message in failed]
-    broken |= {key for key, _ in failed}
-    zero_states = dict(zip(zero_keys, zero_states))
 
     bodies = {}
     for key in grids:

@@ -67,19 +67,20 @@ and the sessions that finished stay in build/cache.
 
 ## Run times
 
-Measured with `.ci/run` on a clean clone of commit d2e1586 on this machine's 8 cores,
+Measured with `.ci/run` on a clean clone of commit cbe5b29 on this machine's 8 cores,
 with an empty build folder and cache, while nothing else ran:
 
 | step | wall time |
 |---|---|
-| `make test` | 5.3 min |
+| `make test` | 5.9 min |
 | device kit (`devices`, `fit`, `gamma`, `inverter`, `playback`, `paper`) | 0.9 min |
-| build of the CI sample (four cells at five corners) | 13.9 min |
-| Monte Carlo (`sigmas`, nand3_2 at coldstart with 50 samples, `seedrerun`, `handcheck` at five corners) | 2.6 min |
-| own checks, `lvf` included | 4.4 min |
-| `signoff run signoff/warmvt.toml`, faults included | 7.0 min |
+| build of the CI sample (four cells at five corners), body currents included | 15.3 min |
+| Monte Carlo (`sigmas`, nand3_2 at coldstart with 50 samples, `seedrerun`, `handcheck` at five corners) | 2.8 min |
+| own checks, `lvf`, `bodycurrent` and `bodyhand` included | 4.7 min |
+| `signoff run signoff/warmvt.toml`, six faults included | 9.9 min |
 | `signoff run signoff/moments.toml` | 0.1 min |
-| whole run | 34.4 min |
+| kit histograms (the CI sample at ss_n40C_1v28, `signoff run signoff/kit.toml --only reference`, `kit`) | 4.1 min |
+| whole run | 43.9 min |
 
 CI's budget is 45 minutes on 8 cores, within the specification's 60. Held to 2 cores
 (taskset -c 0,1 and WARMVT_WORKERS=2), a clean clone of commit 3d26860 took 68.5 min

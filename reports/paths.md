@@ -1,10 +1,10 @@
-Made by `python -m warmvt paths` at commit c262270c109a.
+Made by `python -m warmvt paths` at commit cbe5b291d68f.
 
 # Timed paths
 
 The chain clkinv_8, buf_1, nand3_2, ebufn_4, clkinv_8 is timed by OpenSTA (tcl/path.tcl) from each corner's library and simulated by ngspice on the extracted netlists with the same input transition and output load. Each path and output edge must agree within 10 % of the ngspice delay.
 
-Each cell is entered at its first data pin. Its other inputs are held at their first sensitising levels, tied to 1'b0 or 1'b1 in the OpenSTA netlist and to the VGND or VPWR rail in the ngspice deck, and path.tcl confirms that OpenSTA sees each of them as a constant. The first stage is driven at the first slew of its table and every stage drives the next cell's input pin, so the check fails when any stage's input slew or load lies outside its tables. Where a library gives a three-state output a capacitance, OpenSTA adds it to the load that output drives, and the table look-ups here do the same. These libraries give ebufn_4's Z none, because its tables hold that charge already.
+Each cell is entered at its first data pin. Its other inputs are held at their first sensitising levels, tied to 1'b0 or 1'b1 in the OpenSTA netlist and to the VGND or VPWR rail in the ngspice deck, and path.tcl confirms that OpenSTA sees each of them as a constant. The first stage is driven at the first slew of its table and every stage drives the next cell's input pin, so the check fails when any stage's input slew or load lies outside its tables. Where a library gives a three-state output a capacitance, OpenSTA adds it to the load that output drives, and the table look-ups here do the same. These libraries give ebufn_4's Z none, because its tables hold that charge already. A corner beyond the models' temperature range of -40 C to 100 C is marked as extrapolation.
 
 | corner | transition (ns) | load (pF) | edge | STA (ns) | SPICE (ns) | error (%) | result |
 |---|---|---|---|---|---|---|---|
@@ -19,4 +19,4 @@ Each cell is entered at its first data pin. Its other inputs are held at their f
 
 The worst error is 3.49 % (nearvt, output fall).
 
-The chain is not timed at hotidle, because ebufn_4 is left out of that library and listed in signoff/pending as warmvt:liberty:sky130_fd_sc_hd__ebufn_4/hotidle/present.
+The chain is not timed at hotidle (extrapolation), because ebufn_4 is left out of that library and listed in signoff/pending as warmvt:liberty:sky130_fd_sc_hd__ebufn_4/hotidle/present.

@@ -1,8 +1,8 @@
-Made by `python -m warmvt unseen` at commit a80246a3af2f.
+Made by `python -m warmvt unseen` at commit cbe5b291d68f.
 
 # Unseen points
 
-The libraries under build/lib/ci are read back. Each table is compared with direct ngspice at 8 fixed-seed points strictly inside its grid cells, the last interval of each axis included. The bound is 5 % or 2 ps, whichever is larger. The histograms are written under build/report and are not committed.
+The libraries under build/lib/ci are read back. Each table is compared with direct ngspice at 8 fixed-seed points strictly inside its grid cells, the last interval of each axis included. The bound is 5 % or 2 ps, whichever is larger. The histograms are written under build/report and are not committed. A corner beyond the models' temperature range of -40 C to 100 C is marked as extrapolation.
 
 The three-state arcs of ebufn_4 are run as the characteriser runs them, the enable arc from an output held at the other rail and the disable arc against the same pull. A disable arc's delay runs until the output has moved 10 % of vdd, and its transitions are the writer's scalar 0, which is no measurement and is not compared (8 tables).
 
@@ -12,7 +12,7 @@ The three-state arcs of ebufn_4 are run as the characteriser runs them, the enab
 | nearvt | 0.02 | 3.75 | build/report/unseen/nearvt.png |
 | subvt | 0.04 | 1.27 | build/report/unseen/subvt.png |
 | coldstart | 0.04 | 4.01 | build/report/unseen/coldstart.png |
-| hotidle | 0.08 | 1.50 | build/report/unseen/hotidle.png |
+| hotidle (extrapolation) | 0.08 | 1.50 | build/report/unseen/hotidle.png |
 
 | corner | cell | table | worst error (%) | table | ngspice | at slew, load | result |
 |---|---|---|---|---|---|---|---|
@@ -104,17 +104,17 @@ The three-state arcs of ebufn_4 are run as the characteriser runs them, the enab
 | coldstart | ebufn_4 TE_B enable | fall_transition | 0.37 | 5978.57 ns | 6000.5 ns | 3.183e+05 ns, 2.985 fF | pass |
 | coldstart | ebufn_4 TE_B disable | cell_rise | 0.60 | 107401 ns | 108048 ns | 6.088e+05 ns, 0.7626 fF | pass |
 | coldstart | ebufn_4 TE_B disable | cell_fall | 1.97 | 21831.1 ns | 22270.1 ns | 1.44e+05 ns, 7.021 fF | pass |
-| hotidle | clkinv_8 | cell_rise | 1.50 | 1480.94 ns | 1503.43 ns | 1.745e+04 ns, 24.3 fF | pass |
-| hotidle | clkinv_8 | cell_fall | 0.26 | 11183.4 ns | 11212.7 ns | 1.892e+04 ns, 62.07 fF | pass |
-| hotidle | clkinv_8 | rise_transition | 0.89 | 9256.7 ns | 9174.86 ns | 2.261e+04 ns, 3028 fF | pass |
-| hotidle | clkinv_8 | fall_transition | 0.36 | 4187.14 ns | 4202.06 ns | 1.745e+04 ns, 24.3 fF | pass |
-| hotidle | buf_1 | cell_rise | 0.26 | 9881.28 ns | 9906.59 ns | 2.532e+04 ns, 8.339 fF | pass |
-| hotidle | buf_1 | cell_fall | 0.50 | 4253.89 ns | 4275.46 ns | 2.532e+04 ns, 8.339 fF | pass |
-| hotidle | buf_1 | rise_transition | 0.30 | 8487.26 ns | 8461.83 ns | 2.478e+04 ns, 270.9 fF | pass |
-| hotidle | buf_1 | fall_transition | 0.26 | 1553.81 ns | 1549.82 ns | 2.532e+04 ns, 8.339 fF | pass |
-| hotidle | nand3_2 | cell_rise | 0.76 | 4447.28 ns | 4481.45 ns | 1.946e+04 ns, 8.033 fF | pass |
-| hotidle | nand3_2 | cell_fall | 0.47 | 8820.02 ns | 8861.67 ns | 1.946e+04 ns, 8.033 fF | pass |
-| hotidle | nand3_2 | rise_transition | 1.28 | 5198.75 ns | 5133.3 ns | 1.128e+04 ns, 297 fF | pass |
-| hotidle | nand3_2 | fall_transition | 0.57 | 1074.2 ns | 1068.07 ns | 2513 ns, 3.035 fF | pass |
+| hotidle (extrapolation) | clkinv_8 | cell_rise | 1.50 | 1480.94 ns | 1503.43 ns | 1.745e+04 ns, 24.3 fF | pass |
+| hotidle (extrapolation) | clkinv_8 | cell_fall | 0.26 | 11183.4 ns | 11212.7 ns | 1.892e+04 ns, 62.07 fF | pass |
+| hotidle (extrapolation) | clkinv_8 | rise_transition | 0.89 | 9256.7 ns | 9174.86 ns | 2.261e+04 ns, 3028 fF | pass |
+| hotidle (extrapolation) | clkinv_8 | fall_transition | 0.36 | 4187.14 ns | 4202.06 ns | 1.745e+04 ns, 24.3 fF | pass |
+| hotidle (extrapolation) | buf_1 | cell_rise | 0.26 | 9881.28 ns | 9906.59 ns | 2.532e+04 ns, 8.339 fF | pass |
+| hotidle (extrapolation) | buf_1 | cell_fall | 0.50 | 4253.89 ns | 4275.46 ns | 2.532e+04 ns, 8.339 fF | pass |
+| hotidle (extrapolation) | buf_1 | rise_transition | 0.30 | 8487.26 ns | 8461.83 ns | 2.478e+04 ns, 270.9 fF | pass |
+| hotidle (extrapolation) | buf_1 | fall_transition | 0.26 | 1553.81 ns | 1549.82 ns | 2.532e+04 ns, 8.339 fF | pass |
+| hotidle (extrapolation) | nand3_2 | cell_rise | 0.76 | 4447.28 ns | 4481.45 ns | 1.946e+04 ns, 8.033 fF | pass |
+| hotidle (extrapolation) | nand3_2 | cell_fall | 0.47 | 8820.02 ns | 8861.67 ns | 1.946e+04 ns, 8.033 fF | pass |
+| hotidle (extrapolation) | nand3_2 | rise_transition | 1.28 | 5198.75 ns | 5133.3 ns | 1.128e+04 ns, 297 fF | pass |
+| hotidle (extrapolation) | nand3_2 | fall_transition | 0.57 | 1074.2 ns | 1068.07 ns | 2513 ns, 3.035 fF | pass |
 
 1120 comparisons, 0 misses.
