@@ -120,10 +120,6 @@ def assemble(corner, leak, switching, zero_states=None, zero_switching=None):
 
 # the forward-bias gate
 
-def _leak(body, part, volts):
-    """The static rows of a record's body currents as op points of leakage."""
-    return [{"when": row["when"], "currents_a": row[part], "bias_v": volts} for row in body["static"]]
-
 
 def _largest(rows, part, pin):
     """The row whose current of pin has the largest magnitude, and that magnitude."""
@@ -158,8 +154,12 @@ def judge_static(cell, corner, leak, zero_leak):
     """Refusals by the static limit against zero bias alone, which needs no transient."""
     if not corner.forward_bias:
         return []
-    static = states(leak, corner, False, corner.name)
-    zero = states(zero_leak, corner, True, f"{corner.name}, zero-bias reference")
+    return static_refusals(cell, corner, states(leak, corner, False, corner.name),
+                           states(zero_leak, corner, True, f"{corner.name}, zero-bias reference"))
+
+
+def static_refusals(cell, corner, static, zero):
+    """Refusals of the static limit, from when -> currents at the bias and at zero bias."""
     refusals = []
     for pin in PINS:
         largest = max(abs(currents[pin]) for currents in static.values())
@@ -184,8 +184,8 @@ def judge(cell, corner, body):
         return []
     if body.get("zero_bias_v") is None:
         raise BodyError(f"{cell} at {corner.name}: no zero-bias reference for a forward-biased corner")
-    refusals = judge_static(cell, corner, _leak(body, "bias_a", rails(corner)),
-                            _leak(body, "zero_a", rails(corner, zero=True)))
+    refusals = static_refusals(cell, corner, {row["when"]: row["bias_a"] for row in body["static"]},
+                               {row["when"]: row["zero_a"] for row in body["static"]})
     for pin in PINS:
         _, static = _largest(body["static"], "bias_a", pin)
         for row in body["switching"]:

@@ -288,6 +288,18 @@ def characterise(cells, corner_names, out=CHAR / "ci", kept=None):
 
 # body currents
 
+def _judged(key, figures_and_refusals, failures):
+    """The figures of one cell and corner, or None once its error or refusals join failures."""
+    cell, corner_name = key
+    try:
+        figures, refusals = figures_and_refusals()
+    except body.BodyError as error:
+        failures.append(("body", f"{cell}/{corner_name}", str(error)))
+        return None
+    failures += [("forward bias", f"{cell}/{corner_name}", message) for message in refusals]
+    return None if refusals else figures
+
+
 def zero_bias_states(grids, probes):
     """Op points at zero bias of each cell at a biased corner; those the static limit refuses fail."""
     keys = [key for key in grids if body.biased(corner_table.by_name(key[1]))]
@@ -297,17 +309,11 @@ def zero_bias_states(grids, probes):
     for key, zero in zip(keys, found):
         if zero is None:
             continue
-        cell, corner_name = key
-        try:
-            refusals = body.judge_static(kit.full_name(cell), corner_table.by_name(corner_name),
-                                         probes[key]["leakage"], zero)
-        except body.BodyError as error:
-            failures.append(("body", f"{cell}/{corner_name}", str(error)))
-            continue
-        if refusals:
-            failures += [("forward bias", f"{cell}/{corner_name}", message) for message in refusals]
-            continue
-        states[key] = zero
+        corner = corner_table.by_name(key[1])
+        judged = _judged(key, lambda: (zero, body.judge_static(kit.full_name(key[0]), corner,
+                                                               probes[key]["leakage"], zero)), failures)
+        if judged is not None:
+            states[key] = judged
     return states, failures
 
 
@@ -333,21 +339,18 @@ def body_currents(grids, probes, zero_states):
     for key in grids:
         if key in broken:
             continue
-        cell, corner_name = key
-        corner = corner_table.by_name(corner_name)
+        corner = corner_table.by_name(key[1])
         runs = {kind: [(session, result) for (owner, kind_now, session), result in zip(work, results)
                        if owner == key and kind_now == kind] for kind in ("bias", "zero")}
-        try:
+
+        def assembled():
             figures = body.assemble(corner, probes[key]["leakage"], runs["bias"],
                                     zero_states.get(key), runs["zero"] if key in zero_states else None)
-            refusals = body.judge(kit.full_name(cell), corner, figures)
-        except body.BodyError as error:
-            failures.append(("body", f"{cell}/{corner_name}", str(error)))
-            continue
-        if refusals:
-            failures += [("forward bias", f"{cell}/{corner_name}", message) for message in refusals]
-            continue
-        bodies[key] = figures
+            return figures, body.judge(kit.full_name(key[0]), corner, figures)
+
+        judged = _judged(key, assembled, failures)
+        if judged is not None:
+            bodies[key] = judged
     return bodies, failures
 
 
