@@ -1,8 +1,9 @@
 Design review
 =============
 
-Four reviews of the plan are kept here. The first worked its cases in ngspice, Magic
-and the PDK before the build started. The second read the plan and the specification
+Four reviews of the plan are kept here, with the findings made in the built libraries
+after them. The first worked its cases in ngspice, Magic and the PDK before the build
+started. The second read the plan and the specification
 and simulated nothing. The third read both again after the first build and checked its
 cases with short Magic and ngspice runs and numpy draws. The fourth came before Monte
 Carlo was built. Each finding is kept below with
@@ -359,3 +360,24 @@ coldstart, 12 delvto sensitivity runs and numpy draws.
        is 1.34, not below 1.05, so no corner of that kind could be made, and
        ``test_the_largest_ratio_at_tt_is_below_1_05`` stays in as a listed miss
        (own:lvf:small-ratio).
+
+Findings after the build
+------------------------
+
+These were found in the built libraries, after the four reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R22
+     - major
+     - clkinv_8 at hotidle missed 5 % or 2 ps between grid points near zero delay.
+     - Rounds to the bound, checking every cut near zero.
+     - tests/test_grid.py and ``python -m warmvt between``, where one point stays
+       listed.

@@ -33,7 +33,8 @@ cells and runs the project's checks. You can run the steps one at a time:
      - the libraries again from the records, without a simulation
    * - ``python -m warmvt checks``
      - ``arcs``, ``readback``, ``limits``, ``energy``, ``capacitance``, ``unseen``,
-       ``paths``, ``lvf``, ``bodycurrent``, ``bodyhand`` and ``mapping`` on build/lib/ci; a failing check that signoff/pending
+       ``between``, ``paths``, ``lvf``, ``bodycurrent``, ``bodyhand`` and ``mapping`` on
+       build/lib/ci; a failing check that signoff/pending
        names is reported as a listed miss, and a failing check's report goes to
        build/report rather than over the one in reports/
    * - ``python -m warmvt devices``
@@ -149,7 +150,26 @@ the smallest input capacitance of the library, or a thousandth of its top, which
 is smaller. Eight points on a log scale make the first grid. A check point in the
 middle of every interval, at three cuts across the other axis, is simulated with it.
 Where linear interpolation misses such a point by more than 1 % (or 0.5 ps), the
-point joins the index, and this repeats for two rounds.
+point joins the index, and this is done for two rounds. Up to four more rounds then
+add a point only where a check misses the specification's bound of 5 % or 2 ps,
+whichever is larger. Every round checks the intervals either side of each point it
+adds. Where a delay is negative at either end of an interval, or crosses zero in it,
+the middle of that interval is checked at every cut across the other axis, because
+near zero 5 % of the delay is a small time. The points of the last round are run with
+their checks, and a check that still misses the bound is kept in the cell's record
+(``index_misses``) and printed by the build. Each such table needs a row
+``own:index:CELL/PIN/TABLE/CORNER`` in signoff/pending, or the build exits with an
+error once its libraries are written. A cell
+that its library leaves out gets the first two rounds alone. A round of fewer than
+eight sessions has them cut by slew rows, so that the late rounds, which refine only a
+few cells, keep the cores busy.
+
+Linear interpolation still misses near a zero crossing where the delay bends. At
+hotidle, clkinv_8's rising output crosses zero between the slews 23.72 and 27.22 us
+at 14.07 fF, and the table is 1.01 ns off at 23.95 us against a bound of 0.215 ns
+(own:between in signoff/pending). ``python -m warmvt between`` runs the points where a
+table was seen to miss against direct ngspice in every CI run and writes
+reports/between.md.
 
 max_transition is the top of the slew index. max_capacitance is the least load at
 which any row of any of the cell's transition tables reaches max_transition, found
@@ -275,6 +295,10 @@ Checks
      - 8 fixed-seed points a cell, arc and corner, strictly inside grid cells and in
        the last interval of each axis, against direct ngspice
      - 5 % or 2 ps, whichever is larger
+   * - reported points
+     - each point where a table was seen to miss between grid values, in a session of
+       its own, against direct ngspice (``python -m warmvt between``)
+     - 5 % or 2 ps, a miss standing only where an own:between row lists it
    * - timed paths
      - clkinv_8, buf_1, nand3_2, an enabled ebufn_4 and clkinv_8 timed by OpenSTA
        (tcl/path.tcl) against ngspice on the extracted chain, from the first slew of

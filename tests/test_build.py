@@ -284,7 +284,7 @@ def test_an_unwritable_record_or_run_folder_stops_the_build_before_the_first_dec
 
 def fake_characterise(runs, change=None):
     """nominal.characterise that writes each cell's case record at nearvt, passed through change."""
-    def characterise(cells, corner_names, out, kept=None):
+    def characterise(cells, corner_names, out, kept=None, left_out=frozenset()):
         runs.append((list(cells), list(corner_names), Path(out)))
         failures = []
         for corner in corner_names:
@@ -422,3 +422,21 @@ def test_samples_follow_their_nominal_record(inside, monkeypatch):
     print(f"new figures: samples {'kept' if samples.exists() else 'removed'}, moments library "
           f"{'kept' if moments.exists() else 'removed'}")
     assert not samples.exists() and not moments.exists() and "ocv_" not in library.read_text()
+
+
+@pytest.mark.parametrize("listed", [True, False])
+def test_a_cell_its_row_leaves_out_is_refined_to_the_aim_alone(inside, monkeypatch, listed):
+    pending = inside / "signoff" / "pending"
+    if listed:
+        pending.write_text(pending.read_text()
+                           + "warmvt:liberty:sky130_fd_sc_hd__clkinv_8/nearvt/present  left out for this test\n")
+    seen = []
+
+    def characterise(cells, corner_names, out, kept=None, left_out=frozenset()):
+        seen.append(set(left_out))
+        return {}, []
+
+    monkeypatch.setattr(nominal, "characterise", characterise)
+    cli.characterise(["clkinv_8", "buf_1"], ["nearvt"], "build/lib/mine")
+    print(f"listed {listed}: left out {seen}")
+    assert seen == [{("clkinv_8", "nearvt")} if listed else set()]

@@ -198,7 +198,7 @@ def test_refine_adds_the_failing_interval_only():
     results = {}
     for slew in slews:
         for load in loads:
-            results[(side, slew, load)] = {"delay": slew + 1e3 * load, "transition": slew}
+            results[(side, slew, load)] = {"delay": slew + 1e3 * load, "transition": slew, "out_edge": "fall"}
     # a bend in the second slew interval, linear elsewhere
     bent, straight = math.sqrt(2e-10 * 4e-10), math.sqrt(1e-10 * 2e-10)
     for load in loads:
@@ -221,7 +221,7 @@ def test_refine_judges_the_slower_side_state(order):
         factor = 1.0 if index == 0 else 2.0
         for slew in slews + [mid]:
             for load in loads:
-                results[(side, slew, load)] = {"delay": factor * slew, "transition": slew}
+                results[(side, slew, load)] = {"delay": factor * slew, "transition": slew, "out_edge": "fall"}
     # only the slower state bends at the midpoint
     results[(sides[1], mid, loads[0])]["delay"] *= 1.5
     ordered = tuple(sides[index] for index in order)
@@ -393,6 +393,37 @@ def test_round_starts_the_longest_session_first(monkeypatch, order):
 
     monkeypatch.setattr(nominal, "sessions", fake_sessions)
     monkeypatch.setattr(nominal.runner, "run", fake_run)
+    monkeypatch.setattr(nominal, "SESSION_PARTS", 1)
     key = ("clkinv_8", TT)
     failures = nominal._run_round({key: points}, {key: {}}, {key: ([1e-10], [1e-15])}, {}, {}, set(), 1)
     assert failures == [] and seen == [made[1], made[2], made[0]]
+
+
+# a round of few sessions is cut by slew rows
+
+def test_split_sessions_keeps_rows_whole_and_every_point_once():
+    slews, loads = [1e-10, 2e-10, 4e-10, 8e-10, 1.6e-9], [1e-15, 2e-15, 4e-15]
+    points = [(slew, load) for slew in slews for load in loads]
+    step = (4e-10, 2e-15)
+    made = [arc.Session("clkinv_8", TT, "A", "rise", ((),), 1e-9, points, step_check=step,
+                        quick=frozenset(points[-3:])),
+            arc.Session("clkinv_8", TT, "A", "fall", ((),), 1e-9, points[:3])]
+    parts = nominal.split_sessions(made, 4)
+    print([(part.edge, sorted({slew for slew, _ in part.points}), part.step_check) for part in parts])
+    assert len(parts) == 4
+    for edge, session in (("rise", made[0]), ("fall", made[1])):
+        mine = [part for part in parts if part.edge == edge]
+        assert sorted(point for part in mine for point in part.points) == sorted(session.points)
+        for part in mine:
+            for slew in {slew for slew, _ in part.points}:
+                assert [point for point in part.points if point[0] == slew] == \
+                    [point for point in session.points if point[0] == slew]
+    assert [part.step_check for part in parts if part.step_check] == [step]
+    assert all(part.step_check in part.points for part in parts if part.step_check)
+    assert all(part.quick == made[0].quick for part in parts if part.edge == "rise")
+
+
+def test_split_sessions_stops_when_every_session_is_one_row():
+    made = [arc.Session("clkinv_8", TT, "A", edge, ((),), 1e-9, [(1e-10, 1e-15), (1e-10, 2e-15)])
+            for edge in ("rise", "fall")]
+    assert nominal.split_sessions(made, 8) == made

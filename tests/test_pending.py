@@ -160,7 +160,7 @@ def test_a_comment_or_wildcard_row_deletes_no_library(tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "check_netlists", lambda cells: None)
     runs = []
 
-    def characterise(cells, corner_names, out, kept=None):
+    def characterise(cells, corner_names, out, kept=None, left_out=frozenset()):
         runs.append(list(corner_names))
         for corner in corner_names:
             (out / corner).mkdir(parents=True, exist_ok=True)

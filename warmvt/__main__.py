@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 from warmvt import corners as corner_table
-from warmvt import kit, lock, options, pending, runner
+from warmvt import files, kit, lock, options, pending, runner
 
 CI_CELLS = ["clkinv_8", "buf_1", "nand3_2", "ebufn_4"]
 LIB_CI = Path("build/lib/ci")
@@ -25,7 +25,8 @@ def _expected():
     """Errors that end in one line; anything else is a fault of warmvt and keeps its traceback."""
     from warmvt import corners, kit, lock, pending
     from warmvt.cells import arc, body, distribution, extract, function, montecarlo, screen
-    from warmvt.checks import bodycurrent, bodyhand, capacitance, handcheck, lvf, mapping, paths, seedrerun, unseen
+    from warmvt.checks import (between, bodycurrent, bodyhand, capacitance, handcheck, lvf, mapping, paths,
+                               seedrerun, unseen)
     from warmvt.delay import inverter, playback, ramp_ode
     from warmvt.device import fit, gamma, lut, mismatch, sweep
     from warmvt.liberty import header, ocv, read, table, write
@@ -41,7 +42,7 @@ def _expected():
             playback.PlaybackError, capacitance.CapacitanceError, mismatch.MismatchError,
             montecarlo.MonteCarloError, distribution.DistributionError, ocv.OcvError, lvf.LvfError,
             handcheck.HandCheckError, seedrerun.SeedRerunError, body.BodyError, bodycurrent.BodyCurrentError,
-            bodyhand.BodyHandError, kit_report.KitReportError)
+            bodyhand.BodyHandError, kit_report.KitReportError, between.BetweenError)
 
 
 def _cells(text):
@@ -159,7 +160,9 @@ def characterise(cells, corner_names, out_dir=LIB_CI):
 def _characterise(cells, corner_names, out_dir, members, records_root, staging, kept):
     from warmvt.cells import nominal
 
-    records, failures = nominal.characterise(cells, corner_names, staging, kept)
+    left_out = {(cell, corner) for cell in cells for corner in corner_names
+                if pending.leaves_out(pending.cell_key(kit.full_name(cell), corner, out_dir))}
+    records, failures = nominal.characterise(cells, corner_names, staging, kept, left_out)
     failures_path = records_root / "failures.json"
     failures_path.parent.mkdir(parents=True, exist_ok=True)
     failures_path.write_text(json.dumps([{"stage": stage, "part": part, "error": message}
@@ -179,14 +182,40 @@ def _characterise(cells, corner_names, out_dir, members, records_root, staging, 
     for key, message in unlisted:
         print(f"warmvt: failed run with no row in signoff/pending: {key}: {message}", file=sys.stderr)
 
-    # write the libraries whose corner passed
+    # a between-point check that still misses the bound once the rounds are spent needs its row
     status = 1 if unlisted else 0
+    status |= index_misses(records, out_dir)
+
+    # write the libraries whose corner passed
     for corner in corner_names:
         if corner in failed_corners:
             print(f"warmvt: {corner} had a failed run, so {out_dir / (corner + '.lib')} is kept as it was",
                   file=sys.stderr)
             continue
         status |= write_library(corner, members, records_root, out_dir, fresh=cells, staging=staging)
+    return status
+
+
+def index_misses(records, out_dir):
+    """Print each table's worst between-point miss; 1 where one has no row and its cell is kept."""
+    status = 0
+    for (cell, corner), path in sorted(records.items()):
+        worst = {}
+        for miss in files.read_json(path, UsageError).get("index_misses", []):
+            worst.setdefault(pending.index_key(kit.full_name(cell), miss, corner), miss)
+        left_out = pending.leaves_out(pending.cell_key(kit.full_name(cell), corner, out_dir))
+        for key, miss in worst.items():
+            figures = (f"{miss['miss_s'] / miss['bound_s']:.2f} times the bound at {miss['slew_s']:.4g} s, "
+                       f"{miss['load_f']:.4g} F")
+            row = pending.covers(key)
+            if left_out:
+                outcome = f", its cell left out by {left_out[0]}"
+            elif row:
+                outcome = f", listed by {row[0]}"
+            else:
+                outcome = ", with no row in signoff/pending"
+                status = 1
+            print(f"warmvt: between-point miss {key}, {figures}{outcome}", file=sys.stderr)
     return status
 
 
@@ -342,8 +371,8 @@ def build(cells, corner_names, out_dir):
 
 # a failing check that the list names is a listed miss and does not stop the run
 CHECKS = (("arcs", None), ("readback", None), ("limits", None), ("energy", None), ("capacitance", None),
-          ("unseen", None), ("paths", None), ("lvf", None), ("bodycurrent", None), ("bodyhand", None),
-          ("mapping", "own:mapping:ci-libraries"))
+          ("unseen", None), ("between", None), ("paths", None), ("lvf", None), ("bodycurrent", None),
+          ("bodyhand", None), ("mapping", "own:mapping:ci-libraries"))
 
 
 def devices(args):
@@ -418,6 +447,7 @@ def parser():
         command.add_argument("--out", default=str(LIB_CI),
                              help="library folder (default %(default)s, which holds the CI sample)")
     for name, text in (("unseen", "unseen-point gate"), ("paths", "timed-path gate"),
+                       ("between", "reported points between grid values against direct ngspice"),
                        ("mapping", "Yosys mapping check"),
                        ("arcs", "written arcs against the cells' functions"),
                        ("readback", "written libraries against their records"),
@@ -458,11 +488,11 @@ def parser():
 
 
 # commands that hand their other arguments on to a parser of their own
-PASSED_ON = ("extract", "screen", "unseen", "paths", "mapping", "arcs", "readback", "limits", "energy",
-             "capacitance", "lvf", "handcheck", "seedrerun", "bodycurrent", "kit")
+PASSED_ON = ("extract", "screen", "unseen", "between", "paths", "mapping", "arcs", "readback", "limits",
+             "energy", "capacitance", "lvf", "handcheck", "seedrerun", "bodycurrent", "kit")
 
 # commands that write under build/ hold its lock
-LOCKED = ("extract", "screen", "characterise", "liberty", "build", "unseen", "paths", "mapping",
+LOCKED = ("extract", "screen", "characterise", "liberty", "build", "unseen", "between", "paths", "mapping",
           "energy", "capacitance", "lvf", "checks", "devices", "fit", "gamma", "inverter", "playback", "sigmas",
           "montecarlo", "handcheck", "seedrerun", "bodycurrent", "bodyhand", "kit")
 
@@ -500,7 +530,8 @@ def main(argv=None):
         return liberty(cells, corner_names, args.out)
     if args.command == "build":
         return build(cells, corner_names, args.out)
-    if args.command in ("unseen", "paths", "mapping", "arcs", "readback", "limits", "energy", "capacitance", "lvf",
+    if args.command in ("unseen", "between", "paths", "mapping", "arcs", "readback", "limits", "energy",
+                        "capacitance", "lvf",
                         "handcheck", "seedrerun", "bodycurrent"):
         import importlib
         return importlib.import_module(f"warmvt.checks.{args.command}").main(rest)

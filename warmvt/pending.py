@@ -110,6 +110,14 @@ def cell_key(cell, corner, folder=None):
     return f"{_config(folder)}:liberty:{cell}/{corner}/present"
 
 
+def index_key(cell, miss, corner):
+    """The row that lists a between-point check still missing the bound once the rounds are spent."""
+    arc = miss["related_pin"]
+    if miss["timing_type"] != "combinational":
+        arc += f"/{miss['timing_type']}"
+    return f"own:index:{cell}/{arc}/{miss['table']}/{corner}"
+
+
 def corner_key(corner, folder=None):
     """The row that leaves a corner's library out, named as cell_key names it."""
     return f"{_config(folder)}:liberty:{corner}/present"

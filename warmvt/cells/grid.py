@@ -12,8 +12,11 @@ from warmvt.liberty import table as table_lookup
 from warmvt.spice import measure
 
 GRID_POINTS = 8
-REFINE_ROUNDS = 2
+REFINE_ROUNDS = 2              # rounds that add a point where a check misses REFINE_LIMIT
+BOUND_ROUNDS = 4               # further rounds that add one only where a check misses the bound
 REFINE_LIMIT = 0.01            # between-point error that adds a point
+ARC_ERROR_PCT = 5.0            # the specification's bound off the grid
+ARC_ERROR_S = 2e-12            # or this, whichever is larger
 LOAD_SPAN = 1000.0             # largest over smallest load, at most
 FIRST_SLEW_AIM = 0.45          # aim a little lower, since a faster input also speeds the output
 FIRST_SLEW_TRIES = 4
@@ -137,6 +140,21 @@ def interpolation_error(measured, predicted, floor=0.5e-12):
     return abs(predicted - measured) / max(abs(measured), floor / REFINE_LIMIT)
 
 
+def misses_aim(measured, predicted):
+    """A miss of REFINE_LIMIT, which adds a point in the first rounds."""
+    return interpolation_error(measured, predicted) > REFINE_LIMIT
+
+
+def bound(measured):
+    """The specification's bound at a measured figure."""
+    return max(ARC_ERROR_PCT / 100 * abs(measured), ARC_ERROR_S)
+
+
+def misses_bound(measured, predicted):
+    """A miss of the specification's bound, which adds a point in every round."""
+    return abs(predicted - measured) > bound(measured)
+
+
 def _slowest_table(results, sides, slews, loads, key):
     """The delay or transition table of the slowest side state at each point."""
     tables = {name: [[[results[(side, slew, load)][name] for load in loads] for slew in slews]
@@ -151,19 +169,82 @@ def _worst_side(results, sides, slew, load, key):
     return results[(slowest, slew, load)][key]
 
 
-def refine(slews, loads, session_results, checks):
-    """Grid values whose interval failed the between-point test, per axis."""
-    add_slews, add_loads = set(), set()
+def _by_out_edge(session, results, slews, loads):
+    """Side states of a session grouped by the output edge they give, as the tables take them."""
+    groups = {}
+    for side in session.sides:
+        groups.setdefault(results[(side, slews[0], loads[0])]["out_edge"], []).append(side)
+    return groups
+
+
+def compared(slews, loads, session_results, checks):
+    """(session, table name, slew, load, measured, interpolated) of every check in every session."""
     for session, results in session_results:
         keys = ("delay",) if session.timing_type == "three_state_disable" else ("delay", "transition")
-        for key in keys:
-            table = _slowest_table(results, session.sides, slews, loads, key)
-            for slew, load in checks:
-                measured = _worst_side(results, session.sides, slew, load, key)
-                predicted = table_lookup.lookup(slews, loads, table, slew, load)
-                if interpolation_error(measured, predicted) > REFINE_LIMIT:
-                    if slew not in slews:
-                        add_slews.add(slew)
-                    if load not in loads:
-                        add_loads.add(load)
+        for out_edge, sides in _by_out_edge(session, results, slews, loads).items():
+            for key in keys:
+                name = f"cell_{out_edge}" if key == "delay" else f"{out_edge}_transition"
+                table = _slowest_table(results, sides, slews, loads, key)
+                for slew, load in checks:
+                    measured = _worst_side(results, sides, slew, load, key)
+                    predicted = table_lookup.lookup(slews, loads, table, slew, load)
+                    yield session, name, slew, load, measured, predicted
+
+
+def refine(slews, loads, session_results, checks, misses=misses_aim):
+    """Grid values whose interval failed the between-point test, per axis."""
+    add_slews, add_loads = set(), set()
+    for _, _, slew, load, measured, predicted in compared(slews, loads, session_results, checks):
+        if misses(measured, predicted):
+            if slew not in slews:
+                add_slews.add(slew)
+            if load not in loads:
+                add_loads.add(load)
     return sorted(add_slews), sorted(add_loads)
+
+
+def near_zero(first, second):
+    """An interval whose delay is negative at either end, or crosses zero in it."""
+    return min(first, second) <= 0
+
+
+def estimated_delays(slews, loads, new_slews, new_loads, session_results):
+    """Delay tables on a grid not run yet, measured where every side state ran, else interpolated."""
+    tables = []
+    for session, results in session_results:
+        for sides in _by_out_edge(session, results, slews, loads).values():
+            table = _slowest_table(results, sides, slews, loads, "delay")
+            tables.append([[_worst_side(results, sides, slew, load, "delay")
+                            if all((side, slew, load) in results for side in sides)
+                            else table_lookup.lookup(slews, loads, table, slew, load)
+                            for load in new_loads] for slew in new_slews])
+    return tables
+
+
+def near_zero_points(slews, loads, tables):
+    """Midpoints of every near-zero interval of the delay tables, at each cut of the other axis.
+
+    Away from zero three cuts of the other axis find a bend, but near a zero crossing
+    the bound shrinks with the delay, so each cut there is checked.
+    """
+    points = set()
+    slew_mids, load_mids = _midpoints(slews), _midpoints(loads)
+    for table in tables:
+        for i, slew in enumerate(slew_mids):
+            points |= {(slew, load) for j, load in enumerate(loads) if near_zero(table[i][j], table[i + 1][j])}
+        for j, load in enumerate(load_mids):
+            points |= {(slew, load) for i, slew in enumerate(slews) if near_zero(table[i][j], table[i][j + 1])}
+    return sorted(points)
+
+
+def between_misses(slews, loads, session_results, checks):
+    """Checks that miss the specification's bound, worst first, as rows for the record."""
+    rows = []
+    for session, name, slew, load, measured, predicted in compared(slews, loads, session_results, checks):
+        if not misses_bound(measured, predicted):
+            continue
+        rows.append({"related_pin": session.pin, "timing_type": session.timing_type, "table": name,
+                     "slew_s": float(slew), "load_f": float(load), "table_s": float(predicted),
+                     "spice_s": float(measured), "miss_s": float(abs(predicted - measured)),
+                     "bound_s": float(bound(measured))})
+    return sorted(rows, key=lambda row: row["miss_s"] / row["bound_s"], reverse=True)

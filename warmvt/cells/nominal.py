@@ -1,5 +1,6 @@
 """Nominal characterisation"""
 
+import dataclasses
 import json
 import os
 import sys
@@ -12,11 +13,14 @@ from warmvt import corners as corner_table
 from warmvt import kit, runner
 from warmvt.cells import body, function
 from warmvt.cells.arc import CharacterisationError, Session, run_session
-from warmvt.cells.grid import REFINE_ROUNDS, check_points, intervals_around, library_index, refine
+from warmvt.cells.grid import (BOUND_ROUNDS, REFINE_ROUNDS, between_misses, check_points, estimated_delays,
+                               intervals_around, library_index, misses_aim, misses_bound, near_zero_points,
+                               refine)
 from warmvt.cells.probe import cell_probe, corner_probe
 from warmvt.spice import measure
 
 CHAR = Path("build/char")
+SESSION_PARTS = 8              # a round with fewer sessions is cut into this many, by slew rows
 DECK_LOADS = []                # (round, sessions, deck loads) of the last characterise call
 
 
@@ -45,6 +49,30 @@ def session_cost(session):
     return weight * len(session.sides)
 
 
+def split_sessions(sessions_now, parts=None):
+    """Sessions cut in two by their slew rows, the costliest first, until there are parts of them.
+
+    The late rounds run a few cells alone, which would leave most cores idle. The count
+    is fixed rather than taken from the cores, so that a library does not depend on the
+    machine. A row stays whole, since the energy tail takes the row's least load.
+    """
+    parts = parts or SESSION_PARTS
+    result = list(sessions_now)
+    while len(result) < parts:
+        result.sort(key=session_cost, reverse=True)
+        largest = next((session for session in result if len({slew for slew, _ in session.points}) > 1), None)
+        if largest is None:
+            break
+        slews = sorted({slew for slew, _ in largest.points})
+        first = set(slews[:len(slews) // 2])
+        halves = [[point for point in largest.points if (point[0] in first) == keep] for keep in (True, False)]
+        result.remove(largest)
+        for points in halves:
+            step = largest.step_check if largest.step_check in points else ()
+            result.append(dataclasses.replace(largest, points=points, step_check=step))
+    return result
+
+
 def _middle(values):
     return values[len(values) // 2]
 
@@ -64,6 +92,7 @@ def _run_round(work, probes, grids, checks, store, broken, round_number):
         return []
 
     # start the longest sessions first, so that no core waits on one at the end of the round
+    sessions_now = split_sessions(sessions_now)
     sessions_now.sort(key=session_cost, reverse=True)
     results, failed = runner.run(run_session, sessions_now, f"grid{round_number}")
     failures = []
@@ -87,32 +116,84 @@ def _merge(store, session, results):
     store.setdefault(key, {}).update(results)
 
 
-def _refine_grid(key, probe, grids, checks, store, last):
-    """Add grid values where the checks failed; returns the points still to run."""
+def _done(key, probe, store):
+    """Every session of a cell and corner with the results it has so far."""
+    cell, corner_name = key
+    return [(session, store[(cell, corner_name, session.pin, session.edge)])
+            for session in sessions(cell, corner_name, probe, [])]
+
+
+def _refine_grid(key, probe, grids, checks, store, misses):
+    """Add grid values where the checks missed; returns the points still to run.
+
+    The new grid gets checks in the intervals either side of each added value, and at
+    every cut of the other axis where its delay, as far as it is known, lies near zero.
+    """
     cell, corner_name = key
     slews, loads = grids[key]
-    done = [(session, store[(cell, corner_name, session.pin, session.edge)])
-            for session in sessions(cell, corner_name, probe, [])]
-    add_slews, add_loads = refine(slews, loads, done, checks[key])
+    done = _done(key, probe, store)
+    add_slews, add_loads = refine(slews, loads, done, checks[key], misses)
     if not add_slews and not add_loads:
         checks[key] = []
         return []
     # a between-point check ran without energy, so one that lands on the grid runs again
     first = done[0][1]
-    measured = {(slew, load) for (side, slew, load) in (item for item in first if isinstance(item, tuple))
-                if first[(side, slew, load)]["energy"] is not None}
+    run = {item[1:] for item in first if isinstance(item, tuple)}
+    measured = {point for point in run if first[(done[0][0].sides[0], *point)]["energy"] is not None}
     new_slews = sorted(set(slews) | set(add_slews))
     new_loads = sorted(set(loads) | set(add_loads))
     points = [(slew, load) for slew in new_slews for load in new_loads if (slew, load) not in measured]
-    if last:
-        checks[key] = []
-    else:
-        around = (intervals_around(new_slews, add_slews), intervals_around(new_loads, add_loads))
-        checks[key] = [point for point in check_points(new_slews, new_loads, *around) if point not in measured]
+    around = (intervals_around(new_slews, add_slews), intervals_around(new_loads, add_loads))
+    wanted = set(check_points(new_slews, new_loads, *around))
+    wanted |= set(near_zero_points(new_slews, new_loads,
+                                   estimated_delays(slews, loads, new_slews, new_loads, done)))
+    checks[key] = sorted(wanted - run)
     grids[key] = (new_slews, new_loads)
-    print(f"  refine {cell} at {corner_name}: +{len(add_slews)} slews, +{len(add_loads)} loads",
-          file=sys.stderr)
+    print(f"  refine {cell} at {corner_name}: +{len(add_slews)} slews, +{len(add_loads)} loads, "
+          f"{len(checks[key])} checks", file=sys.stderr)
     return points + checks[key]
+
+
+def refine_rounds(grids, probes, store, broken, aim_only=frozenset()):
+    """Run the base grids and refine them; returns (failures, checks that still miss the bound).
+
+    The first REFINE_ROUNDS add a point where a check misses REFINE_LIMIT, the next
+    BOUND_ROUNDS only where one misses the specification's bound, and the points that
+    the last of them adds are run with their checks, which are judged once more. A cell
+    and corner in aim_only, which no library takes, stops after the first rounds.
+    grids changes in place, and store takes every result.
+    """
+    checks = {key: check_points(*grid) for key, grid in grids.items()}
+    work = {key: [(slew, load) for slew in grid[0] for load in grid[1]] + checks[key]
+            for key, grid in grids.items()}
+    failures = []
+    last = REFINE_ROUNDS + BOUND_ROUNDS
+    for round_number in range(last + 1):
+        failures += _run_round(work, probes, grids, checks, store, broken, round_number)
+        if round_number == last:
+            break
+        misses = misses_aim if round_number < REFINE_ROUNDS else misses_bound
+        work = {}
+        for key in grids:
+            if key in broken or (key in aim_only and misses is misses_bound):
+                continue
+            added = _refine_grid(key, probes[key], grids, checks, store, misses)
+            if added:
+                work[key] = added
+        if not work:
+            break
+
+    # checks that still miss the bound once the rounds are spent
+    index_misses = {}
+    for key in grids:
+        if key not in broken and checks.get(key):
+            index_misses[key] = between_misses(*grids[key], _done(key, probes[key], store), checks[key])
+        for row in index_misses.get(key, []):
+            print(f"  between-point miss of {key[0]} at {key[1]}: {row['related_pin']} {row['table']} at "
+                  f"{row['slew_s']:.4g} s, {row['load_f']:.4g} F, table {row['table_s']:.4g} s against "
+                  f"{row['spice_s']:.4g} s, {row['miss_s'] / row['bound_s']:.2f} times the bound",
+                  file=sys.stderr)
+    return failures, index_misses
 
 
 # assembly
@@ -213,11 +294,13 @@ def max_capacitance(loads, tables, max_transition):
 
 # characterise
 
-def characterise(cells, corner_names, out=CHAR / "ci", kept=None):
+def characterise(cells, corner_names, out=CHAR / "ci", kept=None, left_out=frozenset()):
     """Probe, run and refine every cell at every corner; returns (records, failures).
 
     Records go to out/CORNER/CELL.json. kept maps a corner to the records of the
     library's other cells, which set its index together with the cells made here.
+    left_out holds the (cell, corner) pairs that no library takes, which are refined
+    to REFINE_LIMIT alone.
     """
     started = time.time()
     failures = []
@@ -246,24 +329,9 @@ def characterise(cells, corner_names, out=CHAR / "ci", kept=None):
         corner_table.by_name(key[1]))}
 
     # base grid with its between-point checks, then refinement rounds
-    checks = {key: check_points(*grid) for key, grid in grids.items()}
-    work = {key: [(slew, load) for slew in grid[0] for load in grid[1]] + checks[key]
-            for key, grid in grids.items()}
     store, broken = {}, set()
-    for round_number in range(REFINE_ROUNDS + 1):
-        failures += _run_round(work, probes, grids, checks, store, broken, round_number)
-        if round_number == REFINE_ROUNDS:
-            break
-        work = {}
-        for key in grids:
-            if key in broken:
-                continue
-            added = _refine_grid(key, probes[key], grids, checks, store,
-                                 last=round_number + 1 == REFINE_ROUNDS)
-            if added:
-                work[key] = added
-        if not work:
-            break
+    failed, index_misses = refine_rounds(grids, probes, store, broken, left_out)
+    failures += failed
 
     # body currents, and the forward-bias gate
     bodies, failed = body_currents({key: grids[key] for key in grids if key not in broken}, probes, zero_states)
@@ -278,6 +346,7 @@ def characterise(cells, corner_names, out=CHAR / "ci", kept=None):
         cell, corner_name = key
         record = assemble(cell, corner_name, probes[key], slews, loads, store, fo4[corner_name])
         record["body_current"] = bodies[key]
+        record["index_misses"] = index_misses.get(key, [])
         path = Path(out) / corner_name / f"{kit.full_name(cell)}.json"
         write_record(path, record)
         records[key] = path

@@ -9,7 +9,7 @@ import numpy as np
 
 from warmvt import corners as corner_table
 from warmvt import kit, options, pending, runner
-from warmvt.cells import function, nominal
+from warmvt.cells import function, grid, nominal
 from warmvt.cells.arc import DISABLE_SHARE, Session, run_session
 from warmvt.cells.probe import PULL_SHARE, pin_drive
 from warmvt.liberty import header as liberty_header
@@ -18,8 +18,8 @@ from warmvt.report import histograms, provenance
 
 POINTS = 8
 SEED = 20261220
-LIMIT_PCT = 5.0                # the specification's arc_error_pct
-LIMIT_S = 2e-12                # and arc_error_ps, whichever is larger
+LIMIT_PCT = grid.ARC_ERROR_PCT  # the specification's arc_error_pct
+LIMIT_S = grid.ARC_ERROR_S      # and arc_error_ps, whichever is larger
 REPORT = Path("reports/unseen.md")
 PICTURES = Path("build/report/unseen")
 RESULT = Path("build/checks/unseen.json")

@@ -39,7 +39,9 @@ The device kit has commands of its own, each writing one report under reports/:
 
 The steps can also be run one at a time with `python3 -m warmvt extract`, `screen`,
 `characterise`, `liberty`, `checks` (which runs `arcs`, `readback`, `limits`, `energy`,
-`capacitance`, `unseen`, `paths`, `lvf`, `bodycurrent`, `bodyhand` and `mapping`) and `pending`.
+`capacitance`, `unseen`, `between`, `paths`, `lvf`, `bodycurrent`, `bodyhand` and
+`mapping`) and `pending`. `between` runs the points where a table was seen to miss
+between grid values against direct ngspice and writes reports/between.md.
 `bodycurrent` writes reports/body_current.md from the records and refuses a
 forward-biased corner whose body current nears junction turn-on. `characterise --cells buf_1`
 remakes buf_1 in the CI libraries and keeps clkinv_8 from its record. Any other set of
