@@ -381,3 +381,8 @@ These were found in the built libraries, after the four reviews.
      - Rounds to the bound, checking every cut near zero.
      - tests/test_grid.py and ``python -m warmvt between``, where one point stays
        listed.
+   * - R23
+     - minor
+     - Both folders' libraries of a corner shared one name, so OpenSTA warned.
+     - Each folder names its own.
+     - tests/test_library_names.py

@@ -67,6 +67,22 @@ from their records, whose figures also bound the new index. Any other set of cel
 needs a folder of its own, as a22oi_1 and mux2i_1 have in build/lib/cells (``make
 cells``).
 
+Each folder's libraries carry a name of their own, so that a design with cells of two
+folders can read both files of a corner into one OpenSTA run:
+
+======================================================  ==========================================
+file                                                    library name
+======================================================  ==========================================
+build/lib/ci/CORNER.lib, build/lib/ci/CORNER.moments.lib  warmvt_ci_sky130_fd_sc_hd__CORNER
+build/lib/cells/CORNER.lib                              warmvt_cells_sky130_fd_sc_hd__CORNER
+build/lib/kit/ss_n40C_1v28.lib                          warmvt_kit_sky130_fd_sc_hd__ss_n40C_1v28
+======================================================  ==========================================
+
+A folder elsewhere gives its files the name warmvt_FOLDER_sky130_fd_sc_hd__CORNER,
+with FOLDER its own name and any character other than a letter or digit made an
+underscore. A moments library keeps the name of its twin, because it is read instead
+of that twin, never beside it.
+
 A build checks its cell and corner names and parses every netlist before the first
 simulation, and stops with one line where one is wrong. Records and libraries are
 written to a temporary file and renamed, and a corner's library is only replaced

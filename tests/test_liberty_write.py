@@ -165,7 +165,7 @@ def test_every_timing_group_is_complete(library):
 # library header
 
 def test_library_header(written, library, units):
-    assert library.name == "warmvt_sky130_fd_sc_hd__nearvt"
+    assert library.name == f"warmvt_{written.parent.name}_sky130_fd_sc_hd__nearvt"
     assert header.from_group(library.group, written.name) == \
         header.Header(written.name, units.units, units.thresholds, units.slew_derate)
     assert library.attributes["delay_model"] == "table_lookup"

@@ -46,6 +46,13 @@ def written(tmp_path_factory):
     return target, write.moments_library(target), record, json.loads(sampled[paths[-1]].read_text())
 
 
+def test_the_moments_library_keeps_the_name_of_its_twin(written):
+    library, moments, _, _ = written
+    name = read.read(library).name
+    print(f"{library.name} and {moments.name}: {name}")
+    assert read.read(moments).name == name == f"warmvt_{library.parent.name}_sky130_fd_sc_hd__nearvt"
+
+
 def _table(library, kind, sigma_type=None, pin="A", edge_cell=NAND3):
     cell = read.read(library).cells[edge_cell]
     timing = [group for group in cell.pins["Y"].timing if group.related_pin == pin and not group.when]

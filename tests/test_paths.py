@@ -9,7 +9,7 @@ from warmvt import corners, kit
 from warmvt.cells import extract, function
 from warmvt.checks import paths
 from warmvt.liberty import header as liberty_header
-from warmvt.liberty import read, table
+from warmvt.liberty import read, table, write
 from warmvt.spice.ngspice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -416,11 +416,23 @@ def test_corner_whose_library_leaves_out_a_chain_cell_is_not_timed(tmp_path, mon
 # libraries read before the first run, and a failing report kept out of reports/
 
 def chain_libraries(folder, corners=("tt_025C_1v80", "nearvt")):
-    """The four-cell test library under each corner's name."""
+    """The four-cell test library under the name that the writer gives each corner in the folder."""
     folder.mkdir(parents=True, exist_ok=True)
     for corner in corners:
-        (folder / f"{corner}.lib").write_text(CHAIN_LIBRARY.read_text().replace("paths_chain", corner))
+        path = folder / f"{corner}.lib"
+        path.write_text(CHAIN_LIBRARY.read_text().replace("warmvt_sky130_fd_sc_hd__paths_chain",
+                                                          write.library_name(path, corner)))
     return folder
+
+
+def test_a_library_whose_name_is_not_its_folders_fails(tmp_path):
+    folder = chain_libraries(tmp_path / "lib", ("nearvt",))
+    moved = tmp_path / "other" / "nearvt.lib"
+    moved.parent.mkdir()
+    (folder / "nearvt.lib").rename(moved)
+    with pytest.raises(paths.PathError, match="warmvt_other_sky130_fd_sc_hd__nearvt") as error:
+        paths.plan("nearvt", moved, paths.CHAIN)
+    print(error.value)
 
 
 def no_runs(function, tasks, name):

@@ -15,7 +15,7 @@ from warmvt import kit, options, runner
 from warmvt.cells import function
 from warmvt.cells.arc import RAMP_PIECES, ramp_points
 from warmvt.liberty import header as liberty_header
-from warmvt.liberty import read
+from warmvt.liberty import read, write
 from warmvt.report import provenance
 from warmvt.spice import deck, measure
 from warmvt.spice.ngspice import instance
@@ -461,7 +461,7 @@ def plan(corner_name, liberty, chain):
     if not liberty.is_file():
         raise PathError(f"{liberty}: no such Liberty file")
     library = read.read(liberty)
-    expected = f"warmvt_{kit.LIBRARY}__{corner.name}"
+    expected = write.library_name(liberty, corner.name)
     if library.name != expected:
         raise PathError(f"{liberty}: library {library.name!r} is not {expected!r}")
     header = liberty_header.read_header(liberty)

@@ -112,9 +112,9 @@ def add(groups, label, items, duplicates):
     groups[label] = items
 
 
-def expected_library(corner):
+def expected_library(corner, library):
     items = {
-        "name": f"warmvt_{kit.LIBRARY}__{corner['name']}",
+        "name": write.library_name(library, corner["name"]),
         "nom_voltage": printed(corner["vdd"]),
         "nom_temperature": printed(corner["temp"]),
         "default_operating_conditions": corner["name"],
@@ -387,7 +387,7 @@ def check(library, records=None, notes=None):
         if data["corner"] != first["corner"]:
             messages.append(f"{data['_source']}: corner record differs from {first['_source']}")
     found, found_twice = found_library(parsed)
-    expected = expected_library(first["corner"])
+    expected = expected_library(first["corner"], library)
     messages += [f"{library}: {label}: given twice in the library" for label in found_twice]
     messages += group_differences(str(library), found, expected)
 

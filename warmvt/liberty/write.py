@@ -386,8 +386,20 @@ def lvf_comments(form, cells, sampled):
     return lines
 
 
-def library_text(corner_name, cells, header, header_path, form=ocv.SIGMA, sampled=None):
-    """One corner's library in one form; sampled maps full cell names to their Monte Carlo."""
+def library_name(out_path, corner_name):
+    """Liberty's name of a corner's library, which carries the name of its folder as well.
+
+    A design may read the libraries of two folders at one corner together, and OpenSTA
+    warns of a second library of a name it holds already.
+    """
+    folder = re.sub(r"[^A-Za-z0-9]+", "_", Path(out_path).resolve().parent.name).strip("_")
+    if not folder:
+        raise WriteError(f"{out_path}: its folder's name gives no library name")
+    return f"warmvt_{folder}_{kit.LIBRARY}__{corner_name}"
+
+
+def library_text(corner_name, cells, header, header_path, form, sampled, name):
+    """One corner's library in one form, named name; sampled maps full cell names to their Monte Carlo."""
     sampled = sampled or {}
     corner = cells[0]["corner"]
     for data in cells:
@@ -415,7 +427,7 @@ def library_text(corner_name, cells, header, header_path, form=ocv.SIGMA, sample
     lines += lvf_comments(form, cells, sampled)
 
     # write library attributes
-    lines += [f'library ("warmvt_{kit.LIBRARY}__{corner_name}") {{',
+    lines += [f'library ("{name}") {{',
               "  delay_model : table_lookup;"]
     lines += [f"  {unit.liberty()}" for unit in header.units.values()]
     lines += [f"  {attribute} : {number(value)};" for attribute, value in header.thresholds.items()]
@@ -493,9 +505,11 @@ def write(corner_name, json_paths, out_path, header_path=None, sources=None, mon
     # make every text before any file is touched
     out_path = Path(out_path)
     moments_path = moments_library(out_path)
-    texts = [(out_path, library_text(corner_name, cells, header, header_path, ocv.SIGMA, sampled))]
+    name = library_name(out_path, corner_name)
+    texts = [(out_path, library_text(corner_name, cells, header, header_path, ocv.SIGMA, sampled, name))]
     if sampled:
-        texts.append((moments_path, library_text(corner_name, cells, header, header_path, ocv.MOMENTS, sampled)))
+        texts.append((moments_path, library_text(corner_name, cells, header, header_path, ocv.MOMENTS,
+                                                 sampled, name)))
     out_path.parent.mkdir(parents=True, exist_ok=True)
 
     # rename over the old libraries only once every text is on disk

@@ -6,6 +6,18 @@ layouts with Magic, runs the cells in ngspice with their body pins driven, and w
 one Liberty library per use case under build/lib. The use cases are the corners of
 signoff/warmvt.limits.toml, a locked copy of the specification.
 
+Each folder's libraries carry a name of their own, so that both files of a corner can
+be read into one OpenSTA run:
+
+| file | library name |
+|---|---|
+| build/lib/ci/CORNER.lib and CORNER.moments.lib | warmvt_ci_sky130_fd_sc_hd__CORNER |
+| build/lib/cells/CORNER.lib | warmvt_cells_sky130_fd_sc_hd__CORNER |
+| build/lib/kit/ss_n40C_1v28.lib | warmvt_kit_sky130_fd_sc_hd__ss_n40C_1v28 |
+
+A folder elsewhere names its files warmvt_FOLDER_sky130_fd_sc_hd__CORNER, after its own
+name.
+
 ## Commands
 
 | command | what it does |
