@@ -96,16 +96,20 @@ Corners and bias
 Each corner drives VPB = vdd - fbbp and VNB = fbbn, so a positive value is forward
 bias. The library is made at the corner's vdd, the lowest supply of the use case.
 
-============  =======  ========  ==============  =========================
-corner        vdd (V)  temp (C)  fbbp, fbbn (V)  models' temperature range
-============  =======  ========  ==============  =========================
-tt_025C_1v80  1.80     25        0, 0            inside
-ss_n40C_1v28  1.28     -40       0, 0            inside (library left out)
-nearvt        0.50     25        0, 0            inside
-subvt         0.35     25        0, 0            inside
-coldstart     0.55     -40       0.10, 0.10      inside
-hotidle       0.40     125       -0.30, -0.30    extrapolation
-============  =======  ========  ==============  =========================
+============  =======  =======  ========  ==============  =========================
+corner        process  vdd (V)  temp (C)  fbbp, fbbn (V)  models' temperature range
+============  =======  =======  ========  ==============  =========================
+tt_025C_1v80  tt       1.80     25        0, 0            inside
+ss_n40C_1v28  ss       1.28     -40       0, 0            inside (library left out)
+nearvt        tt       0.50     25        0, 0            inside
+subvt         tt       0.35     25        0, 0            inside
+coldstart     tt       0.55     -40       0.10, 0.10      inside
+hotidle       tt       0.40     125       -0.30, -0.30    extrapolation
+============  =======  =======  ========  ==============  =========================
+
+Every use-case library is made with the kit's typical models, and its ocv tables hold
+local mismatch only, so global process is in no library and needs a margin of your
+own.
 
 Thresholds are the header's percentages applied to that vdd: 50 % for delays, and
 20 % to 80 % for transitions with a derate of 1.0, so a straight input ramp lasts the
@@ -252,10 +256,12 @@ nearvt with the fastest input and the smallest load, gave VPWR taking back a net
 input falls and is added to rise_power, so the energy of a full cycle is positive.
 
 A side state that sensitises an arc is picked point by point. Every timing group is
-written without a ``when``, so each entry of a delay or transition table is the
-slowest of the side states at that slew and load. For a non_unate arc such as S of
-mux2i_1, each output edge is the slower of the S edges and data states that produce
-it.
+written without a ``when``, so each delay entry is the slowest of the side states at
+that slew and load, and the transition entry is that side state's own. Another side
+state's edge can therefore be slower, as on S of mux2i_1 and on the data pins of
+a22oi_1 and mux2i_1, and the transition tables are no bound on a cell's edge. For a
+non_unate arc such as S of mux2i_1, each output edge is the slower of the S edges and
+data states that produce it.
 
 Three-state outputs
 ~~~~~~~~~~~~~~~~~~~

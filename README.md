@@ -3,8 +3,12 @@
 warmvt characterises sky130 hd standard cells at supplies near and below threshold,
 from -40 to 125 C, with forward and reverse bias on VPB and VNB. It extracts the kit's
 layouts with Magic, runs the cells in ngspice with their body pins driven, and writes
-one Liberty library per use case under build/lib. The use cases are the corners of
-signoff/warmvt.limits.toml, a locked copy of the specification.
+Liberty libraries under build/lib. The use cases are the corners of
+signoff/warmvt.limits.toml, a locked copy of the specification. At each use case the
+CI sample is written to build/lib/ci/CORNER.lib (with coldstart.moments.lib beside it
+at coldstart), and a22oi_1 and mux2i_1 to build/lib/cells/CORNER.lib, so a design with
+cells of both reads both files. One library per use case comes with the release
+libraries (unbuilt:release:libraries).
 
 Each folder's libraries carry a name of their own, so that both files of a corner can
 be read into one OpenSTA run:
