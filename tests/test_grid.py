@@ -237,3 +237,26 @@ def test_a_garbled_record_fails_in_one_line(tmp_path):
     record.write_text('{"index_misses": [')
     with pytest.raises(command.UsageError, match="clkinv_8.json"):
         command.index_misses({("clkinv_8", HOT): record}, tmp_path)
+
+
+def test_a_crossing_is_checked_at_every_cut_even_where_no_point_is_added(monkeypatch):
+    # a plane, which bilinear interpolation meets exactly, falling through zero with the slew
+    def delay(slew, load):
+        return 300e-9 + 20e-9 * load / 1e-15 - 30e-9 * slew / 1e-6
+
+    rounds = []
+    _fake_rounds(monkeypatch, delay, rounds)
+    key = ("clkinv_8", HOT)
+    slews = list(np.geomspace(0.1e-6, 27e-6, grid.GRID_POINTS))
+    loads = list(np.geomspace(0.5e-15, 30e-15, grid.GRID_POINTS))
+    grids = {key: (list(slews), list(loads))}
+    store = {}
+    failures, misses = nominal.refine_rounds(grids, {key: {"slowest_s": 1e-5}}, store, set())
+    results = nominal._done(key, {"slowest_s": 1e-5}, store)[0][1]
+    run = {item[1:] for item in results if isinstance(item, tuple)}
+    thirds = {loads[0], loads[len(loads) // 2], loads[-1]}
+    off_thirds = {(slew, load) for slew, load in run if slew not in slews and load not in thirds}
+    print(f"rounds {rounds}, {len(off_thirds)} checks off the three cuts")
+    assert failures == [] and misses == {}
+    assert grids[key] == (slews, loads)
+    assert rounds == [0, 1] and off_thirds

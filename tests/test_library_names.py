@@ -16,7 +16,7 @@ CELLS_RECORDS = [CASES / "sky130_fd_sc_hd__ebufn_4.json"]
     ("build/lib/ci/coldstart.lib", "warmvt_ci_sky130_fd_sc_hd__coldstart"),
     ("build/lib/cells/coldstart.lib", "warmvt_cells_sky130_fd_sc_hd__coldstart"),
     ("build/lib/kit/ss_n40C_1v28.lib", "warmvt_kit_sky130_fd_sc_hd__ss_n40C_1v28"),
-    ("/tmp/my libs-2/hotidle.lib", "warmvt_my_libs_2_sky130_fd_sc_hd__hotidle"),
+    ("scratch/my libs-2/hotidle.lib", "warmvt_my_libs_2_sky130_fd_sc_hd__hotidle"),
 ])
 def test_library_name_carries_the_folder(path, name):
     assert write.library_name(path, Path(path).stem) == name

@@ -127,15 +127,13 @@ def _refine_grid(key, probe, grids, checks, store, misses):
     """Add grid values where the checks missed; returns the points still to run.
 
     The new grid gets checks in the intervals either side of each added value, and at
-    every cut of the other axis where its delay, as far as it is known, lies near zero.
+    every cut of the other axis where its delay, as far as it is known, lies near zero
+    and has not been checked yet, whether or not a value was added.
     """
     cell, corner_name = key
     slews, loads = grids[key]
     done = _done(key, probe, store)
     add_slews, add_loads = refine(slews, loads, done, checks[key], misses)
-    if not add_slews and not add_loads:
-        checks[key] = []
-        return []
     # a between-point check ran without energy, so one that lands on the grid runs again
     first = done[0][1]
     run = {item[1:] for item in first if isinstance(item, tuple)}
@@ -144,11 +142,13 @@ def _refine_grid(key, probe, grids, checks, store, misses):
     new_loads = sorted(set(loads) | set(add_loads))
     points = [(slew, load) for slew in new_slews for load in new_loads if (slew, load) not in measured]
     around = (intervals_around(new_slews, add_slews), intervals_around(new_loads, add_loads))
-    wanted = set(check_points(new_slews, new_loads, *around))
+    wanted = set(check_points(new_slews, new_loads, *around)) if add_slews or add_loads else set()
     wanted |= set(near_zero_points(new_slews, new_loads,
                                    estimated_delays(slews, loads, new_slews, new_loads, done)))
     checks[key] = sorted(wanted - run)
     grids[key] = (new_slews, new_loads)
+    if not points and not checks[key]:
+        return []
     print(f"  refine {cell} at {corner_name}: +{len(add_slews)} slews, +{len(add_loads)} loads, "
           f"{len(checks[key])} checks", file=sys.stderr)
     return points + checks[key]
