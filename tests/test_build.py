@@ -440,3 +440,13 @@ def test_a_cell_its_row_leaves_out_is_refined_to_the_aim_alone(inside, monkeypat
     cli.characterise(["clkinv_8", "buf_1"], ["nearvt"], "build/lib/mine")
     print(f"listed {listed}: left out {seen}")
     assert seen == [{("clkinv_8", "nearvt")} if listed else set()]
+
+
+def test_a_folder_that_names_no_library_fails_before_any_run(inside, monkeypatch):
+    def characterise(*args, **kwargs):
+        raise AssertionError("characterised before the folder's name was checked")
+
+    monkeypatch.setattr(nominal, "characterise", characterise)
+    with pytest.raises(write.WriteError, match="no library name") as error:
+        cli.characterise(["clkinv_8"], ["nearvt"], "build/lib/--")
+    print(error.value)

@@ -131,6 +131,8 @@ def characterise(cells, corner_names, out_dir=LIB_CI):
     corner_names = [name for name in corner_names if name not in skipped]
     check_writable([out_dir, records_root, staging, runner.RUNS, cache.CACHE]
                    + [records_root / corner for corner in corner_names])
+    for corner in corner_names:
+        write.library_name(out_dir / f"{corner}.lib", corner)
 
     # drop the stale libraries of corners that a row names exactly
     for corner in skipped:
