@@ -227,7 +227,7 @@ Third review
      - No change, because the finding does not hold. CI is green with the corner
        listed as NAME:liberty:CORNER/present, which signoff accepts for a corner left
        out, and the specification forbids a widened bound. The corner stays out with
-       its measured error (14.9 % in reports/kit.md), and no release is cut while it is listed.
+       its measured error (14.8 % in reports/kit.md), and no release is cut while it is listed.
      - Every CI run: signoff ends in SIGNOFF OPEN with only that row failing, and
        tests/test_gates.py refuses a widened bound.
    * - R13

@@ -179,17 +179,16 @@ near zero 5 % of the delay is a small time. The points of the last round are run
 their checks, and a check that still misses the bound is kept in the cell's record
 (``index_misses``) and printed by the build. Each such table needs a row
 ``own:index:CELL/PIN/TABLE/CORNER`` in signoff/pending, or the build exits with an
-error once its libraries are written. A cell
-that its library leaves out gets the first two rounds alone. A round of fewer than
-eight sessions has them cut by slew rows, so that the late rounds, which refine only a
-few cells, keep the cores busy.
+error once its libraries are written. A cell that its library leaves out gets the
+first two rounds alone. A round of fewer than eight sessions has them cut by slew
+rows, so that the late rounds, which refine only a few cells, keep the cores busy.
 
 Linear interpolation still misses near a zero crossing where the delay bends. At
 hotidle, clkinv_8's rising output crosses zero between the slews 23.72 and 27.22 us
 at 14.07 fF, and the table is 1.01 ns off at 23.95 us against a bound of 0.215 ns
-(own:between in signoff/pending). ``python -m warmvt between`` runs the points where a
-table was seen to miss against direct ngspice in every CI run and writes
-reports/between.md.
+(reports/between.md, listed as own:between in signoff/pending).
+``python -m warmvt between`` runs each point where a table was seen to miss against
+direct ngspice in every CI run.
 
 max_transition is the top of the slew index. max_capacitance is the least load at
 which any row of any of the cell's transition tables reaches max_transition, found

@@ -85,26 +85,29 @@ and the sessions that finished stay in build/cache.
 
 ## Run times
 
-Measured with `.ci/run` on a clean clone of commit cbe5b29 on this machine's 8 cores,
+Measured with `.ci/run` on a clean clone of commit 1e9c3a4 on this machine's 8 cores,
 with an empty build folder and cache, while nothing else ran:
 
 | step | wall time |
 |---|---|
-| `make test` | 5.9 min |
-| device kit (`devices`, `fit`, `gamma`, `inverter`, `playback`, `paper`) | 0.9 min |
-| build of the CI sample (four cells at five corners), body currents included | 15.3 min |
-| Monte Carlo (`sigmas`, nand3_2 at coldstart with 50 samples, `seedrerun`, `handcheck` at five corners) | 2.8 min |
-| own checks, `lvf`, `bodycurrent` and `bodyhand` included | 4.7 min |
-| `signoff run signoff/warmvt.toml`, six faults included | 9.9 min |
+| `make test` | 3.1 min |
+| device kit (`devices`, `fit`, `gamma`, `inverter`, `playback`, `paper`) | 0.4 min |
+| build of the CI sample (four cells at five corners), body currents included | 10.8 min |
+| Monte Carlo (`sigmas`, nand3_2 at coldstart with 50 samples, `seedrerun`, `handcheck` at five corners) | 1.1 min |
+| own checks, `lvf`, `between`, `bodycurrent` and `bodyhand` included | 2.0 min |
+| `signoff run signoff/warmvt.toml`, six faults included | 5.0 min |
 | `signoff run signoff/moments.toml` | 0.1 min |
-| kit histograms (the CI sample at ss_n40C_1v28, `signoff run signoff/kit.toml --only reference`, `kit`) | 4.1 min |
-| whole run | 43.9 min |
+| kit histograms (the CI sample at ss_n40C_1v28, `signoff run signoff/kit.toml --only reference`, `kit`) | 3.2 min |
+| whole run | 25.8 min |
+
+Of the build's six rounds, the base grid and the two rounds at the 1 % aim ran 70
+sessions each, and the three rounds to the bound 14, 10 and 8.
 
 CI's budget is 45 minutes on 8 cores, within the specification's 60. Held to 2 cores
 (taskset -c 0,1 and WARMVT_WORKERS=2), a clean clone of commit 3d26860 took 68.5 min
 while other runs used the other cores, of which the build took 46.0 min. The
-characterisation of `make cells` (a22oi_1 and mux2i_1) took 24 min on 6 cores, 135
-CPU-minutes, while the test suite ran on the other two. A build that is interrupted with
+characterisation of `make cells` (a22oi_1 and mux2i_1) took 8.3 min on 8 cores, 55
+CPU-minutes, at commit 05dbd0e while nothing else ran. A build that is interrupted with
 Ctrl-C ends at once and keeps every session it finished, and a second run reads them from
 build/cache.
 
@@ -139,7 +142,7 @@ are signed off with `make signoff-cells` (`signoff run signoff/cells.toml`) afte
 run`; CI does not run that configuration.
 
 Five libraries are written, not six. The ss_n40C_1v28 corner is left out, because its
-kit median misses the specification's 10 % (14.9 % on the extracted netlists, with the
+kit median misses the specification's 10 % (14.8 % on the extracted netlists, with the
 kit's own models giving clkinv_8 14 to 22 % faster than the kit's tables). It stands in
 signoff/pending with its measured error, and no release is cut while it does. Its error
 against the kit is still measured by `make kit`, which writes the corner's library to

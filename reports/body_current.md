@@ -1,4 +1,4 @@
-Made by `python -m warmvt bodycurrent` at commit cbe5b291d68f.
+Made by `python -m warmvt bodycurrent` at commit 1e9c3a49690a.
 
 # Body current
 
@@ -10,21 +10,21 @@ At forward bias a cell is refused when a pin's static current reaches 10 times i
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | VPB | -1.8e-11 | no bias | clkinv_8, A | 6.7e-05 | no bias | clkinv_8, A fall |
 | tt_025C_1v80 | VNB | 1.85e-14 | no bias | nand3_2, A&B&!C | -6.81e-05 | no bias | ebufn_4, TE_B fall three_state_enable (!A) |
-| nearvt | VPB | -1.01e-14 | no bias | ebufn_4, A&TE_B | -1.06e-09 | no bias | clkinv_8, A rise |
+| nearvt | VPB | -1.01e-14 | no bias | ebufn_4, A&TE_B | 1.34e-09 | no bias | ebufn_4, TE_B fall three_state_enable (A) |
 | nearvt | VNB | 6.94e-15 | no bias | nand3_2, A&B&!C | -1.4e-09 | no bias | ebufn_4, TE_B fall three_state_enable (!A) |
 | subvt | VPB | -8.25e-15 | no bias | ebufn_4, A&TE_B | -2.35e-11 | no bias | clkinv_8, A rise |
-| subvt | VNB | 5.69e-15 | no bias | nand3_2, A&B&!C | -1.88e-11 | no bias | ebufn_4, TE_B fall three_state_enable (!A) |
+| subvt | VNB | 5.69e-15 | no bias | nand3_2, A&B&!C | -1.89e-11 | no bias | ebufn_4, TE_B fall three_state_enable (!A) |
 | coldstart | VPB | -4.18e-15 | -6.97e-15 | clkinv_8, A | -4.18e-10 | -4.62e-10 | clkinv_8, A rise |
 | coldstart | VNB | 2.79e-15 | 4.4e-15 | clkinv_8, !A | -3.17e-10 | -2.95e-10 | nand3_2, C rise (A&B) |
-| hotidle | VPB | -7.32e-11 | -2.65e-11 | clkinv_8, A | 3.43e-09 | 4.62e-09 | clkinv_8, A fall |
-| hotidle | VNB | 6.07e-11 | 4.18e-11 | nand3_2, A&B&!C | 1.26e-09 | 1.12e-09 | clkinv_8, A fall |
+| hotidle | VPB | -7.32e-11 | -2.65e-11 | clkinv_8, A | 1.76e-09 | 2.13e-09 | clkinv_8, A fall |
+| hotidle | VNB | 6.07e-11 | 4.18e-11 | nand3_2, A&B&!C | 6.48e-10 | 7.42e-10 | nand3_2, C fall (A&B) |
 
 The largest switching peak over its own arc's average supply current (disable arcs, whose output the pull moves, left out), and the least factor by which a forward-biased corner stays under a limit of the gate:
 
 | corner | bias | peak over supply | at zero bias | least margin to a limit | verdict |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | none | 60 % | no bias |  | reported, no bias |
-| nearvt | none | 110 % | no bias |  | reported, no bias |
-| subvt | none | 102 % | no bias |  | reported, no bias |
-| coldstart | forward, fbbp 0.1 V, fbbn 0.1 V | 274 % | 480 % | 4.34 (nand3_2 VNB peak of A rise (B&C) against zero bias) | pass |
-| hotidle | reverse, fbbp -0.3 V, fbbn -0.3 V | 41 % | 29 % |  | reported, reverse bias |
+| tt_025C_1v80 | none | 69 % | no bias |  | reported, no bias |
+| nearvt | none | 136 % | no bias |  | reported, no bias |
+| subvt | none | 106 % | no bias |  | reported, no bias |
+| coldstart | forward, fbbp 0.1 V, fbbn 0.1 V | 243 % | 446 % | 4.34 (nand3_2 VNB peak of A rise (B&C) against zero bias) | pass |
+| hotidle | reverse, fbbp -0.3 V, fbbn -0.3 V | 41 % | 38 % |  | reported, reverse bias |

@@ -1,4 +1,4 @@
-Made by `python -m warmvt capacitance` at commit a80246a3af2f.
+Made by `python -m warmvt capacitance` at commit 1e9c3a49690a.
 
 # Input pin capacitance
 
@@ -10,9 +10,9 @@ A row passes when the library's value lies within 0.6 % of the second simulation
 
 | corner | worst error (%) | at |
 |---|---|---|
-| tt_025C_1v80 | 0.044 | ebufn_4 TE_B rise |
-| nearvt | 0.123 | ebufn_4 TE_B rise |
-| subvt | 0.289 | ebufn_4 TE_B rise |
+| tt_025C_1v80 | 0.043 | ebufn_4 TE_B rise |
+| nearvt | 0.033 | nand3_2 C fall |
+| subvt | 0.157 | nand3_2 C fall |
 | coldstart | 0.135 | nand3_2 C fall |
 | hotidle | 0.036 | nand3_2 A rise |
 
@@ -28,10 +28,10 @@ A row passes when the library's value lies within 0.6 % of the second simulation
 | tt_025C_1v80 | nand3_2 | B | fall | 0.4402 | 17.06 | 4.775 | 4.774 | +0.017 | 2.67 | pass |
 | tt_025C_1v80 | nand3_2 | C | rise | 0.4402 | 17.06 | 4.763 | 4.763 | -0.004 | 3.13 | pass |
 | tt_025C_1v80 | nand3_2 | C | fall | 0.4402 | 17.06 | 4.674 | 4.673 | +0.020 | 3.22 | pass |
-| tt_025C_1v80 | ebufn_4 | A | rise | 0.2744 | 38.95 | 2.646 | 2.646 | -0.001 | 0.0349 | pass |
-| tt_025C_1v80 | ebufn_4 | A | fall | 0.2744 | 38.95 | 2.646 | 2.646 | -0.000 | 0.0328 | pass |
-| tt_025C_1v80 | ebufn_4 | TE_B | rise | 0.2744 | 38.95 | 7.1 | 7.103 | -0.044 | 2.17 | pass |
-| tt_025C_1v80 | ebufn_4 | TE_B | fall | 0.2744 | 38.95 | 7.196 | 7.195 | +0.012 | 2.19 | pass |
+| tt_025C_1v80 | ebufn_4 | A | rise | 0.4402 | 38.95 | 2.646 | 2.646 | -0.003 | 0.0203 | pass |
+| tt_025C_1v80 | ebufn_4 | A | fall | 0.4402 | 38.95 | 2.646 | 2.646 | +0.001 | 0.0165 | pass |
+| tt_025C_1v80 | ebufn_4 | TE_B | rise | 0.4402 | 38.95 | 7.101 | 7.104 | -0.043 | 2.15 | pass |
+| tt_025C_1v80 | ebufn_4 | TE_B | fall | 0.4402 | 38.95 | 7.196 | 7.194 | +0.016 | 2.17 | pass |
 | nearvt | clkinv_8 | A | rise | 3287 | 273 | 15.99 | 15.99 | +0.002 | 0.00802 | pass |
 | nearvt | clkinv_8 | A | fall | 3287 | 273 | 15.99 | 15.99 | -0.016 | 0.0153 | pass |
 | nearvt | buf_1 | A | rise | 5339 | 11.57 | 1.711 | 1.711 | +0.024 | 0.00752 | pass |
@@ -42,10 +42,10 @@ A row passes when the library's value lies within 0.6 % of the second simulation
 | nearvt | nand3_2 | B | fall | 4189 | 45.09 | 3.438 | 3.438 | +0.010 | 3.99 | pass |
 | nearvt | nand3_2 | C | rise | 4189 | 45.09 | 3.42 | 3.419 | +0.025 | 4.75 | pass |
 | nearvt | nand3_2 | C | fall | 4189 | 45.09 | 3.322 | 3.321 | +0.033 | 4.98 | pass |
-| nearvt | ebufn_4 | A | rise | 5339 | 30.58 | 1.994 | 1.994 | +0.014 | 0.00866 | pass |
+| nearvt | ebufn_4 | A | rise | 5339 | 30.58 | 1.994 | 1.994 | +0.014 | 0.00857 | pass |
 | nearvt | ebufn_4 | A | fall | 5339 | 30.58 | 1.994 | 1.994 | -0.001 | 0.0299 | pass |
-| nearvt | ebufn_4 | TE_B | rise | 5339 | 30.58 | 4.917 | 4.911 | +0.123 | 2.76 | pass |
-| nearvt | ebufn_4 | TE_B | fall | 5339 | 30.58 | 4.993 | 4.991 | +0.030 | 2.46 | pass |
+| nearvt | ebufn_4 | TE_B | rise | 5339 | 30.58 | 4.912 | 4.911 | +0.005 | 2.76 | pass |
+| nearvt | ebufn_4 | TE_B | fall | 5339 | 30.58 | 4.993 | 4.991 | +0.030 | 2.65 | pass |
 | subvt | clkinv_8 | A | rise | 1.182e+05 | 127.2 | 15.9 | 15.9 | -0.001 | 0.0218 | pass |
 | subvt | clkinv_8 | A | fall | 1.182e+05 | 127.2 | 15.9 | 15.9 | +0.001 | 0.0226 | pass |
 | subvt | buf_1 | A | rise | 2.39e+05 | 13.36 | 1.698 | 1.698 | +0.010 | 0.00766 | pass |
@@ -56,10 +56,10 @@ A row passes when the library's value lies within 0.6 % of the second simulation
 | subvt | nand3_2 | B | fall | 1.495e+05 | 39.5 | 3.461 | 3.456 | +0.128 | 1.36 | pass |
 | subvt | nand3_2 | C | rise | 1.495e+05 | 39.5 | 3.379 | 3.379 | -0.006 | 1.68 | pass |
 | subvt | nand3_2 | C | fall | 1.495e+05 | 39.5 | 3.345 | 3.34 | +0.157 | 1.95 | pass |
-| subvt | ebufn_4 | A | rise | 2.39e+05 | 25.12 | 1.98 | 1.979 | +0.017 | 0.0288 | pass |
-| subvt | ebufn_4 | A | fall | 2.39e+05 | 25.12 | 1.98 | 1.98 | +0.000 | 0.000111 | pass |
-| subvt | ebufn_4 | TE_B | rise | 2.39e+05 | 25.12 | 4.899 | 4.885 | +0.289 | 2.38 | pass |
-| subvt | ebufn_4 | TE_B | fall | 2.39e+05 | 25.12 | 4.955 | 4.954 | +0.019 | 1.84 | pass |
+| subvt | ebufn_4 | A | rise | 2.39e+05 | 19.63 | 1.98 | 1.979 | +0.010 | 0.023 | pass |
+| subvt | ebufn_4 | A | fall | 2.39e+05 | 19.63 | 1.98 | 1.98 | +0.001 | 0.00413 | pass |
+| subvt | ebufn_4 | TE_B | rise | 2.39e+05 | 19.63 | 4.886 | 4.886 | -0.015 | 2.33 | pass |
+| subvt | ebufn_4 | TE_B | fall | 2.39e+05 | 19.63 | 4.955 | 4.954 | +0.017 | 2.3 | pass |
 | coldstart | clkinv_8 | A | rise | 2.307e+04 | 125.8 | 16.27 | 16.27 | +0.001 | 0.135 | pass |
 | coldstart | clkinv_8 | A | fall | 2.307e+04 | 125.8 | 16.29 | 16.28 | +0.030 | 0.0851 | pass |
 | coldstart | buf_1 | A | rise | 4.527e+04 | 28.38 | 1.728 | 1.727 | +0.025 | 0.0347 | pass |
@@ -70,12 +70,12 @@ A row passes when the library's value lies within 0.6 % of the second simulation
 | coldstart | nand3_2 | B | fall | 1.647e+04 | 20.01 | 3.48 | 3.479 | +0.018 | 3.24 | pass |
 | coldstart | nand3_2 | C | rise | 1.647e+04 | 20.01 | 3.443 | 3.443 | -0.010 | 3.94 | pass |
 | coldstart | nand3_2 | C | fall | 1.647e+04 | 20.01 | 3.362 | 3.366 | -0.135 | 3.79 | pass |
-| coldstart | ebufn_4 | A | rise | 6.34e+04 | 19.84 | 2.02 | 2.019 | +0.012 | 0.0592 | pass |
-| coldstart | ebufn_4 | A | fall | 6.34e+04 | 19.84 | 2.02 | 2.02 | +0.012 | 0.0192 | pass |
-| coldstart | ebufn_4 | TE_B | rise | 6.34e+04 | 19.84 | 4.983 | 4.983 | +0.001 | 3.45 | pass |
-| coldstart | ebufn_4 | TE_B | fall | 6.34e+04 | 19.84 | 5.086 | 5.084 | +0.040 | 3.32 | pass |
-| hotidle | clkinv_8 | A | rise | 1005 | 118.3 | 15.79 | 15.8 | -0.026 | 0.0193 | pass |
-| hotidle | clkinv_8 | A | fall | 1005 | 118.3 | 15.8 | 15.8 | +0.002 | 0.02 | pass |
+| coldstart | ebufn_4 | A | rise | 6.34e+04 | 25.39 | 2.02 | 2.019 | +0.023 | 0.0638 | pass |
+| coldstart | ebufn_4 | A | fall | 6.34e+04 | 25.39 | 2.02 | 2.02 | +0.013 | 0.0045 | pass |
+| coldstart | ebufn_4 | TE_B | rise | 6.34e+04 | 25.39 | 4.984 | 4.984 | -0.000 | 3.45 | pass |
+| coldstart | ebufn_4 | TE_B | fall | 6.34e+04 | 25.39 | 5.087 | 5.085 | +0.041 | 3.31 | pass |
+| hotidle | clkinv_8 | A | rise | 3018 | 47.49 | 15.8 | 15.8 | +0.022 | 0.0311 | pass |
+| hotidle | clkinv_8 | A | fall | 3018 | 47.49 | 15.8 | 15.8 | -0.001 | 0.0651 | pass |
 | hotidle | buf_1 | A | rise | 3018 | 20.49 | 1.694 | 1.694 | -0.004 | 0.0182 | pass |
 | hotidle | buf_1 | A | fall | 3018 | 20.49 | 1.694 | 1.694 | +0.004 | 0.018 | pass |
 | hotidle | nand3_2 | A | rise | 1323 | 29.11 | 3.371 | 3.372 | -0.036 | 0.0903 | pass |

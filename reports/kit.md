@@ -1,4 +1,4 @@
-Made by `python -m warmvt kit` at commit fc90bf87f1a9.
+Made by `python -m warmvt kit` at commit 1e9c3a49690a.
 
 # Errors against the kit's tables
 
@@ -8,7 +8,7 @@ signoff's reference check reads every delay and slew entry of a library whose in
 
 The library is the CI sample's (`python -m warmvt build`), and the csv is written by `signoff run signoff/warmvt.toml`.
 
-The entries are read from build/signoff/warmvt/models/reference.tt_025C_1v80.csv. Their median error is 5.710 % over 5264 entries, and signoff's report.json gives 5.710 %.
+The entries are read from build/signoff/warmvt/models/reference.tt_025C_1v80.csv. Their median error is 5.738 % over 5112 entries, and signoff's report.json gives 5.738 %.
 
 | cell | table | entries | median (%) | 90th percentile (%) | worst (%) |
 |---|---|---|---|---|---|
@@ -22,11 +22,11 @@ The entries are read from build/signoff/warmvt/models/reference.tt_025C_1v80.csv
 | clkinv_8 | fall_transition | 294 | 10.07 | 17.21 | -18.98 |
 | clkinv_8 | rise_transition | 294 | 12.42 | 18.23 | -20.02 |
 | clkinv_8 | delays and slews | 1176 | 7.27 | 17.39 | -20.02 |
-| ebufn_4 | cell_fall | 198 | 8.70 | 14.98 | +21.07 |
-| ebufn_4 | cell_rise | 198 | 6.14 | 13.52 | -17.28 |
-| ebufn_4 | fall_transition | 198 | 7.18 | 13.47 | +16.88 |
-| ebufn_4 | rise_transition | 198 | 8.81 | 16.73 | -17.48 |
-| ebufn_4 | delays and slews | 792 | 7.85 | 15.05 | +21.07 |
+| ebufn_4 | cell_fall | 160 | 10.60 | 16.83 | +23.16 |
+| ebufn_4 | cell_rise | 160 | 6.25 | 14.23 | -17.28 |
+| ebufn_4 | fall_transition | 160 | 10.08 | 17.84 | +32.39 |
+| ebufn_4 | rise_transition | 160 | 9.72 | 17.48 | +28.54 |
+| ebufn_4 | delays and slews | 640 | 9.02 | 16.89 | +32.39 |
 | nand3_2 | cell_fall | 714 | 2.89 | 5.10 | +8.27 |
 | nand3_2 | cell_rise | 714 | 8.42 | 15.08 | +21.68 |
 | nand3_2 | fall_transition | 714 | 4.54 | 7.09 | -9.13 |
@@ -42,9 +42,9 @@ The entries are read from build/signoff/warmvt/models/reference.tt_025C_1v80.csv
 
 ## ss_n40C_1v28
 
-signoff/pending leaves this corner out of the libraries of build/lib/ci and build/lib/cells, because its kit median misses the specification's 10 %. For this report alone, the four CI cells are characterised at the corner into build/lib/kit, which only signoff/kit.toml reads (`python -m warmvt characterise --corners ss_n40C_1v28 --out build/lib/kit`), and the csv is written by `signoff run signoff/kit.toml --only reference`. The kit median measured there is 14.87 %, against the specification's 10 %.
+signoff/pending leaves this corner out of the libraries of build/lib/ci and build/lib/cells, because its kit median misses the specification's 10 %. For this report alone, the four CI cells are characterised at the corner into build/lib/kit, which only signoff/kit.toml reads (`python -m warmvt characterise --corners ss_n40C_1v28 --out build/lib/kit`), and the csv is written by `signoff run signoff/kit.toml --only reference`. The kit median measured there is 14.85 %, against the specification's 10 %.
 
-The entries are read from build/signoff/kit/models/reference.ss_n40C_1v28.csv. Their median error is 14.868 % over 3280 entries, and signoff's report.json gives 14.868 %.
+The entries are read from build/signoff/kit/models/reference.ss_n40C_1v28.csv. Their median error is 14.849 % over 3336 entries, and signoff's report.json gives 14.849 %.
 
 | cell | table | entries | median (%) | 90th percentile (%) | worst (%) |
 |---|---|---|---|---|---|
@@ -58,11 +58,11 @@ The entries are read from build/signoff/kit/models/reference.ss_n40C_1v28.csv. T
 | clkinv_8 | fall_transition | 156 | 18.48 | 22.93 | -23.71 |
 | clkinv_8 | rise_transition | 156 | 22.23 | 23.00 | -24.94 |
 | clkinv_8 | delays and slews | 624 | 15.85 | 22.79 | -24.94 |
-| ebufn_4 | cell_fall | 154 | 7.73 | 13.34 | +21.28 |
-| ebufn_4 | cell_rise | 154 | 8.26 | 16.80 | -18.80 |
-| ebufn_4 | fall_transition | 154 | 14.58 | 26.12 | -28.33 |
-| ebufn_4 | rise_transition | 154 | 15.33 | 28.11 | +29.49 |
-| ebufn_4 | delays and slews | 616 | 9.15 | 21.41 | +29.49 |
+| ebufn_4 | cell_fall | 168 | 6.40 | 11.08 | +21.28 |
+| ebufn_4 | cell_rise | 168 | 10.24 | 17.63 | -18.80 |
+| ebufn_4 | fall_transition | 168 | 17.25 | 26.50 | -28.33 |
+| ebufn_4 | rise_transition | 168 | 13.46 | 28.33 | +29.49 |
+| ebufn_4 | delays and slews | 672 | 10.03 | 23.53 | +29.49 |
 | nand3_2 | cell_fall | 450 | 22.19 | 33.16 | -35.67 |
 | nand3_2 | cell_rise | 450 | 5.80 | 23.30 | +31.92 |
 | nand3_2 | fall_transition | 450 | 31.92 | 35.21 | -35.47 |

@@ -1,4 +1,4 @@
-Made by `python -m warmvt handcheck` at commit d2e158650bdb.
+Made by `python -m warmvt handcheck` at commit 1e9c3a49690a.
 
 # Monte Carlo with mismatch
 

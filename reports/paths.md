@@ -1,4 +1,4 @@
-Made by `python -m warmvt paths` at commit cbe5b291d68f.
+Made by `python -m warmvt paths` at commit 1e9c3a49690a.
 
 # Timed paths
 
@@ -8,14 +8,14 @@ Each cell is entered at its first data pin. Its other inputs are held at their f
 
 | corner | transition (ns) | load (pF) | edge | STA (ns) | SPICE (ns) | error (%) | result |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.003904 | 0.09078 | rise | 0.45308 | 0.4537 | 0.14 | pass |
+| tt_025C_1v80 | 0.003904 | 0.09078 | rise | 0.45309 | 0.4537 | 0.14 | pass |
 | tt_025C_1v80 | 0.003904 | 0.09078 | fall | 0.47354 | 0.48035 | 1.42 | pass |
 | nearvt | 41.72 | 0.273 | rise | 10534 | 10652 | 1.11 | pass |
 | nearvt | 41.72 | 0.273 | fall | 9004.2 | 9329.7 | 3.49 | pass |
 | subvt | 2187 | 0.1272 | rise | 3.5154e+05 | 3.5417e+05 | 0.74 | pass |
 | subvt | 2187 | 0.1272 | fall | 3.4971e+05 | 3.5934e+05 | 2.68 | pass |
-| coldstart | 53.55 | 0.1258 | rise | 1.5473e+05 | 1.5676e+05 | 1.30 | pass |
-| coldstart | 53.55 | 0.1258 | fall | 1.5608e+05 | 1.5345e+05 | 1.71 | pass |
+| coldstart | 53.55 | 0.1258 | rise | 1.5464e+05 | 1.5676e+05 | 1.35 | pass |
+| coldstart | 53.55 | 0.1258 | fall | 1.5607e+05 | 1.5345e+05 | 1.70 | pass |
 
 The worst error is 3.49 % (nearvt, output fall).
 
