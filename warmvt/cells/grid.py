@@ -155,12 +155,11 @@ def misses_bound(measured, predicted):
     return abs(predicted - measured) > bound(measured)
 
 
-def _slowest_table(results, sides, slews, loads, key):
-    """The delay or transition table of the slowest side state at each point."""
+def _slowest_tables(results, sides, slews, loads):
+    """The delay and transition tables of the slowest side state at each point."""
     tables = {name: [[[results[(side, slew, load)][name] for load in loads] for slew in slews]
                      for side in sides] for name in ("delay", "transition")}
-    pair = measure.slowest_pair(tables["delay"], tables["transition"])
-    return pair[0] if key == "delay" else pair[1]
+    return dict(zip(("delay", "transition"), measure.slowest_pair(tables["delay"], tables["transition"])))
 
 
 def _worst_side(results, sides, slew, load, key):
@@ -182,9 +181,10 @@ def compared(slews, loads, session_results, checks):
     for session, results in session_results:
         keys = ("delay",) if session.timing_type == "three_state_disable" else ("delay", "transition")
         for out_edge, sides in _by_out_edge(session, results, slews, loads).items():
+            tables = _slowest_tables(results, sides, slews, loads)
             for key in keys:
                 name = f"cell_{out_edge}" if key == "delay" else f"{out_edge}_transition"
-                table = _slowest_table(results, sides, slews, loads, key)
+                table = tables[key]
                 for slew, load in checks:
                     measured = _worst_side(results, sides, slew, load, key)
                     predicted = table_lookup.lookup(slews, loads, table, slew, load)
@@ -213,7 +213,7 @@ def estimated_delays(slews, loads, new_slews, new_loads, session_results):
     tables = []
     for session, results in session_results:
         for sides in _by_out_edge(session, results, slews, loads).values():
-            table = _slowest_table(results, sides, slews, loads, "delay")
+            table = _slowest_tables(results, sides, slews, loads)["delay"]
             tables.append([[_worst_side(results, sides, slew, load, "delay")
                             if all((side, slew, load) in results for side in sides)
                             else table_lookup.lookup(slews, loads, table, slew, load)

@@ -77,12 +77,7 @@ def judge(surveys, results_by_task, points):
         spice_value = unseen.slowest_run([value for value in measured if value])[kind]
         header = headers[corner_name]
         table_value = timing.tables[table].lookup(slew / header.time, load / header.capacitance) * header.time
-        relative, passed = unseen.error(table_value, spice_value)
-        rows.append({"corner": corner_name, "cell": name, "related_pin": timing.related_pin, "table": table,
-                     "slew_s": slew, "load_f": load, "table_s": table_value, "spice_s": spice_value,
-                     "miss_s": abs(table_value - spice_value),
-                     "bound_s": max(unseen.LIMIT_PCT / 100 * abs(spice_value), unseen.LIMIT_S),
-                     "error_pct": float(100 * relative), "pass": bool(passed)})
+        rows.append(unseen.compared_row(corner_name, name, timing, table, slew, load, table_value, spice_value))
     return rows
 
 

@@ -226,15 +226,18 @@ def check_library(path, notes=None, surveyed=None):
                 spice_value = slowest_run([value for value in measured if value])[kind]
                 table_value = table.lookup(slew / time_scale,
                                            load / header.capacitance) * time_scale
-                relative, passed = error(table_value, spice_value)
-                rows.append({"corner": corner_name, "cell": name, "related_pin": timing.related_pin,
-                             "timing_type": timing.timing_type, "table": table_name,
-                             "slew_s": slew, "load_f": load,
-                             "table_s": table_value, "spice_s": spice_value,
-                             "miss_s": abs(table_value - spice_value),
-                             "bound_s": max(LIMIT_PCT / 100 * abs(spice_value), LIMIT_S),
-                             "error_pct": float(100 * relative), "pass": bool(passed)})
+                rows.append(compared_row(corner_name, name, timing, table_name, slew, load, table_value,
+                                         spice_value))
     return rows
+
+
+def compared_row(corner_name, cell, timing, table_name, slew, load, table_value, spice_value):
+    """A report row of one table at one point, against the bound."""
+    relative, passed = error(table_value, spice_value)
+    return {"corner": corner_name, "cell": cell, "related_pin": timing.related_pin,
+            "timing_type": timing.timing_type, "table": table_name, "slew_s": slew, "load_f": load,
+            "table_s": table_value, "spice_s": spice_value, "miss_s": abs(table_value - spice_value),
+            "bound_s": grid.bound(spice_value), "error_pct": float(100 * relative), "pass": bool(passed)}
 
 
 def summary(rows):
